@@ -1,0 +1,50 @@
+# finrx build and test
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+MAGIC ?= magic
+SIGNOFF ?= signoff
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
+
+LIBRARY = $(wildcard lib/finrx/*.tcl)
+SWEEPS = $(wildcard sweeps/*.tcl)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Lines of Magic's output worth showing; the whole output stays in the log
+SHOW_BUILD = grep -E '^(build|finrx):|rror'
+SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
+
+.PHONY: all test own-tests signoff pending clean
+
+all: build/cells.done
+
+build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT must point at the folder that holds ihp-sg13g2"; exit 1; }
+	@mkdir -p build
+	FINRX_SWEEPS="$(SWEEPS)" $(MAGIC_BATCH) scripts/build.tcl </dev/null >build/build.log 2>&1 \
+		|| { tail -n 20 build/build.log; exit 1; }
+	@$(SHOW_BUILD) build/build.log
+	@touch $@
+
+test: own-tests signoff pending
+
+own-tests: all
+	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
+
+# Run every configuration, then fail if any of them failed
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "make: $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "make: open items in signoff/pending"
+	@grep -v -e '^#' -e '^$$' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,164 @@
+# hbt_pair tests
+
+proc netlist_of {name} {
+    set in [open [file join $finrx::build_dir netlist $name.spice]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc instances_of {name} {
+    set result {}
+    foreach line [split [netlist_of $name] \n] {
+        if {[string match X* $line]} {
+            lappend result [lrange $line 0 4]
+        }
+    }
+    return $result
+}
+
+proc leaves_nothing {name} {
+    expr {[cellname list exists $name] eq "0"
+          && ![file exists [file join $finrx::build_dir gds $name.gds]]
+          && ![file exists [file join $finrx::build_dir netlist $name.spice]]}
+}
+
+# Bad parameters stop with the parameter's name and leave no cell
+
+foreach {case arguments pattern} {
+    zero_units      {-units 0}          {*units must be from 1 to 16, got 0*}
+    negative_units  {-units -2}         {*units must be from 1 to 16, got -2*}
+    fraction_units  {-units 1.5}        {*units must be an integer, got '1.5'*}
+    word_units      {-units four}       {*units must be an integer, got 'four'*}
+    empty_units     {-units {}}         {*units must be an integer, got ''*}
+    many_units      {-units 17}         {*units must be from 1 to 16, got 17*}
+    zero_dummies    {-dummies 0}        {*dummies must be from 1 to 4, got 0*}
+    unknown_pattern {-pattern zigzag}   {*pattern must be one of abba, abab, got 'zigzag'*}
+    unknown_emitter {-emitter GND}      {*emitter must be one of E, VSS, got 'GND'*}
+    unknown_option  {-width 2}          {*unknown option '-width'*}
+    odd_options     {-units}            {*options come in pairs*}
+} {
+    test hbt_pair-param-$case "hbt_pair refuses $arguments" -body {
+        list [catch {finrx::hbt_pair bad_$case {*}$arguments} message] \
+            [string match $pattern $message] [leaves_nothing bad_$case]
+    } -result {1 1 1}
+}
+
+test hbt_pair-param-name "hbt_pair refuses a cell name that is no identifier" -body {
+    list [catch {finrx::hbt_pair {bad name} -units 1} message] \
+        [string match {*cell name must be*} $message]
+} -result {1 1}
+
+# Unit order
+
+test hbt_pair-order-1 "one unit a side" -body {
+    finrx::hbt::order abba 1
+} -result AB
+
+test hbt_pair-order-2 "two units a side, common centroid" -body {
+    finrx::hbt::order abba 2
+} -result ABBA
+
+test hbt_pair-order-4 "four units a side, common centroid" -body {
+    finrx::hbt::order abba 4
+} -result ABBAABBA
+
+test hbt_pair-order-abab "alternating order" -body {
+    finrx::hbt::order abab 3
+} -result ABABAB
+
+# Reference netlist
+
+test hbt_pair-netlist-ports "port order of the subcircuit" -body {
+    finrx::hbt_pair t_pair2 -units 2
+    regexp -inline -line {^\.subckt .*$} [netlist_of t_pair2]
+} -result {{.subckt t_pair2 CA CB BA BB E VSS}}
+
+test hbt_pair-netlist-units "two units a side give four active units and two dummies" -body {
+    lsort [instances_of t_pair2]
+} -result [lsort {
+    {XQD1 VSS VSS VSS VSS}
+    {XQA1 CA BA E VSS}
+    {XQB1 CB BB E VSS}
+    {XQB2 CB BB E VSS}
+    {XQA2 CA BA E VSS}
+    {XQD2 VSS VSS VSS VSS}
+}]
+
+test hbt_pair-netlist-order "netlist follows the row, dummy ABBA dummy" -body {
+    lmap instance [instances_of t_pair2] {lindex $instance 0}
+} -result {XQD1 XQA1 XQB1 XQB2 XQA2 XQD2}
+
+test hbt_pair-netlist-no-m "every unit is its own instance, without m" -body {
+    finrx::hbt_pair t_pair4 -units 4
+    set text [netlist_of t_pair4]
+    list [llength [instances_of t_pair4]] [regexp -nocase {\sm\s*=} $text] \
+        [regexp -all {le=0.9u we=0.07u} $text]
+} -result {10 0 10}
+
+test hbt_pair-netlist-vss "emitters tied to VSS leave out the E port" -body {
+    finrx::hbt_pair t_pair1v -units 1 -emitter VSS
+    list [regexp -inline -line {^\.subckt .*$} [netlist_of t_pair1v]] [instances_of t_pair1v]
+} -result {{{.subckt t_pair1v CA CB BA BB VSS}} {{XQD1 VSS VSS VSS VSS} {XQA1 CA BA VSS VSS} {XQB1 CB BB VSS VSS} {XQD2 VSS VSS VSS VSS}}}
+
+test hbt_pair-netlist-dummies "two dummies at each end" -body {
+    finrx::hbt_pair t_pair1d -units 1 -dummies 2
+    lmap instance [instances_of t_pair1d] {lindex $instance 0}
+} -result {XQD1 XQD2 XQA1 XQB1 XQD3 XQD4}
+
+# Layout
+
+proc uses_of {name} {
+    load $name -silent
+    select top cell
+    select area
+    set uses [lindex [what -list] 2]
+    select clear
+    return [lsort $uses]
+}
+
+test hbt_pair-layout-count "the four-unit pair holds ten kit npn13G2 cells" -body {
+    set names {}
+    foreach use [uses_of t_pair4] {
+        lassign $use instance cell
+        if {$cell eq "npn13G2"} {
+            lappend names $instance
+        }
+    }
+    lsort $names
+} -result [lsort {QD1 QA1 QB1 QB2 QA2 QA3 QB3 QB4 QA4 QD2}]
+
+test hbt_pair-layout-ports "ports are labelled in order on the top cell" -body {
+    load t_pair2 -silent
+    select top cell
+    set names {}
+    for {set index 1} {$index <= [port last]} {incr index} {
+        lappend names [port $index name]
+    }
+    set names
+} -result {CA CB BA BB E VSS}
+
+test hbt_pair-layout-size "two units a side span six kit cells at the shared-loop pitch" -body {
+    load t_pair2 -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    format %.2f [expr {$x2 - $x1}]
+} -result 35.56
+
+test hbt_pair-layout-gds "the GDS is written" -body {
+    file size [file join $finrx::build_dir gds t_pair2.gds]
+} -match regexp -result {^[0-9]{4,}$}
+
+test hbt_pair-redraw "drawing a cell again replaces it" -body {
+    finrx::hbt_pair t_redraw -units 2
+    finrx::hbt_pair t_redraw -units 1
+    llength [instances_of t_redraw]
+} -result 4
+
+test hbt_pair-failed-draw "a draw that fails part way leaves no cell" -body {
+    set saved $finrx::hbt::tracks
+    set finrx::hbt::tracks {CA 1.9}
+    set code [catch {finrx::hbt_pair t_broken -units 1} message]
+    set finrx::hbt::tracks $saved
+    list $code [leaves_nothing t_broken]
+} -result {1 1}

@@ -1,0 +1,55 @@
+# finrx
+
+finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, and the optical-receiver blocks that are drawn from them. Each primitive is a Tcl procedure that runs inside Magic with the kit's technology file. It draws one parameterised device group, labels its ports on metal and writes a reference SPICE netlist of the same circuit, so every cell can be checked for DRC and LVS and extracted as soon as it is drawn. The first block is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode on a 1.5 V supply.
+
+The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies. The other primitives, the guard ring and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
+
+## Tools
+
+| Tool | Version | Used for |
+|---|---|---|
+| Magic | 8.3 | Drawing the cells, with the kit's technology file |
+| ngspice | 45 | Benches |
+| KLayout | 0.30 | DRC and LVS decks of the kit, through signoff |
+| netgen | 1.5 | LVS matching, through signoff |
+| tclsh | 8.6, with tcllib | Scripts |
+| signoff | 1.6 | The project's sign-off |
+| IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
+
+You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The kit's npn13G2 cell is read from its `sg13g2_pr.gds` at build time and is never copied into this repository.
+
+`signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+## Building and testing
+
+```
+make        # draws every cell of sweeps/ into build/gds and build/netlist
+make test   # builds, runs the tests in tests/, then signoff run on every configuration in signoff/
+```
+
+`make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and calls `make test`.
+
+## Using the library
+
+In Magic, started with the kit's `ihp-sg13g2.magicrc`:
+
+```
+lappend auto_path /path/to/finrx/lib
+package require finrx
+set finrx::build_dir build
+finrx::hbt_pair my_pair -units 4
+```
+
+This draws the cell `my_pair` and writes `build/gds/my_pair.gds` and `build/netlist/my_pair.spice`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| lib/finrx/ | The Tcl package, one file a primitive and the common helpers |
+| sweeps/ | The size sweep of release 0.1, one file a primitive |
+| benches/ | ngspice decks with their control scripts |
+| scripts/ | Build and check scripts |
+| signoff/ | Configurations, the locked limits and the open list |
+| tests/ | tcltest files; tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere |
+| doc/ | User guide and design review table |
