@@ -26,12 +26,14 @@ build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
 	FINRX_SWEEPS="$(SWEEPS)" $(MAGIC_BATCH) scripts/build.tcl </dev/null >build/build.log 2>&1 \
 		|| { tail -n 20 build/build.log; exit 1; }
 	@$(SHOW_BUILD) build/build.log
+	@grep -q '^build: done' build/build.log || { echo "make: the build did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests signoff pending
+test: own-tests signoff
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
+	@grep -q -E '^tests: [1-9][0-9]* passed, 0 failed' build/tests.log || { echo "make: the tests did not all pass"; exit 1; }
 
 # Run every configuration, then fail if any of them failed
 signoff: all

@@ -1,10 +1,9 @@
 # Draw the cells of the sweeps named in FINRX_SWEEPS inside Magic
 
-lappend auto_path [file join [pwd] lib]
-package require finrx
-
-# Stop Magic with an exit code, so that make sees a failed build
+# Stop Magic with an exit code on any error, so that make sees a failed build
 if {[catch {
+    lappend auto_path [file join [pwd] lib]
+    package require finrx
     foreach sweep $env(FINRX_SWEEPS) {
         puts "build: $sweep"
         source $sweep
@@ -13,4 +12,5 @@ if {[catch {
     puts stderr "build: $message"
     exit 1
 }
+puts "build: done"
 quit -noprompt

@@ -25,9 +25,10 @@ You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The kit's npn13G2
 ```
 make        # draws every cell of sweeps/ into build/gds and build/netlist
 make test   # builds, runs the tests in tests/, then signoff run on every configuration in signoff/
+make pending  # prints the open list, signoff/pending
 ```
 
-`make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and calls `make test`.
+CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing, calls `make test` and then prints the open list with `make pending`.
 
 ## Using the library
 
