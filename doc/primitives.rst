@@ -80,6 +80,11 @@ pass for a guard ring, and the ring check could then no longer see an open ring.
 Every unit is its own instance in the netlist, with ``Nx=1 le=0.9u we=0.07u`` and no ``m``, so that
 each unit draws its own mismatch in simulation.
 
+The outer tracks carry a little more capacitance than the inner ones. In the extraction of
+hbt_pair_u4 by the signoff run of 2026-12-20, the wiring capacitances summed on each port are
+5.98 fF on BA against 5.78 fF on BB, and 6.15 fF on CB against 5.92 fF on CA. The difference of
+0.2 fF at the bases is 0.13 % of the 150 fF photodiode.
+
 The collector tracks are 0.4 um wide. Metal3 is rated for 2 mA/um at 105 C, so a collector track
 carries at most 0.8 mA. That is enough for four units a side at 0.15 mA each.
 
