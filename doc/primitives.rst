@@ -85,7 +85,8 @@ hbt_pair_u4 by the signoff run of 2026-12-20, the wiring capacitances summed on 
 5.98 fF on BA against 5.78 fF on BB, and 6.15 fF on CB against 5.92 fF on CA. The difference of
 0.2 fF at the bases is 0.13 % of the 150 fF photodiode.
 
-The collector tracks are 0.4 um wide. Metal3 is rated for 2 mA/um at 105 C, so a collector track
+The collector tracks are 0.4 um wide. The kit's process specification (section 2.15, Maximum
+Current Densities) rates Metal3 wider than 0.3 um for 2 mA/um at 105 C, so a collector track
 carries at most 0.8 mA. That is enough for four units a side at 0.15 mA each.
 
 .. list-table:: The release 0.1 sweep, from ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20

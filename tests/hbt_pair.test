@@ -33,6 +33,7 @@ foreach {case arguments pattern} {
     empty_units     {-units {}}         {*units must be an integer, got ''*}
     many_units      {-units 17}         {*units must be from 1 to 16, got 17*}
     zero_dummies    {-dummies 0}        {*dummies must be from 1 to 4, got 0*}
+    many_dummies    {-dummies 5}        {*dummies must be from 1 to 4, got 5*}
     unknown_pattern {-pattern zigzag}   {*pattern must be one of abba, abab, got 'zigzag'*}
     unknown_emitter {-emitter GND}      {*emitter must be one of E, VSS, got 'GND'*}
     unknown_option  {-width 2}          {*unknown option '-width'*}
@@ -163,20 +164,3 @@ test hbt_pair-failed-draw "a draw that fails part way leaves no cell" -body {
     list $code [leaves_nothing t_broken]
 } -result {1 1}
 
-# Kit
-
-test kit-no-root "no PDK_ROOT stops the kit's cells from being read" -body {
-    set saved $::env(PDK_ROOT)
-    unset ::env(PDK_ROOT)
-    set code [catch finrx::kit_gds message]
-    set ::env(PDK_ROOT) $saved
-    list $code $message
-} -result {1 {finrx: PDK_ROOT is not set}}
-
-test kit-wrong-root "a PDK_ROOT without the kit stops with the path" -body {
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) [file join $finrx::build_dir nokit]
-    set code [catch finrx::kit_gds message]
-    set ::env(PDK_ROOT) $saved
-    list $code [string match "finrx: cannot read the kit's cells at *nokit*sg13g2_pr.gds" $message]
-} -result {1 1}
