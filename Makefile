@@ -16,7 +16,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests signoff pending clean
+.PHONY: all test own-tests check signoff pending clean
 
 all: build/cells.done
 
@@ -29,11 +29,16 @@ build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
 	@grep -q '^build: done' build/build.log || { echo "make: the build did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests signoff
+test: own-tests check signoff
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
 	@grep -q -E '^tests: [1-9][0-9]* passed, 0 failed' build/tests.log || { echo "make: the tests did not all pass"; exit 1; }
+
+# Drawn order and wire currents of every built cell
+check: all
+	$(MAGIC_BATCH) scripts/check.tcl </dev/null 2>&1 | tee build/check.log | grep -E '^(check|wires):'
+	@grep -q -E '^check: 0 problems in [1-9]' build/check.log || { echo "make: the checks of the built cells failed"; exit 1; }
 
 # Run every configuration, then fail if any of them failed
 signoff: all

@@ -4,8 +4,9 @@ Design review
 Rows 1 to 8 are the findings of the design review of the plan. That review read the plan against
 the requirements and the locked specification, and backed its numbers with short ngspice runs on a
 schematic of the starting circuit. Row 9 comes from a second reading of the plan, in which nothing
-was simulated. The last column names the run or test that has covered each row so far, or says that
-none has and which part will run it.
+was simulated. Rows 10 to 15 come from a layout review of hbt_pair at commit 394cb2b, which read the
+primitive and probed it in scratch copies. The last column names the run or test that has covered
+each row so far, or says that none has and which part will run it.
 
 .. list-table::
    :header-rows: 1
@@ -86,3 +87,77 @@ none has and which part will run it.
        locked limits, and add ss at -40 C and 1.425 V with the resistors at wcs to the crossings.
      - Not run yet. The rule stands in the row release-0.2:crossings of signoff/pending, and the
        crossings study will run it.
+   * - 10
+     - The emitters of hbt_pair_u4_vss reached VSS only through the two dummies' Metal1 columns
+       (0.7 um) and the 0.4 um Metal1 tap strap, with the one VSS pin at the left end. The left
+       column carried 1.02 mA of the 1.20 mA against its rating of 0.70 mA (process
+       specification, section 2.15).
+     - high
+     - A Metal2 emitter return, 1.555 um wide, with a pin at each end and rated for the whole
+       emitter current at either end alone. On VSS the dummies sit on it, and the tap strap meets
+       it at one Via1 in the middle of the row, so that the strap is a branch with no through
+       path. ``make check`` solves the currents of the drawn wiring of every built pair and holds
+       each section and cut against section 2.15.
+     - ``make check`` of 2026-12-20: in hbt_pair_u4_vss each return pin carries 0.602 mA with both
+       tied and 1.204 mA of 3.11 mA alone, and no Metal1 section carries more than 0.066 mA.
+       The tests ``wires-limit-*``, ``wires-worst-*``, ``wires-hand-*`` and
+       ``hbt_pair-bound-*``. The fault tap_return of signoff/primitives.toml, which restores the
+       old return, is caught by ``make check`` (0.973 mA in a 0.7 um Metal1 column).
+   * - 11
+     - The 0.4 um Metal3 collector tracks are rated for 0.80 mA, which six or more units a side at
+       0.15 mA exceed, while ``-units`` accepted up to 16.
+     - medium
+     - The option ``-unit_current`` (at most 0.4 mA, one Via1 and one Via2 cut a stub). Collector
+       tracks widen to the next 10 nm above the width that carries a side's current, crossing
+       jogs get enough Via2 cuts, and a call whose emitter current exceeds the 3.11 mA of the
+       return is refused.
+     - Tests ``hbt_pair-param-over_via``, ``-over_return`` and ``-over_return_16``, just past
+       each bound, ``hbt_pair-sizes-*``, and ``hbt_pair-bound-*``, in which ten units a side at
+       0.15 mA, sixteen at 0.096 mA and one at 0.4 mA are drawn and pass the wire check at 0.987
+       to 1.000 of a rating. The sweep cells hbt_pair_u10 and hbt_pair_u16, at the bounds, pass
+       drc, lvs and pex in ``signoff run signoff/primitives.toml`` of 2026-12-20.
+   * - 12
+     - Nothing checked that the drawn row is interdigitated. Stubs wired AAAABBBB left every test
+       passing and LVS clean, because netgen merges the parallel units of each side.
+     - high
+     - ``make check`` reads the order from the drawn wiring, following each unit's collector and
+       base to the port that they reach, and compares it with the call and the reference
+       netlist. For ``abba`` with an even number of units a side it holds equal centroids of A and
+       B.
+     - Tests ``hbt_pair-drawn-*`` on seven configurations, one unit rewired to the other side
+       (fails) and one with its collector and base on different sides (stops). The fault
+       swapped_order of signoff/primitives.toml is caught by ``make check``.
+   * - 13
+     - The pair offset bench is an operating point, and the extraction carries no wire resistance,
+       so removing every wiring capacitor left its figures unchanged. The user guide said that it
+       was measured on the extracted cells as if the layout were judged.
+     - medium
+     - The user guide says that the bench measures the device mismatch of the drawn units, and
+       that the wiring is judged by the wire check of row 10.
+     - The offsets of ``signoff run signoff/primitives.toml`` of 2026-12-20 equal those before the
+       wiring was redrawn (5.83, 8.06, 11.76 and 16.55 mV). The wire check gives a 0.05 mV
+       difference between the mean emitter drops of the sides of hbt_pair_u4_vss.
+   * - 14
+     - Sides A and B did not see the same wiring. hbt_pair_u4_vss had 3.59 fF base to VSS on A
+       against 2.84 fF on B, and 0.547 fF from BB to CA with nothing from BA to CB, so the active
+       output coupled into the dummy input only.
+     - low
+     - Each pair of tracks crosses twice, about a quarter of the units from each end, and the tracks
+       reach as far beyond the crossings as half the distance between them. Each net runs on the
+       inner track for half its length and jogs once.
+     - ``signoff run signoff/primitives.toml`` of 2026-12-20: in hbt_pair_u4_vss, 3.678 and
+       3.604 fF base to VSS, 3.921 and 3.868 fF collector to VSS, 0.304 fF from BB to CA and
+       from BA to CB. One unit a side keeps a difference (0.602 and 0.496 fF base to VSS), because
+       both crossings share its one gap. No test holds these figures, and the supply probe of the
+       review was not run again.
+   * - 15
+     - Magic printed CIF errors on layer PSD while writing every pair (13 to 37 a cell), and the
+       build went on without reading them.
+     - low
+     - The entries come from Magic regenerating pSD with its own rules over the read-only kit
+       cells, whose own pSD is written as drawn. The user guide explains them. The build reads
+       Magic's feedback after each GDS write and stops on any entry other than a PSD disagreement
+       inside the outline of a kit unit.
+     - The build of every cell (13, 21, 37 and 37 entries, all explained), and the tests ``cif-*``,
+       in which entries outside a unit, above it, across a 5 nm gap between units, on another
+       layer or of another cell are found unexplained.

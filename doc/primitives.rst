@@ -4,8 +4,8 @@ Primitives
 Every primitive is a procedure of the Tcl package ``finrx``. You call it inside Magic, started with
 the kit's ``ihp-sg13g2.magicrc``, with a cell name and options. It draws the cell, labels its ports
 on metal in the top cell and writes ``build/gds/CELL.gds`` and ``build/netlist/CELL.spice``. The
-netlist uses the kit's subcircuit names and sizes, so signoff can compare it with the layout.
-``finrx::build_dir`` sets the build folder.
+netlist uses the kit's subcircuit names and sizes, so signoff can compare it with the layout, and
+its second line records the call that drew the cell. ``finrx::build_dir`` sets the build folder.
 
 A call with a bad option stops with an error that names the option, before anything is drawn. A
 draw that fails part way removes its cell again, so a failed call never leaves a partial cell in
@@ -20,7 +20,7 @@ generator is not used, because the kit's DRC deck refuses its GDS.
 
 .. code-block:: tcl
 
-   finrx::hbt_pair tia_pair -units 4 -emitter VSS
+   finrx::hbt_pair tia_pair -units 4 -emitter VSS -unit_current 0.15
 
 .. list-table:: Options
    :header-rows: 1
@@ -46,6 +46,10 @@ generator is not used, because the kit's DRC deck refuses its GDS.
      - ``E``, ``VSS``
      - ``E``
      - Net of the common emitter. ``VSS`` ties it to VSS inside the cell and drops the E port.
+   * - ``-unit_current``
+     - above 0, at most 0.4
+     - 0.15
+     - Collector current of one unit in mA, for which the wiring is sized
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -55,39 +59,204 @@ generator is not used, because the kit's DRC deck refuses its GDS.
      - Description
    * - CA, CB
      - Metal3
-     - Collectors of side A and side B
+     - Collectors of side A and side B, at the left end of their tracks
    * - BA, BB
      - Metal3
-     - Bases of side A and side B
+     - Bases of side A and side B, at the left end of their tracks
    * - E
      - Metal2
-     - Common emitter of both sides (not present with ``-emitter VSS``)
+     - Common emitter, one pin at each end of the emitter return (not present with
+       ``-emitter VSS``)
    * - VSS
-     - Metal1
-     - Dummies and substrate
+     - Metal1 or Metal2
+     - Dummies and substrate. With ``-emitter VSS`` it is the emitter return, one pin at each end
+       on Metal2. Otherwise it is one pin on the Metal1 tap strap at the left end.
+
+Layout
+~~~~~~
 
 Neighbouring units are placed 5.8 um apart, at which the kit cells share the bars of their p+
 substrate loops. The collector and base of each unit are taken by Metal2 stubs to four Metal3
-tracks that run over the units, collectors above the emitters and bases below. Side A has the
-inner collector track and the outer base track, and side B the reverse, so that both sides see the
-same wiring. The emitters are joined by a Metal2 strap through the middle of the row.
+tracks that run over the units, collectors above the emitters and bases below. Each pair of tracks
+crosses twice, in the gaps about a quarter of the units from each end. Between the crossings side B has
+the inner collector track and side A the inner base track, and outside them the reverse. The tracks
+reach as far beyond the crossings as half the distance between them, so each net runs on the inner
+track for exactly half its length. At each crossing the net on the outer track stays on Metal3 and
+the net on the inner track jogs under it on Metal2, so that every net jogs once.
 
-The dummies have collector, base and emitter joined to a Metal1 VSS strap along the top of the row.
-Under that strap the top bar of the substrate loops is contacted, which ties the substrate to VSS
-beside every unit. Only the top bar is contacted. Contacted closed loops around the units would
-pass for a guard ring, and the ring check could then no longer see an open ring.
+The emitters are joined by a Metal2 strap through the middle of the row, 1.555 um wide, which
+reaches a pin at each end. You can tie either end or both. With ``-emitter VSS`` the dummies sit on
+this strap, and the Metal1 tap strap meets it at a single Via1 in the middle of the row. The tap
+strap is then a branch with no through path, and carries none of the emitter current whichever
+end you tie. With ``-emitter E`` the dummies are tied to the tap strap by Metal1 columns.
+
+The top bar of the substrate loops is contacted under the Metal1 tap strap, which ties the
+substrate to VSS beside every unit. Only the top bar is contacted. Contacted closed loops around the
+units would pass for a guard ring, and the ring check could then no longer see an open ring.
 
 Every unit is its own instance in the netlist, with ``Nx=1 le=0.9u we=0.07u`` and no ``m``, so that
 each unit draws its own mismatch in simulation.
 
-The outer tracks carry a little more capacitance than the inner ones. In the extraction of
-hbt_pair_u4 by the signoff run of 2026-12-20, the wiring capacitances summed on each port are
-5.98 fF on BA against 5.78 fF on BB, and 6.15 fF on CB against 5.92 fF on CA. The difference of
-0.2 fF at the bases is 0.13 % of the 150 fF photodiode.
+Current ratings
+~~~~~~~~~~~~~~~
 
-The collector tracks are 0.4 um wide. The kit's process specification (section 2.15, Maximum
-Current Densities) rates Metal3 wider than 0.3 um for 2 mA/um at 105 C, so a collector track
-carries at most 0.8 mA. That is enough for four units a side at 0.15 mA each.
+The wiring is sized for the unit current against the kit's process specification (section 2.15,
+Maximum Current Densities, 11 years at 105 C). Wires of Metal2 and Metal3 carry 2 mA/um above
+0.3 um and 0.6 mA below, Metal1 1 mA/um above 0.36 um and 0.36 mA below, and each Via1 or Via2 cut
+0.4 mA. Base currents are taken at the least current gain of npn13G2, 300 (section 3.1).
+
+.. list-table:: Sizing rules
+   :header-rows: 1
+
+   * - Wire
+     - Carries
+     - Rule
+   * - Stubs, one Via1 and one Via2 cut each
+     - one unit's collector current
+     - ``-unit_current`` at most 0.4 mA
+   * - Collector tracks
+     - a side's collector current, at the port
+     - 0.4 um, or the next 10 nm above the width that carries it
+   * - Crossing jogs on Metal2
+     - the current of the units beyond the crossing
+     - as wide as the track, with enough Via2 cuts in a row at each end
+   * - Emitter return
+     - every emitter current, at either end alone
+     - a call that exceeds 3.11 mA is refused
+
+At 0.15 mA a unit, the emitter return takes at most 10 units a side. Sixteen units a side need
+0.096 mA a unit or less. hbt_pair_u10 and hbt_pair_u16 of the sweep are drawn at these bounds.
+
+Signoff extracts no wire resistance for the pair and judges no current density. ``make check``
+therefore reads every built pair back from its GDS and solves the currents in its drawn wiring.
+The Metal1 to Metal3 shapes and the Via1 and Via2 cuts are rasterised on the distinct edges of the
+shapes, with the typical sheet resistances of section 2.13 and 9 Ohm a cut (section 2.14). Every active unit
+draws its collector and base current and returns its emitter current at its kit terminals, and
+ngspice solves the network with all ports tied, then with each port of a net that has two ports
+alone. Every cross-section of every wire and every cut is held against its rating. The same check
+runs in the tests on cells at the bounds of the sizing rules above, which reach 0.987 to 1.000 of a
+rating. In the widest pairs the emitter return alone carries 0.968 and 0.991 of its rating.
+
+.. list-table:: Largest load of each layer, from ``make check`` of 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Metal1
+     - Metal2
+     - Metal3
+     - Via1 cut
+     - Via2 cut
+   * - hbt_pair_u1
+     - 0.066 of 0.36 mA
+     - 0.150 of 0.60 mA
+     - 0.150 of 0.80 mA
+     - 0.150 of 0.40 mA
+     - 0.150 of 0.40 mA
+   * - hbt_pair_u4_vss
+     - 0.066 of 0.36 mA
+     - 0.450 of 0.80 mA
+     - 0.600 of 0.80 mA
+     - 0.150 of 0.40 mA
+     - 0.225 of 0.40 mA
+   * - hbt_pair_u10
+     - 0.066 of 0.36 mA
+     - 3.010 of 3.11 mA
+     - 1.500 of 1.52 mA
+     - 0.150 of 0.40 mA
+     - 0.352 of 0.40 mA
+   * - hbt_pair_u16, 0.096 mA a unit
+     - 0.042 of 0.36 mA
+     - 3.082 of 3.11 mA
+     - 1.536 of 1.54 mA
+     - 0.096 of 0.40 mA
+     - 0.386 of 0.40 mA
+
+In hbt_pair_u4_vss each return pin carries 0.602 mA with both tied, and 1.204 mA of its 3.11 mA
+rating alone. No Metal1 section carries more than 0.066 mA, which is found on the 0.24 um collector
+bar of a kit unit, so the tap strap carries less than that.
+
+The same run gives the IR drop. The collector tracks drop up to 9.9 mV to the farthest unit of
+hbt_pair_u4, which shifts the output a little and leaves the pair's balance alone. The emitters of
+hbt_pair_u4_vss sit 0.614 mV (side A) and 0.663 mV (side B) above the return pins on average, so the
+wiring adds 0.05 mV to the pair's input offset.
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The tables below give the wiring capacitances that signoff extracted for each side, from
+``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20. The coupling between the
+sides is equal in both directions, as is each net's coupling to the emitter. The capacitance to VSS
+differs by 2 to 3 % between the sides of the four-unit pairs. The tracks cross over different
+numbers of the substrate loops' vertical bars, which is part of that difference.
+
+.. list-table:: hbt_pair_u4_vss, in fF
+   :header-rows: 1
+
+   * - Capacitance
+     - Side A
+     - Side B
+   * - Base to VSS
+     - 3.678
+     - 3.604
+   * - Collector to VSS
+     - 3.921
+     - 3.868
+   * - Base to the other side's collector
+     - 0.304 (BA to CB)
+     - 0.304 (BB to CA)
+   * - Base to own collector
+     - 0.077
+     - 0.077
+   * - Base to base, collector to collector
+     - 3.064, 3.074
+     - 3.064, 3.074
+
+.. list-table:: hbt_pair_u4, in fF
+   :header-rows: 1
+
+   * - Capacitance
+     - Side A
+     - Side B
+   * - Base to VSS
+     - 2.274
+     - 2.200
+   * - Base to E
+     - 1.403
+     - 1.403
+   * - Collector to VSS
+     - 2.490
+     - 2.439
+   * - Collector to E
+     - 1.416
+     - 1.416
+   * - Base to the other side's collector
+     - 0.304
+     - 0.304
+
+One unit a side has a single gap for both crossings, so side A keeps the short collector stub and
+the long base stub, and side B the reverse. In hbt_pair_u1 the base of side A has 0.602 fF to VSS
+against 0.496 fF on side B, and the collector 0.571 fF against 0.604 fF.
+
+Checks of the drawn cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS merges the parallel units of each side, so it cannot tell an interdigitated row from one wired
+side after side. ``make check`` reads the order back from the drawn wiring. It follows each unit's
+collector and base through Metal1 to Metal3 and the cuts to the port that they reach, and compares
+the order with the call that drew the cell and with the reference netlist. For ``abba`` with an
+even number of units a side it also holds the centroids of the A and B units equal. A unit whose
+collector and base reach different sides stops the check.
+
+Magic reports CIF errors on layer PSD while it writes each pair (13 for hbt_pair_u1, 21 for
+hbt_pair_u2 and 37 for the four-unit pairs). Each one lies inside the outline of a kit unit, along
+the shared substrate-loop bars and along the contacted top bar. Magic regenerates pSD from the
+cell's paint with its own rules (0.03 um around p+ tap outside a transistor's halo), and these
+differ from the pSD that the kit draws 0.2 um around its loop. The read-only kit cells are written
+as drawn, so the GDS holds the kit's pSD and the parent's own, and the kit's DRC deck passes it. The
+build stops on any other CIF entry, or on one of these outside the kit units.
+
+Pair offset
+~~~~~~~~~~~
 
 .. list-table:: The release 0.1 sweep, from ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20
    :header-rows: 1
@@ -100,28 +269,40 @@ carries at most 0.8 mA. That is enough for four units a side at 0.15 mA each.
    * - hbt_pair_u1
      - 1
      - 171.35
-     - 4.68
+     - 6.91
      - 16.55
    * - hbt_pair_u2
      - 2
      - 253.83
-     - 10.78
+     - 14.27
      - 11.76
    * - hbt_pair_u4
      - 4
      - 418.78
-     - 22.98
+     - 26.63
      - 5.83
    * - hbt_pair_u4_vss
      - 4, emitters on VSS
      - 418.78
-     - 18.48
+     - 21.97
      - 8.06
+   * - hbt_pair_u10
+     - 10
+     - 918.77
+     - 66.81
+     - not run
+   * - hbt_pair_u16
+     - 16, at 0.096 mA a unit
+     - 1420.40
+     - 105.45
+     - not run
 
-The input offset is measured by ``benches/hbt_pair.sp`` on the extracted cells at the typical corner.
-Each side is diode-connected and fed 0.15 mA a unit, and the offset is the difference of the two
-base voltages. The base difference reaches the TIA's outputs one for one, so the TIA's offset bound
-of 15 mV binds the four-unit pair alone. One unit a side misses it, and two units a side meet it
-with little margin, which is why the TIA uses four. hbt_pair_u4 and hbt_pair_u4_vss are the same
-circuit with independent mismatch draws, and their difference shows the spread of a 30-sample
-estimate.
+The input offset is measured by ``benches/hbt_pair.sp``, an operating point of the extracted cells
+at the typical corner, for the sizes that the TIA can use. Each side is diode-connected and fed 0.15 mA a unit, and the offset is the
+difference of the two base voltages. The extraction carries the wiring as capacitance only, which
+an operating point does not see, so the figure is the device mismatch of the drawn units. The wiring
+is judged by the wire check above, whose emitter drop adds 0.05 mV. The base difference reaches the
+TIA's outputs one for one, so the TIA's offset bound of 15 mV binds the four-unit pair alone. One
+unit a side misses it, and two units a side meet it with little margin, which is why the TIA uses
+four. hbt_pair_u4 and hbt_pair_u4_vss are the same circuit with independent mismatch draws, and
+their difference shows the spread of a 30-sample estimate.

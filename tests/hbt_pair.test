@@ -38,6 +38,12 @@ foreach {case arguments pattern} {
     unknown_emitter {-emitter GND}      {*emitter must be one of E, VSS, got 'GND'*}
     unknown_option  {-width 2}          {*unknown option '-width'*}
     odd_options     {-units}            {*options come in pairs*}
+    zero_current    {-unit_current 0}   {*unit_current must be above 0 and at most 0.4, got 0*}
+    negative_current {-unit_current -0.1} {*unit_current must be above 0 and at most 0.4, got -0.1*}
+    word_current    {-unit_current high} {*unit_current must be a number, got 'high'*}
+    over_via        {-unit_current 0.401 -units 1} {*unit_current must be above 0 and at most 0.4, got 0.401*}
+    over_return     {-units 11}         {*emitter return would carry 3.311 mA at one end, above the 3.110 mA*}
+    over_return_16  {-units 16 -unit_current 0.097} {*emitter return would carry 3.114 mA at one end*}
 } {
     test hbt_pair-param-$case "hbt_pair refuses $arguments" -body {
         list [catch {finrx::hbt_pair bad_$case {*}$arguments} message] \
@@ -157,10 +163,93 @@ test hbt_pair-redraw "drawing a cell again replaces it" -body {
 } -result 4
 
 test hbt_pair-failed-draw "a draw that fails part way leaves no cell" -body {
-    set saved $finrx::hbt::tracks
-    set finrx::hbt::tracks {CA 1.9}
+    set saved $finrx::hbt::tap_strap
+    set finrx::hbt::tap_strap {broken}
     set code [catch {finrx::hbt_pair t_broken -units 1} message]
-    set finrx::hbt::tracks $saved
+    set finrx::hbt::tap_strap $saved
     list $code [leaves_nothing t_broken]
 } -result {1 1}
 
+
+test hbt_pair-netlist-call "the netlist names the call that drew the cell" -body {
+    regexp -inline -line {^\* drawn with .*$} [netlist_of t_pair2]
+} -result {{* drawn with finrx::hbt_pair t_pair2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15}}
+
+# Sizes for the currents
+
+test hbt_pair-sizes-tia "four units a side at 0.15 mA keep the narrowest tracks" -body {
+    set sizes [finrx::hbt::sizes DABBAABBAD 0.15]
+    list [dict get $sizes collector_width] [format %.4f [dict get $sizes emitter]] \
+        [format %.2f [dict get $sizes crossing]] [dict get $sizes crossing_cuts]
+} -result {0.4 1.2040 0.45 2}
+
+# Ten units a side carry 1.5 mA at the port: 0.75 um carry exactly that, so the next 10 nm
+test hbt_pair-sizes-wide "ten units a side widen the collector tracks" -body {
+    set sizes [finrx::hbt::sizes D[finrx::hbt::order abba 10]D 0.15]
+    list [dict get $sizes collector_width] [dict get $sizes crossing_cuts]
+} -result {0.76 3}
+
+test hbt_pair-sizes-bound "ten units a side at 0.15 mA are drawn" -body {
+    finrx::hbt_pair t_pair10 -units 10
+    llength [instances_of t_pair10]
+} -result 22
+
+# Drawn cells read back
+
+proc drawn_check {name args} {
+    finrx::hbt_pair $name {*}$args
+    set call [lindex [regexp -inline -line {^\* drawn with (.*)$} [netlist_of $name]] 1]
+    finrx::hbt::check $name $call
+}
+
+foreach {case arguments order} {
+    u1      {-units 1}                  DABD
+    u2      {-units 2}                  DABBAD
+    u3      {-units 3}                  DABBAABD
+    u4      {-units 4}                  DABBAABBAD
+    u4_vss  {-units 4 -emitter VSS}     DABBAABBAD
+    abab    {-units 3 -pattern abab}    DABABABD
+    d2      {-units 2 -dummies 2}       DDABBADD
+} {
+    test hbt_pair-drawn-$case "the drawn wiring of $arguments passes its checks" -body {
+        set result [drawn_check t_drawn_$case {*}$arguments]
+        list [dict get $result drawn] [dict get $result problems] [dict get $result wires verdict]
+    } -result [list $order {} pass]
+}
+
+test hbt_pair-drawn-centroids "four units a side have equal drawn centroids" -body {
+    set result [drawn_check t_centroid -units 4 -emitter VSS]
+    format %.3f [expr {[dict get $result centroids A] - [dict get $result centroids B]}]
+} -result 0.000
+
+# Bounds of the sizing rule, drawn and held to the ratings
+foreach {case arguments} {
+    u10         {-units 10}
+    u10_vss     {-units 10 -emitter VSS}
+    u16         {-units 16 -unit_current 0.096}
+    u1_via      {-units 1 -unit_current 0.4}
+} {
+    test hbt_pair-bound-$case "$arguments, at the bound of the sizing rule, holds its ratings" -body {
+        set result [drawn_check t_bound_$case {*}$arguments]
+        list [dict get $result problems] [expr {[dict get $result wires worst ratio] > 0.95}]
+    } -result {{} 1}
+}
+
+# Wiring that differs from the netlist
+
+source [file join tests cases rewired_pair.tcl]
+
+test hbt_pair-drawn-swapped "a unit wired to the other side fails the order check" -body {
+    finrx::hbt_pair t_swapped -units 2
+    set call [lindex [regexp -inline -line {^\* drawn with (.*)$} [netlist_of t_swapped]] 1]
+    rewire_unit t_swapped 5.8 A B
+    set problems [dict get [finrx::hbt::check t_swapped $call] problems]
+    list [llength $problems] [lindex $problems 0]
+} -result {2 {drawn order DBBBAD differs from DABBAD of the call}}
+
+test hbt_pair-drawn-split "a unit with its collector and base on different sides stops the check" -body {
+    finrx::hbt_pair t_split -units 2
+    set call [lindex [regexp -inline -line {^\* drawn with (.*)$} [netlist_of t_split]] 1]
+    rewire_unit t_split 5.8 A B collector
+    list [catch {finrx::hbt::check t_split $call} message] $message
+} -result {1 {finrx: unit QA1 has its collector on 'CB' and its base on 'BA'}}

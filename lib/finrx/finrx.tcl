@@ -21,6 +21,17 @@ proc finrx::integer {name value min max} {
     return $value
 }
 
+# A real number above low and at most high
+proc finrx::real {name value low high} {
+    if {![string is double -strict $value]} {
+        error "finrx: $name must be a number, got '$value'"
+    }
+    if {$value <= $low || $value > $high} {
+        error "finrx: $name must be above $low and at most $high, got $value"
+    }
+    return $value
+}
+
 proc finrx::oneof {name value allowed} {
     if {$value ni $allowed} {
         error "finrx: $name must be one of [join $allowed {, }], got '$value'"
@@ -76,6 +87,34 @@ proc finrx::load_kit {} {
     set kit_loaded 1
 }
 
+# Current ratings of the kit's process specification, section 2.15 (11 years at 105 C).
+# A wire of width w carries density * max(w, narrow) mA, which gives the fixed rating
+# of the narrow lines, and a cut carries a fixed current.
+namespace eval finrx::rating {
+    variable wire {
+        metal1 {narrow 0.36 density 1.0}
+        metal2 {narrow 0.3 density 2.0}
+        metal3 {narrow 0.3 density 2.0}
+        metal4 {narrow 0.3 density 2.0}
+        metal5 {narrow 0.3 density 2.0}
+    }
+    variable cut {contact 0.3 via1 0.4 via2 0.4 via3 0.4 via4 0.4}
+
+    # Least current gain of npn13G2 (section 3.1), for the largest base current
+    variable beta_min 300
+}
+
+proc finrx::rating::wire {layer width} {
+    variable wire
+    set rule [dict get $wire $layer]
+    expr {[dict get $rule density] * max($width, [dict get $rule narrow])}
+}
+
+proc finrx::rating::cut {layer} {
+    variable cut
+    dict get $cut $layer
+}
+
 # Drawing
 
 proc finrx::rect {layer x1 y1 x2 y2} {
@@ -108,9 +147,10 @@ proc finrx::place {cell x y name} {
 
 # Cell lifetime
 
-# Draw a cell with the given script, and write its GDS and reference netlist.
-# A failed script leaves no cell behind, in Magic or in the build folder.
-proc finrx::draw {name script} {
+# Draw a cell with the given script, and write its GDS and reference netlist. The call that
+# drew it goes into the netlist, for the checks that read the built cell. A failed script
+# leaves no cell behind, in Magic or in the build folder.
+proc finrx::draw {name call script} {
     load_kit
     forget $name
     load $name -silent
@@ -119,7 +159,7 @@ proc finrx::draw {name script} {
         return -options $options $result
     }
     lassign $result ports instances
-    write $name $ports $instances
+    write $name $call $ports $instances
     return $name
 }
 
@@ -130,7 +170,7 @@ proc finrx::forget {name} {
     }
 }
 
-proc finrx::write {name ports instances} {
+proc finrx::write {name call ports instances} {
     variable build_dir
     set gds [file join $build_dir gds $name.gds]
     set netlist [file join $build_dir netlist $name.spice]
@@ -138,11 +178,17 @@ proc finrx::write {name ports instances} {
 
     load $name -silent
     select top cell
+    feedback clear
     gds write $gds.part
+    if {[catch {cif_entries $name} explained]} {
+        file delete $gds.part
+        error $explained
+    }
     file rename -force $gds.part $gds
 
     set out [open $netlist.part w]
     puts $out "* $name, reference netlist written by finrx [package present finrx]"
+    puts $out "* drawn with $call"
     puts $out ".subckt $name [join $ports]"
     foreach line $instances {
         puts $out $line
@@ -150,7 +196,95 @@ proc finrx::write {name ports instances} {
     puts $out ".ends $name"
     close $out
     file rename -force $netlist.part $netlist
-    puts "finrx: wrote $gds and $netlist"
+    puts "finrx: wrote $gds and $netlist, $explained explained CIF entries"
+}
+
+# Magic's CIF entries from writing a cell's GDS. Parent paint over a read-only kit npn13G2,
+# and neighbouring units that share their substrate loops, make Magic report PSD where it
+# regenerates the kit's pSD from the cell's paint (0.03 um around Activ) and finds the kit's
+# own, which reaches 0.2 um. The GDS keeps the kit's pSD as drawn, so these entries are
+# explained. Any other entry stops the build. Returns the number explained.
+proc finrx::cif_entries {name} {
+    variable build_dir
+    set file [file join $build_dir finrx_cif.txt]
+    file mkdir [file dirname $file]
+    feedback save $file
+    feedback clear
+    set in [open $file]
+    set text [read -nonewline $in]
+    close $in
+    file delete $file
+
+    set scale [cif scale out]
+    set uses [lmap use [kit_uses $name] {lindex $use 1}]
+    set entries {}
+    set last ""
+    foreach line [split $text \n] {
+        if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            set last [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
+        } elseif {[regexp {^feedback add "(.*)" \S+$} $line -> why] && $last ne ""} {
+            lappend entries [list $why $last]
+            set last ""
+        } else {
+            error "finrx: cannot read Magic's feedback line '$line' for $name"
+        }
+    }
+    set unexplained [unexplained_cif $name $entries $uses]
+    if {[llength $unexplained]} {
+        error "finrx: Magic reported [llength $unexplained] CIF errors in $name that are not\
+            explained, the first '[lindex $unexplained 0 0]' at [lindex $unexplained 0 1]"
+    }
+    return [llength $entries]
+}
+
+# Kit npn13G2 uses of a cell, each as its instance name, outline in um and orientation
+proc finrx::kit_uses {name} {
+    load $name -silent
+    select top cell
+    select area
+    set uses [lindex [what -list] 2]
+    select clear
+    set result {}
+    foreach use $uses {
+        lassign $use instance master
+        if {$master ne "npn13G2"} continue
+        select cell $instance
+        lappend result [list $instance [select bbox] [instance orientation]]
+        select clear
+    }
+    load $name -silent
+    return $result
+}
+
+# Entries that are not PSD disagreements of the cell inside the outlines of its kit units.
+# An entry is inside when the outlines that span its height cover its width.
+proc finrx::unexplained_cif {name entries outlines} {
+    set expected "CIF error in cell $name, layer PSD: parent and child disagree on CIF"
+    set result {}
+    foreach entry $entries {
+        lassign $entry why rect
+        lassign $rect x1 y1 x2 y2
+        set spans {}
+        foreach outline $outlines {
+            lassign $outline ox1 oy1 ox2 oy2
+            if {$oy1 <= $y1 + 1e-6 && $oy2 >= $y2 - 1e-6} {
+                lappend spans [list $ox1 $ox2]
+            }
+        }
+        set reach $x1
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span from to
+            if {$from <= $reach + 1e-6} {
+                set reach [expr {max($reach, $to)}]
+            }
+        }
+        if {$why ne $expected || $reach < $x2 - 1e-6} {
+            lappend result $entry
+        }
+    }
+    return $result
 }
 
 source [file join $finrx::here hbt_pair.tcl]
+source [file join $finrx::here drawn.tcl]
+source [file join $finrx::here wires.tcl]

@@ -1,0 +1,314 @@
+# Reading a drawn cell back: shapes, kit units and their nets
+
+namespace eval finrx::drawn {
+    # CIF layers that can be read, and the metal layers of the connectivity
+    variable readable {MET1 MET2 MET3 VIA1 VIA2 CONT EMITTER}
+    variable metals {MET1 metal1 MET2 metal2 MET3 metal3}
+    variable vias {VIA1 {MET1 MET2 via1} VIA2 {MET2 MET3 via2}}
+    variable terminals {}
+}
+
+proc finrx::drawn::require {cell} {
+    if {$cell eq "" || [cellname list exists $cell] eq "0"} {
+        error "finrx: no cell '$cell' is loaded"
+    }
+}
+
+# Rectangles of one CIF layer of a cell, flattened, in um
+proc finrx::drawn::boxes {cell layer} {
+    variable readable
+    if {$layer ni $readable} {
+        error "finrx: cannot read layer '$layer', expected one of [join $readable {, }]"
+    }
+    require $cell
+    load $cell -silent
+    select top cell
+    feedback clear
+    cif see $layer
+    set file [file join $finrx::build_dir finrx_feedback.txt]
+    file mkdir [file dirname $file]
+    feedback save $file
+    feedback clear
+    select clear
+
+    set scale [cif scale out]
+    set in [open $file]
+    set lines [split [read -nonewline $in] \n]
+    close $in
+    file delete $file
+
+    set result {}
+    foreach line $lines {
+        if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend result [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $scale * 10000) / 10000.0}}]
+        } elseif {![regexp {^feedback add } $line]} {
+            error "finrx: cannot read the feedback line '$line'"
+        }
+    }
+    return $result
+}
+
+# Terminal areas of the kit's npn13G2 around its origin: contact rows of C and B, emitter window
+proc finrx::drawn::kit_terminals {} {
+    variable terminals
+    if {[dict size $terminals]} {
+        return $terminals
+    }
+    if {[cellname list exists npn13G2] eq "0"} {
+        error "finrx: the kit's npn13G2 is not loaded"
+    }
+    set found {}
+    foreach rect [boxes npn13G2 CONT] {
+        lassign $rect x1 y1 x2 y2
+        dict lappend found [expr {$y1 > 0 ? "C" : "B"}] $rect
+    }
+    dict set found E [boxes npn13G2 EMITTER]
+    foreach terminal {C B E} {
+        if {![dict exists $found $terminal] || [llength [dict get $found $terminal]] != 1} {
+            error "finrx: cannot find terminal $terminal of the kit's npn13G2"
+        }
+        dict set terminals $terminal [lindex [dict get $found $terminal] 0]
+    }
+    return $terminals
+}
+
+# Kit npn13G2 uses of a cell, as {name x y}, sorted along x. Only uses in the kit's own
+# orientation are read.
+proc finrx::drawn::units {cell} {
+    require $cell
+    load npn13G2 -silent
+    select top cell
+    lassign [box values] kx1 ky1
+
+    set result {}
+    foreach use [finrx::kit_uses $cell] {
+        lassign $use name outline orientation
+        if {$orientation ne "0"} {
+            error "finrx: npn13G2 use $name is placed turned ($orientation), which the reader does not take"
+        }
+        lassign $outline x1 y1
+        lappend result [list $name [expr {$x1 - $kx1}] [expr {$y1 - $ky1}]]
+    }
+    return [lsort -real -index 1 $result]
+}
+
+# Raster of the metal layers on the compressed coordinates of their edges, with the nets that
+# Via1 and Via2 join, the ports on them and the terminals of every kit unit
+proc finrx::drawn::model {cell} {
+    variable metals
+    variable vias
+
+    set shapes {}
+    foreach layer [concat [dict keys $metals] [dict keys $vias]] {
+        dict set shapes $layer [boxes $cell $layer]
+    }
+    set units [units $cell]
+    set kit [kit_terminals]
+    set labels [labels $cell]
+
+    # Compressed coordinates, from every shape and every terminal area
+    set xs {}
+    set ys {}
+    dict for {layer rects} $shapes {
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
+        }
+    }
+    foreach label $labels {
+        lassign [lindex $label 2] x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    foreach unit $units {
+        lassign $unit name ux uy
+        dict for {terminal rect} $kit {
+            lassign $rect x1 y1 x2 y2
+            lappend xs [expr {$ux + $x1}] [expr {$ux + $x2}]
+            lappend ys [expr {$uy + $y1}] [expr {$uy + $y2}]
+        }
+    }
+    set xs [lsort -real -unique [lmap value $xs {format %.4f $value}]]
+    set ys [lsort -real -unique [lmap value $ys {format %.4f $value}]]
+    set model [dict create cell $cell xs $xs ys $ys nx [expr {[llength $xs] - 1}] \
+        ny [expr {[llength $ys] - 1}] units $units kit $kit shapes $shapes]
+
+    # Covered cells of each metal
+    set covered {}
+    foreach layer [dict keys $metals] {
+        foreach rect [dict get $shapes $layer] {
+            foreach cell_index [cells $model $rect] {
+                dict set covered $layer,$cell_index 1
+            }
+        }
+    }
+    dict set model covered $covered
+
+    # Nets: union of neighbouring covered cells, and of both metals under a via cut
+    variable parent
+    array unset parent
+    dict for {key one} $covered {
+        set parent($key) $key
+    }
+    set nx [dict get $model nx]
+    dict for {key one} $covered {
+        lassign [split $key ,] layer index
+        set i [expr {$index % $nx}]
+        if {$i + 1 < $nx && [dict exists $covered $layer,[expr {$index + 1}]]} {
+            join_nets $key $layer,[expr {$index + 1}]
+        }
+        if {[dict exists $covered $layer,[expr {$index + $nx}]]} {
+            join_nets $key $layer,[expr {$index + $nx}]
+        }
+    }
+    dict for {via rule} $vias {
+        lassign $rule lower upper
+        foreach rect [dict get $shapes $via] {
+            foreach index [cells $model $rect] {
+                if {[dict exists $covered $lower,$index] && [dict exists $covered $upper,$index]} {
+                    join_nets $lower,$index $upper,$index
+                }
+            }
+        }
+    }
+    set nets {}
+    dict for {key one} $covered {
+        dict set nets $key [root $key]
+    }
+    dict set model nets $nets
+
+    # Ports: each label of the top cell names the net under it
+    set ports {}
+    foreach label $labels {
+        lassign $label name layer rect
+        set inside [cells $model $rect]
+        if {![llength $inside] || ![dict exists $covered $layer,[lindex $inside 0]]} {
+            error "finrx: label $name at $rect has no [dict get $metals $layer] under it"
+        }
+        lappend ports [dict create name $name layer $layer rect $rect cells $inside \
+            net [dict get $nets $layer,[lindex $inside 0]]]
+    }
+    dict set model ports $ports
+    return $model
+}
+
+proc finrx::drawn::join_nets {a b} {
+    variable parent
+    set a [root $a]
+    set b [root $b]
+    if {$a ne $b} {
+        set parent($a) $b
+    }
+}
+
+proc finrx::drawn::root {key} {
+    variable parent
+    set path {}
+    while {$parent($key) ne $key} {
+        lappend path $key
+        set key $parent($key)
+    }
+    foreach step $path {
+        set parent($step) $key
+    }
+    return $key
+}
+
+# Raster cells inside a rectangle, as j * nx + i
+proc finrx::drawn::cells {model rect} {
+    lassign $rect x1 y1 x2 y2
+    set xs [dict get $model xs]
+    set ys [dict get $model ys]
+    set nx [dict get $model nx]
+    set i1 [lsearch -sorted -real $xs [format %.4f $x1]]
+    set i2 [lsearch -sorted -real $xs [format %.4f $x2]]
+    set j1 [lsearch -sorted -real $ys [format %.4f $y1]]
+    set j2 [lsearch -sorted -real $ys [format %.4f $y2]]
+    if {$i1 < 0 || $i2 < 0 || $j1 < 0 || $j2 < 0} {
+        error "finrx: rectangle $rect is not on the raster"
+    }
+    set result {}
+    for {set j $j1} {$j < $j2} {incr j} {
+        for {set i $i1} {$i < $i2} {incr i} {
+            lappend result [expr {$j * $nx + $i}]
+        }
+    }
+    return $result
+}
+
+# Labels of the top cell on metal, as {name layer rect}. Magic returns each selected label
+# twice from setlabel, which is checked rather than assumed.
+proc finrx::drawn::labels {cell} {
+    variable metals
+    require $cell
+    load $cell -silent
+    select top cell
+    select area labels
+    set texts [setlabel text]
+    set rects [setlabel box]
+    set layers [setlabel layer]
+    select clear
+
+    set count [llength $layers]
+    if {[llength $texts] != 2 * $count || [llength $rects] != 2 * $count} {
+        error "finrx: cannot read the labels of $cell: $count layers, [llength $texts] texts"
+    }
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set name [lindex $texts [expr {2 * $k}]]
+        set rect [lindex $rects [expr {2 * $k}]]
+        if {$name ne [lindex $texts [expr {2 * $k + 1}]] || $rect ne [lindex $rects [expr {2 * $k + 1}]]} {
+            error "finrx: cannot read the labels of $cell: unpaired label $name"
+        }
+        set cif [lsearch -inline [dict keys $metals] [string map {metal MET} [lindex $layers $k]]]
+        if {$cif eq ""} {
+            error "finrx: label $name of $cell is on [lindex $layers $k], not on Metal1 to Metal3"
+        }
+        lappend result [list $name $cif $rect]
+    }
+    return $result
+}
+
+# Net of a terminal of a unit: the Metal1 net over the centre of its kit terminal area
+proc finrx::drawn::terminal_net {model unit terminal} {
+    lassign $unit name ux uy
+    lassign [dict get $model kit $terminal] x1 y1 x2 y2
+    set rect [list [expr {$ux + $x1}] [expr {$uy + $y1}] [expr {$ux + $x2}] [expr {$uy + $y2}]]
+    foreach index [cells $model $rect] {
+        if {[dict exists $model nets MET1,$index]} {
+            return [dict get $model nets MET1,$index]
+        }
+    }
+    error "finrx: terminal $terminal of unit $name has no Metal1 over it"
+}
+
+# Port names on a net, sorted
+proc finrx::drawn::port_names {model net} {
+    set names {}
+    foreach port [dict get $model ports] {
+        if {[dict get $port net] eq $net} {
+            lappend names [dict get $port name]
+        }
+    }
+    lsort -unique $names
+}
+
+# Drawn order of an hbt_pair row: A, B or D for each unit along x, read from the ports that
+# its collector and base reach. A unit whose collector and base reach different sides stops.
+proc finrx::drawn::pair_order {model} {
+    set result ""
+    foreach unit [dict get $model units] {
+        set collector [port_names $model [terminal_net $model $unit C]]
+        set base [port_names $model [terminal_net $model $unit B]]
+        set emitter [port_names $model [terminal_net $model $unit E]]
+        if {$collector eq $emitter && $base eq $emitter} {
+            append result D
+        } elseif {$collector in {CA CB} && $base eq "B[string index $collector 1]"} {
+            append result [string index $collector 1]
+        } else {
+            error "finrx: unit [lindex $unit 0] has its collector on '$collector' and its base on '$base'"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,62 @@
+# Checks of the built cells that signoff does not make, inside Magic
+
+# Stop Magic with an exit code on any error, so that make sees a failed check
+set failed 0
+if {[catch {
+    lappend auto_path [file join [pwd] lib]
+    package require finrx
+    gds readonly true
+
+    set netlists [lsort [glob -nocomplain build/netlist/*.spice]]
+    if {![llength $netlists]} {
+        error "no built netlist in build/netlist"
+    }
+    foreach netlist $netlists {
+        set cell [file rootname [file tail $netlist]]
+        set in [open $netlist]
+        set text [read $in]
+        close $in
+        if {![regexp -line {^\* drawn with (finrx::\S+ .*)$} $text -> call]} {
+            error "$netlist does not say which call drew it"
+        }
+        if {[lindex $call 0] ne "finrx::hbt_pair"} {
+            puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
+            continue
+        }
+        if {[lindex $call 1] ne $cell} {
+            error "$netlist was drawn as [lindex $call 1]"
+        }
+
+        # Order that the reference netlist claims, from its unit names
+        set claimed ""
+        foreach {all side} [regexp -all -inline -line {^XQ([ABD])\d+ } $text] {
+            append claimed $side
+        }
+
+        gds read build/gds/$cell.gds
+        set result [finrx::hbt::check $cell $call]
+        set problems [dict get $result problems]
+        if {$claimed ne [dict get $result expected]} {
+            lappend problems "reference netlist order $claimed differs from [dict get $result expected] of the call"
+        }
+        puts "check: $cell drawn order [dict get $result drawn], reference netlist order $claimed"
+        dict for {side x} [dict get $result centroids] {
+            if {[string is double -strict $x]} {
+                set x [format %.3f $x]
+            }
+            puts "check: $cell centroid of side $side at $x um"
+        }
+        foreach problem $problems {
+            puts "check: $cell FAILED, $problem"
+            incr failed
+        }
+        if {![llength $problems]} {
+            puts "check: $cell passed"
+        }
+    }
+} message]} {
+    puts stderr "check: $message"
+    exit 1
+}
+puts "check: $failed problems in [llength $netlists] cells"
+exit [expr {$failed > 0}]

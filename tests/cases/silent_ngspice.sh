@@ -1,0 +1,2 @@
+# Stands in for ngspice: reads the deck, writes nothing and exits as if it had succeeded
+test -r "$2"

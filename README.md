@@ -2,14 +2,14 @@
 
 finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, and the optical-receiver blocks that are drawn from them. Each primitive is a Tcl procedure that runs inside Magic with the kit's technology file. It draws one parameterised device group, labels its ports on metal and writes a reference SPICE netlist of the same circuit, so every cell can be checked for DRC and LVS and extracted as soon as it is drawn. The first block is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode on a 1.5 V supply.
 
-The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies. The other primitives, the guard ring and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
+The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, and two checks of drawn cells that signoff does not make: the order of the units read back from their wiring, and the currents in the wiring against the kit's ratings. The other primitives, the guard ring and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
 
 ## Tools
 
 | Tool | Version | Used for |
 |---|---|---|
 | Magic | 8.3 | Drawing the cells, with the kit's technology file |
-| ngspice | 45 | Benches |
+| ngspice | 45 | Benches, and the wire check of `make check` |
 | KLayout | 0.30 | DRC and LVS decks of the kit, through signoff |
 | netgen | 1.5 | LVS matching, through signoff |
 | tclsh | 8.6, with tcllib | Scripts |
@@ -24,7 +24,8 @@ You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The kit's npn13G2
 
 ```
 make        # draws every cell of sweeps/ into build/gds and build/netlist
-make test   # builds, runs the tests in tests/, then signoff run on every configuration in signoff/
+make check  # reads every built cell back: drawn order of the units and currents in the wiring
+make test   # builds, runs the tests in tests/, make check, then signoff run on every configuration in signoff/
 make pending  # prints the open list, signoff/pending
 ```
 
@@ -47,10 +48,10 @@ This draws the cell `my_pair` and writes `build/gds/my_pair.gds` and `build/netl
 
 | Folder | Contents |
 |---|---|
-| lib/finrx/ | The Tcl package, one file a primitive and the common helpers |
+| lib/finrx/ | The Tcl package, one file a primitive, the common helpers and the checks of drawn cells |
 | sweeps/ | The size sweep of release 0.1, one file a primitive |
 | benches/ | ngspice decks with their control scripts |
 | scripts/ | Build and check scripts |
 | signoff/ | Configurations, the locked limits and the open list |
-| tests/ | tcltest files; tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere |
+| tests/ | tcltest files; tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted faults |
 | doc/ | User guide and design review table |
