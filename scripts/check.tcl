@@ -3,13 +3,22 @@
 # Stop Magic with an exit code on any error, so that make sees a failed check
 set failed 0
 if {[catch {
-    lappend auto_path [file join [pwd] lib]
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
     package require finrx
     gds readonly true
 
     set netlists [lsort [glob -nocomplain build/netlist/*.spice]]
     if {![llength $netlists]} {
         error "no built netlist in build/netlist"
+    }
+    if {[info exists env(FINRX_CELLS)] && [string trim $env(FINRX_CELLS)] ne ""} {
+        set netlists [lmap cell $env(FINRX_CELLS) {
+            set netlist build/netlist/$cell.spice
+            if {![file exists $netlist]} {
+                error "no built netlist for $cell"
+            }
+            set netlist
+        }]
     }
     foreach netlist $netlists {
         set cell [file rootname [file tail $netlist]]
@@ -33,6 +42,9 @@ if {[catch {
             append claimed $side
         }
 
+        if {![file readable build/gds/$cell.gds]} {
+            error "no built layout build/gds/$cell.gds"
+        }
         gds read build/gds/$cell.gds
         set result [finrx::hbt::check $cell $call]
         set problems [dict get $result problems]

@@ -103,7 +103,7 @@ test wires-no-ngspice "a missing simulator stops the check" -body {
 } -result {1 1}
 
 foreach {case script pattern} {
-    garbled garbled_ngspice.sh {finrx: cannot read the * line *}
+    garbled garbled_ngspice.sh {finrx: cannot read the value 'not-a-number' of *}
     silent  silent_ngspice.sh  {finrx: ngspice wrote no *scenario0.raw}
 } {
     test wires-$case-output "a $case simulator output stops the check" -body {

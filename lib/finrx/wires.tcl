@@ -259,8 +259,8 @@ proc finrx::wires::deck {model carrying flows ports scenarios folder} {
         lappend lines "Rport$index p$index 0 $tied"
     }
 
-    # One operating point for each scenario
-    lappend lines .control "set filetype=ascii"
+    # One operating point for each scenario, with the sparse solver that takes large networks
+    lappend lines ".options klu" .control "set filetype=ascii"
     set number 0
     foreach scenario $scenarios {
         foreach open_port [dict get $scenario open] {
@@ -314,43 +314,34 @@ proc finrx::wires::read_raw {path} {
         error "finrx: ngspice wrote no $path"
     }
     set in [open $path]
-    set lines [split [read -nonewline $in] \n]
+    set text [read -nonewline $in]
     close $in
 
-    set names {}
-    set values {}
-    set part header
-    foreach line $lines {
-        switch -- $part {
-            header {
-                if {$line eq "Variables:"} {
-                    set part variables
-                }
-            }
-            variables {
-                if {$line eq "Values:"} {
-                    set part values
-                } elseif {[regexp {^\s+\d+\s+v\((\S+)\)\s+voltage$} $line -> name]} {
-                    lappend names $name
-                } elseif {![regexp {^\s+\d+\s+\S+\s+current$} $line]} {
-                    error "finrx: cannot read the variable line '$line' of $path"
-                }
-            }
-            values {
-                if {[regexp {^\s*(?:0\s+)?(-?[0-9.]+(?:e[-+]?[0-9]+)?)$} $line -> value]} {
-                    lappend values $value
-                } elseif {[string trim $line] ne ""} {
-                    error "finrx: cannot read the value line '$line' of $path"
-                }
-            }
-        }
-    }
-    if {$part ne "values" || ![llength $names] || [llength $values] < [llength $names]} {
+    set variables [string first "\nVariables:\n" $text]
+    set values [string first "\nValues:\n" $text]
+    if {$variables < 0 || $values < $variables} {
         error "finrx: $path holds no operating point"
     }
+    set names {}
+    foreach line [split [string range $text [expr {$variables + 12}] [expr {$values - 1}]] \n] {
+        if {[catch {lassign $line index name type}] || ![string is integer -strict $index]
+            || $type ni {voltage current}} {
+            error "finrx: cannot read the variable line '$line' of $path"
+        }
+        lappend names $name
+    }
+    set numbers [string map {\t " " \n " "} [string range $text [expr {$values + 9}] end]]
+    if {[catch {llength $numbers} count] || [lindex $numbers 0] ne "0" || $count != [llength $names] + 1} {
+        error "finrx: cannot read the values of $path, expected one point of [llength $names] values"
+    }
     set result {}
-    foreach name $names value [lrange $values 0 [expr {[llength $names] - 1}]] {
-        dict set result $name $value
+    foreach name $names value [lrange $numbers 1 end] {
+        if {![string is double -strict $value]} {
+            error "finrx: cannot read the value '$value' of $path"
+        }
+        if {[string match v(*) $name]} {
+            dict set result [string range $name 2 end-1] $value
+        }
     }
     return $result
 }
