@@ -72,3 +72,25 @@ test cif-gap "outlines with a gap between them do not explain an entry across it
     llength [finrx::unexplained_cif t_cif [list [list $psd {-2.93 3.22 9.00 3.44}]] \
         {{-3.28 -3.26 3.28 3.71} {3.285 -3.26 9.08 3.71}}]
 } -result 1
+
+# Magic's saved feedback
+
+foreach {case text result} {
+    entries  "box 10 20 30 40\nfeedback add \"CIF error\" pale\nbox -2 0 2 4\nfeedback add \"x\" pale" {{{CIF error} {0.05 0.1 0.15 0.2}} {x {-0.01 0.0 0.01 0.02}}}
+    empty    "" {}
+} {
+    test feedback-$case "saved feedback is read, $case" -body {
+        finrx::parse_feedback $text 0.005
+    } -result $result
+}
+
+foreach {case text} {
+    garbled     "box 10 20 30\nfeedback add \"x\" pale"
+    unpaired    "box 10 20 30 40\nbox 10 20 30 40\nfeedback add \"x\" pale"
+    no_box      "feedback add \"x\" pale"
+    last_box    "box 10 20 30 40\nfeedback add \"x\" pale\nbox 1 2 3 4"
+} {
+    test feedback-$case "saved feedback that cannot be read stops, $case" -body {
+        catch {finrx::parse_feedback $text 0.005}
+    } -result 1
+}

@@ -25,27 +25,8 @@ proc finrx::drawn::boxes {cell layer} {
     select top cell
     feedback clear
     cif see $layer
-    set file [file join $finrx::build_dir finrx_feedback.txt]
-    file mkdir [file dirname $file]
-    feedback save $file
-    feedback clear
     select clear
-
-    set scale [cif scale out]
-    set in [open $file]
-    set lines [split [read -nonewline $in] \n]
-    close $in
-    file delete $file
-
-    set result {}
-    foreach line $lines {
-        if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            lappend result [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $scale * 10000) / 10000.0}}]
-        } elseif {![regexp {^feedback add } $line]} {
-            error "finrx: cannot read the feedback line '$line'"
-        }
-    }
-    return $result
+    lmap entry [finrx::feedback_entries] {lindex $entry 1}
 }
 
 # Terminal areas of the kit's npn13G2 around its origin: contact rows of C and B, emitter window

@@ -205,8 +205,20 @@ proc finrx::write {name call ports instances} {
 # own, which reaches 0.2 um. The GDS keeps the kit's pSD as drawn, so these entries are
 # explained. Any other entry stops the build. Returns the number explained.
 proc finrx::cif_entries {name} {
+    set uses [lmap use [kit_uses $name] {lindex $use 1}]
+    set entries [feedback_entries]
+    set unexplained [unexplained_cif $name $entries $uses]
+    if {[llength $unexplained]} {
+        error "finrx: Magic reported [llength $unexplained] CIF errors in $name that are not\
+            explained, the first '[lindex $unexplained 0 0]' at [lindex $unexplained 0 1]"
+    }
+    return [llength $entries]
+}
+
+# Magic's feedback entries, each as its text and rectangle in um, and clear them
+proc finrx::feedback_entries {} {
     variable build_dir
-    set file [file join $build_dir finrx_cif.txt]
+    set file [file join $build_dir finrx_feedback.txt]
     file mkdir [file dirname $file]
     feedback save $file
     feedback clear
@@ -214,27 +226,27 @@ proc finrx::cif_entries {name} {
     set text [read -nonewline $in]
     close $in
     file delete $file
+    parse_feedback $text [cif scale out]
+}
 
-    set scale [cif scale out]
-    set uses [lmap use [kit_uses $name] {lindex $use 1}]
+# Entries of a saved feedback file: a box line in internal units, then its feedback line
+proc finrx::parse_feedback {text scale} {
     set entries {}
     set last ""
     foreach line [split $text \n] {
-        if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            set last [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
+        if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2] && $last eq ""} {
+            set last [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $scale * 10000) / 10000.0}}]
         } elseif {[regexp {^feedback add "(.*)" \S+$} $line -> why] && $last ne ""} {
             lappend entries [list $why $last]
             set last ""
         } else {
-            error "finrx: cannot read Magic's feedback line '$line' for $name"
+            error "finrx: cannot read Magic's feedback line '$line'"
         }
     }
-    set unexplained [unexplained_cif $name $entries $uses]
-    if {[llength $unexplained]} {
-        error "finrx: Magic reported [llength $unexplained] CIF errors in $name that are not\
-            explained, the first '[lindex $unexplained 0 0]' at [lindex $unexplained 0 1]"
+    if {$last ne ""} {
+        error "finrx: Magic's feedback ends with a box and no entry"
     }
-    return [llength $entries]
+    return $entries
 }
 
 # Kit npn13G2 uses of a cell, each as its instance name, outline in um and orientation
