@@ -113,9 +113,11 @@ each row so far, or says that none has and which part will run it.
        return is refused.
      - Tests ``hbt_pair-param-over_via``, ``-over_return`` and ``-over_return_16``, just past
        each bound, ``hbt_pair-sizes-*``, and ``hbt_pair-bound-*``, in which ten units a side at
-       0.15 mA, sixteen at 0.096 mA and one at 0.4 mA are drawn and pass the wire check at 0.987
-       to 1.000 of a rating. The sweep cells hbt_pair_u10 and hbt_pair_u16, at the bounds, pass
-       drc, lvs and pex in ``signoff run signoff/primitives.toml`` of 2026-12-20.
+       0.15 mA with the emitters on VSS and one unit at 0.4 mA pass the wire check at 0.987 and
+       1.000 of a rating (make own-tests of 2026-12-20). The sweep cells hbt_pair_u10 and
+       hbt_pair_u16, at the bounds, pass drc, lvs and pex in ``signoff run
+       signoff/primitives.toml`` of 2026-12-20, and ``make check`` of the same day at 0.987 and
+       0.997 of a rating.
    * - 12
      - Nothing checked that the drawn row is interdigitated. Stubs wired AAAABBBB left every test
        passing and LVS clean, because netgen merges the parallel units of each side.

@@ -134,8 +134,10 @@ shapes, with the typical sheet resistances of section 2.13 and 9 Ohm a cut (sect
 draws its collector and base current and returns its emitter current at its kit terminals, and
 ngspice solves the network with all ports tied, then with each port of a net that has two ports
 alone. Every cross-section of every wire and every cut is held against its rating. The same check
-runs in the tests on cells at the bounds of the sizing rules above, which reach 0.987 to 1.000 of a
-rating. In the widest pairs the emitter return alone carries 0.968 and 0.991 of its rating.
+runs in the tests on two more cells at the bounds of the sizing rules above, ten units a side with
+the emitters on VSS and one unit at 0.4 mA, which reach 0.987 and 1.000 of a rating in
+``make own-tests`` of 2026-12-20. In hbt_pair_u10 and hbt_pair_u16 the emitter return alone carries
+0.968 and 0.991 of its rating (``make check`` of 2026-12-20).
 
 .. list-table:: Largest load of each layer, from ``make check`` of 2026-12-20
    :header-rows: 1

@@ -251,17 +251,27 @@ proc finrx::drawn::labels {cell} {
     return $result
 }
 
-# Net of a terminal of a unit: the Metal1 net over the centre of its kit terminal area
-proc finrx::drawn::terminal_net {model unit terminal} {
+# Metal1 raster cells over the kit terminal area of a unit
+proc finrx::drawn::terminal_cells {model unit terminal} {
     lassign $unit name ux uy
     lassign [dict get $model kit $terminal] x1 y1 x2 y2
     set rect [list [expr {$ux + $x1}] [expr {$uy + $y1}] [expr {$ux + $x2}] [expr {$uy + $y2}]]
+    set result {}
     foreach index [cells $model $rect] {
-        if {[dict exists $model nets MET1,$index]} {
-            return [dict get $model nets MET1,$index]
+        if {[dict exists $model covered MET1,$index]} {
+            lappend result $index
         }
     }
-    error "finrx: terminal $terminal of unit $name has no Metal1 over it"
+    return $result
+}
+
+# Net of a terminal of a unit: the Metal1 net over its kit terminal area
+proc finrx::drawn::terminal_net {model unit terminal} {
+    set found [terminal_cells $model $unit $terminal]
+    if {![llength $found]} {
+        error "finrx: terminal $terminal of unit [lindex $unit 0] has no Metal1 over it"
+    }
+    dict get $model nets MET1,[lindex $found 0]
 }
 
 # Port names on a net, sorted

@@ -200,10 +200,10 @@ proc finrx::write {name call ports instances} {
 }
 
 # Magic's CIF entries from writing a cell's GDS. Parent paint over a read-only kit npn13G2,
-# and neighbouring units that share their substrate loops, make Magic report PSD where it
-# regenerates the kit's pSD from the cell's paint (0.03 um around Activ) and finds the kit's
-# own, which reaches 0.2 um. The GDS keeps the kit's pSD as drawn, so these entries are
-# explained. Any other entry stops the build. Returns the number explained.
+# and neighbouring units that share their substrate loops, make Magic report PSD where its
+# own rules (0.03 um around p+ tap outside a transistor's halo) differ from the pSD that the
+# kit draws 0.2 um around its loop. The GDS keeps the kit's pSD as drawn, so these entries
+# are explained. Any other entry stops the build. Returns the number explained.
 proc finrx::cif_entries {name} {
     set uses [lmap use [kit_uses $name] {lindex $use 1}]
     set entries [feedback_entries]

@@ -23,6 +23,8 @@ namespace eval finrx::hbt {
 
     # Largest collector current of one unit: one Via1 and one Via2 on each stub
     variable unit_current_max 0.4
+
+    variable defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15}
 }
 
 # Unit order along the row, A or B, for the given units a side
@@ -36,8 +38,7 @@ proc finrx::hbt::order {pattern units} {
 }
 
 proc finrx::hbt_pair {name args} {
-    set defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15}
-    set params [finrx::options $defaults $args]
+    set params [finrx::options $finrx::hbt::defaults $args]
     finrx::check_name $name
     set units [finrx::integer units [dict get $params units] 1 16]
     set dummies [finrx::integer dummies [dict get $params dummies] 1 4]
@@ -199,10 +200,10 @@ proc finrx::hbt::layout {row emitter sizes} {
     set dummies [expr {$count - [string length [string trimleft $row D]]}]
     set left 0
     set right [expr {($count - 1) * $pitch}]
-    set first [expr {$dummies * $pitch}]
-    set last [expr {($count - 1 - $dummies) * $pitch}]
-    set centre [expr {($first + $last) / 2.0}]
     set plan [plan $row]
+    set first [dict get $plan first]
+    set last [dict get $plan last]
+    set centre [expr {($first + $last) / 2.0}]
     set crossings [dict get $plan crossings]
     set start [dict get $plan start]
     set end [dict get $plan end]
@@ -307,7 +308,7 @@ proc finrx::hbt::layout {row emitter sizes} {
 # centroids of A and B where the pattern promises them, and the currents in its wiring.
 # Returns the figures and a list of problems, empty when the cell passes.
 proc finrx::hbt::check {cell call} {
-    set defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15}
+    variable defaults
     set params [finrx::options $defaults [lrange $call 2 end]]
     dict with params {}
     set expected [string repeat D $dummies][order $pattern $units][string repeat D $dummies]

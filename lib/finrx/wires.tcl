@@ -236,7 +236,7 @@ proc finrx::wires::deck {model carrying flows ports scenarios folder} {
     set sources 0
     foreach flow $flows {
         lassign $flow unit terminal value
-        set targets [terminal_cells $model $unit $terminal]
+        set targets [finrx::drawn::terminal_cells $model $unit $terminal]
         set total 0.0
         foreach index $targets {
             set total [expr {$total + [area $model $index]}]
@@ -281,18 +281,6 @@ proc finrx::wires::deck {model carrying flows ports scenarios folder} {
     return $path
 }
 
-proc finrx::wires::terminal_cells {model unit terminal} {
-    lassign $unit name ux uy
-    lassign [dict get $model kit $terminal] x1 y1 x2 y2
-    set rect [list [expr {$ux + $x1}] [expr {$uy + $y1}] [expr {$ux + $x2}] [expr {$uy + $y2}]]
-    set result {}
-    foreach index [finrx::drawn::cells $model $rect] {
-        if {[dict exists $model covered MET1,$index]} {
-            lappend result $index
-        }
-    }
-    return $result
-}
 
 # Run ngspice and read the node voltages of each scenario
 proc finrx::wires::simulate {deck count folder} {
@@ -451,7 +439,7 @@ proc finrx::wires::drops {model active values} {
     foreach entry $active {
         lassign $entry unit nets
         foreach terminal {C B E} {
-            set targets [terminal_cells $model $unit $terminal]
+            set targets [finrx::drawn::terminal_cells $model $unit $terminal]
             set sum 0.0
             foreach index $targets {
                 set sum [expr {$sum + [dict get $values [node MET1 $index]]}]
