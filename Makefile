@@ -16,7 +16,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests check signoff pending clean
+.PHONY: all test own-tests check ring-check signoff pending clean
 
 all: build/cells.done
 
@@ -29,7 +29,7 @@ build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
 	@grep -q '^build: done' build/build.log || { echo "make: the build did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests check signoff
+test: own-tests check ring-check signoff
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -39,6 +39,11 @@ own-tests: all
 check: all
 	FINRX_CELLS="$(CELLS)" $(MAGIC_BATCH) scripts/check.tcl </dev/null 2>&1 | tee build/check.log | grep -E '^(check|wires):'
 	@grep -q -E '^check: 0 problems in [1-9]' build/check.log || { echo "make: the checks of the built cells failed"; exit 1; }
+
+# Closure of the guard ring of every built cell drawn with one, or of those named in CELLS
+ring-check: all
+	FINRX_CELLS="$(CELLS)" $(MAGIC_BATCH) scripts/ring_check.tcl </dev/null 2>&1 | tee build/ring_check.log | grep -E '^ring-check:'
+	@grep -q -E '^ring-check: 0 problems in [1-9]' build/ring_check.log || { echo "make: the ring check failed"; exit 1; }
 
 # Run every configuration, then fail if any of them failed
 signoff: all

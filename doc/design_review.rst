@@ -26,13 +26,25 @@ each row so far, or says that none has and which part will run it.
        from the cell boundary inward and fails when it touches an npn13G2 outline. No HBT, no
        ring or an unreadable layout fails. hbt_pair contacts only the straight top bar of its
        units' loops, never a closed loop, so that no contacted loop can stand in for the ring.
-     - Not run yet. The ring check and its cases come with the guard ring (release-0.1:ring_check).
+     - ``make own-tests`` of 2026-12-20: the rings of 1, 2 and 4 units a side and of the TIA's
+       pair pass (``ring_check-clean-*``). Each side deleted on each of these, 16 cases, is found
+       open (``ring_check-open-*``), and so are a 5 nm gap, sides that touch only at a corner and a
+       side under NWell.
+       The pair without its ring, a ring on no VSS port and a ring without contacts have no ring,
+       a unit moved out lies outside it, and a ring with no npn13G2 fails. A missing or unreadable
+       layout stops ``scripts/ring_check.tcl`` (``ring_script-*``). ``make ring-check`` passes
+       the nine built cells with rings, and the fault open_ring of signoff/primitives.toml is
+       caught by it (``signoff run signoff/primitives.toml`` of 2026-12-20).
    * - 2
      - A flood on the 5 nm grid has 3e7 cells for the four-unit pair and 3e8 for an open ring on
        the TIA, which takes minutes to 40 minutes and up to 70 GB in Tcl.
      - high
      - Rasterise on compressed coordinates, the distinct edges of the shapes.
-     - Not run yet. The raster-size test comes with the ring check (release-0.1:ring_check).
+     - The raster is on compressed coordinates. The test ``ring_check-raster-largest`` holds the
+       raster of sixteen units a side, 147 x 19 cells, within 1e6, and ``ring_check-raster-limit``
+       stops the check one cell above its bound. A 5 nm gap opens the ring and a 5 nm neck keeps
+       it closed (``ring_check-gap``, ``ring_check-neck``). The TIA's raster is not measured yet,
+       because the TIA is not laid out (tia:drc).
    * - 3
      - The S-parameter ports are DC-coupled 50 Ohm sources. IN sits at 1 mV, the input transistor
        is off, K reads a false 1.73 and vce_sparam is judged on an amplifier that is off.
@@ -56,8 +68,10 @@ each row so far, or says that none has and which part will run it.
      - medium
      - Each fault entry is added in the change where its target first passes, and the LEF path
        once the LEF is written. Until then they stay open rows of the project's own.
-     - signoff run signoff/primitives.toml of 2026-12-20 ends SIGNOFF PASS with no fault entry
-       and no LEF path. The open-ring fault is still open (release-0.1:open_ring_fault).
+     - ``signoff run signoff/primitives.toml`` of 2026-12-20 ends SIGNOFF OPEN, with no LEF path.
+       Its only open items are the lvs of the three guard_ring cells, under a row that begins
+       with ``tool:``. The faults swapped_order, tap_return and open_ring were each added with
+       the check that they target, and each is caught.
    * - 6
      - A trnoise record long enough to reach 10 kHz takes about 33 minutes, so the noise
        cross-check alone breaks the 60-minute CI budget.

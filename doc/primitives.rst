@@ -50,6 +50,10 @@ generator is not used, because the kit's DRC deck refuses its GDS.
      - above 0, at most 0.4
      - 0.15
      - Collector current of one unit in mA, for which the wiring is sized
+   * - ``-ring``
+     - 0, 1
+     - 0
+     - 1 draws a guard ring around the row (see guard_ring below)
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -308,3 +312,175 @@ TIA's outputs one for one, so the TIA's offset bound of 15 mV binds the four-uni
 unit a side misses it, and two units a side meet it with little margin, which is why the TIA uses
 four. hbt_pair_u4 and hbt_pair_u4_vss are the same circuit with independent mismatch draws, and
 their difference shows the spread of a 30-sample estimate.
+
+guard_ring
+----------
+
+``finrx::guard_ring`` draws a closed ring of contacted p+ substrate tap around an inner box and
+labels it VSS. The tap is Activ under pSD, with Cont and Metal1 over its whole length, and it ties
+the substrate around the HBTs to VSS.
+
+.. code-block:: tcl
+
+   finrx::guard_ring my_ring -inner {0 0 60 8} -width 0.5
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Values
+     - Default
+     - Meaning
+   * - ``-inner``
+     - x1 y1 x2 y2 in um, multiples of 0.005 um, x2 above x1 and y2 above y1
+     - none, you must give it
+     - Inner edge of the ring
+   * - ``-width``
+     - at least 0.3, a multiple of 0.01
+     - 0.3
+     - Width of the tap and of its Metal1, in um. At 0.3 um a 0.16 um cut has the 0.07 um of
+       Activ on each side that the kit requires.
+   * - ``-pitch``
+     - at least 0.34, a multiple of 0.005
+     - 0.34
+     - Largest distance between neighbouring contacts, in um. At 0.34 um the cuts are 0.18 um
+       apart, the kit's least spacing.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - VSS
+     - Metal1
+     - The ring, with its pin on the lower left corner
+
+The lower and upper sides run the whole width, and the left and right sides fill in between.
+The contacts sit on the centre line of the ring, spread evenly along the lower and upper sides
+from corner to corner and along the left and right sides between them. Each contact is drawn as
+its own 0.16 um cut. Magic places the cuts of a longer contact area on a grid of its own and would
+not keep the pitch. The netlist of a ring holds no device.
+
+Rings around the pair
+~~~~~~~~~~~~~~~~~~~~~
+
+With ``-ring 1``, ``finrx::hbt_pair`` draws a ring of the default width and pitch one Activ space
+(0.21 um, Act.b) outside its units' substrate loops, and joins it to the Metal1 tap strap at both
+ends. The ring is then on the cell's VSS and has no pin of its own, so the pair's ports do not
+change. This is deliberate. With ``-emitter VSS`` a pin on the ring would let a parent return the
+emitter current through the ring and the 0.4 um tap strap, which are rated for far less than it.
+Routes to the pins pass over the ring on Metal2 and Metal3. The ring adds no device to the netlist.
+``make check`` solves the wiring of the ringed pairs as well, and the ring carries none of the
+pair's current. Each ringed pair's most loaded section has the same load as in the bare pair
+(from 0.375 of its rating for one unit a side to 0.997 for sixteen, ``make check`` of 2026-12-20).
+
+The ring adds 22 to 128 um2 to a pair. hbt_pair_u4_vss_ring, the TIA's pair, takes 464.13 um2 of
+the 1150 um2 that the plan gives it. Magic reports fewer CIF entries on PSD with the ring than
+without it (7, 11, 19, 19, 43 and 67 from one to sixteen units a side), all inside the kit units and
+explained as for the bare pairs.
+
+.. list-table:: Rings of the release 0.1 sweep, from ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Drawn with
+     - Area (um2)
+     - Wiring capacitance (fF)
+   * - hbt_pair_u1_ring
+     - ``-units 1 -ring 1``
+     - 193.04
+     - 7.00
+   * - hbt_pair_u2_ring
+     - ``-units 2 -ring 1``
+     - 283.40
+     - 14.49
+   * - hbt_pair_u4_ring
+     - ``-units 4 -ring 1``
+     - 464.13
+     - 27.02
+   * - hbt_pair_u4_vss_ring
+     - ``-units 4 -emitter VSS -ring 1``
+     - 464.13
+     - 22.33
+   * - hbt_pair_u10_ring
+     - ``-units 10 -ring 1``
+     - 1006.30
+     - 68.03
+   * - hbt_pair_u16_ring
+     - ``-units 16 -unit_current 0.096 -ring 1``
+     - 1548.50
+     - 107.39
+   * - guard_ring_7x7
+     - ``-inner {0 0 7.0 7.4}``
+     - 61.74
+     - 0
+   * - guard_ring_60x8
+     - ``-inner {0 0 60.0 8.0} -width 0.5 -pitch 0.5``
+     - 553.20
+     - 0
+   * - guard_ring_200x8
+     - ``-inner {0 0 200.0 8.0} -width 1.0 -pitch 0.68``
+     - 2032.70
+     - 0
+
+Every cell of the table passes drc and pex, and the ringed pairs pass lvs. signoff fails the LVS
+of a cell whose schematic holds no device, which a ring alone never has. The lvs items of the three
+guard_ring cells therefore stay open in ``signoff/pending`` under a row that begins with
+``tool:``, and ``make ring-check`` stands in for them. It holds that the ring's Metal1 is on the
+net of the VSS port and that the ring closes around its inner box.
+
+The ring check
+~~~~~~~~~~~~~~
+
+An extraction cannot see a missing or open ring. ``make ring-check`` reads every built cell that
+was drawn with a ring, or the cells named in ``CELLS``, back from its GDS in Magic and decides two
+things. The ring must be closed, and every npn13G2 must lie inside it.
+
+.. code-block:: none
+
+   make ring-check CELLS=hbt_pair_u4_vss_ring
+
+The check finds every kit npn13G2 cell through the hierarchy, with its outline, and requires every
+emitter window of the layout to lie inside one of them. The ring is what lies under Activ, pSD and
+Metal1 on a net that carries a VSS port, out of NWell and out of every npn13G2 outline, in pieces
+joined side to side that hold at least one contact. The closed, uncontacted p+ loop inside every
+kit npn13G2 cell and the contacted top bar of the pair's loops are therefore never taken for the
+ring.
+
+These shapes and the outlines are rasterised on compressed coordinates, the distinct x and y
+edges of the shapes, inside a frame 1 um beyond them. A 5 nm gap is one column of the raster.
+Shapes that lie wholly inside one outline are left out, and a raster above 1e6 cells stops the
+check. The check floods once from the frame through every cell that is not ring, to the diagonal
+neighbours as well, so that pieces which only touch at a corner do not close. The cell fails
+where the flood reaches an npn13G2 outline. For a guard_ring cell, the inner box of its call
+takes the place of the npn13G2 outlines.
+
+.. list-table:: Verdicts
+   :header-rows: 1
+
+   * - Layout
+     - Message after ``FAILED,``
+   * - A gap in the ring
+     - ``the ring is open: the flood from the cell's edge reaches npn13G2 QA1 at ...``, for every
+       unit reached
+   * - An npn13G2 beyond the ring's extent
+     - ``npn13G2 QD2 at ... lies outside the ring``
+   * - No contacted tap on VSS outside the units
+     - ``no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS``
+   * - No npn13G2
+     - ``no npn13G2 in CELL``
+   * - An emitter window in no kit cell
+     - ``an emitter window at ... lies in no npn13G2 cell, which the check cannot place``
+
+A missing netlist or layout, a layout that Magic cannot read, a unit placed turned and a raster
+above its bound stop the check with a message instead. For each cell it prints what it read and
+its verdict, for example:
+
+.. code-block:: none
+
+   ring-check: hbt_pair_u4_vss_ring read 10 npn13G2 cells, a ring of 1 piece, 4 shapes and 390 contacts, raster 51 x 19 (969 cells)
+   ring-check: hbt_pair_u4_vss_ring passed, the ring on VSS closes around all 10 npn13G2 cells
+
+The largest raster of the sweep is 147 x 19 cells, for hbt_pair_u16_ring (``make ring-check`` of
+2026-12-20).

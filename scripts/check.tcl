@@ -28,6 +28,10 @@ if {[catch {
         if {![regexp -line {^\* drawn with (finrx::\S+ .*)$} $text -> call]} {
             error "$netlist does not say which call drew it"
         }
+        if {[lindex $call 0] eq "finrx::guard_ring"} {
+            puts "check: $cell is a guard ring, which make ring-check reads"
+            continue
+        }
         if {[lindex $call 0] ne "finrx::hbt_pair"} {
             puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
             continue

@@ -173,7 +173,7 @@ test hbt_pair-failed-draw "a draw that fails part way leaves no cell" -body {
 
 test hbt_pair-netlist-call "the netlist names the call that drew the cell" -body {
     regexp -inline -line {^\* drawn with .*$} [netlist_of t_pair2]
-} -result {{* drawn with finrx::hbt_pair t_pair2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15}}
+} -result {{* drawn with finrx::hbt_pair t_pair2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15 -ring 0}}
 
 # Sizes for the currents
 

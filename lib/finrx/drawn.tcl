@@ -2,7 +2,7 @@
 
 namespace eval finrx::drawn {
     # CIF layers that can be read, and the metal layers of the connectivity
-    variable readable {MET1 MET2 MET3 VIA1 VIA2 CONT EMITTER}
+    variable readable {MET1 MET2 MET3 VIA1 VIA2 CONT EMITTER DIFF PSD NWELL}
     variable metals {MET1 metal1 MET2 metal2 MET3 metal3}
     variable vias {VIA1 {MET1 MET2 via1} VIA2 {MET2 MET3 via2}}
     variable terminals {}
@@ -73,6 +73,50 @@ proc finrx::drawn::units {cell} {
     return [lsort -real -index 1 $result]
 }
 
+# Kit npn13G2 cells anywhere below a cell, each as its path of use names and its outline in
+# the cell's um. Only uses in their masters' own orientation are read.
+proc finrx::drawn::kit_outlines {cell} {
+    require $cell
+    set result [outlines_below $cell {} 0.0 0.0]
+    load $cell -silent
+    return $result
+}
+
+proc finrx::drawn::outlines_below {cell path dx dy} {
+    load $cell -silent
+    select top cell
+    select area
+    set uses [lindex [what -list] 2]
+    select clear
+    set children {}
+    foreach use $uses {
+        lassign $use instance master
+        select cell $instance
+        lappend children [list $instance $master [select bbox] [instance orientation]]
+        select clear
+    }
+
+    set result {}
+    foreach child $children {
+        lassign $child instance master bbox orientation
+        if {$orientation ne "0"} {
+            error "finrx: use [join [concat $path $instance] /] of $master is placed turned ($orientation), which the reader does not take"
+        }
+        lassign $bbox x1 y1 x2 y2
+        if {$master eq "npn13G2"} {
+            lappend result [list [concat $path $instance] [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+            continue
+        }
+        load $master -silent
+        select top cell
+        lassign [box values] mx1 my1
+        lappend result {*}[outlines_below $master [concat $path $instance] \
+            [expr {$dx + $x1 - $mx1}] [expr {$dy + $y1 - $my1}]]
+    }
+    return $result
+}
+
 # Raster of the metal layers on the compressed coordinates of their edges, with the nets that
 # Via1 and Via2 join, the ports on them and the terminals of every kit unit
 proc finrx::drawn::model {cell} {
@@ -84,7 +128,7 @@ proc finrx::drawn::model {cell} {
         dict set shapes $layer [boxes $cell $layer]
     }
     set units [units $cell]
-    set kit [kit_terminals]
+    set kit [expr {[llength $units] ? [kit_terminals] : {}}]
     set labels [labels $cell]
 
     # Compressed coordinates, from every shape and every terminal area

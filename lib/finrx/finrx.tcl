@@ -298,5 +298,7 @@ proc finrx::unexplained_cif {name entries outlines} {
 }
 
 source [file join $finrx::here hbt_pair.tcl]
+source [file join $finrx::here guard_ring.tcl]
 source [file join $finrx::here drawn.tcl]
 source [file join $finrx::here wires.tcl]
+source [file join $finrx::here ring_check.tcl]

@@ -4,8 +4,12 @@ namespace eval finrx::hbt {
     # Unit pitch at which neighbouring kit cells share one substrate loop
     variable pitch 5.8
 
-    # Outer edge of the kit cell's substrate loop, from the unit's centre
+    # Outer edges of the kit cell's substrate loop, from the unit's centre
     variable loop 3.15
+    variable loop_y {-3.13 3.58}
+
+    # Activ space from the loops to a guard ring (Act.b)
+    variable ring_space 0.21
 
     # Metal2 emitter strap over the kit cells' emitter pads
     variable strap {-0.77 0.785}
@@ -24,7 +28,7 @@ namespace eval finrx::hbt {
     # Largest collector current of one unit: one Via1 and one Via2 on each stub
     variable unit_current_max 0.4
 
-    variable defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15}
+    variable defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15 ring 0}
 }
 
 # Unit order along the row, A or B, for the given units a side
@@ -45,12 +49,13 @@ proc finrx::hbt_pair {name args} {
     set pattern [finrx::oneof pattern [dict get $params pattern] {abba abab}]
     set emitter [finrx::oneof emitter [dict get $params emitter] {E VSS}]
     set current [finrx::real unit_current [dict get $params unit_current] 0 $finrx::hbt::unit_current_max]
+    set ring [finrx::oneof ring [dict get $params ring] {0 1}]
 
     set row [string repeat D $dummies][finrx::hbt::order $pattern $units][string repeat D $dummies]
     set sizes [finrx::hbt::sizes $row $current]
     set call [list finrx::hbt_pair $name -units $units -dummies $dummies -pattern $pattern \
-        -emitter $emitter -unit_current $current]
-    finrx::draw $name $call [list finrx::hbt::layout $row $emitter $sizes]
+        -emitter $emitter -unit_current $current -ring $ring]
+    finrx::draw $name $call [list finrx::hbt::layout $row $emitter $sizes $ring]
 }
 
 # Widths and cut counts for the currents of the row, in mA and um.
@@ -188,9 +193,11 @@ proc finrx::hbt::tracks {side width cuts start crossings end} {
 }
 
 # Draw the row and return its ports and reference instances
-proc finrx::hbt::layout {row emitter sizes} {
+proc finrx::hbt::layout {row emitter sizes ring} {
     variable pitch
     variable loop
+    variable loop_y
+    variable ring_space
     variable strap
     variable stub_width
     variable tap_strap
@@ -300,6 +307,16 @@ proc finrx::hbt::layout {row emitter sizes} {
         }
     }
     lappend ports VSS
+
+    # Guard ring one Activ space outside the loops, tied to the tap strap at both ends
+    if {$ring} {
+        lassign $loop_y loop_low loop_high
+        set inner [list [expr {$left - $loop - $ring_space}] [expr {$loop_low - $ring_space}] \
+            [expr {$right + $loop + $ring_space}] [expr {$loop_high + $ring_space}]]
+        finrx::ring::draw $inner [dict get $finrx::ring::defaults width] [dict get $finrx::ring::defaults pitch]
+        finrx::rect metal1 [lindex $inner 0] $tap_low [expr {$left - 2.5}] $tap_high
+        finrx::rect metal1 [expr {$right + 2.5}] $tap_low [lindex $inner 2] $tap_high
+    }
 
     return [list $ports $instances]
 }

@@ -1,0 +1,146 @@
+# Substrate-tap guard ring
+
+namespace eval finrx::ring {
+    # Narrowest contacted tap, a 0.16 um cut with 0.07 um of Activ on each side (Cnt.a, Cnt.c),
+    # and the closest pitch of its cuts, 0.18 um apart (Cnt.b)
+    variable width_min 0.3
+    variable pitch_min 0.34
+    variable cut 0.16
+
+    # Magic's grid, and the grid of a width, whose half must fall on it too
+    variable grid 0.005
+    variable width_grid 0.01
+
+    variable defaults {inner {} width 0.3 pitch 0.34}
+}
+
+# A ring cell around an inner box, with its VSS port on the lower left corner
+proc finrx::guard_ring {name args} {
+    set params [finrx::options $finrx::ring::defaults $args]
+    finrx::check_name $name
+    lassign [finrx::ring::sizes $params] inner width pitch
+    set call [list finrx::guard_ring $name -inner $inner -width $width -pitch $pitch]
+    finrx::draw $name $call [list finrx::ring::cell $inner $width $pitch]
+}
+
+# Inner box, width and pitch of a ring, checked against the kit's rules and Magic's grid
+proc finrx::ring::sizes {params} {
+    variable width_min
+    variable pitch_min
+    variable grid
+    variable width_grid
+
+    set inner [dict get $params inner]
+    set numbers [expr {![catch {llength $inner} count] && $count == 4}]
+    foreach value [expr {$numbers ? $inner : {}}] {
+        set numbers [expr {$numbers && [string is double -strict $value]}]
+    }
+    if {!$numbers} {
+        error "finrx: inner must be a box of four numbers, x1 y1 x2 y2 in um, got '$inner'"
+    }
+    lassign $inner x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "finrx: inner box $inner is empty or inverted, x2 must be above x1 and y2 above y1"
+    }
+    foreach value $inner {
+        on_grid inner $value $grid
+    }
+
+    set width [dict get $params width]
+    finrx::real width $width 0 100
+    if {$width < $width_min - 1e-9} {
+        error "finrx: width must be at least $width_min um, the narrowest contacted substrate tap, got $width"
+    }
+    on_grid width $width $width_grid
+
+    set pitch [dict get $params pitch]
+    finrx::real pitch $pitch 0 100
+    if {$pitch < $pitch_min - 1e-9} {
+        error "finrx: pitch must be at least $pitch_min um, 0.16 um cuts 0.18 um apart, got $pitch"
+    }
+    on_grid pitch $pitch $grid
+    list $inner $width $pitch
+}
+
+proc finrx::ring::on_grid {name value step} {
+    if {abs($value / $step - round($value / $step)) > 1e-6} {
+        error "finrx: $name must be a multiple of $step um, got $value"
+    }
+}
+
+# Centres of the ring's contacts, on its centre line. The lower and upper sides take the
+# corners, and each run spreads its contacts evenly on Magic's grid.
+proc finrx::ring::contacts {inner width pitch} {
+    variable grid
+    lassign [lmap value $inner {expr {round($value / $grid)}}] x1 y1 x2 y2
+    set half [expr {round($width / $grid) / 2}]
+    set step [expr {round($pitch / $grid)}]
+    set left [expr {$x1 - $half}]
+    set right [expr {$x2 + $half}]
+    set bottom [expr {$y1 - $half}]
+    set top [expr {$y2 + $half}]
+
+    set result {}
+    foreach y [list $bottom $top] {
+        foreach x [run $left $right $step] {
+            lappend result [list $x $y]
+        }
+    }
+
+    # Sides, leaving out the contact nearest each corner
+    set along [lrange [run $bottom $top $step] 1 end-1]
+    foreach x [list $left $right] {
+        foreach y $along {
+            lappend result [list $x $y]
+        }
+    }
+    lmap point $result {
+        lmap value $point {expr {$value * $grid}}
+    }
+}
+
+# Evenly spread points from one grid position to another, at most a step apart
+proc finrx::ring::run {from to step} {
+    set count [expr {($to - $from) / $step + 1}]
+    set start [expr {$from + (($to - $from) - ($count - 1) * $step) / 2}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {$start + $k * $step}]
+    }
+    return $result
+}
+
+# Paint a ring of contacted p+ tap around the inner box into the edited cell, and return
+# its outer box
+proc finrx::ring::draw {inner width pitch} {
+    variable cut
+    lassign $inner x1 y1 x2 y2
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+
+    # Lower, upper, left and right sides
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]]
+    foreach side $sides {
+        finrx::rect psd {*}$side
+        finrx::rect metal1 {*}$side
+    }
+
+    # One cut a contact, so that Magic keeps the pitch instead of its own grid
+    set half [expr {$cut / 2.0}]
+    foreach point [contacts $inner $width $pitch] {
+        lassign $point x y
+        finrx::rect psc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    list $ox1 $oy1 $ox2 $oy2
+}
+
+# The ring alone, with its port
+proc finrx::ring::cell {inner width pitch} {
+    lassign [draw $inner $width $pitch] ox1 oy1
+    finrx::pin VSS metal1 $ox1 $oy1 [expr {$ox1 + $width}] [expr {$oy1 + $width}] 1
+    list {VSS} {}
+}

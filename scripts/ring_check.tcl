@@ -1,0 +1,81 @@
+# Closure of the guard rings of the built cells, inside Magic
+
+# Stop Magic with an exit code on any error, so that make sees a failed check
+set failed 0
+if {[catch {
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+    package require finrx
+    gds readonly true
+
+    # Cells named in FINRX_CELLS, or else every built cell drawn with a ring
+    set calls {}
+    set named [expr {[info exists env(FINRX_CELLS)] && [string trim $env(FINRX_CELLS)] ne ""}]
+    set netlists [expr {$named ? [lmap cell $env(FINRX_CELLS) {set cell build/netlist/$cell.spice}]
+        : [lsort [glob -nocomplain build/netlist/*.spice]]}]
+    foreach netlist $netlists {
+        set cell [file rootname [file tail $netlist]]
+        if {![file exists $netlist]} {
+            error "no built netlist for $cell"
+        }
+        set in [open $netlist]
+        set text [read $in]
+        close $in
+        if {![regexp -line {^\* drawn with (finrx::\S+ .*)$} $text -> call]} {
+            error "$netlist does not say which call drew it"
+        }
+        set options [lrange $call 2 end]
+        set ringed [expr {[dict exists $options -ring] && [dict get $options -ring] eq "1"}]
+        if {$named || $ringed || [lindex $call 0] eq "finrx::guard_ring"} {
+            dict set calls $cell $call
+        }
+    }
+    if {![dict size $calls]} {
+        error "no built cell with a guard ring in build/netlist"
+    }
+
+    proc count {number noun} {
+        expr {$number == 1 ? "$number $noun" : "$number ${noun}s"}
+    }
+
+    dict for {cell call} $calls {
+        set gds build/gds/$cell.gds
+        if {![file readable $gds]} {
+            error "no built layout $gds"
+        }
+        gds read $gds
+        if {[cellname list exists $cell] eq "0"} {
+            error "cannot read $cell from $gds"
+        }
+
+        # A ring alone guards its inner box, any other cell its npn13G2
+        if {[lindex $call 0] eq "finrx::guard_ring"} {
+            set inner [dict get [lrange $call 2 end] -inner]
+            set result [finrx::ring::check_alone $cell $inner]
+            set guarded "its inner box [join $inner { }]"
+        } else {
+            set result [finrx::ring::check $cell]
+            set guarded "all [dict get $result hbts] npn13G2 cells"
+        }
+        set read [dict get $result read]
+        if {[dict size $read]} {
+            puts [format "ring-check: %s read %s, a ring of %s, %s and %s, raster %d x %d (%d cells)" \
+                $cell [count [dict get $result hbts] "npn13G2 cell"] [count [dict get $read pieces] piece] \
+                [count [dict get $read ring_shapes] shape] [count [dict get $read contacts] contact] \
+                [dict get $read nx] [dict get $read ny] [dict get $read cells]]
+        } else {
+            puts "ring-check: $cell read [count [dict get $result hbts] {npn13G2 cell}]"
+        }
+        foreach problem [dict get $result problems] {
+            puts "ring-check: $cell FAILED, $problem"
+            incr failed
+        }
+        if {![llength [dict get $result problems]]} {
+            puts "ring-check: $cell passed, the ring on VSS closes around $guarded"
+        }
+    }
+} message]} {
+    puts stderr "ring-check: $message"
+    exit 1
+}
+puts "ring-check: $failed problems in [dict size $calls] cells"
+exit [expr {$failed > 0}]

@@ -1,0 +1,270 @@
+# Tests of the guard-ring check on drawn and damaged rings
+
+source [file join tests cases ring_cases.tcl]
+
+proc ringed {name args} {
+    finrx::hbt_pair $name {*}$args -ring 1
+    return $name
+}
+
+proc ring_problems {cell} {
+    dict get [finrx::ring::check $cell] problems
+}
+
+# Problems of a damaged ring, as their number and their distinct texts without unit and place
+proc ring_causes {cell} {
+    set problems [ring_problems $cell]
+    list [llength $problems] [lsort -unique [lmap problem $problems {regsub { \S+ at .*$} $problem ""}]]
+}
+
+# Clean rings
+
+foreach {case arguments units} {
+    u1      {-units 1}                  4
+    u2      {-units 2}                  6
+    u4      {-units 4}                  10
+    u4_vss  {-units 4 -emitter VSS}     10
+} {
+    test ring_check-clean-$case "the ring of $arguments closes around every unit" -body {
+        set result [finrx::ring::check [ringed t_ring_$case {*}$arguments]]
+        list [dict get $result hbts] [dict get $result read pieces] [dict get $result problems]
+    } -result [list $units 1 {}]
+}
+
+# One side deleted, on each size
+
+foreach {case arguments units} {
+    u1      {-units 1}                  4
+    u2      {-units 2}                  6
+    u4      {-units 4}                  10
+    u4_vss  {-units 4 -emitter VSS}     10
+} {
+    foreach side {lower upper left right} {
+        test ring_check-open-$case-$side "$arguments with the $side side deleted is open" -body {
+            set cell [ringed t_open_${case}_$side {*}$arguments]
+            delete_side $cell $side
+            ring_causes $cell
+        } -result [list $units {{the ring is open: the flood from the cell's edge reaches npn13G2}}]
+    }
+}
+
+test ring_check-open-place "an open ring names the units that the flood reaches" -body {
+    set cell [ringed t_open_place -units 1]
+    delete_side $cell right
+    lindex [ring_problems $cell] 0
+} -result {the ring is open: the flood from the cell's edge reaches npn13G2 QD1 at -3.280 -3.260}
+
+# Narrow openings and narrow necks, at the 5 nm grid
+
+test ring_check-gap "a gap of 5 nm across the lower side opens the ring" -body {
+    set cell [ringed t_gap -units 2]
+    cut_lower_side $cell 0.005
+    ring_causes $cell
+} -result {6 {{the ring is open: the flood from the cell's edge reaches npn13G2}}}
+
+test ring_check-neck "a neck of 5 nm left of the lower side keeps the ring closed" -body {
+    set cell [ringed t_neck -units 2]
+    cut_lower_side $cell 0.18 0.005
+    ring_problems $cell
+} -result {}
+
+test ring_check-corner "sides that touch only at a corner leave the ring open" -body {
+    set cell [ringed t_corner -units 2]
+    cut_corner $cell
+    ring_causes $cell
+} -result {6 {{the ring is open: the flood from the cell's edge reaches npn13G2}}}
+
+test ring_check-nwell "a side under NWell is no substrate tap and leaves the ring open" -body {
+    set cell [ringed t_nwell -units 1]
+    nwell_side $cell upper
+    ring_causes $cell
+} -result {4 {{the ring is open: the flood from the cell's edge reaches npn13G2}}}
+
+# No ring
+
+test ring_check-removed "a pair without its ring, with only the kit's own loops, has no ring" -body {
+    finrx::hbt_pair t_ringless -units 4
+    ring_problems t_ringless
+} -result {{no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}
+
+test ring_check-untied "a ring on no VSS port is no ring" -body {
+    set cell [ringed t_untied -units 1]
+    untie_ring $cell
+    ring_problems $cell
+} -result {{no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}
+
+test ring_check-uncontacted "a ring of tap and Metal1 without contacts is no ring" -body {
+    set cell [ringed t_uncontacted -units 1]
+    uncontact_ring $cell
+    ring_problems $cell
+} -result {{no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}
+
+# Units outside, none, or not the kit's
+
+test ring_check-outside "a unit moved outside the ring fails" -body {
+    set cell [ringed t_outside -units 1]
+    move_unit $cell QD2 12.0
+    ring_problems $cell
+} -result {{npn13G2 QD2 at 26.120 -3.260 lies outside the ring}}
+
+test ring_check-no-hbt "a ring with no npn13G2 inside fails" -body {
+    finrx::guard_ring t_ring_empty -inner {0 0 10 5}
+    list [dict get [finrx::ring::check t_ring_empty] hbts] [ring_problems t_ring_empty]
+} -result {0 {{no npn13G2 in t_ring_empty}}}
+
+test ring_check-stray-emitter "an emitter window in no kit cell fails" -body {
+    set cell [ringed t_stray -units 1]
+    stray_emitter $cell
+    set problems [ring_problems $cell]
+    list [llength $problems] [string match {an emitter window at * lies in no npn13G2 cell*} [lindex $problems 0]]
+} -result {1 1}
+
+# A ring alone
+
+test ring_check-alone "a ring cell closes around its inner box" -body {
+    dict get [finrx::ring::check_alone t_ring_empty {0 0 10 5}] problems
+} -result {}
+
+test ring_check-alone-open "a ring cell with a side deleted is open around its inner box" -body {
+    finrx::guard_ring t_ring_open -inner {0 0 10 5}
+    erase_area t_ring_open {10 0 10.3 5}
+    dict get [finrx::ring::check_alone t_ring_open {0 0 10 5}] problems
+} -result {{the ring is open: the flood from the cell's edge reaches inner box at 0.000 0.000}}
+
+test ring_check-alone-beside "a ring cell does not guard a box beside it" -body {
+    dict get [finrx::ring::check_alone t_ring_empty {20 0 25 5}] problems
+} -result {{inner box at 20.000 0.000 lies outside the ring}}
+
+# Hierarchy
+
+test ring_check-nested "a ringed pair placed in a parent is read through the hierarchy" -body {
+    set cell [ringed t_nested_pair -units 1]
+    lassign [ring_outer $cell] x1 y1
+    finrx::forget t_nested
+    load t_nested -silent
+    finrx::place $cell 10 20 P1
+    finrx::pin VSS metal1 [expr {$x1 + 10}] [expr {$y1 + 20}] [expr {$x1 + 10.3}] [expr {$y1 + 20.3}] 1
+    set result [finrx::ring::check t_nested]
+    list [dict get $result hbts] [dict get $result problems]
+} -result {4 {}}
+
+test ring_check-composed "a guard_ring cell placed around a bare pair closes" -body {
+    finrx::hbt_pair t_composed_pair -units 1
+    finrx::guard_ring t_composed_ring -inner {-3.36 -3.34 20.76 3.79}
+    finrx::forget t_composed
+    load t_composed -silent
+    finrx::place t_composed_pair 0 0 P1
+    finrx::place t_composed_ring 0 0 R1
+    finrx::pin VSS metal1 -3.66 -3.64 -3.36 -3.34 1
+    set result [finrx::ring::check t_composed]
+    list [dict get $result hbts] [dict get $result problems]
+} -result {4 {}}
+
+test ring_check-nested-turned "a unit turned inside a subcell stops the check" -body {
+    finrx::hbt_pair t_turned_pair -units 1 -ring 1
+    load t_turned_pair -silent
+    select cell QA1
+    upsidedown
+    select clear
+    finrx::forget t_turned
+    load t_turned -silent
+    finrx::place t_turned_pair 0 0 P1
+    list [catch {finrx::ring::check t_turned} message] $message
+} -result {1 {finrx: use P1/QA1 of npn13G2 is placed turned (180h), which the reader does not take}}
+
+# Raster size, a count of cells
+
+test ring_check-raster-largest "the raster of sixteen units a side stays within 1e6 cells" -body {
+    set cell [ringed t_raster_u16 -units 16 -unit_current 0.096]
+    set read [dict get [finrx::ring::check $cell] read]
+    list [expr {[dict get $read cells] == [dict get $read nx] * [dict get $read ny]}] \
+        [expr {[dict get $read cells] <= 1000000}] [dict get $read pieces]
+} -result {1 1 1}
+
+test ring_check-raster-limit "a raster one cell above its limit stops the check, one at it passes" -body {
+    set cells [dict get [finrx::ring::check t_ring_u1] read cells]
+    set saved $finrx::ring::raster_max
+    set finrx::ring::raster_max [expr {$cells - 1}]
+    set over [catch {finrx::ring::check t_ring_u1} message]
+    set finrx::ring::raster_max $cells
+    set at [catch {finrx::ring::check t_ring_u1}]
+    set finrx::ring::raster_max $saved
+    list $over [string match {finrx: the ring raster of t_ring_u1 would take * cells, above *} $message] $at
+} -result {1 1 0}
+
+# scripts/ring_check.tcl on built folders
+
+proc run_ring_check {folder cells} {
+    set script [file join [pwd] scripts ring_check.tcl]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $folder
+    set code [catch {exec env FINRX_CELLS=$cells magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} output]
+    cd $here
+    set lines [regexp -all -inline -line {^ring-check: .*$} $output]
+    list $code [lindex $lines end] [lsearch -all -inline -glob $lines {*FAILED*}]
+}
+
+# A folder with the given netlists, and the built GDS and netlist of the given test cells
+proc ring_folder {name netlists {cells {}}} {
+    set folder [file join $finrx::build_dir $name]
+    file delete -force $folder
+    file mkdir [file join $folder build netlist] [file join $folder build gds]
+    dict for {cell text} $netlists {
+        set out [open [file join $folder build netlist $cell.spice] w]
+        puts $out $text
+        close $out
+    }
+    foreach cell $cells {
+        load $cell -silent
+        gds write [file join $folder build gds $cell.gds]
+        file copy [file join $finrx::build_dir netlist $cell.spice] [file join $folder build netlist]
+    }
+    return $folder
+}
+
+set ringed_netlist "* t_y\n* drawn with finrx::hbt_pair t_y -units 1 -ring 1\n.subckt t_y A\n.ends t_y"
+
+test ring_script-empty "a build without netlists fails the ring check" -body {
+    run_ring_check [ring_folder ring_empty {}] ""
+} -result {1 {ring-check: no built cell with a guard ring in build/netlist} {}}
+
+test ring_script-no-ring "a build whose cells have no ring fails the ring check" -body {
+    run_ring_check [ring_folder ring_none {t_x "* t_x\n* drawn with finrx::hbt_pair t_x -units 1 -ring 0\n.subckt t_x A\n.ends t_x"}] ""
+} -result {1 {ring-check: no built cell with a guard ring in build/netlist} {}}
+
+test ring_script-unknown-cell "a cell named for the ring check without a netlist fails it" -body {
+    run_ring_check [ring_folder ring_named {}] nokit_cell
+} -result {1 {ring-check: no built netlist for nokit_cell} {}}
+
+test ring_script-no-call "a netlist that does not name its call fails the ring check" -body {
+    run_ring_check [ring_folder ring_nocall {t_x "* t_x\n.subckt t_x A\n.ends t_x"}] ""
+} -result {1 {ring-check: build/netlist/t_x.spice does not say which call drew it} {}}
+
+test ring_script-missing-layout "a ringed cell without its layout fails the ring check" -body {
+    run_ring_check [ring_folder ring_nogds [list t_y $ringed_netlist]] ""
+} -result {1 {ring-check: no built layout build/gds/t_y.gds} {}}
+
+test ring_script-garbled-layout "a layout that Magic cannot read fails the ring check" -body {
+    set folder [ring_folder ring_garbled [list t_y $ringed_netlist]]
+    set out [open [file join $folder build gds t_y.gds] w]
+    puts $out "not a GDS stream"
+    close $out
+    run_ring_check $folder ""
+} -result {1 {ring-check: cannot read t_y from build/gds/t_y.gds} {}}
+
+test ring_script-clean "a built ringed pair passes the ring check" -body {
+    run_ring_check [ring_folder ring_clean {} {t_ring_u1 t_ring_empty}] ""
+} -result {0 {ring-check: 0 problems in 2 cells} {}}
+
+test ring_script-open "a built pair with a side deleted fails the ring check" -body {
+    set cell [ringed t_script_open -units 1]
+    delete_side $cell lower
+    lassign [run_ring_check [ring_folder ring_open {} $cell] ""] code last failed
+    list $code $last [llength $failed] [string match {ring-check: t_script_open FAILED, the ring is open:*} [lindex $failed 0]]
+} -result {1 {ring-check: 4 problems in 1 cells} 4 1}
+
+test ring_script-named-bare "a pair named for the ring check without a ring fails it" -body {
+    finrx::hbt_pair t_script_bare -units 1
+    run_ring_check [ring_folder ring_bare {} t_script_bare] t_script_bare
+} -result {1 {ring-check: 1 problems in 1 cells} {{ring-check: t_script_bare FAILED, no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}}

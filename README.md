@@ -2,7 +2,7 @@
 
 finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, and the optical-receiver blocks that are drawn from them. Each primitive is a Tcl procedure that runs inside Magic with the kit's technology file. It draws one parameterised device group, labels its ports on metal and writes a reference SPICE netlist of the same circuit, so every cell can be checked for DRC and LVS and extracted as soon as it is drawn. The first block is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode on a 1.5 V supply.
 
-The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, and two checks of drawn cells that signoff does not make: the order of the units read back from their wiring, and the currents in the wiring against the kit's ratings. The other primitives, the guard ring and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
+The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, and `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself. Three checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units read back from their wiring, the currents in the wiring against the kit's ratings, and the closure of the guard ring around every npn13G2. The other primitives and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
 
 ## Tools
 
@@ -25,7 +25,8 @@ You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The kit's npn13G2
 ```
 make        # draws every cell of sweeps/ into build/gds and build/netlist
 make check  # reads every built cell back: drawn order of the units and currents in the wiring
-make test   # builds, runs the tests in tests/, make check, then signoff run on every configuration in signoff/
+make ring-check  # reads every built cell with a guard ring back: the ring is closed around every npn13G2
+make test   # builds, runs the tests in tests/, make check, make ring-check, then signoff run on every configuration in signoff/
 make pending  # prints the open list, signoff/pending
 ```
 
@@ -39,10 +40,10 @@ In Magic, started with the kit's `ihp-sg13g2.magicrc`:
 lappend auto_path /path/to/finrx/lib
 package require finrx
 set finrx::build_dir build
-finrx::hbt_pair my_pair -units 4
+finrx::hbt_pair my_pair -units 4 -ring 1
 ```
 
-This draws the cell `my_pair` and writes `build/gds/my_pair.gds` and `build/netlist/my_pair.spice`.
+This draws the cell `my_pair`, four units a side inside a guard ring, and writes `build/gds/my_pair.gds` and `build/netlist/my_pair.spice`.
 
 ## Repository
 
