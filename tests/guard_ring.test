@@ -29,6 +29,8 @@ foreach {case arguments pattern} {
     zero_width      {-inner {0 0 5 5} -width 0}         {*width must be above 0*got 0*}
     word_width      {-inner {0 0 5 5} -width wide}      {*width must be a number, got 'wide'*}
     off_grid_width  {-inner {0 0 5 5} -width 0.305}     {*width must be a multiple of 0.01 um, got 0.305*}
+    wide            {-inner {0 0 5 5} -width 100.01}    {*width must be above 0 and at most 100, got 100.01*}
+    far_pitch       {-inner {0 0 5 5} -pitch 100.005}   {*pitch must be above 0 and at most 100, got 100.005*}
     close_pitch     {-inner {0 0 5 5} -pitch 0.335}     {*pitch must be at least 0.34 um*got 0.335*}
     off_grid_pitch  {-inner {0 0 5 5} -pitch 0.3425}    {*pitch must be a multiple of 0.005 um, got 0.3425*}
     unknown_option  {-inner {0 0 5 5} -radius 2}        {*unknown option '-radius'*}

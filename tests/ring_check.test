@@ -125,6 +125,16 @@ test ring_check-alone "a ring cell closes around its inner box" -body {
     dict get [finrx::ring::check_alone t_ring_empty {0 0 10 5}] problems
 } -result {}
 
+# By hand: the centre line is 10.3 um by 5.3 um, so the lower and upper sides take 31 contacts at
+# 0.34 um and the left and right sides 16 less their corners, 90 in all. The raster edges are
+# the tap's four in each direction, the inner edges of pSD 0.03 um inside the ring and the two of
+# the frame, eight in all. Magic's CIF of a cell just drawn stops at its outline, so the pSD
+# beyond the tap's outer edge is not seen until the cell is read back from GDS.
+test ring_check-alone-read "the ring check reads the contacts and raster of a ring cell" -body {
+    set read [dict get [finrx::ring::check_alone t_ring_empty {0 0 10 5}] read]
+    list [dict get $read contacts] [dict get $read nx] [dict get $read ny] [dict get $read pieces]
+} -result {90 7 7 1}
+
 test ring_check-alone-open "a ring cell with a side deleted is open around its inner box" -body {
     finrx::guard_ring t_ring_open -inner {0 0 10 5}
     erase_area t_ring_open {10 0 10.3 5}

@@ -113,7 +113,7 @@ proc finrx::ring::flood {cell guarded} {
         incr number
     }
 
-    # Ring cells: tap under Metal1 on VSS, out of the NWell and the guarded areas
+    # Ring cells, tap under Metal1 on VSS and out of the NWell and the guarded areas
     set ring [lrepeat $total 0]
     for {set index 0} {$index < $total} {incr index} {
         if {[lindex $flags $index] == 7 && ![dict exists $owners $index]} {
