@@ -41,8 +41,9 @@ each row so far, or says that none has and which part will run it.
      - high
      - Rasterise on compressed coordinates, the distinct edges of the shapes.
      - The raster is on compressed coordinates. The test ``ring_check-raster-largest`` holds the
-       raster of sixteen units a side, 147 x 19 cells, within 1e6, and ``ring_check-raster-limit``
-       stops the check one cell above its bound. A 5 nm gap opens the ring and a 5 nm neck keeps
+       raster of sixteen units a side within 1e6 cells, and ``ring_check-raster-limit`` stops the
+       check one cell above its bound. ``make ring-check`` of 2026-12-20 gives that cell a raster
+       of 147 x 19. A 5 nm gap opens the ring and a 5 nm neck keeps
        it closed (``ring_check-gap``, ``ring_check-neck``). The TIA's raster is not measured yet,
        because the TIA is not laid out (tia:drc).
    * - 3

@@ -376,8 +376,9 @@ pair's current. Each ringed pair's most loaded section has the same load as in t
 (from 0.375 of its rating for one unit a side to 0.997 for sixteen, ``make check`` of 2026-12-20).
 
 The ring adds 22 to 128 um2 to a pair. hbt_pair_u4_vss_ring, the TIA's pair, takes 464.13 um2 of
-the 1150 um2 that the plan gives it. Magic reports fewer CIF entries on PSD with the ring than
-without it (7, 11, 19, 19, 43 and 67 from one to sixteen units a side), all inside the kit units and
+the 1150 um2 that the plan gives it (``signoff run signoff/primitives.toml`` of 2026-12-20, in the
+table below). Magic reports fewer CIF entries on PSD with the ring than without it (7, 11, 19, 19,
+43 and 67 from one to sixteen units a side, ``make`` of 2026-12-20), all inside the kit units and
 explained as for the bare pairs.
 
 .. list-table:: Rings of the release 0.1 sweep, from ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20

@@ -7,27 +7,13 @@ if {[catch {
     package require finrx
     gds readonly true
 
-    set netlists [lsort [glob -nocomplain build/netlist/*.spice]]
-    if {![llength $netlists]} {
-        error "no built netlist in build/netlist"
-    }
-    if {[info exists env(FINRX_CELLS)] && [string trim $env(FINRX_CELLS)] ne ""} {
-        set netlists [lmap cell $env(FINRX_CELLS) {
-            set netlist build/netlist/$cell.spice
-            if {![file exists $netlist]} {
-                error "no built netlist for $cell"
-            }
-            set netlist
-        }]
-    }
+    set names [expr {[info exists env(FINRX_CELLS)] ? $env(FINRX_CELLS) : {}}]
+    set netlists [finrx::built_netlists $names]
     foreach netlist $netlists {
         set cell [file rootname [file tail $netlist]]
-        set in [open $netlist]
-        set text [read $in]
-        close $in
-        if {![regexp -line {^\* drawn with (finrx::\S+ .*)$} $text -> call]} {
-            error "$netlist does not say which call drew it"
-        }
+        set built [finrx::built_netlist $netlist]
+        set call [dict get $built call]
+        set text [dict get $built text]
         if {[lindex $call 0] eq "finrx::guard_ring"} {
             puts "check: $cell is a guard ring, which make ring-check reads"
             continue
@@ -46,10 +32,7 @@ if {[catch {
             append claimed $side
         }
 
-        if {![file readable build/gds/$cell.gds]} {
-            error "no built layout build/gds/$cell.gds"
-        }
-        gds read build/gds/$cell.gds
+        finrx::read_built $cell
         set result [finrx::hbt::check $cell $call]
         set problems [dict get $result problems]
         if {$claimed ne [dict get $result expected]} {

@@ -9,20 +9,11 @@ if {[catch {
 
     # Cells named in FINRX_CELLS, or else every built cell drawn with a ring
     set calls {}
-    set named [expr {[info exists env(FINRX_CELLS)] && [string trim $env(FINRX_CELLS)] ne ""}]
-    set netlists [expr {$named ? [lmap cell $env(FINRX_CELLS) {set cell build/netlist/$cell.spice}]
-        : [lsort [glob -nocomplain build/netlist/*.spice]]}]
-    foreach netlist $netlists {
+    set names [expr {[info exists env(FINRX_CELLS)] ? $env(FINRX_CELLS) : {}}]
+    set named [llength $names]
+    foreach netlist [finrx::built_netlists $names] {
         set cell [file rootname [file tail $netlist]]
-        if {![file exists $netlist]} {
-            error "no built netlist for $cell"
-        }
-        set in [open $netlist]
-        set text [read $in]
-        close $in
-        if {![regexp -line {^\* drawn with (finrx::\S+ .*)$} $text -> call]} {
-            error "$netlist does not say which call drew it"
-        }
+        set call [dict get [finrx::built_netlist $netlist] call]
         set options [lrange $call 2 end]
         set ringed [expr {[dict exists $options -ring] && [dict get $options -ring] eq "1"}]
         if {$named || $ringed || [lindex $call 0] eq "finrx::guard_ring"} {
@@ -38,14 +29,7 @@ if {[catch {
     }
 
     dict for {cell call} $calls {
-        set gds build/gds/$cell.gds
-        if {![file readable $gds]} {
-            error "no built layout $gds"
-        }
-        gds read $gds
-        if {[cellname list exists $cell] eq "0"} {
-            error "cannot read $cell from $gds"
-        }
+        finrx::read_built $cell
 
         # A ring alone guards its inner box, any other cell its npn13G2
         if {[lindex $call 0] eq "finrx::guard_ring"} {

@@ -13,6 +13,7 @@ set status [catch {
     file mkdir $finrx::build_dir
 
     configure -verbose {start pass error skip} -singleproc 1
+    source [file join tests helpers.tcl]
     foreach file [lsort [glob -directory tests *.test]] {
         puts "tests: $file"
         source $file

@@ -1,18 +1,5 @@
 # guard_ring tests
 
-proc ring_leaves_nothing {name} {
-    expr {[cellname list exists $name] eq "0"
-          && ![file exists [file join $finrx::build_dir gds $name.gds]]
-          && ![file exists [file join $finrx::build_dir netlist $name.spice]]}
-}
-
-proc ring_netlist {name} {
-    set in [open [file join $finrx::build_dir netlist $name.spice]]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 # Bad parameters stop with the parameter's name and leave no cell
 
 foreach {case arguments pattern} {
@@ -38,7 +25,7 @@ foreach {case arguments pattern} {
 } {
     test guard_ring-param-$case "guard_ring refuses $arguments" -body {
         list [catch {finrx::guard_ring bad_ring_$case {*}$arguments} message] \
-            [string match $pattern $message] [ring_leaves_nothing bad_ring_$case]
+            [string match $pattern $message] [leaves_nothing bad_ring_$case]
     } -result {1 1 1}
 }
 
@@ -119,7 +106,7 @@ test guard_ring-contacts-check "the contact test finds cuts too close and outsid
 
 test guard_ring-cell "a ring cell has its VSS port, no device and the call that drew it" -body {
     finrx::guard_ring t_ring_cell -inner {0 0 10 5}
-    set text [ring_netlist t_ring_cell]
+    set text [netlist_of t_ring_cell]
     list [regexp -inline -line {^\.subckt .*$} $text] [regexp -all -line {^X} $text] \
         [regexp -inline -line {^\* drawn with .*$} $text]
 } -result {{{.subckt t_ring_cell VSS}} 0 {{* drawn with finrx::guard_ring t_ring_cell -inner {0 0 10 5} -width 0.3 -pitch 0.34}}}
@@ -142,16 +129,16 @@ test guard_ring-cell-contacts "the drawn cuts are the planned contacts" -body {
 test guard_ring-pair-netlist "a ring adds no device to the pair's netlist" -body {
     finrx::hbt_pair t_ring_bare_u2 -units 2
     finrx::hbt_pair t_ring_with_u2 -units 2 -ring 1
-    set bare [regexp -all -inline -line {^X.*$} [ring_netlist t_ring_bare_u2]]
-    set ringed [regexp -all -inline -line {^X.*$} [ring_netlist t_ring_with_u2]]
+    set bare [regexp -all -inline -line {^X.*$} [netlist_of t_ring_bare_u2]]
+    set ringed [regexp -all -inline -line {^X.*$} [netlist_of t_ring_with_u2]]
     list [llength $ringed] [expr {$bare eq $ringed}]
 } -result {6 1}
 
 test guard_ring-pair-call "the ring is named in the pair's call" -body {
-    regexp -inline -line {^\* drawn with .*$} [ring_netlist t_ring_with_u2]
+    regexp -inline -line {^\* drawn with .*$} [netlist_of t_ring_with_u2]
 } -result {{* drawn with finrx::hbt_pair t_ring_with_u2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15 -ring 1}}
 
 test guard_ring-pair-refused "a ring option other than 0 or 1 is refused" -body {
     list [catch {finrx::hbt_pair bad_ring_option -units 1 -ring yes} message] $message \
-        [ring_leaves_nothing bad_ring_option]
+        [leaves_nothing bad_ring_option]
 } -result {1 {finrx: ring must be one of 0, 1, got 'yes'} 1}

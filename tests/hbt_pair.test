@@ -1,12 +1,5 @@
 # hbt_pair tests
 
-proc netlist_of {name} {
-    set in [open [file join $finrx::build_dir netlist $name.spice]]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 proc instances_of {name} {
     set result {}
     foreach line [split [netlist_of $name] \n] {
@@ -17,11 +10,6 @@ proc instances_of {name} {
     return $result
 }
 
-proc leaves_nothing {name} {
-    expr {[cellname list exists $name] eq "0"
-          && ![file exists [file join $finrx::build_dir gds $name.gds]]
-          && ![file exists [file join $finrx::build_dir netlist $name.spice]]}
-}
 
 # Bad parameters stop with the parameter's name and leave no cell
 
@@ -116,12 +104,7 @@ test hbt_pair-netlist-dummies "two dummies at each end" -body {
 # Layout
 
 proc uses_of {name} {
-    load $name -silent
-    select top cell
-    select area
-    set uses [lindex [what -list] 2]
-    select clear
-    return [lsort $uses]
+    lsort [lmap use [finrx::uses $name] {lrange $use 0 1}]
 }
 
 test hbt_pair-layout-count "the four-unit pair holds ten kit npn13G2 cells" -body {

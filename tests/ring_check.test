@@ -126,10 +126,11 @@ test ring_check-alone "a ring cell closes around its inner box" -body {
 } -result {}
 
 # By hand: the centre line is 10.3 um by 5.3 um, so the lower and upper sides take 31 contacts at
-# 0.34 um and the left and right sides 16 less their corners, 90 in all. The raster edges are
-# the tap's four in each direction, the inner edges of pSD 0.03 um inside the ring and the two of
-# the frame, eight in all. Magic's CIF of a cell just drawn stops at its outline, so the pSD
-# beyond the tap's outer edge is not seen until the cell is read back from GDS.
+# 0.34 um and the left and right sides 16 less their corners, 90 in all. The raster edges, as
+# read from the pSD that Magic gave this cell, are the tap's four in each direction, the inner
+# edges of pSD 0.03 um inside the ring and the two of the frame, eight in all. Magic's CIF of a
+# cell just drawn stops at its outline, so the pSD beyond the tap's outer edge is not seen until
+# the cell is read back from GDS.
 test ring_check-alone-read "the ring check reads the contacts and raster of a ring cell" -body {
     set read [dict get [finrx::ring::check_alone t_ring_empty {0 0 10 5}] read]
     list [dict get $read contacts] [dict get $read nx] [dict get $read ny] [dict get $read pieces]
@@ -149,7 +150,7 @@ test ring_check-alone-beside "a ring cell does not guard a box beside it" -body 
 
 test ring_check-nested "a ringed pair placed in a parent is read through the hierarchy" -body {
     set cell [ringed t_nested_pair -units 1]
-    lassign [ring_outer $cell] x1 y1
+    lassign [finrx::outline $cell] x1 y1
     finrx::forget t_nested
     load t_nested -silent
     finrx::place $cell 10 20 P1
@@ -205,58 +206,34 @@ test ring_check-raster-limit "a raster one cell above its limit stops the check,
 # scripts/ring_check.tcl on built folders
 
 proc run_ring_check {folder cells} {
-    set script [file join [pwd] scripts ring_check.tcl]
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set here [pwd]
-    cd $folder
-    set code [catch {exec env FINRX_CELLS=$cells magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} output]
-    cd $here
-    set lines [regexp -all -inline -line {^ring-check: .*$} $output]
+    lassign [run_script ring_check.tcl ring-check $folder $cells] code lines
     list $code [lindex $lines end] [lsearch -all -inline -glob $lines {*FAILED*}]
-}
-
-# A folder with the given netlists, and the built GDS and netlist of the given test cells
-proc ring_folder {name netlists {cells {}}} {
-    set folder [file join $finrx::build_dir $name]
-    file delete -force $folder
-    file mkdir [file join $folder build netlist] [file join $folder build gds]
-    dict for {cell text} $netlists {
-        set out [open [file join $folder build netlist $cell.spice] w]
-        puts $out $text
-        close $out
-    }
-    foreach cell $cells {
-        load $cell -silent
-        gds write [file join $folder build gds $cell.gds]
-        file copy [file join $finrx::build_dir netlist $cell.spice] [file join $folder build netlist]
-    }
-    return $folder
 }
 
 set ringed_netlist "* t_y\n* drawn with finrx::hbt_pair t_y -units 1 -ring 1\n.subckt t_y A\n.ends t_y"
 
 test ring_script-empty "a build without netlists fails the ring check" -body {
-    run_ring_check [ring_folder ring_empty {}] ""
-} -result {1 {ring-check: no built cell with a guard ring in build/netlist} {}}
+    run_ring_check [built_folder ring_empty {}] ""
+} -result {1 {ring-check: no built netlist in build/netlist} {}}
 
 test ring_script-no-ring "a build whose cells have no ring fails the ring check" -body {
-    run_ring_check [ring_folder ring_none {t_x "* t_x\n* drawn with finrx::hbt_pair t_x -units 1 -ring 0\n.subckt t_x A\n.ends t_x"}] ""
+    run_ring_check [built_folder ring_none {t_x "* t_x\n* drawn with finrx::hbt_pair t_x -units 1 -ring 0\n.subckt t_x A\n.ends t_x"}] ""
 } -result {1 {ring-check: no built cell with a guard ring in build/netlist} {}}
 
 test ring_script-unknown-cell "a cell named for the ring check without a netlist fails it" -body {
-    run_ring_check [ring_folder ring_named {}] nokit_cell
+    run_ring_check [built_folder ring_named {}] nokit_cell
 } -result {1 {ring-check: no built netlist for nokit_cell} {}}
 
 test ring_script-no-call "a netlist that does not name its call fails the ring check" -body {
-    run_ring_check [ring_folder ring_nocall {t_x "* t_x\n.subckt t_x A\n.ends t_x"}] ""
+    run_ring_check [built_folder ring_nocall {t_x "* t_x\n.subckt t_x A\n.ends t_x"}] ""
 } -result {1 {ring-check: build/netlist/t_x.spice does not say which call drew it} {}}
 
 test ring_script-missing-layout "a ringed cell without its layout fails the ring check" -body {
-    run_ring_check [ring_folder ring_nogds [list t_y $ringed_netlist]] ""
+    run_ring_check [built_folder ring_nogds [list t_y $ringed_netlist]] ""
 } -result {1 {ring-check: no built layout build/gds/t_y.gds} {}}
 
 test ring_script-garbled-layout "a layout that Magic cannot read fails the ring check" -body {
-    set folder [ring_folder ring_garbled [list t_y $ringed_netlist]]
+    set folder [built_folder ring_garbled [list t_y $ringed_netlist]]
     set out [open [file join $folder build gds t_y.gds] w]
     puts $out "not a GDS stream"
     close $out
@@ -264,17 +241,17 @@ test ring_script-garbled-layout "a layout that Magic cannot read fails the ring 
 } -result {1 {ring-check: cannot read t_y from build/gds/t_y.gds} {}}
 
 test ring_script-clean "a built ringed pair passes the ring check" -body {
-    run_ring_check [ring_folder ring_clean {} {t_ring_u1 t_ring_empty}] ""
+    run_ring_check [built_folder ring_clean {} {t_ring_u1 t_ring_empty}] ""
 } -result {0 {ring-check: 0 problems in 2 cells} {}}
 
 test ring_script-open "a built pair with a side deleted fails the ring check" -body {
     set cell [ringed t_script_open -units 1]
     delete_side $cell lower
-    lassign [run_ring_check [ring_folder ring_open {} $cell] ""] code last failed
+    lassign [run_ring_check [built_folder ring_open {} $cell] ""] code last failed
     list $code $last [llength $failed] [string match {ring-check: t_script_open FAILED, the ring is open:*} [lindex $failed 0]]
 } -result {1 {ring-check: 4 problems in 1 cells} 4 1}
 
 test ring_script-named-bare "a pair named for the ring check without a ring fails it" -body {
     finrx::hbt_pair t_script_bare -units 1
-    run_ring_check [ring_folder ring_bare {} t_script_bare] t_script_bare
+    run_ring_check [built_folder ring_bare {} t_script_bare] t_script_bare
 } -result {1 {ring-check: 1 problems in 1 cells} {{ring-check: t_script_bare FAILED, no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}}

@@ -57,9 +57,7 @@ proc finrx::drawn::kit_terminals {} {
 # orientation are read.
 proc finrx::drawn::units {cell} {
     require $cell
-    load npn13G2 -silent
-    select top cell
-    lassign [box values] kx1 ky1
+    lassign [finrx::outline npn13G2] kx1 ky1
 
     set result {}
     foreach use [finrx::kit_uses $cell] {
@@ -83,22 +81,9 @@ proc finrx::drawn::kit_outlines {cell} {
 }
 
 proc finrx::drawn::outlines_below {cell path dx dy} {
-    load $cell -silent
-    select top cell
-    select area
-    set uses [lindex [what -list] 2]
-    select clear
-    set children {}
-    foreach use $uses {
-        lassign $use instance master
-        select cell $instance
-        lappend children [list $instance $master [select bbox] [instance orientation]]
-        select clear
-    }
-
     set result {}
-    foreach child $children {
-        lassign $child instance master bbox orientation
+    foreach use [finrx::uses $cell] {
+        lassign $use instance master bbox orientation
         if {$orientation ne "0"} {
             error "finrx: use [join [concat $path $instance] /] of $master is placed turned ($orientation), which the reader does not take"
         }
@@ -108,9 +93,7 @@ proc finrx::drawn::outlines_below {cell path dx dy} {
                 [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
             continue
         }
-        load $master -silent
-        select top cell
-        lassign [box values] mx1 my1
+        lassign [finrx::outline $master] mx1 my1
         lappend result {*}[outlines_below $master [concat $path $instance] \
             [expr {$dx + $x1 - $mx1}] [expr {$dy + $y1 - $my1}]]
     }

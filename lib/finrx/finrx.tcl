@@ -249,8 +249,8 @@ proc finrx::parse_feedback {text scale} {
     return $entries
 }
 
-# Kit npn13G2 uses of a cell, each as its instance name, outline in um and orientation
-proc finrx::kit_uses {name} {
+# Uses at the top of a cell, each as its instance name, master, outline in um and orientation
+proc finrx::uses {name} {
     load $name -silent
     select top cell
     select area
@@ -259,13 +259,75 @@ proc finrx::kit_uses {name} {
     set result {}
     foreach use $uses {
         lassign $use instance master
-        if {$master ne "npn13G2"} continue
         select cell $instance
-        lappend result [list $instance [select bbox] [instance orientation]]
+        lappend result [list $instance $master [select bbox] [instance orientation]]
         select clear
     }
     load $name -silent
     return $result
+}
+
+# Kit npn13G2 uses of a cell, each as its instance name, outline in um and orientation
+proc finrx::kit_uses {name} {
+    lmap use [uses $name] {
+        lassign $use instance master outline orientation
+        if {$master ne "npn13G2"} continue
+        list $instance $outline $orientation
+    }
+}
+
+# Outline of a cell in um
+proc finrx::outline {name} {
+    load $name -silent
+    select top cell
+    set result [box values]
+    select clear
+    return $result
+}
+
+# Built cells
+
+# Netlists of the cells named, or of every built cell when none is named
+proc finrx::built_netlists {names} {
+    variable build_dir
+    if {[llength $names]} {
+        return [lmap cell $names {
+            set netlist [file join $build_dir netlist $cell.spice]
+            if {![file exists $netlist]} {
+                error "no built netlist for $cell"
+            }
+            set netlist
+        }]
+    }
+    set netlists [lsort [glob -nocomplain [file join $build_dir netlist *.spice]]]
+    if {![llength $netlists]} {
+        error "no built netlist in [file join $build_dir netlist]"
+    }
+    return $netlists
+}
+
+# Text of a built netlist and the call that drew its cell, from its second line
+proc finrx::built_netlist {netlist} {
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    if {![regexp -line {^\* drawn with (finrx::\S+ .*)$} $text -> call]} {
+        error "$netlist does not say which call drew it"
+    }
+    dict create text $text call $call
+}
+
+# Read the built layout of a cell into Magic
+proc finrx::read_built {cell} {
+    variable build_dir
+    set gds [file join $build_dir gds $cell.gds]
+    if {![file readable $gds]} {
+        error "no built layout $gds"
+    }
+    gds read $gds
+    if {[cellname list exists $cell] eq "0"} {
+        error "cannot read $cell from $gds"
+    }
 }
 
 # Entries that are not PSD disagreements of the cell inside the outlines of its kit units.

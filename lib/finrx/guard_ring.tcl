@@ -31,11 +31,7 @@ proc finrx::ring::sizes {params} {
     variable width_grid
 
     set inner [dict get $params inner]
-    set numbers [expr {![catch {llength $inner} count] && $count == 4}]
-    foreach value [expr {$numbers ? $inner : {}}] {
-        set numbers [expr {$numbers && [string is double -strict $value]}]
-    }
-    if {!$numbers} {
+    if {![is_box $inner]} {
         error "finrx: inner must be a box of four numbers, x1 y1 x2 y2 in um, got '$inner'"
     }
     lassign $inner x1 y1 x2 y2
@@ -60,6 +56,18 @@ proc finrx::ring::sizes {params} {
     }
     on_grid pitch $pitch $grid
     list $inner $width $pitch
+}
+
+proc finrx::ring::is_box {value} {
+    if {[catch {llength $value} count] || $count != 4} {
+        return 0
+    }
+    foreach number $value {
+        if {![string is double -strict $number]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 proc finrx::ring::on_grid {name value step} {

@@ -130,7 +130,6 @@ proc finrx::ring::flood {cell guarded} {
             dict incr contacts [lindex $pieces $index]
         }
     }
-    set kept 0
     set ring_cells 0
     for {set index 0} {$index < $total} {incr index} {
         if {![lindex $ring $index]} continue
@@ -185,13 +184,7 @@ proc finrx::ring::flood {cell guarded} {
                 dict set reached $number 1
             }
         }
-        set i [expr {$index % $nx}]
-        set j [expr {$index / $nx}]
-        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
-            set ii [expr {$i + $di}]
-            set jj [expr {$j + $dj}]
-            if {$ii < 0 || $jj < 0 || $ii >= $nx || $jj >= $ny} continue
-            set next [expr {$jj * $nx + $ii}]
+        foreach next [neighbours $raster $index 8] {
             if {[lindex $seen $next] || [lindex $ring $next]} continue
             lset seen $next 1
             lappend queue $next
@@ -245,11 +238,27 @@ proc finrx::ring::locate {raster rect} {
     expr {$j * $nx + $i}
 }
 
-# Piece number of every ring cell, joining cells that share a side
-proc finrx::ring::pieces {raster ring} {
+# Raster cells beside one, the 4 that share a side or the 8 that share a side or a corner
+proc finrx::ring::neighbours {raster index count} {
     set nx [dict get $raster nx]
     set ny [dict get $raster ny]
-    set total [expr {$nx * $ny}]
+    set i [expr {$index % $nx}]
+    set j [expr {$index / $nx}]
+    set steps [lrange {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} 0 [expr {2 * $count - 1}]]
+    set result {}
+    foreach {di dj} $steps {
+        set ii [expr {$i + $di}]
+        set jj [expr {$j + $dj}]
+        if {$ii >= 0 && $jj >= 0 && $ii < $nx && $jj < $ny} {
+            lappend result [expr {$jj * $nx + $ii}]
+        }
+    }
+    return $result
+}
+
+# Piece number of every ring cell, joining cells that share a side
+proc finrx::ring::pieces {raster ring} {
+    set total [expr {[dict get $raster nx] * [dict get $raster ny]}]
     set piece [lrepeat $total -1]
     set count 0
     for {set start 0} {$start < $total} {incr start} {
@@ -257,14 +266,7 @@ proc finrx::ring::pieces {raster ring} {
         lset piece $start $count
         set queue [list $start]
         for {set head 0} {$head < [llength $queue]} {incr head} {
-            set index [lindex $queue $head]
-            set i [expr {$index % $nx}]
-            set j [expr {$index / $nx}]
-            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                set ii [expr {$i + $di}]
-                set jj [expr {$j + $dj}]
-                if {$ii < 0 || $jj < 0 || $ii >= $nx || $jj >= $ny} continue
-                set next [expr {$jj * $nx + $ii}]
+            foreach next [neighbours $raster [lindex $queue $head] 4] {
                 if {![lindex $ring $next] || [lindex $piece $next] >= 0} continue
                 lset piece $next $count
                 lappend queue $next

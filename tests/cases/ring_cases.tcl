@@ -1,18 +1,11 @@
 # Damaged guard rings around drawn hbt_pair cells, for the ring check
 
-# Outer box of the ring of a pair drawn with -ring 1, which is the cell's outline
-proc ring_outer {cell} {
-    load $cell -silent
-    select top cell
-    set outer [box values]
-    select clear
-    return $outer
-}
+# The outline of a pair drawn with -ring 1 is the outer edge of its ring
 
-# Lower, upper, left and right side of that ring
+# Lower, upper, left and right side of the ring
 proc ring_sides {cell} {
     set width [dict get $finrx::ring::defaults width]
-    lassign [ring_outer $cell] x1 y1 x2 y2
+    lassign [finrx::outline $cell] x1 y1 x2 y2
     dict create \
         lower [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
         upper [list $x1 [expr {$y2 - $width}] $x2 $y2] \
@@ -38,7 +31,7 @@ proc delete_side {cell side} {
 proc cut_lower_side {cell gap {neck 0}} {
     set width [dict get $finrx::ring::defaults width]
     set pitch [dict get $finrx::ring::defaults pitch]
-    lassign [ring_outer $cell] x1 y1 x2 y2
+    lassign [finrx::outline $cell] x1 y1 x2 y2
     set inner [list [expr {$x1 + $width}] [expr {$y1 + $width}] [expr {$x2 - $width}] [expr {$y2 - $width}]]
     set lower [lsort -real [lmap point [finrx::ring::contacts $inner $width $pitch] {
         if {abs([lindex $point 1] - ($y1 + $width / 2.0)) > 1e-6} continue
@@ -52,7 +45,7 @@ proc cut_lower_side {cell gap {neck 0}} {
 # Erase the lower left corner square, so that the lower and left sides touch at a point
 proc cut_corner {cell} {
     set width [dict get $finrx::ring::defaults width]
-    lassign [ring_outer $cell] x1 y1
+    lassign [finrx::outline $cell] x1 y1
     erase_area $cell [list $x1 $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]]
 }
 
@@ -60,7 +53,7 @@ proc cut_corner {cell} {
 # on no port's net
 proc untie_ring {cell} {
     set width [dict get $finrx::ring::defaults width]
-    lassign [ring_outer $cell] x1 y1 x2 y2
+    lassign [finrx::outline $cell] x1 y1 x2 y2
     lassign $finrx::hbt::tap_strap low high
     load $cell -silent
     foreach rect [list [list [expr {$x1 + $width}] $low [expr {$x1 + $width + 0.2}] $high] \
@@ -90,7 +83,7 @@ proc move_unit {cell unit dx} {
 
 # Paint an emitter window of Magic's own beside the ring, in no kit cell
 proc stray_emitter {cell} {
-    lassign [ring_outer $cell] x1 y1 x2 y2
+    lassign [finrx::outline $cell] x1 y1 x2 y2
     load $cell -silent
     finrx::rect nec [expr {$x2 + 2.0}] 0 [expr {$x2 + 2.5}] 0.5
     select clear
