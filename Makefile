@@ -16,7 +16,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests check ring-check signoff pending clean
+.PHONY: all test own-tests check ring-check characterise signoff pending clean
 
 all: build/cells.done
 
@@ -29,7 +29,7 @@ build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
 	@grep -q '^build: done' build/build.log || { echo "make: the build did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests check ring-check signoff
+test: own-tests check ring-check characterise signoff
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -44,6 +44,12 @@ check: all
 ring-check: all
 	FINRX_CELLS="$(CELLS)" $(MAGIC_BATCH) scripts/ring_check.tcl </dev/null 2>&1 | tee build/ring_check.log | grep -E '^ring-check:'
 	@grep -q -E '^ring-check: 0 problems in [1-9]' build/ring_check.log || { echo "make: the ring check failed"; exit 1; }
+
+# Extracted values of every built rppd_array and cmim_array, or of those named in CELLS,
+# against their hand values
+characterise: all
+	FINRX_CELLS="$(CELLS)" SIGNOFF="$(SIGNOFF)" tclsh scripts/characterise.tcl 2>&1 | tee build/characterise.log | grep -E '^characterise:'
+	@grep -q -E '^characterise: 0 problems in [1-9]' build/characterise.log || { echo "make: the characterisation failed"; exit 1; }
 
 # Run every configuration, then fail if any of them failed
 signoff: all

@@ -90,8 +90,12 @@ each row so far, or says that none has and which part will run it.
      - A 150 fF cmim with a dummy ring needs about 410 um2, above its share of 250 um2.
      - medium
      - The capacitor's share is raised to 410 um2, 3660 um2 in all, against 8000 um2.
-     - Not run yet. The cmim sweep (release-0.1:cmim_array) and the TIA's area row
-       (tia:spec:area) will show it.
+     - ``signoff run signoff/primitives.toml`` of 2026-12-20: cmim_array_150f, three by three
+       3.3 um units inside a ring of dummies, takes 513.48 um2, 103 um2 over the raised share,
+       because the dummies' TopMetal1 must keep 1.64 um from the active sheet and the MIMs are
+       1.24 um apart. The same units without the ring take 151.29 um2 (its outline from the same
+       rules). The extracted value is 159.51 fF (``make characterise`` of 2026-12-20). The TIA's
+       area row (tia:spec:area) will show the total.
    * - 9
      - The crossings are closed with the shortest bench alone, which is op. Its figures have only
        upper limits, so a crossing such as ff, 85 C and 1.425 V passes with too little bandwidth

@@ -485,3 +485,280 @@ its verdict, for example:
 
 The largest raster of the sweep is 147 x 19 cells, for hbt_pair_u16_ring (``make ring-check`` of
 2026-12-20).
+
+rppd_array
+----------
+
+``finrx::rppd_array`` draws a row of equal rppd segments from Magic's generator
+(``sg13g2::rppd`` with ``bar 0``, ``vias 0`` and no guard ring of its own), joins them in series or
+in parallel on Metal1, and places one dummy segment at each end. A guard ring of contacted p+
+tap, drawn as for ``finrx::guard_ring``, surrounds the row. It is the body terminal of every
+segment and ties both heads of each dummy to VSS.
+
+.. code-block:: tcl
+
+   finrx::rppd_array rf_a -w 1.0 -l 3.6 -segments 3 -current 0.5
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Values
+     - Default
+     - Meaning
+   * - ``-w``
+     - 0.5 to 50, a multiple of 0.01
+     - 1.0
+     - Width of a segment's body in um (Rppd.a)
+   * - ``-l``
+     - 0.5 to 50, a multiple of 0.01
+     - 3.6
+     - Length of a segment's body in um, between its heads (Rppd.e)
+   * - ``-segments``
+     - 1 to 64
+     - 1
+     - Active segments
+   * - ``-connection``
+     - ``series``, ``parallel``
+     - ``series``
+     - How the active segments are joined
+   * - ``-dummies``
+     - 0, 1
+     - 1
+     - 1 places a dummy segment at each end of the row
+   * - ``-current``
+     - above 0, at most 10
+     - 0.2
+     - Largest DC current from R1 to R2 in mA, for which the straps are sized
+
+.. list-table:: Ports, in the order of the subcircuit
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - R1
+     - Metal1
+     - Lower head of the first segment
+   * - R2
+     - Metal1
+     - Free head of the last segment in series, the upper one for an odd number of segments and
+       the lower one for an even number. In parallel, the upper strap.
+   * - VSS
+     - Metal1
+     - The ring, with its pin on the lower left corner. It is the body of every segment.
+
+The segments are 0.18 um apart, the least GatPoly space (Gat.b), so their SalBlock, pSD and
+EXTBlock merge into one. In series, neighbouring segments are joined alternately at their upper
+and lower heads. In parallel, one strap joins all lower heads and one all upper heads. The ring's
+tap keeps 0.55 um from the poly, so that it stays 0.31 um from the EXTBlock (EXTB.c), and 0.22 um
+of Metal1 from the straps (M1.e). The reference netlist holds one ``rppd`` subcircuit for each
+segment in series, or one with ``m`` in parallel, and one for each dummy with all three terminals
+on VSS, which LVS drops.
+
+Each segment carries the whole current in series and its share in parallel. A call is refused
+when that current exceeds the lesser of the body's rating, 1.2 mA per um of width (process
+specification, section 2.8), and 0.3 mA for each contact of a head (section 2.15). The contacts
+always bind first, because Magic fits only as many 0.16 um cuts 0.18 um apart into a head as the
+width less 0.14 um holds.
+
+.. list-table:: Contacts of a head and the largest segment current
+   :header-rows: 1
+
+   * - Width (um)
+     - 0.5
+     - 0.8
+     - 1.0
+     - 1.5
+     - 2.0
+     - 2.5
+   * - Contacts
+     - 1
+     - 2
+     - 3
+     - 4
+     - 6
+     - 7
+   * - Largest current (mA)
+     - 0.3
+     - 0.6
+     - 0.9
+     - 1.2
+     - 1.8
+     - 2.1
+
+The straps carry the whole current and are drawn on Metal1 0.3 um wide, rated for 0.36 mA, or
+on the next 10 nm above the width that carries 1 mA/um.
+
+EXTBlock
+~~~~~~~~
+
+Magic's technology file has no layer for EXTBlock (111/0), so the GDS that it writes has none over
+the resistors. ``finrx::write`` therefore runs ``lib/finrx/extblock.py`` with KLayout's Python
+module on every rppd_array GDS before it is put in place. The script covers the poly of the
+resistors, heads and bodies, 0.18 um all round (Rppd.d) and closes gaps under 0.31 um (EXTB.b).
+It runs ``$FINRX_PYTHON``, or ``$PYTHON_EXE``, or ``python3``. When it fails, no cell is left.
+
+The kit's DRC deck does not ask for EXTBlock where it is missing. rppd_array_3k with its EXTBlock
+removed passed drc (``signoff run`` of a scratch configuration, 2026-12-20). ``make check``
+therefore reads every built rppd_array back with the same script and fails a resistor whose poly
+lacks 0.18 um of EXTBlock, or two blocks closer than 0.31 um. The fault no_extblock of
+``signoff/primitives.toml``, a build without the step, is caught by it.
+
+cmim_array
+----------
+
+``finrx::cmim_array`` draws square cap_cmim units from Magic's generator (``sg13g2::cap_cmim``)
+in rows and columns, with an optional ring of dummy units around them. The MIM lies between
+Metal5, the bottom plate, and its own top plate, which Vmim ties to TopMetal1.
+
+.. code-block:: tcl
+
+   finrx::cmim_array cd -side 3.3 -rows 3 -columns 3 -dummies 1
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Values
+     - Default
+     - Meaning
+   * - ``-side``
+     - 2.0 to 30, a multiple of 0.01
+     - 5.0
+     - Side of a unit's MIM in um. At 2 um the unit's TopMetal1 is 1.64 um wide (TM1.a).
+   * - ``-rows``, ``-columns``
+     - 1 to 16
+     - 1
+     - Active units
+   * - ``-dummies``
+     - 0, 1
+     - 0
+     - 1 surrounds the active units with a ring of dummy units
+
+.. list-table:: Ports, in the order of the subcircuit
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - PLUS
+     - TopMetal1
+     - Top plates, on one sheet over the active units
+   * - MINUS
+     - Metal5
+     - Bottom plates, on one sheet, with its pin on the lower left corner
+
+The MIMs are 0.6 um apart (MIM.b), and one Metal5 sheet reaches 0.6 um beyond them (MIM.c). The
+TopMetal1 sheet covers the active units from the outer edges of their TopMetal1. With dummies,
+the dummy units' TopMetal1 is joined into a ring, tied to the Metal5 sheet through one TopVia1 in
+each gap between two dummies, so that both plates of a dummy are on MINUS. The ring and the
+active sheet are on different nets and must be 1.64 um apart (TM1.b), so the MIMs of an array
+with dummies are 1.24 um apart. The reference netlist holds one ``cap_cmim`` subcircuit with
+``m`` for the active units and one for the dummies with both plates on MINUS, which LVS drops.
+The test ``cmim_array-ties`` counts the TopVia1 ties of a drawn ring, one for each dummy.
+
+The dummy ring costs area. The TIA's 150 fF, three by three units of 3.3 um, takes 513.48 um2
+with the ring and 151.29 um2 without it (``signoff run signoff/primitives.toml`` of 2026-12-20 for
+the first, the outline of the second computed from the same rules).
+
+Characterisation
+----------------
+
+``make characterise`` runs the benches ``benches/rppd_array.sp`` and ``benches/cmim_array.sp``
+with ``signoff sim signoff/primitives.toml BENCH --corner NAME`` on the extracted cells of the
+sweep, at the typical, worst and best corners, and holds each typical value within 5 % of a hand
+value. A cell named in ``CELLS`` alone is held. The rppd bench drives each array with 10 mV from
+R1 to R2 and divides by the current. The cmim bench drives each array at 1 MHz on one plate with
+the other plate on ground through a zero-volt source, whose current gives the capacitance between
+the plates. The rest of the drive current is the driven plate's capacitance to the substrate,
+and the bottom plate on MINUS must carry more of it than the top plate. An array drawn with its
+plates exchanged fails there, which the fault swapped_plates of ``signoff/primitives.toml``
+plants with a reference netlist that follows the exchange, so that LVS still matches.
+
+The hand values come from the kit's process specification. A segment of width w and length l, in
+um, has 260 l / (w + 0.006) Ohm of body (sheet resistance and line width delta, section 2.8) and
+35 / w Ohm at each head (metal-to-body resistance). A unit of side s has 1.5 s² fF of area and
+0.04 · 4s fF of perimeter capacitance (section 2.12). The TopMetal1 sheet adds 0.0425 fF/um2
+(section 2.17) where it lies over Metal5 between the MIMs. With dummies, its walls, 2 um high
+(section 2.16), face the dummies' ring 1.64 um away across oxide of relative permittivity 4.1
+(section 1.1).
+
+.. list-table:: The sweep, from ``make characterise`` and ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Drawn with
+     - Area (um2)
+     - Hand
+     - Extracted, typical
+     - Worst
+     - Best
+   * - rppd_array_500
+     - ``-w 1.0 -l 3.6 -segments 2 -connection parallel -current 1.0``
+     - 44.73
+     - 500.21 Ohm
+     - 497.45 Ohm, -0.55 %
+     - 547.47 Ohm
+     - 449.44 Ohm
+   * - rppd_array_3k
+     - ``-w 1.0 -l 3.6 -segments 3 -current 0.5``
+     - 46.53
+     - 3001.3 Ohm
+     - 2984.7 Ohm, -0.55 %
+     - 3284.8 Ohm
+     - 2696.6 Ohm
+   * - rppd_array_10k
+     - ``-w 0.5 -l 3.6 -segments 5 -current 0.15``
+     - 39.43
+     - 9949.0 Ohm
+     - 9840.6 Ohm, -1.09 %
+     - 10829 Ohm
+     - 8892.2 Ohm
+   * - rppd_array_least
+     - ``-w 0.5 -l 0.5``
+     - 11.29
+     - 396.92 Ohm
+     - 393.91 Ohm, -0.76 %
+     - 414.71 Ohm
+     - 375.23 Ohm
+   * - cmim_array_50f
+     - ``-side 2.85 -rows 2 -columns 2``
+     - 56.25
+     - 50.845 fF
+     - 51.289 fF, +0.87 %
+     - 56.174 fF
+     - 46.405 fF
+   * - cmim_array_150f
+     - ``-side 3.3 -rows 3 -columns 3 -dummies 1``
+     - 513.48
+     - 156.15 fF
+     - 159.51 fF, +2.15 %
+     - 174.25 fF
+     - 144.78 fF
+   * - cmim_array_400f
+     - ``-side 4.66 -rows 3 -columns 4``
+     - 354.46
+     - 401.89 fF
+     - 403.20 fF, +0.33 %
+     - 442.38 fF
+     - 364.03 fF
+   * - cmim_array_least
+     - ``-side 2.0 -dummies 1``
+     - 95.26
+     - 6.6104 fF
+     - 7.0615 fF, +6.82 %, a listed miss
+     - 7.663 fF
+     - 6.4601 fF
+
+The worst corner is ss with resistors and capacitors at wcs, 85 C and 1.425 V. The best corner
+is ff with both at bcs, -40 C and 1.575 V. The kit's rppd model widens the body by 6 nm twice,
+once in its subcircuit and once in the r3_cmc model, so every extracted resistance lies 0.5 to
+1.1 % under the hand value. The capacitors lie above it by the fringe fields that the hand value
+leaves out. At the least unit with dummies that fringe reaches 6.8 %, beyond the 5 %, and
+cmim_array_least stays a listed miss of ``scripts/characterise.tcl``. It is printed with its
+reason and not counted, and once it passes the script fails until it leaves the list.
+
+Every cell of the table passes drc, lvs and pex. Their wiring capacitances are 0.80 to 5.90 fF for
+the resistors and 2.80 to 17.17 fF for the capacitors (the same signoff run). signoff runs
+neither bench itself, because no row of the specification uses them.

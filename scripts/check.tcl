@@ -18,6 +18,17 @@ if {[catch {
             puts "check: $cell is a guard ring, which make ring-check reads"
             continue
         }
+        if {[lindex $call 0] eq "finrx::rppd_array"} {
+            set problems [finrx::extblock_problems [file join $finrx::build_dir gds $cell.gds]]
+            foreach problem $problems {
+                puts "check: $cell FAILED, $problem"
+                incr failed
+            }
+            if {![llength $problems]} {
+                puts "check: $cell passed, EXTBlock encloses every rppd resistor"
+            }
+            continue
+        }
         if {[lindex $call 0] ne "finrx::hbt_pair"} {
             puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
             continue

@@ -39,6 +39,13 @@ proc finrx::oneof {name value allowed} {
     return $value
 }
 
+proc finrx::on_grid {name value step} {
+    if {abs($value / $step - round($value / $step)) > 1e-6} {
+        error "finrx: $name must be a multiple of $step um, got $value"
+    }
+    return $value
+}
+
 proc finrx::check_name {value} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
         error "finrx: cell name must be a letter followed by letters, digits or _, got '$value'"
@@ -148,8 +155,9 @@ proc finrx::place {cell x y name} {
 # Cell lifetime
 
 # Draw a cell with the given script, and write its GDS and reference netlist. The call that
-# drew it goes into the netlist, for the checks that read the built cell. A failed script
-# leaves no cell behind, in Magic or in the build folder.
+# drew it goes into the netlist, for the checks that read the built cell. The script returns
+# the ports, the netlist's instance lines and the steps that the GDS needs after Magic. A
+# failed script leaves no cell behind, in Magic or in the build folder.
 proc finrx::draw {name call script} {
     load_kit
     forget $name
@@ -158,8 +166,11 @@ proc finrx::draw {name call script} {
         forget $name
         return -options $options $result
     }
-    lassign $result ports instances
-    write $name $call $ports $instances
+    lassign $result ports instances steps
+    if {[catch {write $name $call $ports $instances $steps} result options]} {
+        forget $name
+        return -options $options $result
+    }
     return $name
 }
 
@@ -170,7 +181,8 @@ proc finrx::forget {name} {
     }
 }
 
-proc finrx::write {name call ports instances} {
+# Steps after Magic's GDS: extblock, for a cell that holds rppd resistors
+proc finrx::write {name call ports instances {steps {}}} {
     variable build_dir
     set gds [file join $build_dir gds $name.gds]
     set netlist [file join $build_dir netlist $name.spice]
@@ -183,6 +195,10 @@ proc finrx::write {name call ports instances} {
     if {[catch {cif_entries $name} explained]} {
         file delete $gds.part
         error $explained
+    }
+    if {"extblock" in $steps && [catch {extblock $gds.part} message]} {
+        file delete $gds.part
+        error $message
     }
     file rename -force $gds.part $gds
 
@@ -197,6 +213,43 @@ proc finrx::write {name call ports instances} {
     close $out
     file rename -force $netlist.part $netlist
     puts "finrx: wrote $gds and $netlist, $explained explained CIF entries"
+}
+
+# Add EXTBlock over each rppd body of a written GDS, because Magic's technology file has no
+# layer for it (Rppd.d)
+proc finrx::extblock {gds} {
+    variable here
+    if {[catch {exec [python] [file join $here extblock.py] $gds 2>@1} output]} {
+        error "finrx: the EXTBlock step failed on $gds: [exited $output]"
+    }
+    puts $output
+}
+
+# Problems of the EXTBlock over the rppd resistors of a built GDS, one a line
+proc finrx::extblock_problems {gds} {
+    variable here
+    if {![catch {exec [python] [file join $here extblock.py] --check $gds 2>@1} output]} {
+        return {}
+    }
+    lmap line [split [string trim [exited $output]] \n] {
+        regsub {^extblock: } $line {}
+    }
+}
+
+# What a failed child process printed, without the line that exec adds to it
+proc finrx::exited {output} {
+    regsub {\n?child process exited abnormally$} $output {}
+}
+
+# Python with KLayout's module: FINRX_PYTHON, else the machine's PYTHON_EXE, else python3
+proc finrx::python {} {
+    global env
+    foreach name {FINRX_PYTHON PYTHON_EXE} {
+        if {[info exists env($name)] && $env($name) ne ""} {
+            return $env($name)
+        }
+    }
+    return python3
 }
 
 # Magic's CIF entries from writing a cell's GDS. Parent paint over a read-only kit npn13G2,
@@ -361,6 +414,9 @@ proc finrx::unexplained_cif {name entries outlines} {
 
 source [file join $finrx::here hbt_pair.tcl]
 source [file join $finrx::here guard_ring.tcl]
+source [file join $finrx::here rppd_array.tcl]
+source [file join $finrx::here cmim_array.tcl]
+source [file join $finrx::here characterise.tcl]
 source [file join $finrx::here drawn.tcl]
 source [file join $finrx::here wires.tcl]
 source [file join $finrx::here ring_check.tcl]

@@ -39,7 +39,7 @@ proc finrx::ring::sizes {params} {
         error "finrx: inner box $inner is empty or inverted, x2 must be above x1 and y2 above y1"
     }
     foreach value $inner {
-        on_grid inner $value $grid
+        finrx::on_grid inner $value $grid
     }
 
     set width [dict get $params width]
@@ -47,14 +47,14 @@ proc finrx::ring::sizes {params} {
     if {$width < $width_min - 1e-9} {
         error "finrx: width must be at least $width_min um, the narrowest contacted substrate tap, got $width"
     }
-    on_grid width $width $width_grid
+    finrx::on_grid width $width $width_grid
 
     set pitch [dict get $params pitch]
     finrx::real pitch $pitch 0 100
     if {$pitch < $pitch_min - 1e-9} {
         error "finrx: pitch must be at least $pitch_min um, 0.16 um cuts 0.18 um apart, got $pitch"
     }
-    on_grid pitch $pitch $grid
+    finrx::on_grid pitch $pitch $grid
     list $inner $width $pitch
 }
 
@@ -68,12 +68,6 @@ proc finrx::ring::is_box {value} {
         }
     }
     return 1
-}
-
-proc finrx::ring::on_grid {name value step} {
-    if {abs($value / $step - round($value / $step)) > 1e-6} {
-        error "finrx: $name must be a multiple of $step um, got $value"
-    }
 }
 
 # Centres of the ring's contacts, on its centre line. The lower and upper sides take the

@@ -2,7 +2,7 @@
 
 finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, and the optical-receiver blocks that are drawn from them. Each primitive is a Tcl procedure that runs inside Magic with the kit's technology file. It draws one parameterised device group, labels its ports on metal and writes a reference SPICE netlist of the same circuit, so every cell can be checked for DRC and LVS and extracted as soon as it is drawn. The first block is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode on a 1.5 V supply.
 
-The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, and `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself. Three checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units read back from their wiring, the currents in the wiring against the kit's ratings, and the closure of the guard ring around every npn13G2. The other primitives and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
+The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, and `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2, and the EXTBlock over every rppd resistor. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification. The sg13_hv mirror and the TIA are still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
 
 ## Tools
 
@@ -13,6 +13,7 @@ The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 t
 | KLayout | 0.30 | DRC and LVS decks of the kit, through signoff |
 | netgen | 1.5 | LVS matching, through signoff |
 | tclsh | 8.6, with tcllib | Scripts |
+| Python | 3, with KLayout's `klayout` module | The EXTBlock step of the rppd arrays |
 | signoff | 1.6 | The project's sign-off |
 | IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
 
@@ -24,13 +25,14 @@ You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The kit's npn13G2
 
 ```
 make        # draws every cell of sweeps/ into build/gds and build/netlist
-make check  # reads every built cell back: drawn order of the units and currents in the wiring
+make check  # reads every built cell back: drawn order of the units, currents in the wiring, EXTBlock over the resistors
 make ring-check  # reads every built cell with a guard ring back: the ring is closed around every npn13G2
-make test   # builds, runs the tests in tests/, make check, make ring-check, then signoff run on every configuration in signoff/
+make characterise  # extracted resistance and capacitance of the built arrays against hand values
+make test   # builds, runs the tests in tests/, make check, make ring-check, make characterise, then signoff run on every configuration in signoff/
 make pending  # prints the open list, signoff/pending
 ```
 
-CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing, calls `make test` and then prints the open list with `make pending`.
+CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module if the Python in use lacks it, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used.
 
 ## Using the library
 
