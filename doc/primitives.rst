@@ -556,6 +556,11 @@ of Metal1 from the straps (M1.e). The reference netlist holds one ``rppd`` subci
 segment in series, or one with ``m`` in parallel, and one for each dummy with all three terminals
 on VSS, which LVS drops.
 
+LVS therefore cannot see a dummy that is missing. ``make check`` reads every built rppd_array back
+from its GDS and requires as many segments as the call draws, all from one cell, in one row at the
+pitch of the body width and 0.18 um. The fault missing_dummy of ``signoff/primitives.toml``, a row
+without its right-hand dummy, is caught by it (``drawn 4 rppd segments, the call draws 5``).
+
 Each segment carries the whole current in series and its share in parallel. A call is refused
 when that current exceeds the lesser of the body's rating, 1.2 mA per um of width (process
 specification, section 2.8), and 0.3 mA for each contact of a head (section 2.15). The contacts
@@ -656,7 +661,9 @@ each gap between two dummies, so that both plates of a dummy are on MINUS. The r
 active sheet are on different nets and must be 1.64 um apart (TM1.b), so the MIMs of an array
 with dummies are 1.24 um apart. The reference netlist holds one ``cap_cmim`` subcircuit with
 ``m`` for the active units and one for the dummies with both plates on MINUS, which LVS drops.
-The test ``cmim_array-ties`` counts the TopVia1 ties of a drawn ring, one for each dummy.
+``make check`` reads every built cmim_array back and requires as many units as the call draws,
+dummies included, all from one cell, on the grid of the call, and one TopVia1 tie in each gap
+between two dummies.
 
 The dummy ring costs area. The TIA's 150 fF, three by three units of 3.3 um, takes 513.48 um2
 with the ring and 151.29 um2 without it (``signoff run signoff/primitives.toml`` of 2026-12-20 for

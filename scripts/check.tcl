@@ -18,14 +18,30 @@ if {[catch {
             puts "check: $cell is a guard ring, which make ring-check reads"
             continue
         }
-        if {[lindex $call 0] eq "finrx::rppd_array"} {
-            set problems [finrx::extblock_problems [file join $finrx::build_dir gds $cell.gds]]
+        if {[lindex $call 0] in {finrx::rppd_array finrx::cmim_array}} {
+            if {[lindex $call 1] ne $cell} {
+                error "$netlist was drawn as [lindex $call 1]"
+            }
+            finrx::read_built $cell
+            if {[lindex $call 0] eq "finrx::rppd_array"} {
+                set result [finrx::rppd::check $cell $call]
+                puts [format "check: %s drawn %d rppd segments in a row at %.2f um pitch" \
+                    $cell [dict get $result drawn] [dict get $result pitch]]
+                set problems [dict get $result problems]
+                lappend problems {*}[finrx::extblock_problems [file join $finrx::build_dir gds $cell.gds]]
+            } else {
+                set result [finrx::cmim::check $cell $call]
+                puts [format "check: %s drawn %d cap_cmim units for a grid of %d by %d, %d dummy ties" \
+                    $cell [dict get $result drawn] [dict get $result across] [dict get $result down] \
+                    [dict get $result ties]]
+                set problems [dict get $result problems]
+            }
             foreach problem $problems {
                 puts "check: $cell FAILED, $problem"
                 incr failed
             }
             if {![llength $problems]} {
-                puts "check: $cell passed, EXTBlock encloses every rppd resistor"
+                puts "check: $cell passed"
             }
             continue
         }

@@ -59,3 +59,35 @@ test cmim_array-netlist-dummies "a ring of sixteen dummies around three by three
 test cmim_array-ties "one TopVia1 for each dummy" -body {
     llength [finrx::drawn::boxes t_cmim_ring VIA5]
 } -result 16
+
+# The drawn-grid check of make check, on a clean ring, a ring that lost a dummy, and a ring
+# that lost a tie
+proc cmim_check_case {case} {
+    set name t_cmim_check_$case
+    finrx::cmim_array $name -side 2.5 -rows 1 -columns 2 -dummies 1
+    load $name -silent
+    switch -- $case {
+        lost {
+            select cell C1
+            delete
+        }
+        untied {
+            lassign [lindex [finrx::cmim::ties 2.5 1.24 4 3] 0] x y
+            finrx::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+            erase via5
+        }
+    }
+    select clear
+    set result [finrx::cmim::check $name "finrx::cmim_array $name -side 2.5 -rows 1 -columns 2 -dummies 1"]
+    list [dict get $result drawn] [dict get $result ties] [dict get $result problems]
+}
+
+foreach {case expected} {
+    clean   {12 10 {}}
+    lost    {11 10 {{drawn 11 cap_cmim units, the call draws 12}}}
+    untied  {12 9 {{drawn 9 TopVia1 ties of the dummies, the call draws 10}}}
+} {
+    test cmim_array-check-$case "the drawn-grid check on the case $case" -body {
+        cmim_check_case $case
+    } -result $expected
+}

@@ -144,3 +144,44 @@ test rppd_array-row "the drawn row of three segments between dummies" -body {
     set lefts [lmap use $uses {format %.2f [lindex $use 2 0]}]
     list [lmap use $uses {lindex $use 0}] [llength $masters] $lefts
 } -result {{S1 S2 S3 S4 S5} 1 {0.00 1.18 2.36 3.54 4.72}}
+
+# The drawn-row check of make check, on a clean row, a row that lost its last dummy, a
+# segment moved 0.1 um and a segment from a cell of its own
+proc rppd_check_case {case} {
+    set call {finrx::rppd_array t_rppd_check_CASE -w 1.0 -l 2.0 -segments 3}
+    set name t_rppd_check_$case
+    finrx::rppd_array $name -w 1.0 -l 2.0 -segments 3
+    load $name -silent
+    switch -- $case {
+        lost {
+            select cell S5
+            delete
+        }
+        moved {
+            select cell S3
+            move e 0.1um
+        }
+        other {
+            finrx::rppd_array t_rppd_check_donor -w 1.0 -l 2.01
+            set donor [lindex [finrx::uses t_rppd_check_donor] 0 1]
+            load $name -silent
+            select cell S2
+            delete
+            finrx::place $donor 1.68 1.43 S2
+        }
+    }
+    select clear
+    set result [finrx::rppd::check $name [string map [list CASE $case] $call]]
+    list [dict get $result drawn] [dict get $result problems]
+}
+
+foreach {case expected} {
+    clean   {5 {}}
+    lost    {4 {{drawn 4 rppd segments, the call draws 5}}}
+    moved   {5 {{the rppd segment at 2.960 1.430 is off the grid, which puts one at 2.860 1.430}}}
+    other   {5 {{the segments come from 2 cells, not one}}}
+} {
+    test rppd_array-check-$case "the drawn-row check on the case $case" -body {
+        rppd_check_case $case
+    } -result $expected
+}

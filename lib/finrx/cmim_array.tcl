@@ -65,6 +65,9 @@ proc finrx::cmim::unit {side} {
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim finrx_cmim_unit w $side l $side nx 1 ny 1 doports 0
     set master [instance list celldef finrx_cmim_unit]
+    if {$master eq ""} {
+        error "finrx: Magic's generator drew no cap_cmim unit"
+    }
     select cell finrx_cmim_unit
     delete
     select clear
@@ -157,4 +160,30 @@ proc finrx::cmim::layout {side rows columns dummies} {
         lappend lines "XCD1 MINUS MINUS cap_cmim $size m=[expr {$across * $down - $rows * $columns}]"
     }
     list {PLUS MINUS} $lines
+}
+
+# The drawn grid and dummy ties of a built array against its call. LVS drops the dummies, so
+# only this reading sees them.
+proc finrx::cmim::check {cell call} {
+    variable defaults
+    set params [finrx::options $defaults [lrange $call 2 end]]
+    dict with params {}
+    set gap [gap $side $dummies]
+    set across [expr {$columns + 2 * $dummies}]
+    set down [expr {$rows + 2 * $dummies}]
+
+    set placed [finrx::drawn::placed $cell cap_cmim_*]
+    set centres [dict get $placed centres]
+    set problems {}
+    if {[llength [dict get $placed masters]] > 1} {
+        lappend problems "the units come from [llength [dict get $placed masters]] cells, not one"
+    }
+    lappend problems {*}[finrx::drawn::grid_problems $centres $across $down [expr {$side + $gap}] "cap_cmim unit"]
+
+    set ties [llength [finrx::drawn::boxes $cell VIA5]]
+    set expected [expr {$dummies ? [llength [ties $side $gap $across $down]] : 0}]
+    if {$ties != $expected} {
+        lappend problems "drawn $ties TopVia1 ties of the dummies, the call draws $expected"
+    }
+    dict create drawn [llength $centres] across $across down $down ties $ties problems $problems
 }

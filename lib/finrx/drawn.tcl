@@ -14,6 +14,46 @@ proc finrx::drawn::require {cell} {
     }
 }
 
+# Centres in um of the top-level uses of a cell whose masters match a pattern, in rows from
+# the bottom and from left to right, and their masters. The centres are rounded to 0.1 nm,
+# so that a row is not split by the rounding of an outline.
+proc finrx::drawn::placed {cell pattern} {
+    require $cell
+    set centres {}
+    set masters {}
+    foreach use [finrx::uses $cell] {
+        lassign $use instance master outline
+        if {![string match $pattern $master]} continue
+        lassign $outline x1 y1 x2 y2
+        lappend centres [list [expr {round(($x1 + $x2) * 5000) / 1e4}] [expr {round(($y1 + $y2) * 5000) / 1e4}]]
+        lappend masters $master
+    }
+    set centres [lsort -real -index 1 [lsort -real -index 0 $centres]]
+    dict create centres $centres masters [lsort -unique $masters]
+}
+
+# Problems of drawn centres against a grid of columns and rows at a pitch, from the first
+proc finrx::drawn::grid_problems {centres columns rows pitch noun} {
+    set problems {}
+    if {[llength $centres] != $columns * $rows} {
+        return [list "drawn [llength $centres] ${noun}s, the call draws [expr {$columns * $rows}]"]
+    }
+    lassign [lindex $centres 0] x0 y0
+    set k 0
+    foreach centre $centres {
+        lassign $centre x y
+        set column [expr {$k % $columns}]
+        set row [expr {$k / $columns}]
+        set want [list [expr {$x0 + $column * $pitch}] [expr {$y0 + $row * $pitch}]]
+        if {abs($x - [lindex $want 0]) > 1e-3 || abs($y - [lindex $want 1]) > 1e-3} {
+            lappend problems [format "the %s at %.3f %.3f is off the grid, which puts one at %.3f %.3f" \
+                $noun $x $y {*}$want]
+        }
+        incr k
+    }
+    return $problems
+}
+
 # Rectangles of one CIF layer of a cell, flattened, in um
 proc finrx::drawn::boxes {cell layer} {
     variable readable

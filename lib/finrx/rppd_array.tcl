@@ -119,6 +119,9 @@ proc finrx::rppd::unit {width length} {
     magic::gencell sg13g2::rppd finrx_rppd_unit w $width l $length bar 0 guard 0 \
         nx 1 m 1 vias 0
     set master [instance list celldef finrx_rppd_unit]
+    if {$master eq ""} {
+        error "finrx: Magic's generator drew no rppd unit"
+    }
     select cell finrx_rppd_unit
     delete
     select clear
@@ -223,4 +226,23 @@ proc finrx::rppd::netlist {width length segments connection dummies} {
         lappend lines "XRD1 VSS VSS VSS rppd $size" "XRD2 VSS VSS VSS rppd $size"
     }
     return $lines
+}
+
+# The drawn row of a built array against its call. LVS drops the dummies, so only this
+# reading sees them.
+proc finrx::rppd::check {cell call} {
+    variable defaults
+    variable space
+    set params [finrx::options $defaults [lrange $call 2 end]]
+    set count [expr {[dict get $params segments] + 2 * [dict get $params dummies]}]
+    set pitch [expr {[dict get $params w] + $space}]
+
+    set placed [finrx::drawn::placed $cell rppd_*]
+    set centres [dict get $placed centres]
+    set problems {}
+    if {[llength [dict get $placed masters]] > 1} {
+        lappend problems "the segments come from [llength [dict get $placed masters]] cells, not one"
+    }
+    lappend problems {*}[finrx::drawn::grid_problems $centres $count 1 $pitch "rppd segment"]
+    dict create drawn [llength $centres] pitch $pitch problems $problems
 }
