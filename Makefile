@@ -35,7 +35,7 @@ own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
 	@grep -q -E '^tests: [1-9][0-9]* passed, 0 failed' build/tests.log || { echo "make: the tests did not all pass"; exit 1; }
 
-# Drawn order and wire currents of every built cell, or of those named in CELLS
+# Drawn order, wire currents, array dummies and EXTBlock of every built cell, or of those named in CELLS
 check: all
 	FINRX_CELLS="$(CELLS)" $(MAGIC_BATCH) scripts/check.tcl </dev/null 2>&1 | tee build/check.log | grep -E '^(check|wires):'
 	@grep -q -E '^check: 0 problems in [1-9]' build/check.log || { echo "make: the checks of the built cells failed"; exit 1; }

@@ -157,7 +157,7 @@ proc finrx::place {cell x y name} {
 # Draw a cell with the given script, and write its GDS and reference netlist. The call that
 # drew it goes into the netlist, for the checks that read the built cell. The script returns
 # the ports, the netlist's instance lines and the steps that the GDS needs after Magic. A
-# failed script leaves no cell behind, in Magic or in the build folder.
+# failed script or write leaves no cell behind, in Magic or in the build folder.
 proc finrx::draw {name call script} {
     load_kit
     forget $name
