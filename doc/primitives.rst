@@ -592,8 +592,8 @@ width less 0.14 um holds.
      - 1.8
      - 2.1
 
-The straps carry the whole current and are drawn on Metal1 0.3 um wide, rated for 0.36 mA, or
-on the next 10 nm above the width that carries 1 mA/um.
+The straps carry the whole current. They are 0.3 um of Metal1, rated for 0.36 mA, or for a
+larger current the next 10 nm above the width that carries it at 1 mA/um.
 
 EXTBlock
 ~~~~~~~~
