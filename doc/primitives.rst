@@ -567,7 +567,7 @@ specification, section 2.8), and 0.3 mA for each contact of a head (section 2.15
 always bind first, because Magic fits only as many 0.16 um cuts 0.18 um apart into a head as the
 width less 0.14 um holds.
 
-.. list-table:: Contacts of a head and the largest segment current
+.. list-table:: Contacts of a head, counted in the GDS of Magic's generator (2026-12-20), and the largest segment current
    :header-rows: 1
 
    * - Width (um)
@@ -605,7 +605,8 @@ resistors, heads and bodies, 0.18 um all round (Rppd.d) and closes gaps under 0.
 It runs ``$FINRX_PYTHON``, or ``$PYTHON_EXE``, or ``python3``. When it fails, no cell is left.
 
 The kit's DRC deck does not ask for EXTBlock where it is missing. rppd_array_3k with its EXTBlock
-removed passed drc (``signoff run`` of a scratch configuration, 2026-12-20). ``make check``
+removed passed drc (``signoff run --only drc`` of a scratch configuration, 2026-12-20, on the
+cell as this commit draws it). ``make check``
 therefore reads every built rppd_array back with the same script and fails a resistor whose poly
 lacks 0.18 um of EXTBlock, or two blocks closer than 0.31 um. The fault no_extblock of
 ``signoff/primitives.toml``, a build without the step, is caught by it.

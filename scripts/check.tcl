@@ -14,63 +14,57 @@ if {[catch {
         set built [finrx::built_netlist $netlist]
         set call [dict get $built call]
         set text [dict get $built text]
-        if {[lindex $call 0] eq "finrx::guard_ring"} {
-            puts "check: $cell is a guard ring, which make ring-check reads"
-            continue
-        }
-        if {[lindex $call 0] in {finrx::rppd_array finrx::cmim_array}} {
-            if {[lindex $call 1] ne $cell} {
-                error "$netlist was drawn as [lindex $call 1]"
+        switch -- [lindex $call 0] {
+            finrx::guard_ring {
+                puts "check: $cell is a guard ring, which make ring-check reads"
+                continue
             }
-            finrx::read_built $cell
-            if {[lindex $call 0] eq "finrx::rppd_array"} {
+            finrx::hbt_pair - finrx::rppd_array - finrx::cmim_array {}
+            default {
+                puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
+                continue
+            }
+        }
+        if {[lindex $call 1] ne $cell} {
+            error "$netlist was drawn as [lindex $call 1]"
+        }
+        finrx::read_built $cell
+
+        switch -- [lindex $call 0] {
+            finrx::hbt_pair {
+                # Order that the reference netlist claims, from its unit names
+                set claimed ""
+                foreach {all side} [regexp -all -inline -line {^XQ([ABD])\d+ } $text] {
+                    append claimed $side
+                }
+
+                set result [finrx::hbt::check $cell $call]
+                set problems [dict get $result problems]
+                if {$claimed ne [dict get $result expected]} {
+                    lappend problems "reference netlist order $claimed differs from [dict get $result expected] of the call"
+                }
+                puts "check: $cell drawn order [dict get $result drawn], reference netlist order $claimed"
+                dict for {side x} [dict get $result centroids] {
+                    if {[string is double -strict $x]} {
+                        set x [format %.3f $x]
+                    }
+                    puts "check: $cell centroid of side $side at $x um"
+                }
+            }
+            finrx::rppd_array {
                 set result [finrx::rppd::check $cell $call]
                 puts [format "check: %s drawn %d rppd segments in a row at %.2f um pitch" \
                     $cell [dict get $result drawn] [dict get $result pitch]]
                 set problems [dict get $result problems]
                 lappend problems {*}[finrx::extblock_problems [file join $finrx::build_dir gds $cell.gds]]
-            } else {
+            }
+            finrx::cmim_array {
                 set result [finrx::cmim::check $cell $call]
                 puts [format "check: %s drawn %d cap_cmim units for a grid of %d by %d, %d dummy ties" \
                     $cell [dict get $result drawn] [dict get $result across] [dict get $result down] \
                     [dict get $result ties]]
                 set problems [dict get $result problems]
             }
-            foreach problem $problems {
-                puts "check: $cell FAILED, $problem"
-                incr failed
-            }
-            if {![llength $problems]} {
-                puts "check: $cell passed"
-            }
-            continue
-        }
-        if {[lindex $call 0] ne "finrx::hbt_pair"} {
-            puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
-            continue
-        }
-        if {[lindex $call 1] ne $cell} {
-            error "$netlist was drawn as [lindex $call 1]"
-        }
-
-        # Order that the reference netlist claims, from its unit names
-        set claimed ""
-        foreach {all side} [regexp -all -inline -line {^XQ([ABD])\d+ } $text] {
-            append claimed $side
-        }
-
-        finrx::read_built $cell
-        set result [finrx::hbt::check $cell $call]
-        set problems [dict get $result problems]
-        if {$claimed ne [dict get $result expected]} {
-            lappend problems "reference netlist order $claimed differs from [dict get $result expected] of the call"
-        }
-        puts "check: $cell drawn order [dict get $result drawn], reference netlist order $claimed"
-        dict for {side x} [dict get $result centroids] {
-            if {[string is double -strict $x]} {
-                set x [format %.3f $x]
-            }
-            puts "check: $cell centroid of side $side at $x um"
         }
         foreach problem $problems {
             puts "check: $cell FAILED, $problem"

@@ -110,11 +110,8 @@ proc run_characterise {folder cells output {code 0}} {
     set output [join $lines {\n}]
     set fake [list sh [file join [pwd] tests cases fake_signoff.sh]]
     set script [file join [pwd] scripts characterise.tcl]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env FINRX_CELLS=$cells SIGNOFF=$fake FAKE_SIGNOFF_OUTPUT=$output \
-        FAKE_SIGNOFF_CODE=$code tclsh $script 2>@1} printed]
-    cd $here
+    lassign [run_in $folder [list env FINRX_CELLS=$cells SIGNOFF=$fake FAKE_SIGNOFF_OUTPUT=$output \
+        FAKE_SIGNOFF_CODE=$code tclsh $script]] status printed
     list $status [lindex [regexp -all -inline -line {^characterise: .*$} $printed] end]
 }
 

@@ -32,14 +32,20 @@ proc built_folder {name netlists {cells {}}} {
     return $folder
 }
 
+# Run a command in a folder and return its exit code and what it printed
+proc run_in {folder command} {
+    set here [pwd]
+    cd $folder
+    set code [catch {exec {*}$command </dev/null 2>@1} output]
+    cd $here
+    list $code $output
+}
+
 # Run a check script of scripts/ in a built folder, in a Magic of its own, and return its exit
 # code and the lines that it printed with the given prefix
 proc run_script {script prefix folder cells} {
     set path [file join [pwd] scripts $script]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set here [pwd]
-    cd $folder
-    set code [catch {exec env FINRX_CELLS=$cells magic -dnull -noconsole -rcfile $rc $path </dev/null 2>@1} output]
-    cd $here
+    lassign [run_in $folder [list env FINRX_CELLS=$cells magic -dnull -noconsole -rcfile $rc $path]] code output
     list $code [regexp -all -inline -line "^$prefix: .*\$" $output]
 }

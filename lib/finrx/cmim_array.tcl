@@ -26,13 +26,8 @@ namespace eval finrx::cmim {
 proc finrx::cmim_array {name args} {
     set params [finrx::options $finrx::cmim::defaults $args]
     finrx::check_name $name
-    set side [dict get $params side]
-    finrx::real side $side 0 $finrx::cmim::side_max
-    if {$side < $finrx::cmim::side_min - 1e-9} {
-        error "finrx: side must be at least $finrx::cmim::side_min um, the least cap_cmim unit\
-            whose TopMetal1 is 1.64 um wide, got $side"
-    }
-    finrx::on_grid side $side $finrx::cmim::grid
+    set side [finrx::length side [dict get $params side] $finrx::cmim::side_min \
+        $finrx::cmim::side_max $finrx::cmim::grid "the least cap_cmim unit whose TopMetal1 is 1.64 um wide"]
     set rows [finrx::integer rows [dict get $params rows] 1 16]
     set columns [finrx::integer columns [dict get $params columns] 1 16]
     set dummies [finrx::oneof dummies [dict get $params dummies] {0 1}]
@@ -58,20 +53,6 @@ proc finrx::cmim::gap {side dummies} {
     }
     set gap [expr {max($mim_space, $top_space - 2 * [inset $side])}]
     expr {ceil($gap * 100 - 1e-6) / 100.0}
-}
-
-# One unit from Magic's generator, as a cell of its own
-proc finrx::cmim::unit {side} {
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim finrx_cmim_unit w $side l $side nx 1 ny 1 doports 0
-    set master [instance list celldef finrx_cmim_unit]
-    if {$master eq ""} {
-        error "finrx: Magic's generator drew no cap_cmim unit"
-    }
-    select cell finrx_cmim_unit
-    delete
-    select clear
-    return $master
 }
 
 # Centres of the gaps between neighbouring dummies around the ring
@@ -106,8 +87,8 @@ proc finrx::cmim::layout {side rows columns dummies} {
     set down [expr {$rows + 2 * $dummies}]
     set inset [inset $side]
 
-    # Units, MIM lower left corners on the grid
-    set master [unit $side]
+    # Units from one cell, MIM lower left corners on the grid
+    set master [finrx::gencell cap_cmim w $side l $side nx 1 ny 1 doports 0]
     set k 0
     for {set row 0} {$row < $down} {incr row} {
         for {set column 0} {$column < $across} {incr column} {

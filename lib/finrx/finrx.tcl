@@ -39,6 +39,16 @@ proc finrx::oneof {name value allowed} {
     return $value
 }
 
+# A length in um above 0 and at most maximum, at least minimum for the given reason, and a
+# multiple of the grid
+proc finrx::length {name value minimum maximum grid reason} {
+    real $name $value 0 $maximum
+    if {$value < $minimum - 1e-9} {
+        error "finrx: $name must be at least $minimum um, $reason, got $value"
+    }
+    on_grid $name $value $grid
+}
+
 proc finrx::on_grid {name value step} {
     if {abs($value / $step - round($value / $step)) > 1e-6} {
         error "finrx: $name must be a multiple of $step um, got $value"
@@ -144,6 +154,22 @@ proc finrx::pin {name layer x1 y1 x2 y2 index} {
     select area label
     port make $index
     select clear
+}
+
+# One device from Magic's generator of the kit, drawn as a cell of its own with no use left in
+# the edited cell; returns the cell's name. The generator adds nothing to a cell that already
+# holds a device of the same size, which stops here.
+proc finrx::gencell {device args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device finrx_unit {*}$args
+    set master [instance list celldef finrx_unit]
+    if {$master eq ""} {
+        error "finrx: Magic's generator drew no $device unit"
+    }
+    select cell finrx_unit
+    delete
+    select clear
+    return $master
 }
 
 proc finrx::place {cell x y name} {

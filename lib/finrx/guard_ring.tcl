@@ -42,19 +42,10 @@ proc finrx::ring::sizes {params} {
         finrx::on_grid inner $value $grid
     }
 
-    set width [dict get $params width]
-    finrx::real width $width 0 100
-    if {$width < $width_min - 1e-9} {
-        error "finrx: width must be at least $width_min um, the narrowest contacted substrate tap, got $width"
-    }
-    finrx::on_grid width $width $width_grid
-
-    set pitch [dict get $params pitch]
-    finrx::real pitch $pitch 0 100
-    if {$pitch < $pitch_min - 1e-9} {
-        error "finrx: pitch must be at least $pitch_min um, 0.16 um cuts 0.18 um apart, got $pitch"
-    }
-    finrx::on_grid pitch $pitch $grid
+    set width [finrx::length width [dict get $params width] $width_min 100 $width_grid \
+        "the narrowest contacted substrate tap"]
+    set pitch [finrx::length pitch [dict get $params pitch] $pitch_min 100 $grid \
+        "0.16 um cuts 0.18 um apart"]
     list $inner $width $pitch
 }
 

@@ -43,8 +43,10 @@ namespace eval finrx::rppd {
 proc finrx::rppd_array {name args} {
     set params [finrx::options $finrx::rppd::defaults $args]
     finrx::check_name $name
-    set width [finrx::rppd::size w [dict get $params w] $finrx::rppd::width_min]
-    set length [finrx::rppd::size l [dict get $params l] $finrx::rppd::length_min]
+    set width [finrx::length w [dict get $params w] $finrx::rppd::width_min \
+        $finrx::rppd::size_max $finrx::rppd::grid "the kit's least rppd body"]
+    set length [finrx::length l [dict get $params l] $finrx::rppd::length_min \
+        $finrx::rppd::size_max $finrx::rppd::grid "the kit's least rppd body"]
     set segments [finrx::integer segments [dict get $params segments] 1 64]
     set connection [finrx::oneof connection [dict get $params connection] {series parallel}]
     set dummies [finrx::oneof dummies [dict get $params dummies] {0 1}]
@@ -54,18 +56,6 @@ proc finrx::rppd_array {name args} {
     set call [list finrx::rppd_array $name -w $width -l $length -segments $segments \
         -connection $connection -dummies $dummies -current $current]
     finrx::draw $name $call [list finrx::rppd::layout $width $length $segments $connection $dummies $strap]
-}
-
-# A body width or length in um, checked against its kit minimum and the grid
-proc finrx::rppd::size {name value minimum} {
-    variable size_max
-    variable grid
-    finrx::real $name $value 0 $size_max
-    if {$value < $minimum - 1e-9} {
-        error "finrx: $name must be at least $minimum um, the kit's least rppd body, got $value"
-    }
-    finrx::on_grid $name $value $grid
-    return $value
 }
 
 proc finrx::rppd::cuts {width} {
@@ -112,22 +102,6 @@ proc finrx::rppd::positions {width count} {
     return $result
 }
 
-# One segment from Magic's generator, drawn as a cell of its own, without contact bar,
-# vias or guard ring
-proc finrx::rppd::unit {width length} {
-    box 0 0 0 0
-    magic::gencell sg13g2::rppd finrx_rppd_unit w $width l $length bar 0 guard 0 \
-        nx 1 m 1 vias 0
-    set master [instance list celldef finrx_rppd_unit]
-    if {$master eq ""} {
-        error "finrx: Magic's generator drew no rppd unit"
-    }
-    select cell finrx_rppd_unit
-    delete
-    select clear
-    return $master
-}
-
 # Draw the array into the edited cell, with its ring, and return its ports and instances
 proc finrx::rppd::layout {width length segments connection dummies strap} {
     variable head
@@ -141,8 +115,8 @@ proc finrx::rppd::layout {width length segments connection dummies strap} {
     set xs [positions $width $count]
     lassign $contact_row row_low row_high
 
-    # Segments, dummies at both ends
-    set master [unit $width $length]
+    # Segments, dummies at both ends, from one cell without contact bar, vias or guard ring
+    set master [finrx::gencell rppd w $width l $length bar 0 guard 0 nx 1 m 1 vias 0]
     set k 0
     foreach x $xs {
         finrx::place $master [expr {$x + $width / 2.0}] [expr {$height / 2.0}] S[incr k]
