@@ -10,6 +10,7 @@ MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 LIBRARY = $(wildcard lib/finrx/*.tcl)
 SWEEPS = $(wildcard sweeps/*.tcl)
+PARENTS = $(wildcard sweeps/parents/*.tcl)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Lines of Magic's output worth showing; the whole output stays in the log
@@ -18,7 +19,7 @@ SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
 .PHONY: all test own-tests check ring-check characterise signoff pending clean
 
-all: build/cells.done
+all: build/parents.done
 
 build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT must point at the folder that holds ihp-sg13g2"; exit 1; }
@@ -27,6 +28,14 @@ build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
 		|| { tail -n 20 build/build.log; exit 1; }
 	@$(SHOW_BUILD) build/build.log
 	@grep -q '^build: done' build/build.log || { echo "make: the build did not finish"; exit 1; }
+	@touch $@
+
+# Parents place the built cells read-only from their GDS, in a Magic that draws no primitive
+build/parents.done: build/cells.done $(PARENTS)
+	FINRX_SWEEPS="$(PARENTS)" $(MAGIC_BATCH) scripts/build.tcl </dev/null >build/parents.log 2>&1 \
+		|| { tail -n 20 build/parents.log; exit 1; }
+	@$(SHOW_BUILD) build/parents.log
+	@grep -q '^build: done' build/parents.log || { echo "make: the build of the parents did not finish"; exit 1; }
 	@touch $@
 
 test: own-tests check ring-check characterise signoff

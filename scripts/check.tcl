@@ -14,24 +14,19 @@ if {[catch {
         set built [finrx::built_netlist $netlist]
         set call [dict get $built call]
         set text [dict get $built text]
-        switch -- [lindex $call 0] {
-            finrx::guard_ring {
-                puts "check: $cell is a guard ring, which make ring-check reads"
-                continue
-            }
-            finrx::hbt_pair - finrx::rppd_array - finrx::cmim_array {}
-            default {
-                puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
-                continue
-            }
-        }
         if {[lindex $call 1] ne $cell} {
             error "$netlist was drawn as [lindex $call 1]"
         }
-        finrx::read_built $cell
+        set gds [file join $finrx::build_dir gds $cell.gds]
+        if {![file readable $gds]} {
+            error "no built layout $gds"
+        }
 
+        set problems {}
         switch -- [lindex $call 0] {
             finrx::hbt_pair {
+                finrx::read_built $cell
+
                 # Order that the reference netlist claims, from its unit names
                 set claimed ""
                 foreach {all side} [regexp -all -inline -line {^XQ([ABD])\d+ } $text] {
@@ -52,20 +47,36 @@ if {[catch {
                 }
             }
             finrx::rppd_array {
+                finrx::read_built $cell
                 set result [finrx::rppd::check $cell $call]
                 puts [format "check: %s drawn %d rppd segments in a row at %.2f um pitch" \
                     $cell [dict get $result drawn] [dict get $result pitch]]
                 set problems [dict get $result problems]
-                lappend problems {*}[finrx::extblock_problems [file join $finrx::build_dir gds $cell.gds]]
             }
             finrx::cmim_array {
+                finrx::read_built $cell
                 set result [finrx::cmim::check $cell $call]
                 puts [format "check: %s drawn %d cap_cmim units for a grid of %d by %d, %d dummy ties" \
                     $cell [dict get $result drawn] [dict get $result across] [dict get $result down] \
                     [dict get $result ties]]
                 set problems [dict get $result problems]
             }
+            finrx::guard_ring {
+                puts "check: $cell is a guard ring, whose closure make ring-check reads"
+            }
+            finrx::parent {
+                puts "check: $cell is a parent, whose built cells are checked on their own"
+            }
+            default {
+                puts "check: $cell was drawn with [lindex $call 0], which has no drawn checks yet"
+            }
         }
+
+        # pSD and EXTBlock over every rppd body, whatever drew the cell
+        set layers [finrx::rppd_layers $gds]
+        puts "check: $cell holds [dict get $layers resistors] rppd resistors under pSD and EXTBlock"
+        lappend problems {*}[dict get $layers problems]
+
         foreach problem $problems {
             puts "check: $cell FAILED, $problem"
             incr failed

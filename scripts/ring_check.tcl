@@ -7,7 +7,7 @@ if {[catch {
     package require finrx
     gds readonly true
 
-    # Cells named in FINRX_CELLS, or else every built cell drawn with a ring
+    # Cells named in FINRX_CELLS, or else every built cell drawn with a ring and every parent
     set calls {}
     set names [expr {[info exists env(FINRX_CELLS)] ? $env(FINRX_CELLS) : {}}]
     set named [llength $names]
@@ -16,7 +16,7 @@ if {[catch {
         set call [dict get [finrx::built_netlist $netlist] call]
         set options [lrange $call 2 end]
         set ringed [expr {[dict exists $options -ring] && [dict get $options -ring] eq "1"}]
-        if {$named || $ringed || [lindex $call 0] eq "finrx::guard_ring"} {
+        if {$named || $ringed || [lindex $call 0] in {finrx::guard_ring finrx::parent}} {
             dict set calls $cell $call
         }
     }

@@ -15,6 +15,7 @@ finrx::hbt_pair hbt_pair_u16 -units 16 -unit_current 0.096
 foreach {name arguments} {
     hbt_pair_u1_ring        {-units 1}
     hbt_pair_u2_ring        {-units 2}
+    hbt_pair_u2_vss_ring    {-units 2 -emitter VSS}
     hbt_pair_u4_ring        {-units 4}
     hbt_pair_u4_vss_ring    {-units 4 -emitter VSS}
     hbt_pair_u10_ring       {-units 10}

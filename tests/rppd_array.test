@@ -97,15 +97,19 @@ file mkdir $extblock_cases
 exec [finrx::python] [file join tests cases extblock_cases.py] \
     [file join $finrx::build_dir gds t_rppd_block.gds] $extblock_cases 2>@1
 
-# Four resistors, two segments and two dummies
+# Four resistors, two segments and two dummies. The pSD cases keep the ring's pSD out, so only
+# the resistors' own implant is left.
 foreach {case count pattern} {
-    exact   0   {}
-    spaced  0   {}
-    none    4   {the rppd resistor at * is not enclosed by EXTBlock by 0.18 um}
-    short   4   {the rppd resistor at * is not enclosed by EXTBlock by 0.18 um}
-    apart   1   {1 EXTBlock spaces under 0.31 um in *}
+    exact       0   {}
+    spaced      0   {}
+    none        4   {the rppd resistor at * is not enclosed by EXTBlock by 0.18 um}
+    short       4   {the rppd resistor at * is not enclosed by EXTBlock by 0.18 um}
+    apart       1   {1 EXTBlock spaces under 0.31 um in *}
+    psd_exact   0   {}
+    psd_none    4   {the rppd resistor at * is not enclosed by pSD by 0.18 um}
+    psd_short   4   {the rppd resistor at * is not enclosed by pSD by 0.18 um}
 } {
-    test rppd_array-extblock-$case "the EXTBlock check on the case $case" -body {
+    test rppd_array-extblock-$case "the EXTBlock and pSD check on the case $case" -body {
         set problems [finrx::extblock_problems [file join $extblock_cases $case.gds]]
         list [llength $problems] [string match $pattern [lindex $problems 0]]
     } -result [list $count 1]
@@ -122,10 +126,14 @@ test rppd_array-extblock-garbled "a garbled GDS fails the EXTBlock check" -body 
     string match {cannot read *} [lindex [finrx::extblock_problems [file join $extblock_cases garbled.gds]] 0]
 } -result 1
 
-test rppd_array-extblock-no-resistor "a GDS without rppd fails the EXTBlock check" -body {
+# make check reads every built GDS, so one without rppd has nothing to hold, but the EXTBlock
+# step of a build stops on it
+test rppd_array-extblock-no-resistor "a GDS without rppd passes the check and stops the EXTBlock step" -body {
     finrx::guard_ring t_rppd_noring -inner {0 0 2 2}
-    lindex [finrx::extblock_problems [file join $finrx::build_dir gds t_rppd_noring.gds]] 0
-} -match glob -result {*holds no rppd body}
+    set gds [file join $finrx::build_dir gds t_rppd_noring.gds]
+    list [finrx::extblock_problems $gds] [catch {finrx::extblock $gds} message] \
+        [string match {*holds no rppd body} $message]
+} -result {{} 1 1}
 
 test rppd_array-extblock-no-python "a build whose Python cannot run leaves no cell" -setup {
     set saved [expr {[info exists ::env(FINRX_PYTHON)] ? $::env(FINRX_PYTHON) : ""}]

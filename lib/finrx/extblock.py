@@ -1,20 +1,21 @@
-# EXTBlock over the rppd resistors of a GDS, or a check that they are covered
+# EXTBlock over the rppd resistors of a GDS, or a check that pSD and EXTBlock cover them
 
 import sys
 
 import klayout.db as db
 
 GATPOLY = (5, 0)
+PSD = (14, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
-# EXTBlock encloses the resistor's poly by 0.18 um (Rppd.d), as far as its pSD reaches.
-# Blocks closer than 0.31 um (EXTB.b) are merged, as the kit's arrays draw them.
+# pSD and EXTBlock enclose the resistor's poly by 0.18 um (Rppd.b, Rppd.d). Blocks closer
+# than 0.31 um (EXTB.b) are merged, as the kit's arrays draw them.
 ENCLOSURE = 0.18
 SPACE = 0.31
 
 
-def read(path):
+def read(path, bodies_needed=True):
     layout = db.Layout()
     try:
         layout.read(path)
@@ -25,7 +26,7 @@ def read(path):
     top = layout.top_cell()
     poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
-    if bodies.is_empty():
+    if bodies.is_empty() and bodies_needed:
         sys.exit(f"extblock: {path} holds no rppd body")
 
     # The resistors' poly, heads and bodies
@@ -48,24 +49,30 @@ def add(path):
 
 
 def check(path):
-    layout, top, resistors = read(path)
-    block = db.Region(top.begin_shapes_rec(layout.layer(*EXTBLOCK))).merged()
+    layout, top, resistors = read(path, bodies_needed=False)
+    if resistors.is_empty():
+        print(f"extblock: no rppd resistor in {path}")
+        return
+    layers = {name: db.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
+              for name, number in (("pSD", PSD), ("EXTBlock", EXTBLOCK))}
+    block = layers["EXTBlock"]
     grow = round(ENCLOSURE / layout.dbu)
     problems = 0
     for resistor in resistors.each():
         need = db.Region(resistor).sized(grow)
-        if not (need - block).is_empty():
-            box = resistor.bbox()
-            print(f"extblock: the rppd resistor at {box.center().x * layout.dbu:.3f} "
-                  f"{box.center().y * layout.dbu:.3f} is not enclosed by EXTBlock by {ENCLOSURE} um")
-            problems += 1
+        for name, region in layers.items():
+            if not (need - region).is_empty():
+                box = resistor.bbox()
+                print(f"extblock: the rppd resistor at {box.center().x * layout.dbu:.3f} "
+                      f"{box.center().y * layout.dbu:.3f} is not enclosed by {name} by {ENCLOSURE} um")
+                problems += 1
     narrow = block.space_check(round(SPACE / layout.dbu))
     if not narrow.is_empty():
         print(f"extblock: {narrow.count()} EXTBlock spaces under {SPACE} um in {path}")
         problems += 1
     if problems:
         sys.exit(1)
-    print(f"extblock: {resistors.count()} rppd resistors enclosed by EXTBlock in {path}")
+    print(f"extblock: {resistors.count()} rppd resistors enclosed by pSD and EXTBlock in {path}")
 
 
 def main(arguments):

@@ -7,6 +7,9 @@ namespace eval finrx {
     variable here [file dirname [file normalize [info script]]]
     variable build_dir build
     variable kit_loaded 0
+
+    # Device cells that Magic's generator drew in this session
+    variable generated {}
 }
 
 # Parameter checks
@@ -139,6 +142,11 @@ proc finrx::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A length on Magic's 5 nm grid
+proc finrx::snap {value} {
+    expr {round($value * 200) / 200.0}
+}
+
 proc finrx::fmt {value} {
     return [format %.3fum $value]
 }
@@ -169,12 +177,16 @@ proc finrx::gencell {device args} {
     select cell finrx_unit
     delete
     select clear
+    variable generated
+    lappend generated $master
     return $master
 }
 
-proc finrx::place {cell x y name} {
+# Place a cell with its origin at x y, turned by one of Magic's orientations or 0
+proc finrx::place {cell x y name {orientation 0}} {
+    set turn [expr {$orientation eq "0" ? {} : [list $orientation]}]
     box 0 0 0 0
-    getcell $cell child 0 0 parent [fmt $x] [fmt $y]
+    getcell $cell {*}$turn child 0 0 parent [fmt $x] [fmt $y]
     identify $name
 }
 
@@ -182,18 +194,24 @@ proc finrx::place {cell x y name} {
 
 # Draw a cell with the given script, and write its GDS and reference netlist. The call that
 # drew it goes into the netlist, for the checks that read the built cell. The script returns
-# the ports, the netlist's instance lines and the steps that the GDS needs after Magic. A
+# the ports, the netlist's instance lines and the steps that the GDS needs after Magic. Every
+# use in the cell must be of a cell read read-only from a GDS or of a generator's device. A
 # failed script or write leaves no cell behind, in Magic or in the build folder.
 proc finrx::draw {name call script} {
     load_kit
     forget $name
     load $name -silent
-    if {[catch {uplevel 1 $script} result options]} {
-        forget $name
-        return -options $options $result
-    }
-    lassign $result ports instances steps
-    if {[catch {write $name $call $ports $instances $steps} result options]} {
+    if {[catch {
+        set result [uplevel 1 $script]
+        set refused [session_uses $name]
+        if {[llength $refused]} {
+            error "finrx: $name places [join $refused {, }], drawn in this Magic session;\
+                place built cells with finrx::place_built, which reads them read-only from\
+                their GDS"
+        }
+        lassign $result ports instances steps
+        write $name $call $ports $instances $steps [definitions $name]
+    } result options]} {
         forget $name
         return -options $options $result
     }
@@ -207,8 +225,9 @@ proc finrx::forget {name} {
     }
 }
 
-# Steps after Magic's GDS: extblock, for a cell that holds rppd resistors
-proc finrx::write {name call ports instances {steps {}}} {
+# Steps after Magic's GDS: extblock, for a cell that holds rppd resistors. The definitions
+# are the subcircuits of the built cells that it places.
+proc finrx::write {name call ports instances {steps {}} {definitions {}}} {
     variable build_dir
     set gds [file join $build_dir gds $name.gds]
     set netlist [file join $build_dir netlist $name.spice]
@@ -231,6 +250,9 @@ proc finrx::write {name call ports instances {steps {}}} {
     set out [open $netlist.part w]
     puts $out "* $name, reference netlist written by finrx [package present finrx]"
     puts $out "* drawn with $call"
+    foreach definition $definitions {
+        puts $out $definition
+    }
     puts $out ".subckt $name [join $ports]"
     foreach line $instances {
         puts $out $line
@@ -251,15 +273,33 @@ proc finrx::extblock {gds} {
     puts $output
 }
 
-# Problems of the EXTBlock over the rppd resistors of a built GDS, one a line
+# Problems of the pSD and EXTBlock over the rppd resistors of a built GDS, one a line
 proc finrx::extblock_problems {gds} {
+    dict get [rppd_layers $gds] problems
+}
+
+# The rppd resistors of a built GDS and the problems of the pSD and EXTBlock over them. A
+# cell of any kind may hold them, and a parent that placed an rppd drawn in its own session
+# has lost both.
+proc finrx::rppd_layers {gds} {
     variable here
     if {![catch {exec [python] [file join $here extblock.py] --check $gds 2>@1} output]} {
-        return {}
+        if {[regexp {^extblock: (\d+) rppd resistors enclosed by pSD and EXTBlock in } $output -> count]} {
+            return [dict create resistors $count problems {}]
+        }
+        if {[regexp {^extblock: no rppd resistor in } $output]} {
+            return [dict create resistors 0 problems {}]
+        }
+        error "finrx: cannot read the EXTBlock check of $gds: '$output'"
     }
-    lmap line [split [string trim [exited $output]] \n] {
+    set output [string trim [exited $output]]
+    if {$output eq ""} {
+        return [dict create resistors ? problems [list "the EXTBlock check failed on $gds and printed nothing"]]
+    }
+    set problems [lmap line [split $output \n] {
         regsub {^extblock: } $line {}
-    }
+    }]
+    dict create resistors ? problems $problems
 }
 
 # What a failed child process printed, without the line that exec adds to it
@@ -442,6 +482,7 @@ source [file join $finrx::here hbt_pair.tcl]
 source [file join $finrx::here guard_ring.tcl]
 source [file join $finrx::here rppd_array.tcl]
 source [file join $finrx::here cmim_array.tcl]
+source [file join $finrx::here parent.tcl]
 source [file join $finrx::here characterise.tcl]
 source [file join $finrx::here drawn.tcl]
 source [file join $finrx::here wires.tcl]

@@ -1,9 +1,22 @@
-# EXTBlock cases from a GDS of rppd resistors: none, grown 0.17 um, grown 0.18 um, and the
-# 0.18 um block with a second block 0.30 um or 0.31 um beyond its right edge
+# EXTBlock and pSD cases from a GDS of rppd resistors: no EXTBlock, EXTBlock grown 0.17 um or
+# 0.18 um, the 0.18 um block with a second block 0.30 um or 0.31 um beyond its right edge, and
+# with EXTBlock as drawn, no pSD or pSD grown 0.17 um or 0.18 um
 
 import sys
 
 import klayout.db as db
+
+
+def resistors(layout, top):
+    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
+    bodies = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+    return (poly + bodies).merged().interacting(bodies)
+
+
+def grown(layout, region, grow):
+    step = round(0.16 / layout.dbu)
+    return region.sized(round(grow / layout.dbu)).sized(step).sized(-step)
+
 
 source, folder = sys.argv[1:]
 for case, grow, beside in (("none", None, None), ("short", 0.17, None), ("exact", 0.18, None),
@@ -14,14 +27,20 @@ for case, grow, beside in (("none", None, None), ("short", 0.17, None), ("exact"
     block = layout.layer(111, 0)
     layout.clear_layer(block)
     if grow is not None:
-        poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-        bodies = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-        resistors = (poly + bodies).merged().interacting(bodies)
-        blocks = resistors.sized(round(grow / layout.dbu))
-        blocks = blocks.sized(round(0.16 / layout.dbu)).sized(-round(0.16 / layout.dbu))
+        blocks = grown(layout, resistors(layout, top), grow)
         top.shapes(block).insert(blocks)
         if beside is not None:
             edge = blocks.bbox()
             left = edge.right + round(beside / layout.dbu)
             top.shapes(block).insert(db.Box(left, edge.bottom, left + round(0.5 / layout.dbu), edge.top))
+    layout.write(f"{folder}/{case}.gds")
+
+for case, grow in (("psd_none", None), ("psd_short", 0.17), ("psd_exact", 0.18)):
+    layout = db.Layout()
+    layout.read(source)
+    top = layout.top_cell()
+    implant = layout.layer(14, 0)
+    layout.clear_layer(implant)
+    if grow is not None:
+        top.shapes(implant).insert(grown(layout, resistors(layout, top), grow))
     layout.write(f"{folder}/{case}.gds")
