@@ -47,9 +47,9 @@ test parent-view "the outline and pins of a built cell, and the scratch cell sta
     parent_case view
 } -result {t_scratch {-0.98 -0.98 2.84 2.34} {R1 R2 VSS}}
 
-test parent-netlist "a parent's netlist defines a placed cell once, and its rppd keep pSD and EXTBlock" -body {
+test parent-netlist "a parent's netlist defines a placed cell once, and its turned rppd keep pSD and EXTBlock" -body {
     parent_case parent
-} -result {1 {}}
+} -result {1 {resistors 9 problems {}}}
 
 test parent-session "a parent refuses a use of a cell drawn in its session" -body {
     parent_case session

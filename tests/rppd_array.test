@@ -108,6 +108,8 @@ foreach {case count pattern} {
     psd_exact   0   {}
     psd_none    4   {the rppd resistor at * is not enclosed by pSD by 0.18 um}
     psd_short   4   {the rppd resistor at * is not enclosed by pSD by 0.18 um}
+    turned      0   {}
+    turned_none 8   {the rppd resistor at * is not enclosed by EXTBlock by 0.18 um}
 } {
     test rppd_array-extblock-$case "the EXTBlock and pSD check on the case $case" -body {
         set problems [finrx::extblock_problems [file join $extblock_cases $case.gds]]
@@ -144,6 +146,30 @@ test rppd_array-extblock-no-python "a build whose Python cannot run leaves no ce
 } -cleanup {
     set ::env(FINRX_PYTHON) $saved
 } -result {1 1 1}
+
+# What the check prints must be read, or the check fails
+foreach {case status output expected} {
+    unread      0   {extblock: all fine}    {error {finrx: cannot read the EXTBlock check of nokit.gds: 'extblock: all fine'}}
+    silent      1   {}                      {problems {{the EXTBlock check failed on nokit.gds and printed nothing}}}
+    counted     0   {extblock: 3 rppd resistors enclosed by pSD and EXTBlock in nokit.gds}  {resistors 3 problems {}}
+} {
+    test rppd_array-extblock-output-$case "the EXTBlock check's output $case" -setup {
+        set saved [expr {[info exists ::env(FINRX_PYTHON)] ? $::env(FINRX_PYTHON) : ""}]
+        set ::env(FINRX_PYTHON) [file join [pwd] tests cases odd_python.sh]
+        set ::env(FAKE_PYTHON_STATUS) $status
+        set ::env(FAKE_PYTHON_OUTPUT) $output
+    } -body {
+        if {[catch {finrx::rppd_layers nokit.gds} result]} {
+            list error $result
+        } elseif {[dict get $result resistors] eq "?"} {
+            list problems [dict get $result problems]
+        } else {
+            set result
+        }
+    } -cleanup {
+        set ::env(FINRX_PYTHON) $saved
+    } -result $expected
+}
 
 # LVS drops the dummies, so the drawn row is read back: five equal segments 0.18 um apart
 test rppd_array-row "the drawn row of three segments between dummies" -body {

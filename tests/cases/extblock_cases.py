@@ -1,6 +1,7 @@
 # EXTBlock and pSD cases from a GDS of rppd resistors: no EXTBlock, EXTBlock grown 0.17 um or
-# 0.18 um, the 0.18 um block with a second block 0.30 um or 0.31 um beyond its right edge, and
-# with EXTBlock as drawn, no pSD or pSD grown 0.17 um or 0.18 um
+# 0.18 um, the 0.18 um block with a second block 0.30 um or 0.31 um beyond its right edge, with
+# EXTBlock as drawn, no pSD or pSD grown 0.17 um or 0.18 um, and the cell placed turned and
+# mirrored in a parent, as drawn and without EXTBlock
 
 import sys
 
@@ -43,4 +44,16 @@ for case, grow in (("psd_none", None), ("psd_short", 0.17), ("psd_exact", 0.18))
     layout.clear_layer(implant)
     if grow is not None:
         top.shapes(implant).insert(grown(layout, resistors(layout, top), grow))
+    layout.write(f"{folder}/{case}.gds")
+
+for case, keep in (("turned", True), ("turned_none", False)):
+    layout = db.Layout()
+    layout.read(source)
+    child = layout.top_cell()
+    if not keep:
+        layout.clear_layer(layout.layer(111, 0))
+    parent = layout.create_cell("turned")
+    step = round(20 / layout.dbu)
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
+    parent.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.M45, step, 0)))
     layout.write(f"{folder}/{case}.gds")

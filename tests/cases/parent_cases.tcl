@@ -33,19 +33,21 @@ if {[catch {
         list [cellname list window] [dict get $view outline] [lsort [dict keys [dict get $view pins]]]
     }
 
-    # A parent that places one built cell twice, with its subcircuit once in the netlist
+    # A parent that places one built cell three times, mirrored and turned, with its
+    # subcircuit once in the netlist
     report parent {
         finrx::parent t_parent {
             finrx::place_built rppd_array_least 0 0 XR1
-            finrx::place_built rppd_array_least 8 0 XR2
+            finrx::place_built rppd_array_least 8 0 XR2 v
+            finrx::place_built rppd_array_least 16 0 XR3 90
             finrx::pin A metal1 1.2 -0.27 1.7 0.23 1
             list {A} {}
         }
         set in [open [file join $finrx::build_dir netlist t_parent.spice]]
         set text [read $in]
         close $in
-        list [regexp -all -line {^\.subckt rppd_array_least } $text] [finrx::extblock_problems \
-            [file join $finrx::build_dir gds t_parent.gds]]
+        list [regexp -all -line {^\.subckt rppd_array_least } $text] \
+            [finrx::rppd_layers [file join $finrx::build_dir gds t_parent.gds]]
     }
 
     # A primitive drawn here, then placed, then replaced by a read that shares its unit cell
