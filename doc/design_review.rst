@@ -5,8 +5,10 @@ Rows 1 to 8 are the findings of the design review of the plan. That review read 
 the requirements and the locked specification, and backed its numbers with short ngspice runs on a
 schematic of the starting circuit. Row 9 comes from a second reading of the plan, in which nothing
 was simulated. Rows 10 to 15 come from a layout review of hbt_pair at commit 394cb2b, which read the
-primitive and probed it in scratch copies. The last column names the run or test that has covered
-each row so far, or says that none has and which part will run it.
+primitive and probed it in scratch copies. Rows 16 to 18 come from a review of the guard ring,
+rppd_array and cmim_array at commit ec7a98c, which read them and placed their built cells in
+parents in Magic and KLayout. The last column names the run or test that has covered each row so
+far, or says that none has and which part will run it.
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +71,9 @@ each row so far, or says that none has and which part will run it.
      - medium
      - Each fault entry is added in the change where its target first passes, and the LEF path
        once the LEF is written. Until then they stay open rows of the project's own.
-     - ``signoff run signoff/primitives.toml`` of 2026-12-20 ends SIGNOFF OPEN, with no LEF path.
-       Its only open items are the lvs of the three guard_ring cells, under a row that begins
-       with ``tool:``. The faults swapped_order, tap_return and open_ring were each added with
-       the check that they target, and each is caught.
+     - ``signoff run signoff/primitives.toml`` of 2026-12-20 ends SIGNOFF PASS, with no LEF path
+       and every fault caught. Each fault was added with the check that it targets, the last one
+       untied_ring with the guarded rings of row 18.
    * - 6
      - A trnoise record long enough to reach 10 kHz takes about 33 minutes, so the noise
        cross-check alone breaks the 60-minute CI budget.
@@ -182,3 +183,38 @@ each row so far, or says that none has and which part will run it.
      - The build of every cell (13, 21, 37 and 37 entries, all explained), and the tests ``cif-*``,
        in which entries outside a unit, above it, across a 5 nm gap between units, on another
        layer or of another cell are found unexplained.
+   * - 16
+     - A parent drawn from cells of the same Magic session loses the rppd layers. Magic writes a
+       generated rppd a second time without its pSD, and EXTBlock exists only in the
+       primitive's own GDS, so a parent of an rppd_array drawn in the session holds neither over
+       its 10 bodies for ``-w 1.0 -l 3.6 -segments 3``. A parent of a pair drawn in the session
+       (``-units 4 -emitter VSS -ring 1``) stops on 19 CIF entries that name the pair. LVS and
+       extraction both need pSD and EXTBlock to see an rppd.
+     - high
+     - ``finrx::place_built`` places a built cell read once from its GDS with ``gds readonly
+       true``, refuses a cell that the session drew and stops when a read replaces one. Every
+       draw refuses a use whose cell was neither read read-only nor drawn by Magic's generator
+       for that primitive. ``make`` draws the parents of ``sweeps/parents/`` in a Magic of their
+       own. ``make check`` holds pSD and EXTBlock 0.18 um around every rppd of every built GDS,
+       parents included (Rppd.b, Rppd.d).
+     - ``signoff run signoff/primitives.toml`` of 2026-12-20: pair_load_u2, hbt_pair_u2_vss_ring
+       with an rppd_array_3k load on each collector, passes drc, lvs and pex, 410.84 um2, and
+       ``make check`` finds its 10 rppd under pSD and EXTBlock. The test ``parent-in-session``
+       places the same cells drawn in its session and writes the parent with Magic, and
+       ``scripts/check.tcl`` fails it with 20 problems, pSD and EXTBlock missing over each of
+       the 10 rppd. The tests ``parent-session``, ``parent-session-built`` and
+       ``parent-replaced`` hold the refusals, ``rppd_array-extblock-psd_*`` and
+       ``rppd_array-extblock-turned*`` the check (make own-tests of 2026-12-20). A scratch run
+       of 2026-12-20 gave the same 19 CIF entries for the in-session pair.
+   * - 18
+     - signoff refuses the LVS of a cell with no device, and the bare rings of the sweep have
+       none, so their tie to VSS was judged by no LVS and stood under a 'tool:' row.
+     - medium
+     - Each ring of the sweep is placed, read-only, around one kit npn13G2 in a parent
+       (guard_ring_7x7, guard_ring_60x8, guard_ring_200x8), whose netlist holds the transistor
+       with its substrate on VSS. Only the ring ties that substrate, so LVS judges the tie in
+       every size.
+     - ``signoff run signoff/primitives.toml`` of 2026-12-20: the three guarded rings pass drc,
+       lvs and pex, and the row ``primitives:lvs:guard_ring_*`` has left ``signoff/pending``.
+       The fault untied_ring, rings without contacts, fails the lvs of guard_ring_7x7 (``port
+       VSS lacks 1 npn13g2 substrate``). A scratch build of the same patch failed all three.

@@ -11,6 +11,9 @@ A call with a bad option stops with an error that names the option, before anyth
 draw that fails part way removes its cell again, so a failed call never leaves a partial cell in
 Magic or in the build folder.
 
+A cell that places other cells, such as a block, is a parent. It places the built GDS of its
+primitives, read read-only, and is drawn in a Magic of its own (see Parents below).
+
 hbt_pair
 --------
 
@@ -396,6 +399,10 @@ explained as for the bare pairs.
      - ``-units 2 -ring 1``
      - 283.40
      - 14.49
+   * - hbt_pair_u2_vss_ring
+     - ``-units 2 -emitter VSS -ring 1``
+     - 283.40
+     - 12.16
    * - hbt_pair_u4_ring
      - ``-units 4 -ring 1``
      - 464.13
@@ -412,31 +419,55 @@ explained as for the bare pairs.
      - ``-units 16 -unit_current 0.096 -ring 1``
      - 1548.50
      - 107.39
+
+Every cell of the table passes drc, lvs and pex.
+
+Swept rings
+~~~~~~~~~~~
+
+signoff fails the LVS of a cell whose schematic holds no device, and a ring alone has none. The
+sweep therefore draws each ring as ``ring_7x7``, ``ring_60x8`` and ``ring_200x8`` and places it, as
+a parent does, around one kit npn13G2 in the middle of its inner box. These parents,
+``guard_ring_7x7``, ``guard_ring_60x8`` and ``guard_ring_200x8``, are the rings that signoff
+judges. Their reference netlist holds the transistor with its substrate terminal on VSS, and its
+substrate loop carries no contact, so only the ring ties it to VSS and LVS judges that tie in every
+size. The fault untied_ring of ``signoff/primitives.toml``, rings drawn without their contacts,
+fails the lvs of guard_ring_7x7 (``port VSS lacks 1 npn13g2 substrate``). The bare rings are
+built and ring-checked around their inner boxes, and signoff does not list them.
+
+.. list-table:: Swept rings, each around one npn13G2, from ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20
+   :header-rows: 1
+
+   * - Cell
+     - Ring drawn with
+     - Ports
+     - Area (um2)
+     - Wiring capacitance (fF)
    * - guard_ring_7x7
      - ``-inner {0 0 7.0 7.4}``
+     - C B E VSS
      - 61.74
-     - 0
+     - 0.89
    * - guard_ring_60x8
      - ``-inner {0 0 60.0 8.0} -width 0.5 -pitch 0.5``
+     - C B E VSS
      - 553.20
-     - 0
+     - 0.89
    * - guard_ring_200x8
      - ``-inner {0 0 200.0 8.0} -width 1.0 -pitch 0.68``
+     - C B E VSS
      - 2032.70
-     - 0
+     - 0.89
 
-Every cell of the table passes drc and pex, and the ringed pairs pass lvs. signoff fails the LVS
-of a cell whose schematic holds no device, which a ring alone never has. The lvs items of the three
-guard_ring cells therefore stay open in ``signoff/pending`` under a row that begins with
-``tool:``, and ``make ring-check`` stands in for them. It holds that the ring's Metal1 is on the
-net of the VSS port and that the ring closes around its inner box.
+The pins C and B lie on the unit's Metal1 collector and base bars, E on its Metal2 emitter pad and
+VSS on the ring's lower left corner. All three cells pass drc, lvs and pex.
 
 The ring check
 ~~~~~~~~~~~~~~
 
 An extraction cannot see a missing or open ring. ``make ring-check`` reads every built cell that
-was drawn with a ring, or the cells named in ``CELLS``, back from its GDS in Magic and decides two
-things. The ring must be closed, and every npn13G2 must lie inside it.
+was drawn with a ring, every guard_ring cell and every parent, or the cells named in ``CELLS``,
+back from its GDS in Magic and decides two things. The ring must be closed, and every npn13G2 must lie inside it.
 
 .. code-block:: none
 
@@ -606,10 +637,12 @@ It runs ``$FINRX_PYTHON``, or ``$PYTHON_EXE``, or ``python3``. When it fails, no
 
 The kit's DRC deck does not ask for EXTBlock where it is missing. rppd_array_3k with its EXTBlock
 removed passed drc (``signoff run --only drc`` of a scratch configuration, 2026-12-20, on the
-cell as this commit draws it). ``make check``
-therefore reads every built rppd_array back with the same script and fails a resistor whose poly
-lacks 0.18 um of EXTBlock, or two blocks closer than 0.31 um. The fault no_extblock of
-``signoff/primitives.toml``, a build without the step, is caught by it.
+cell as drawn at commit ec7a98c). ``make check`` therefore reads every built GDS back with the
+same script, whatever call drew it, and fails a resistor whose poly lacks 0.18 um of pSD
+(Rppd.b) or of EXTBlock (Rppd.d), or two blocks closer than 0.31 um. A resistor is the poly that
+touches the PolyRes marker, which Magic writes. The script reads the hierarchy with every
+placement's rotation and mirror. The fault no_extblock of ``signoff/primitives.toml``, a build
+without the step, is caught by it.
 
 cmim_array
 ----------
@@ -669,6 +702,100 @@ between two dummies.
 The dummy ring costs area. The TIA's 150 fF, three by three units of 3.3 um, takes 513.48 um2
 with the ring and 151.29 um2 without it (``signoff run signoff/primitives.toml`` of 2026-12-20 for
 the first, the outline of the second computed from the same rules).
+
+Parents
+-------
+
+A parent places built cells and wires them, as a block places its primitives. It is drawn with
+``finrx::parent`` in a Magic session that draws no primitive, and it places each built cell with
+``finrx::place_built``, which reads ``build/gds/CELL.gds`` once with ``gds readonly true``. Magic
+then writes every placed cell back exactly as it was signed off.
+
+.. code-block:: tcl
+
+   finrx::parent my_load {
+       finrx::place_built rppd_array_3k 0 0 XR
+       finrx::pin R1 metal1 1.2 -0.27 2.16 0.23 1
+       finrx::pin R2 metal1 3.56 4.23 4.52 4.73 2
+       finrx::pin VSS metal1 -0.85 -0.85 -0.55 -0.55 3
+       list {R1 R2 VSS} {"XR R1 R2 VSS rppd_array_3k"}
+   }
+
+A cell drawn earlier in the same session is not the cell that was signed off. Magic writes a
+generated rppd a second time without its pSD, and EXTBlock exists only in the primitive's own GDS,
+so such a parent loses all its resistors in LVS and in extraction. A parent of a pair drawn in the
+session also collects Magic's PSD disagreements of the pair, 19 of them for ``-units 4 -emitter
+VSS -ring 1`` (a scratch run of 2026-12-20), which the build would stop on. The library therefore refuses it in
+three places. ``finrx::place_built`` refuses a cell that the session drew, and stops when reading
+a built GDS replaces a cell that the session drew, such as a generator's rppd unit of the same
+size. Every draw, primitive or parent, refuses a use whose cell was neither read read-only from a
+GDS nor drawn by Magic's generator for that primitive. ``make`` therefore draws the primitives of
+``sweeps/`` in one Magic and the parents of ``sweeps/parents/`` in a second one.
+
+.. list-table:: Calls for a parent
+   :header-rows: 1
+
+   * - Call
+     - Does
+   * - ``finrx::parent NAME SCRIPT``
+     - Draws the cell NAME with SCRIPT, which returns its ports and instance lines, and writes its
+       GDS and netlist. The netlist holds the subcircuits of the built cells that it places, each
+       once, before its own.
+   * - ``finrx::place_built CELL X Y NAME ?ORIENTATION?``
+     - Places the built CELL with its origin at X Y, turned by one of Magic's orientations 90,
+       180, 270, h, v, 90h and 90v, or not at all.
+   * - ``finrx::built_view CELL``
+     - Returns the outline of the built CELL and the rectangles of its pins by name, in its own
+       um, so that a parent can place and wire it from its ports.
+   * - ``finrx::wire LAYER X1 Y1 X2 Y2 CURRENT``
+     - Paints a wire and stops if it is too narrow for CURRENT in mA (process specification,
+       section 2.15, the narrow side of the rectangle taken as its width).
+   * - ``finrx::cuts TYPE X Y CURRENT``
+     - Draws a row of via cuts along x, 0.42 um apart, as many as CURRENT needs at 0.4 mA a cut.
+
+signoff extracts no wire resistance and judges no current density, so a parent draws every wire
+that carries current with ``finrx::wire`` and every via row with ``finrx::cuts``.
+
+The composition cell
+~~~~~~~~~~~~~~~~~~~~
+
+``pair_load_u2`` (``sweeps/parents/pair_load.tcl``) is the TIA's core in small. It places
+hbt_pair_u2_vss_ring, two units a side with the emitters on VSS inside its ring, and one
+rppd_array_3k load on each collector, RLA beside the pair and RLB beyond it, all read from their
+built GDS. It takes its positions and pins from ``finrx::built_view``. Each collector runs left on
+the extension of its Metal3 track and drops onto its load's R1 through one Via2 and one Via1. The
+loads' R2 join on a Metal2 VDD strap. A Metal2 strap ties the left end of the emitter return to
+RLA's ring, and a Metal1 bridge ties RLB's ring to RLA's.
+
+.. list-table:: Ports of pair_load_u2, in the order of the subcircuit
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - BA, BB
+     - Metal3
+     - Bases, the ends of the pair's base tracks
+   * - CA, CB
+     - Metal3
+     - Collectors, joined to R1 of RLA and of RLB
+   * - VDD
+     - Metal2
+     - The strap over both loads' R2
+   * - VSS
+     - Metal2
+     - The left end of the emitter return, tied to both loads' rings
+
+At the pair's 0.15 mA a unit each collector carries 0.3 mA on 0.4 um of Metal3, rated for 0.8 mA,
+and through one cut of each via, rated for 0.4 mA. The VDD strap is 0.5 um wide and carries
+0.6 mA of its 1.0 mA. The VSS strap is as high as the emitter return's pin, 1.555 um, and carries
+the whole emitter current, 0.602 mA, of its 3.11 mA. The build stops if any of these wires were
+too narrow.
+
+In ``signoff run signoff/primitives.toml`` of 2026-12-20 (signoff 1.6c), pair_load_u2 passes drc,
+lvs and pex with an area of 410.84 um2 and 28.59 fF of wiring capacitance. ``make check`` of the
+same day finds its 10 rppd, segments and dummies, under pSD and EXTBlock, and ``make ring-check``
+finds its ring closed around all 6 npn13G2 cells.
 
 Characterisation
 ----------------
