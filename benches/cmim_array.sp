@@ -19,6 +19,13 @@ X150FM p150fm m150fm cmim_array_150f
 VG150FM p150fm 0 0
 VD150FM m150fm 0 dc 0 ac 1
 
+X150F_RINGP p150f_ringp m150f_ringp cmim_array_150f_ring
+VD150F_RINGP p150f_ringp 0 dc 0 ac 1
+VG150F_RINGP m150f_ringp 0 0
+X150F_RINGM p150f_ringm m150f_ringm cmim_array_150f_ring
+VG150F_RINGM p150f_ringm 0 0
+VD150F_RINGM m150f_ringm 0 dc 0 ac 1
+
 X400FP p400fp m400fp cmim_array_400f
 VD400FP p400fp 0 dc 0 ac 1
 VG400FP m400fp 0 0
@@ -36,7 +43,7 @@ VDLEASTM mleastm 0 dc 0 ac 1
 .control
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
-foreach size 50f 150f 400f least
+foreach size 50f 150f 150f_ring 400f least
     let plates = 1e15 * abs(imag(i(vg{$size}p))) / omega
     let plus = 1e15 * abs(imag(i(vd{$size}p))) / omega - plates
     let minus = 1e15 * abs(imag(i(vd{$size}m))) / omega - 1e15 * abs(imag(i(vg{$size}m))) / omega

@@ -620,7 +620,7 @@ Metal5, the bottom plate, and its own top plate, which Vmim ties to TopMetal1.
 
 .. code-block:: tcl
 
-   finrx::cmim_array cd -side 3.3 -rows 3 -columns 3 -dummies 1
+   finrx::cmim_array cd -side 3.3 -rows 3 -columns 3
 
 .. list-table:: Options
    :header-rows: 1
@@ -640,7 +640,7 @@ Metal5, the bottom plate, and its own top plate, which Vmim ties to TopMetal1.
    * - ``-dummies``
      - 0, 1
      - 0
-     - 1 surrounds the active units with a ring of dummy units
+     - 1 surrounds the active units with a ring of dummy units, open in the middle of its lower row
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -650,25 +650,75 @@ Metal5, the bottom plate, and its own top plate, which Vmim ties to TopMetal1.
      - Description
    * - PLUS
      - TopMetal1
-     - Top plates, on one sheet over the active units
+     - Top plates, on one sheet over the active units. Without dummies the pin lies on the sheet's
+       lower left corner, and with dummies at the outer end of the track through the ring.
    * - MINUS
      - Metal5
      - Bottom plates, on one sheet, with its pin on the lower left corner
 
-The MIMs are 0.6 um apart (MIM.b), and one Metal5 sheet reaches 0.6 um beyond them (MIM.c). The
-TopMetal1 sheet covers the active units from the outer edges of their TopMetal1. With dummies,
-the dummy units' TopMetal1 is joined into a ring, tied to the Metal5 sheet through one TopVia1 in
-each gap between two dummies, so that both plates of a dummy are on MINUS. The ring and the
-active sheet are on different nets and must be 1.64 um apart (TM1.b), so the MIMs of an array
-with dummies are 1.24 um apart. The reference netlist holds one ``cap_cmim`` subcircuit with
-``m`` for the active units and one for the dummies with both plates on MINUS, which LVS drops.
-``make check`` reads every built cmim_array back and requires as many units as the call draws,
-dummies included, all from one cell, on the grid of the call, and one TopVia1 tie in each gap
-between two dummies.
+Layout
+~~~~~~
 
-The dummy ring costs area. The TIA's 150 fF, three by three units of 3.3 um, takes 513.48 um2
-with the ring and 151.29 um2 without it (``signoff run signoff/primitives.toml`` of 2026-12-20 for
-the first, the outline of the second computed from the same rules).
+The MIMs are 0.6 um apart (MIM.b), and one Metal5 sheet reaches 0.6 um beyond them (MIM.c). The
+TopMetal1 sheet covers the active units from the outer edges of their TopMetal1. Nothing else is
+drawn on TopMetal1 without dummies, so you can reach the whole sheet there.
+
+With dummies, the dummy units' TopMetal1 is joined into a ring and tied to the Metal5 sheet
+through one TopVia1 in each gap between two dummies, so that both plates of a dummy are on MINUS.
+The ring and the active sheet are on different nets and must be 1.64 um apart (TM1.b), so the MIMs
+of an array with dummies are 1.24 um apart, and up to 1.28 um below a side of 2.04 um, where the
+generator's TopMetal1 inset shrinks. A closed ring would fence PLUS in, and PLUS could then leave
+only on TopMetal2. The ring therefore leaves out the dummy in the middle of its lower row, in
+column floor(n / 2) of its n columns counted from 0, and the two gaps beside that place get no
+tie. PLUS runs out through the opening on a TopMetal1 track as wide as a unit's TopMetal1, from
+the active sheet down to the lower edge of the Metal5 sheet, with its pin at the outer end. The
+dummies beside the track are as far from it as the ring is from the sheet. The reference netlist
+holds one ``cap_cmim`` subcircuit with ``m`` for the active units and one for the dummies with
+both plates on MINUS, which LVS drops.
+
+``make check`` reads every built cmim_array back, because LVS sees neither the dummies nor a
+fenced net. It requires the following:
+
+- as many units as the call draws, all from one cell, on the grid of the call with exactly the
+  opening empty
+- as many TopVia1 ties as the call draws, and at least one on every TopMetal1 piece of the
+  dummies
+- the top plates of the active units on one TopMetal1 piece, which holds no dummy
+- where the cell holds other TopMetal1, a PLUS piece that reaches the cell outline
+
+The fault closed_cmim_ring of ``signoff/primitives.toml`` draws the lower row of the ring whole
+across the opening and leaves the track out. DRC and LVS pass it, and ``make check`` finds the
+PLUS TopMetal1 of cmim_array_150f_ring 5.34 um inside the outline.
+
+Plates in the TIA
+~~~~~~~~~~~~~~~~~
+
+The Metal5 plate carries most of the capacitance to the substrate. In the closed ring that was
+drawn before the opening, cmim_array_150f carried 9.389 fF from Metal5 to the substrate, 6 % of
+the capacitor, against 0.040 fF on the top plate (``make characterise`` of 2026-12-20 on commit
+ec7a98c). In the TIA you must therefore tie MINUS, the Metal5 plate, to VSS, where that
+capacitance does no harm, and take PLUS to the TIA's dummy input.
+
+The TIA's dummy-input capacitor CD stands in for the off-chip photodiode's 150 fF. It has no
+partner on the chip to match, and a ring would more than triple its area, so CD is
+cmim_array_150f, drawn without dummies. The ring form stays in the sweep as
+cmim_array_150f_ring.
+
+.. list-table:: The 150 fF arrays, from ``make characterise`` and ``signoff run signoff/primitives.toml`` of 2026-12-20, typical corner
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - PLUS to substrate
+     - MINUS to substrate
+   * - cmim_array_150f
+     - 151.29
+     - 1.529 fF
+     - 2.434 fF
+   * - cmim_array_150f_ring
+     - 513.48
+     - 0.275 fF
+     - 9.106 fF
 
 Characterisation
 ----------------
@@ -688,9 +738,10 @@ The hand values come from the kit's process specification. A segment of width w 
 um, has 260 l / (w + 0.006) Ohm of body (sheet resistance and line width delta, section 2.8) and
 35 / w Ohm at each head (metal-to-body resistance). A unit of side s has 1.5 s² fF of area and
 0.04 · 4s fF of perimeter capacitance (section 2.12). The TopMetal1 sheet adds 0.0425 fF/um2
-(section 2.17) where it lies over Metal5 between the MIMs. With dummies, its walls, 2 um high
-(section 2.16), face the dummies' ring 1.64 um away across oxide of relative permittivity 4.1
-(section 1.1).
+(section 2.17) where it lies over Metal5 between the MIMs, and with dummies the PLUS track adds
+the same over its whole length. With dummies, the walls of the sheet and of the track, 2 um high
+(section 2.16), face the dummies' TopMetal1 1.64 um away across oxide of relative permittivity
+4.1 (section 1.1), except above the opening and the gaps beside it.
 
 .. list-table:: The sweep, from ``make characterise`` and ``signoff run signoff/primitives.toml`` (signoff 1.6c) of 2026-12-20
    :header-rows: 1
@@ -738,12 +789,19 @@ um, has 260 l / (w + 0.006) Ohm of body (sheet resistance and line width delta, 
      - 56.174 fF
      - 46.405 fF
    * - cmim_array_150f
+     - ``-side 3.3 -rows 3 -columns 3``
+     - 151.29
+     - 152.80 fF
+     - 153.61 fF, +0.53 %
+     - 168.35 fF
+     - 138.88 fF
+   * - cmim_array_150f_ring
      - ``-side 3.3 -rows 3 -columns 3 -dummies 1``
      - 513.48
-     - 156.15 fF
-     - 159.51 fF, +2.15 %
-     - 174.25 fF
-     - 144.78 fF
+     - 156.79 fF
+     - 160.63 fF, +2.45 %
+     - 175.37 fF
+     - 145.90 fF
    * - cmim_array_400f
      - ``-side 4.66 -rows 3 -columns 4``
      - 354.46
@@ -754,19 +812,20 @@ um, has 260 l / (w + 0.006) Ohm of body (sheet resistance and line width delta, 
    * - cmim_array_least
      - ``-side 2.0 -dummies 1``
      - 95.26
-     - 6.6104 fF
-     - 7.0615 fF, +6.82 %, a listed miss
-     - 7.663 fF
-     - 6.4601 fF
+     - 6.9660 fF
+     - 8.0141 fF, +15.05 %, a listed miss
+     - 8.6156 fF
+     - 7.4128 fF
 
 The worst corner is ss with resistors and capacitors at wcs, 85 C and 1.425 V. The best corner
 is ff with both at bcs, -40 C and 1.575 V. The kit's rppd model widens the body by 6 nm twice,
 once in its subcircuit and once in the r3_cmc model, so every extracted resistance lies 0.5 to
 1.1 % under the hand value. The capacitors lie above it by the fringe fields that the hand value
-leaves out. At the least unit with dummies that fringe reaches 6.8 %, beyond the 5 %, and
-cmim_array_least stays a listed miss of ``scripts/characterise.tcl``. It is printed with its
-reason and not counted, and once it passes the script fails until it leaves the list.
+leaves out. At the least unit with dummies, where the PLUS track's edges over Metal5 are long
+against the unit, that fringe reaches 15 %, beyond the 5 %, and cmim_array_least stays a listed
+miss of ``scripts/characterise.tcl``. It is printed with its reason and not counted, and once it
+passes the script fails until it leaves the list.
 
 Every cell of the table passes drc, lvs and pex. Their wiring capacitances are 0.80 to 5.90 fF for
-the resistors and 2.80 to 17.17 fF for the capacitors (the same signoff run). signoff runs
+the resistors and 2.80 to 18.25 fF for the capacitors (the same signoff run). signoff runs
 neither bench itself, because no row of the specification uses them.

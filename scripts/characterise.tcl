@@ -14,8 +14,9 @@ if {[catch {
     # Listed misses, whose extracted value lies beyond the tolerance. They are printed and not
     # counted, and one that passes must leave the list.
     set misses {
-        cmim_array_least {the hand value leaves out the fringe of the TopMetal1 plate to the
-            dummies' ring and to Metal5, which the extraction finds at 7 % of the least unit}
+        cmim_array_least {the hand value leaves out the fringe of the TopMetal1 sheet and of
+            the PLUS track to Metal5 and to the dummies, which the extraction finds at 15 % of
+            the least unit}
     }
 
     # Benches and figure names of each kind of array

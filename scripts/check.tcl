@@ -60,9 +60,14 @@ if {[catch {
             }
             finrx::cmim_array {
                 set result [finrx::cmim::check $cell $call]
-                puts [format "check: %s drawn %d cap_cmim units for a grid of %d by %d, %d dummy ties" \
+                set pieces [dict get $result pieces]
+                puts [format "check: %s drawn %d cap_cmim units for a grid of %d by %d, %d dummy ties, %d TopMetal1 %s" \
                     $cell [dict get $result drawn] [dict get $result across] [dict get $result down] \
-                    [dict get $result ties]]
+                    [dict get $result ties] $pieces [expr {$pieces == 1 ? "piece" : "pieces"}]]
+                set reach [dict get $result reach]
+                if {$reach ne ""} {
+                    puts [format "check: %s PLUS TopMetal1 %.3f um from the outline" $cell $reach]
+                }
                 set problems [dict get $result problems]
             }
         }

@@ -13,18 +13,39 @@ foreach {case call value} {
     } -result 1
 }
 
-# Nine 3.3 um units: 9 * (1.5 * 3.3^2 + 0.04 * 4 * 3.3) = 151.767 fF. The TopMetal1 sheet,
-# 3 * 3.3 + 2 * 1.24 - 0.4 = 11.98 um a side, lies over Metal5 on 11.98^2 - 9.5^2 = 53.2704
-# um2 outside the MIMs, at 0.0425 fF/um2: 2.2640 fF. Its walls, 2 um high and 47.92 um round,
-# face the dummies 1.64 um away: 8.854e-3 * 4.1 * 2 / 1.64 * 47.92 = 2.1215 fF. Without
-# dummies the MIM space is 0.6 um: four 2.85 um units give 50.559 fF, and
-# (5.9^2 - 5.3^2) * 0.0425 = 0.2856 fF more.
+# Nine 3.3 um units: 9 * (1.5 * 3.3^2 + 0.04 * 4 * 3.3) = 151.767 fF. Without dummies the
+# MIM space is 0.6 um, and the TopMetal1 sheet, 3 * 3.3 + 2 * 0.6 - 0.4 = 10.7 um a side, lies
+# over Metal5 on 10.7^2 - 9.5^2 = 24.24 um2 outside the MIMs, at 0.0425 fF/um2: 1.0302 fF.
+# Four 2.85 um units give 50.559 fF, and (5.9^2 - 5.3^2) * 0.0425 = 0.2856 fF more.
 foreach {case call value} {
-    dummies     {finrx::cmim_array c -side 3.3 -rows 3 -columns 3 -dummies 1}      156.1525
-    plain       {finrx::cmim_array c -side 2.85 -rows 2 -columns 2 -dummies 0}     50.8446
+    plain       {finrx::cmim_array c -side 3.3 -rows 3 -columns 3 -dummies 0}      152.7972
+    small       {finrx::cmim_array c -side 2.85 -rows 2 -columns 2 -dummies 0}     50.8446
 } {
     test characterise-hand-cmim-$case "hand capacitance of $call" -body {
         expr {abs([finrx::hand::cmim $call] - $value) < 1e-3}
+    } -result 1
+}
+
+# The same nine units in the open ring, 1.24 um apart. The sheet, 3 * 3.3 + 2 * 1.24 - 0.4 =
+# 11.98 um a side, lies over Metal5 on 11.98^2 - 9.5^2 = 53.2704 um2: 2.2640 fF. The PLUS
+# track, 2.9 um wide, runs from the sheet at 4.54 + 0.2 = 4.74 um down to the Metal5 edge at
+# -0.6 um, 5.34 um over Metal5: 2.9 * 5.34 * 0.0425 = 0.6582 fF. The walls, 2 um high, face
+# the dummies 1.64 um away along the sheet's 47.92 um round, less the 3.3 + 2 * 1.24 + 0.4 =
+# 6.18 um of its lower edge above the opening and the gaps beside it, and along the track's
+# two sides of 2.9 um: 47.54 um, and 8.854e-3 * 4.1 * 2 / 1.64 * 47.54 = 2.1046 fF. In all
+# 151.767 + 2.2640 + 0.6582 + 2.1046 = 156.794 fF.
+#
+# The least unit of 2 um in its open ring, 1.28 um from its neighbours: 1.5 * 4 + 0.04 * 8
+# = 6.32 fF. Its sheet, 1.64 um a side, lies on the MIM alone. Its track, 1.64 um wide, runs
+# 3.28 + 0.18 + 0.6 = 4.06 um over Metal5: 1.64 * 4.06 * 0.0425 = 0.2830 fF. Its whole lower
+# edge lies above the opening, so the walls face the dummies along 3 * 1.64 + 2 * 1.64 =
+# 8.2 um: 8.854e-3 * 4.1 * 2 / 1.64 * 8.2 = 0.3630 fF. In all 6.966 fF.
+foreach {case call value} {
+    ring        {finrx::cmim_array c -side 3.3 -rows 3 -columns 3 -dummies 1}      156.794
+    least       {finrx::cmim_array c -side 2.0 -rows 1 -columns 1 -dummies 1}      6.966
+} {
+    test characterise-hand-cmim-$case "hand capacitance of $call, within 1 %" -body {
+        expr {abs([finrx::hand::cmim $call] / $value - 1) < 0.01}
     } -result 1
 }
 
@@ -140,9 +161,9 @@ foreach {case netlists cells output code expected} {
         {0 {characterise: 0 problems in 1 cells, 0 listed misses}}
     swapped     cmim    ""                  {cmim typical: c_y_ff=158.6, c_plus_sub_y_ff=9.092, c_minus_sub_y_ff=0.3847}  0
         {1 {characterise: 1 problems in 1 cells, 0 listed misses}}
-    listed_miss least   ""                  {cmim typical: c_least_ff=7.0615, c_plus_sub_least_ff=0.00625, c_minus_sub_least_ff=2.912}  0
+    listed_miss least   ""                  {cmim typical: c_least_ff=8.0141, c_plus_sub_least_ff=0.1122, c_minus_sub_least_ff=2.807}  0
         {0 {characterise: 0 problems in 1 cells, 1 listed misses}}
-    listed_pass least   ""                  {cmim typical: c_least_ff=6.6104, c_plus_sub_least_ff=0.00625, c_minus_sub_least_ff=2.912}  0
+    listed_pass least   ""                  {cmim typical: c_least_ff=6.966, c_plus_sub_least_ff=0.1122, c_minus_sub_least_ff=2.807}  0
         {1 {characterise: 1 problems in 1 cells, 1 listed misses}}
     no_array    pair    ""                  {}                                      0
         {1 {characterise: no built rppd_array or cmim_array cell in build/netlist}}

@@ -42,7 +42,7 @@ proc finrx::hand::rppd {call} {
 
 # Capacitance in fF between PLUS and MINUS of the array that a call draws: the MIM units,
 # the TopMetal1 sheet that joins their top plates where it lies over Metal5 between them, and
-# with dummies the side walls of that sheet, which face the dummies' TopMetal1 ring all round
+# with dummies the PLUS track over Metal5 and the side walls that face the dummies' TopMetal1
 proc finrx::hand::cmim {call} {
     variable mim_area
     variable mim_perimeter
@@ -64,12 +64,27 @@ proc finrx::hand::cmim {call} {
     set down [expr {$rows * $side + ($rows - 1) * $gap - 2 * $inset}]
     set covered [expr {($columns * $side - 2 * $inset) * ($rows * $side - 2 * $inset)}]
     set sheet [expr {$top_to_metal5 * ($across * $down - $covered)}]
-
-    set walls 0
-    if {$dummies} {
-        set space [expr {$gap + 2 * $inset}]
-        set walls [expr {$vacuum * $oxide * $top_thickness / $space * 2 * ($across + $down)}]
+    if {!$dummies} {
+        return [expr {$mim + $sheet}]
     }
+
+    # Add the PLUS track, which runs over Metal5 alone from the sheet to the Metal5 edge
+    set pitch [expr {$side + $gap}]
+    set track [expr {$side - 2 * $inset}]
+    set track_length [expr {$pitch + $inset + $finrx::cmim::bottom_margin}]
+    set sheet [expr {$sheet + $top_to_metal5 * $track * $track_length}]
+
+    # Count the walls that face the dummies. The sheet's lower edge faces none above the
+    # opening and the gaps beside it, and the track's sides face the two dummies beside it.
+    set opening [finrx::cmim::opening [expr {$columns + 2}]]
+    set open_from [expr {($opening - 1) * $pitch + $side - $inset}]
+    set open_to [expr {($opening + 1) * $pitch + $inset}]
+    set sheet_from [expr {$pitch + $inset}]
+    set sheet_to [expr {$sheet_from + $across}]
+    set unfaced [expr {max(0.0, min($open_to, $sheet_to) - max($open_from, $sheet_from))}]
+    set facing [expr {2 * ($across + $down) - $unfaced + 2 * $track}]
+    set space [expr {$gap + 2 * $inset}]
+    set walls [expr {$vacuum * $oxide * $top_thickness / $space * $facing}]
     expr {$mim + $sheet + $walls}
 }
 

@@ -2,7 +2,7 @@
 
 namespace eval finrx::drawn {
     # CIF layers that can be read, and the metal layers of the connectivity
-    variable readable {MET1 MET2 MET3 VIA1 VIA2 VIA5 CONT EMITTER DIFF PSD NWELL}
+    variable readable {MET1 MET2 MET3 MET6 VIA1 VIA2 VIA5 CONT EMITTER DIFF PSD NWELL}
     variable metals {MET1 metal1 MET2 metal2 MET3 metal3}
     variable vias {VIA1 {MET1 MET2 via1} VIA2 {MET2 MET3 via2}}
     variable terminals {}
