@@ -122,7 +122,7 @@ proc finrx::definitions {name} {
         set in [open $netlist]
         set text [read $in]
         close $in
-        set blocks [regexp -all -inline -line {^\.subckt (\S+) [^\n]*\n(?:(?!\.ends)[^\n]*\n)*\.ends \1$} $text]
+        set blocks [regexp -all -inline -line {^\.subckt (\S+)(?: [^\n]*)?\n(?:(?!\.ends)[^\n]*\n)*\.ends \1$} $text]
         if {![llength $blocks]} {
             error "finrx: $netlist holds no subcircuit"
         }
