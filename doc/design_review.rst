@@ -91,12 +91,12 @@ far, or says that none has and which part will run it.
      - A 150 fF cmim with a dummy ring needs about 410 um2, above its share of 250 um2.
      - medium
      - The capacitor's share is raised to 410 um2, 3660 um2 in all, against 8000 um2.
-     - ``signoff run signoff/primitives.toml`` of 2026-12-20: cmim_array_150f, three by three
-       3.3 um units inside a ring of dummies, takes 513.48 um2, 103 um2 over the raised share,
-       because the dummies' TopMetal1 must keep 1.64 um from the active sheet and the MIMs are
-       1.24 um apart. The same units without the ring take 151.29 um2 (its outline from the same
-       rules). The extracted value is 159.51 fF (``make characterise`` of 2026-12-20). The TIA's
-       area row (tia:spec:area) will show the total.
+     - The TIA's capacitor is drawn without dummies (row 17). ``signoff run
+       signoff/primitives.toml`` of 2026-12-20: cmim_array_150f, three by three 3.3 um units,
+       takes 151.29 um2, within the share, and extracts 153.61 fF (``make characterise`` of the
+       same day). The same units inside the ring of dummies, cmim_array_150f_ring, take
+       513.48 um2, because the dummies' TopMetal1 must keep 1.64 um from the active sheet. The
+       TIA's area row (tia:spec:area) will show the total.
    * - 9
      - The crossings are closed with the shortest bench alone, which is op. Its figures have only
        upper limits, so a crossing such as ff, 85 C and 1.425 V passes with too little bandwidth
@@ -206,6 +206,25 @@ far, or says that none has and which part will run it.
        ``parent-replaced`` hold the refusals, ``rppd_array-extblock-psd_*`` and
        ``rppd_array-extblock-turned*`` the check (make own-tests of 2026-12-20). A scratch run
        of 2026-12-20 gave the same 19 CIF entries for the in-session pair.
+   * - 17
+     - The 150 fF capacitor's PLUS lay inside the closed TopMetal1 ring of its dummies, on MINUS
+       1.64 um away, so PLUS could leave only on TopMetal2. Its Metal5 plate carries 9.389 fF to
+       the substrate, 6 % of the capacitor. The ring took 513.48 um2 against 151.29 um2 without
+       it, for a capacitor that has no partner on the chip to match.
+     - medium
+     - The ring of dummies leaves out the dummy in the middle of its lower row, and PLUS runs out
+       through that opening on TopMetal1. Every other dummy stays tied to Metal5. The TIA's
+       capacitor is drawn without dummies, and the user guide ties MINUS, the Metal5 plate, to
+       VSS and PLUS to the dummy input.
+     - ``make characterise`` of 2026-12-20: cmim_array_150f 153.61 fF against 152.80 fF by hand
+       (+0.53 %), cmim_array_150f_ring 160.63 fF against 156.79 fF (+2.45 %), MINUS above PLUS
+       to the substrate in both (2.434 against 1.529 fF, 9.106 against 0.275 fF). ``make
+       check`` of the same day finds 24 units, 14 ties and PLUS at the outline in
+       cmim_array_150f_ring. The tests ``cmim_array-check-*`` cover a lost dummy, a lost tie, a
+       dummy piece without a tie, a dummy on PLUS, a unit in the opening and PLUS cut off. The
+       fault closed_cmim_ring of ``signoff/primitives.toml``, the ring closed again, passes DRC
+       and LVS and is caught by ``make check``. Both 150 fF cells pass drc, lvs and pex in
+       ``signoff run signoff/primitives.toml`` of 2026-12-20.
    * - 18
      - signoff refuses the LVS of a cell with no device, and the bare rings of the sweep have
        none, so their tie to VSS was judged by no LVS and stood under a 'tool:' row.
