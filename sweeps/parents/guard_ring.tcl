@@ -1,7 +1,7 @@
 # Rings of the guard_ring sweep, each placed around one kit npn13G2
 
-# The unit's substrate loop reaches from -3.15 to 3.15 um across and from -3.13 to 3.58 um up
-# its origin. Only the ring ties that loop to VSS, so LVS judges the ring's tie.
+# The unit's substrate loop carries no contact, so only the ring ties it to VSS and LVS judges
+# the ring's tie
 proc guarded {name ring} {
     set call [finrx::built_netlist [file join $finrx::build_dir netlist $ring.spice]]
     set options [lrange [dict get $call call] 2 end]
@@ -9,12 +9,14 @@ proc guarded {name ring} {
     set width [dict get $options -width]
 
     finrx::parent $name {
+        # Centre the unit's substrate loop in the ring
         finrx::place_built $ring 0 0 XRING
+        lassign $finrx::hbt::loop_y low high
         set x [expr {($x1 + $x2) / 2.0}]
-        set y [expr {($y1 + $y2) / 2.0 - 0.225}]
+        set y [expr {($y1 + $y2 - $low - $high) / 2.0}]
         finrx::place npn13G2 $x $y XQ1
 
-        # Pins on the unit's collector and base bars and its emitter pad, and on the ring's corner
+        # Label the unit's collector and base bars, its emitter pad and the ring's corner
         set index 0
         foreach {pin layer left bottom right top} {
             C metal1 -0.925 1.01 0.925 1.25

@@ -23,7 +23,7 @@ proc pair_load {name pair load} {
         finrx::place_built $load $xa $y XRA
         finrx::place_built $load $xb $y XRB
 
-        # Collectors down to R1
+        # Run the collectors down to R1
         lassign [lindex [dict get $r pins R1] 0] px1 py1 px2 py2
         foreach net {CA CB} x [list $xa $xb] {
             lassign [lindex [dict get $q pins $net] 0] cx1 cy1 cx2 cy2
@@ -37,7 +37,7 @@ proc pair_load {name pair load} {
             finrx::cuts via2 $column $pad $side
         }
 
-        # Loads' R2 on the VDD strap
+        # Join the loads' R2 on the VDD strap
         lassign [lindex [dict get $r pins R2] 0] tx1 ty1 tx2 ty2
         set supply [list [expr {$xb + $tx1}] [expr {$y + $ty1}] [expr {$xa + $tx2}] [expr {$y + $ty2}]]
         finrx::wire metal2 {*}$supply [expr {2 * $side}]
@@ -45,8 +45,8 @@ proc pair_load {name pair load} {
             finrx::cuts via1 [expr {$x + ($tx1 + $tx2) / 2.0}] [expr {$y + ($ty1 + $ty2) / 2.0}] $side
         }
 
-        # Emitter return to the loads' rings. Each ring's VSS pin is its lower left corner, and
-        # its pSD reaches as far beyond the outer edge on every side.
+        # Tie the emitter return to the loads' rings. Each ring's VSS pin is its lower left
+        # corner, and its pSD reaches as far beyond the outer edge on every side.
         set return [lindex [lsort -real -index 0 [dict get $q pins VSS]] 0]
         lassign $return vx1 vy1 vx2 vy2
         lassign [lindex [dict get $r pins VSS] 0] gx1 gy1 gx2
@@ -57,7 +57,7 @@ proc pair_load {name pair load} {
         finrx::cuts via1 [expr {$xa + $inside + $ring / 2.0}] $middle 0
         finrx::rect metal1 [expr {$xb + $inside}] [expr {$middle - 0.25}] [expr {$xa + $gx2}] [expr {$middle + 0.25}]
 
-        # Ports on the pair's track ends, RLB's R2 and the emitter return's left end
+        # Label the pair's track ends, RLB's R2 and the emitter return's left end
         set ports {}
         foreach pin {BA BB CA CB} {
             dict set ports $pin [list metal3 [lindex [dict get $q pins $pin] 0]]

@@ -19,14 +19,20 @@ def grown(layout, region, grow):
     return region.sized(round(grow / layout.dbu)).sized(step).sized(-step)
 
 
+def cleared(source, layer):
+    layout = db.Layout()
+    layout.read(source)
+    index = None
+    if layer is not None:
+        index = layout.layer(*layer)
+        layout.clear_layer(index)
+    return layout, layout.top_cell(), index
+
+
 source, folder = sys.argv[1:]
 for case, grow, beside in (("none", None, None), ("short", 0.17, None), ("exact", 0.18, None),
                            ("apart", 0.18, 0.30), ("spaced", 0.18, 0.31)):
-    layout = db.Layout()
-    layout.read(source)
-    top = layout.top_cell()
-    block = layout.layer(111, 0)
-    layout.clear_layer(block)
+    layout, top, block = cleared(source, (111, 0))
     if grow is not None:
         blocks = grown(layout, resistors(layout, top), grow)
         top.shapes(block).insert(blocks)
@@ -37,21 +43,13 @@ for case, grow, beside in (("none", None, None), ("short", 0.17, None), ("exact"
     layout.write(f"{folder}/{case}.gds")
 
 for case, grow in (("psd_none", None), ("psd_short", 0.17), ("psd_exact", 0.18)):
-    layout = db.Layout()
-    layout.read(source)
-    top = layout.top_cell()
-    implant = layout.layer(14, 0)
-    layout.clear_layer(implant)
+    layout, top, implant = cleared(source, (14, 0))
     if grow is not None:
         top.shapes(implant).insert(grown(layout, resistors(layout, top), grow))
     layout.write(f"{folder}/{case}.gds")
 
-for case, keep in (("turned", True), ("turned_none", False)):
-    layout = db.Layout()
-    layout.read(source)
-    child = layout.top_cell()
-    if not keep:
-        layout.clear_layer(layout.layer(111, 0))
+for case, layer in (("turned", None), ("turned_none", (111, 0))):
+    layout, child, index = cleared(source, layer)
     parent = layout.create_cell("turned")
     step = round(20 / layout.dbu)
     parent.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Trans.R90, 0, 0)))
