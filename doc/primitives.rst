@@ -815,7 +815,9 @@ rppd_array_3k load on each collector, RLA beside the pair and RLB beyond it, all
 built GDS. It takes its positions and pins from ``finrx::built_view``. Each collector runs left on
 the extension of its Metal3 track and drops onto its load's R1 through one Via2 and one Via1. The
 loads' R2 join on a Metal2 VDD strap. A Metal2 strap ties the left end of the emitter return to
-RLA's ring, and a Metal1 bridge ties RLB's ring to RLA's.
+RLA's ring, and a Metal1 bridge ties RLB's ring to RLA's. The cell shows how parents compose and
+is not balanced. CB's track passes over RLA and CA's over nothing, whereas the TIA's two halves
+will be mirror images.
 
 .. list-table:: Ports of pair_load_u2, in the order of the subcircuit
    :header-rows: 1
