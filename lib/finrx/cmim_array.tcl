@@ -308,12 +308,14 @@ proc finrx::cmim::grid_places {centres pitch} {
     dict create places $places problems $problems
 }
 
-# Piece of each rectangle, where rectangles that overlap or share a stretch of edge join
+# Piece of each rectangle, where rectangles that overlap or share a stretch of edge join, on
+# the union of finrx::drawn
 proc finrx::cmim::pieces {rects} {
+    upvar #0 finrx::drawn::parent parent
+    array unset parent
     set count [llength $rects]
-    set parent {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend parent $k
+        set parent($k) $k
     }
     for {set a 0} {$a < $count} {incr a} {
         lassign [lindex $rects $a] ax1 ay1 ax2 ay2
@@ -322,23 +324,14 @@ proc finrx::cmim::pieces {rects} {
             set wide [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
             set high [expr {min($ay2, $by2) - max($ay1, $by1)}]
             if {$wide < -1e-6 || $high < -1e-6 || ($wide < 1e-6 && $high < 1e-6)} continue
-            set ra $a
-            while {[lindex $parent $ra] != $ra} {
-                set ra [lindex $parent $ra]
-            }
-            set rb $b
-            while {[lindex $parent $rb] != $rb} {
-                set rb [lindex $parent $rb]
-            }
-            lset parent $ra $rb
+            finrx::drawn::join_nets $a $b
         }
     }
-    lmap k $parent {
-        while {[lindex $parent $k] != $k} {
-            set k [lindex $parent $k]
-        }
-        set k
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [finrx::drawn::root $k]
     }
+    return $result
 }
 
 # Piece of the rectangles under a point, or "" where none lies
