@@ -1,7 +1,45 @@
-# Extracted values of the built passive arrays against their hand values, in tclsh
+# Extracted values of the built arrays and mirrors against their hand values, in tclsh
 
 set failed 0
 set cells {}
+
+# Each output's current ratio against the drawn ratio at the typical corner, printed at the
+# others
+proc characterise_mirror {cell call suffix figures corners misses} {
+    global failed
+    set hand [finrx::hand::mirror $call]
+    set problems {}
+    set k 0
+    foreach ratio $hand {
+        set name ratio_${suffix}_out[incr k]
+        set values {}
+        foreach corner $corners {
+            set found [dict get $figures mirror $corner]
+            if {![dict exists $found $name]} {
+                error "the mirror bench printed no $name for $cell at $corner"
+            }
+            lappend values $corner [dict get $found $name]
+        }
+        set measured [dict get $values typical]
+        puts [format "characterise: %s OUT%d over IREF %.4f, hand %d, %+.2f %%, at worst %.4f, at best %.4f" \
+            $cell $k $measured $ratio [expr {100 * ($measured / $ratio - 1)}] \
+            [dict get $values worst] [dict get $values best]]
+        foreach problem [finrx::hand::compare $measured $ratio] {
+            lappend problems "OUT$k $problem"
+        }
+    }
+    if {[dict exists $misses $cell]} {
+        error "$cell is listed as a miss, which only the arrays may be"
+    }
+    foreach problem $problems {
+        puts "characterise: $cell FAILED, $problem"
+        incr failed
+    }
+    if {![llength $problems]} {
+        puts "characterise: $cell passed"
+    }
+}
+
 if {[catch {
     lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
     package require finrx
@@ -23,6 +61,7 @@ if {[catch {
     set kinds {
         finrx::rppd_array {bench rppd prefix rppd_array_ unit Ohm}
         finrx::cmim_array {bench cmim prefix cmim_array_ unit fF}
+        finrx::hv_mirror {bench mirror prefix hv_mirror_ unit ""}
     }
 
     # Cells named in FINRX_CELLS, or else every built array
@@ -37,7 +76,7 @@ if {[catch {
         }
     }
     if {![dict size $cells]} {
-        error "no built rppd_array or cmim_array cell in build/netlist"
+        error "no built rppd_array, cmim_array or hv_mirror cell in build/netlist"
     }
 
     # One run of each bench that the cells need, at each corner
@@ -67,6 +106,10 @@ if {[catch {
             error "$cell does not name its figures; an array's name must begin with [dict get $kind prefix]"
         }
         set found [dict get $figures $bench typical]
+        if {$bench eq "mirror"} {
+            characterise_mirror $cell $call $suffix $figures $corners $misses
+            continue
+        }
         if {$bench eq "rppd"} {
             set wanted [list r_${suffix}_ohm]
             set hand [finrx::hand::rppd $call]

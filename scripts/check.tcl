@@ -66,6 +66,15 @@ if {[catch {
                 }
                 set problems [dict get $result problems]
             }
+            finrx::hv_mirror {
+                finrx::read_built $cell
+                set result [finrx::mirror::check $cell $call]
+                puts "check: $cell drawn order [dict get $result drawn], expected [dict get $result expected]"
+                dict for {group x} [dict get $result centroids] {
+                    puts [format "check: %s centroid of group %s at %.3f um from the row's centre" $cell $group $x]
+                }
+                set problems [dict get $result problems]
+            }
             finrx::guard_ring {
                 puts "check: $cell is a guard ring, whose closure make ring-check reads"
             }

@@ -1,4 +1,4 @@
-# Hand values of the passive arrays and make characterise
+# Hand values of the arrays and mirrors, and make characterise
 
 # Hand values at one point each. An rppd segment 1 um wide and 3.6 um long is
 # 260 * 3.6 / 1.006 + 2 * 35 / 1 = 1000.4175 Ohm, and one 0.5 um wide
@@ -58,6 +58,23 @@ foreach {case call pattern} {
 } {
     test characterise-hand-bad-$case "a call that gives no hand value: $call" -body {
         list [catch {finrx::hand::rppd $call} message] [string match $pattern $message]
+    } -result {1 1}
+}
+
+# The mirror's ratios are those of its call
+test characterise-hand-mirror "hand ratios of a mirror of two outputs" -body {
+    finrx::hand::mirror {finrx::hv_mirror m -type pmos -ratios {3 1} -reference 2}
+} -result {3 1}
+
+foreach {case call pattern} {
+    other       {finrx::rppd_array r -w 1.0}                        {*is not a call of finrx::hv_mirror}
+    missing     {finrx::hv_mirror m -type nmos}                     {*does not give -ratios}
+    empty       {finrx::hv_mirror m -ratios {}}                     {*gives no ratios}
+    zero        {finrx::hv_mirror m -ratios {2 0}}                  {*gives the ratio '0', which is not a whole number of at least 1}
+    word        {finrx::hv_mirror m -ratios half}                   {*gives the ratio 'half'*}
+} {
+    test characterise-hand-mirror-bad-$case "a mirror call that gives no hand ratio: $call" -body {
+        list [catch {finrx::hand::mirror $call} message] [string match $pattern $message]
     } -result {1 1}
 }
 
@@ -126,7 +143,7 @@ test characterise-figures "figures of a summary line" -body {
 proc run_characterise {folder cells output {code 0}} {
     set lines {}
     foreach corner {typical worst best} {
-        lappend lines [regsub {^(rppd|cmim) typical:} $output "\\1 $corner:"]
+        lappend lines [regsub {^(rppd|cmim|mirror) typical:} $output "\\1 $corner:"]
     }
     set output [join $lines {\n}]
     set fake [list sh [file join [pwd] tests cases fake_signoff.sh]]
@@ -142,6 +159,8 @@ set cmim_call "finrx::cmim_array cmim_array_y -side 3.3 -rows 3 -columns 3 -dumm
 set cmim_netlist "* cmim_array_y\n* drawn with $cmim_call\n.subckt cmim_array_y PLUS MINUS\n.ends cmim_array_y"
 set least_call "finrx::cmim_array cmim_array_least -side 2.0 -rows 1 -columns 1 -dummies 1"
 set least_netlist "* cmim_array_least\n* drawn with $least_call\n.subckt cmim_array_least PLUS MINUS\n.ends cmim_array_least"
+set mirror_call "finrx::hv_mirror hv_mirror_m -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios {3 1} -reference 1 -dummies 1 -current 0.05"
+set mirror_netlist "* hv_mirror_m\n* drawn with $mirror_call\n.subckt hv_mirror_m IREF VSS OUT1 OUT2 B\n.ends hv_mirror_m"
 set pair_netlist "* hbt_pair_z\n* drawn with finrx::hbt_pair hbt_pair_z -units 1\n.subckt hbt_pair_z A\n.ends hbt_pair_z"
 
 foreach {case netlists cells output code expected} {
@@ -165,8 +184,20 @@ foreach {case netlists cells output code expected} {
         {0 {characterise: 0 problems in 1 cells, 1 listed misses}}
     listed_pass least   ""                  {cmim typical: c_least_ff=6.966, c_plus_sub_least_ff=0.1122, c_minus_sub_least_ff=2.807}  0
         {1 {characterise: 1 problems in 1 cells, 1 listed misses}}
+    mirror      mirror  ""                  {mirror typical: ratio_m_out1=2.9778, ratio_m_out2=1.0}   0
+        {0 {characterise: 0 problems in 1 cells, 0 listed misses}}
+    mirror_high mirror  ""                  {mirror typical: ratio_m_out1=3.14, ratio_m_out2=1.0499}  0
+        {0 {characterise: 0 problems in 1 cells, 0 listed misses}}
+    mirror_over mirror  ""                  {mirror typical: ratio_m_out1=3.16, ratio_m_out2=1.0}     0
+        {1 {characterise: 1 problems in 1 cells, 0 listed misses}}
+    mirror_under mirror ""                  {mirror typical: ratio_m_out1=3.0, ratio_m_out2=0.9499}   0
+        {1 {characterise: 1 problems in 1 cells, 0 listed misses}}
+    mirror_swap mirror  ""                  {mirror typical: ratio_m_out1=1.0, ratio_m_out2=3.0}      0
+        {1 {characterise: 2 problems in 1 cells, 0 listed misses}}
+    mirror_lost mirror  ""                  {mirror typical: ratio_m_out1=3.0}                        0
+        {1 {characterise: the mirror bench printed no ratio_m_out2 for hv_mirror_m at typical}}
     no_array    pair    ""                  {}                                      0
-        {1 {characterise: no built rppd_array or cmim_array cell in build/netlist}}
+        {1 {characterise: no built rppd_array, cmim_array or hv_mirror cell in build/netlist}}
     named_pair  pair    hbt_pair_z          {}                                      0
         {1 {characterise: hbt_pair_z was drawn with finrx::hbt_pair, which has no characterisation bench}}
     unknown     rppd    nokit_array         {}                                      0
@@ -178,6 +209,7 @@ foreach {case netlists cells output code expected} {
         if {$netlists eq "cmim"} {dict set texts cmim_array_y $cmim_netlist}
         if {$netlists eq "pair"} {dict set texts hbt_pair_z $pair_netlist}
         if {$netlists eq "least"} {dict set texts cmim_array_least $least_netlist}
+        if {$netlists eq "mirror"} {dict set texts hv_mirror_m $mirror_netlist}
         run_characterise [built_folder characterise_$case $texts] $cells $output $code
     } -result $expected
 }

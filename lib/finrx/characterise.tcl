@@ -88,6 +88,22 @@ proc finrx::hand::cmim {call} {
     expr {$mim + $sheet + $walls}
 }
 
+# Output current over reference current of each output of the mirror that a call draws,
+# with the output at the reference's drain voltage
+proc finrx::hand::mirror {call} {
+    set options [options $call finrx::hv_mirror {-ratios}]
+    set ratios [dict get $options -ratios]
+    if {[catch {llength $ratios} count] || !$count} {
+        error "finrx: '$call' gives no ratios"
+    }
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio < 1} {
+            error "finrx: '$call' gives the ratio '$ratio', which is not a whole number of at least 1"
+        }
+    }
+    return $ratios
+}
+
 # The options of a drawing call, which must name the given procedure and hold the given keys
 proc finrx::hand::options {call procedure keys} {
     if {[catch {llength $call} count] || $count < 2 || [lindex $call 0] ne $procedure

@@ -370,3 +370,50 @@ proc finrx::drawn::pair_order {model} {
     }
     return $result
 }
+
+# Raster cells whose centres lie inside a rectangle and that a layer covers
+proc finrx::drawn::covered_within {model layer rect} {
+    lassign $rect x1 y1 x2 y2
+    set xs [dict get $model xs]
+    set ys [dict get $model ys]
+    set nx [dict get $model nx]
+    set result {}
+    for {set j 0} {$j < [dict get $model ny]} {incr j} {
+        set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+        if {$y < $y1 || $y > $y2} continue
+        for {set i 0} {$i < $nx} {incr i} {
+            set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            if {$x < $x1 || $x > $x2} continue
+            set index [expr {$j * $nx + $i}]
+            if {[dict exists $model covered $layer,$index]} {
+                lappend result $index
+            }
+        }
+    }
+    return $result
+}
+
+# A rectangle of a master, given about the master's own centre, as it lies in a use of the
+# given orientation about the use's centre. Magic turns clockwise, then flips x with h.
+proc finrx::drawn::turn {rect orientation} {
+    if {![regexp {^(0|90|180|270)(h?)$} $orientation -> angle flip]} {
+        error "finrx: cannot read the orientation '$orientation'"
+    }
+    lassign $rect x1 y1 x2 y2
+    set corners {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        switch -- $angle {
+            0 {set point [list $x $y]}
+            90 {set point [list $y [expr {-$x}]]}
+            180 {set point [list [expr {-$x}] [expr {-$y}]]}
+            270 {set point [list [expr {-$y}] $x]}
+        }
+        if {$flip eq "h"} {
+            lset point 0 [expr {-[lindex $point 0]}]
+        }
+        lappend corners $point
+    }
+    lassign $corners first second
+    list [expr {min([lindex $first 0], [lindex $second 0])}] [expr {min([lindex $first 1], [lindex $second 1])}] \
+        [expr {max([lindex $first 0], [lindex $second 0])}] [expr {max([lindex $first 1], [lindex $second 1])}]
+}

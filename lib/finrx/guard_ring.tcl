@@ -103,9 +103,9 @@ proc finrx::ring::run {from to step} {
     return $result
 }
 
-# Paint a ring of contacted p+ tap around the inner box into the edited cell, and return
-# its outer box
-proc finrx::ring::draw {inner width pitch} {
+# Paint a ring of contacted tap around the inner box into the edited cell, and return its
+# outer box. The tap is p+ unless Magic's types of another tap and its contact are given.
+proc finrx::ring::draw {inner width pitch {tap psd} {contact psc}} {
     variable cut
     lassign $inner x1 y1 x2 y2
     set ox1 [expr {$x1 - $width}]
@@ -118,7 +118,7 @@ proc finrx::ring::draw {inner width pitch} {
         [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
         [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]]
     foreach side $sides {
-        finrx::rect psd {*}$side
+        finrx::rect $tap {*}$side
         finrx::rect metal1 {*}$side
     }
 
@@ -126,7 +126,7 @@ proc finrx::ring::draw {inner width pitch} {
     set half [expr {$cut / 2.0}]
     foreach point [contacts $inner $width $pitch] {
         lassign $point x y
-        finrx::rect psc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        finrx::rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
     list $ox1 $oy1 $ox2 $oy2
 }

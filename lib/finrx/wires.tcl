@@ -24,12 +24,6 @@ namespace eval finrx::wires {
 # each net are tied to ground together, and where a net has several ports, each one alone.
 proc finrx::wires::check {cell current {folder ""}} {
     finrx::real unit_current $current 0 1e3
-    if {$folder eq ""} {
-        set folder [file join $finrx::build_dir wires $cell]
-    }
-    file delete -force $folder
-    file mkdir $folder
-
     set model [finrx::drawn::model $cell]
     set units [dict get $model units]
     if {![llength $units]} {
@@ -47,23 +41,51 @@ proc finrx::wires::check {cell current {folder ""}} {
         }
         if {[dict get $nets C] eq [dict get $nets E]} continue
         lappend active [list $unit $nets]
-        lappend flows [list $unit C $current] [list $unit B $base] \
-            [list $unit E [expr {-($current + $base)}]]
+        foreach terminal {C B E} value [list $current $base [expr {-($current + $base)}]] {
+            lappend flows [list "terminal $terminal of unit [lindex $unit 0]" \
+                [finrx::drawn::terminal_cells $model $unit $terminal] $value]
+        }
     }
     if {![llength $active]} {
         error "finrx: $cell holds no active npn13G2, every unit has its collector on its emitter"
     }
 
+    set result [solve $model $flows $folder]
+    dict set result unit_current $current
+    dict set result units [llength $active]
+
+    # IR drop with every port tied, at the terminals of the active units
+    dict set result drops [drops $model $active [dict get $result tied_values]]
+    report $result
+    return $result
+}
+
+# Solve the given currents in the wiring of a cell's model and hold each cross-section of
+# every wire and every via cut against its rating. A flow is a name, the Metal1 raster cells
+# that it enters and its current in mA out of the wiring, spread over those cells by area.
+proc finrx::wires::solve {model flows {folder ""}} {
+    set cell [dict get $model cell]
+    if {$folder eq ""} {
+        set folder [file join $finrx::build_dir wires $cell]
+    }
+    file delete -force $folder
+    file mkdir $folder
+
     # Nets that carry current, each with its ports
     set carrying {}
-    foreach entry $active {
-        lassign $entry unit nets
-        dict for {terminal net} $nets {
-            if {![llength [finrx::drawn::port_names $model $net]]} {
-                error "finrx: terminal $terminal of unit [lindex $unit 0] in $cell reaches no port"
-            }
-            dict set carrying $net 1
+    foreach flow $flows {
+        lassign $flow what targets
+        if {![llength $targets]} {
+            error "finrx: $what in $cell has no Metal1 over it"
         }
+        set net [dict get $model nets MET1,[lindex $targets 0]]
+        if {![llength [finrx::drawn::port_names $model $net]]} {
+            error "finrx: $what in $cell reaches no port"
+        }
+        dict set carrying $net 1
+    }
+    if {![dict size $carrying]} {
+        error "finrx: no current flows in the wiring of $cell"
     }
     set ports {}
     foreach port [dict get $model ports] {
@@ -112,17 +134,11 @@ proc finrx::wires::check {cell current {folder ""}} {
         error "finrx: no wire of $cell carries current"
     }
 
-    # IR drop with every port tied, at the terminals of the active units
-    set drops [drops $model $active [lindex $voltages 0]]
-
-    set result [dict create cell $cell unit_current $current \
-        raster "[dict get $model nx] x [dict get $model ny]" \
-        cells [dict size [dict get $model covered]] units [llength $active] \
+    dict create cell $cell raster "[dict get $model nx] x [dict get $model ny]" \
+        cells [dict size [dict get $model covered]] \
         scenarios [lmap scenario $scenarios {dict get $scenario name}] \
-        worst $worst by_layer $by_layer over [llength $over] drops $drops port_currents $port_currents \
-        verdict [expr {[llength $over] ? "fail" : "pass"}]]
-    report $result
-    return $result
+        worst $worst by_layer $by_layer over [llength $over] port_currents $port_currents \
+        tied_values [lindex $voltages 0] verdict [expr {[llength $over] ? "fail" : "pass"}]
 }
 
 # Every port tied, then each port of a net with several ports alone
@@ -235,8 +251,7 @@ proc finrx::wires::deck {model carrying flows ports scenarios folder} {
     # Terminal currents, spread over the Metal1 cells of each terminal area by area
     set sources 0
     foreach flow $flows {
-        lassign $flow unit terminal value
-        set targets [finrx::drawn::terminal_cells $model $unit $terminal]
+        lassign $flow what targets value
         set total 0.0
         foreach index $targets {
             set total [expr {$total + [area $model $index]}]
@@ -478,6 +493,11 @@ proc finrx::wires::report {result} {
     dict for {scenario currents} [dict get $result port_currents] {
         puts "wires: [dict get $result cell] port currents with $scenario:\
             [join [lmap port $currents {format "%s at %.2f %.3f mA" {*}$port}] {, }]"
+    }
+    if {![dict exists $result drops]} {
+        puts "wires: [dict get $result cell] [dict get $result over] sections over their rating,\
+            [dict get $result verdict]"
+        return
     }
     set drops [dict get $result drops]
     puts [format "wires: %s largest drop %.3f mV on a collector, %.3f mV on a base, %.3f mV on an emitter" \

@@ -1,0 +1,196 @@
+# hv_mirror tests
+
+# Bad parameters stop with the parameter's name and leave no cell
+
+foreach {case arguments pattern} {
+    type            {-type bjt}                         {*type must be one of nmos, pmos, got 'bjt'*}
+    zero_ratio      {-ratios 0}                         {*ratio must be from 1 to 16, got 0*}
+    zero_in_list    {-ratios {2 0}}                     {*ratio must be from 1 to 16, got 0*}
+    big_ratio       {-ratios 17}                        {*ratio must be from 1 to 16, got 17*}
+    word_ratio      {-ratios {2 half}}                  {*ratio must be an integer, got 'half'*}
+    no_ratios       {-ratios {}}                        {*ratios must be a list of one to four integers, got ''*}
+    five_ratios     {-ratios {1 1 1 1 1}}               {*ratios must be a list of one to four integers*}
+    garbled_ratios  {-ratios "\{1"}                     {*ratios must be a list of one to four integers, got '\{1'*}
+    nmos_short      {-type nmos -l 0.44}                {*l must be at least 0.45 um, the kit's shortest nmos thick-oxide gate, got 0.44*}
+    pmos_short      {-type pmos -l 0.39}                {*l must be at least 0.4 um, the kit's shortest pmos thick-oxide gate, got 0.39*}
+    narrow          {-w 0.29}                           {*w must be at least 0.3 um*got 0.29*}
+    off_grid        {-w 1.005}                          {*w must be a multiple of 0.01 um, got 1.005*}
+    long            {-l 20.01}                          {*l must be above 0 and at most 20, got 20.01*}
+    no_fingers      {-fingers 0}                        {*fingers must be from 1 to 8, got 0*}
+    many_fingers    {-fingers 9}                        {*fingers must be from 1 to 8, got 9*}
+    no_reference    {-reference 0}                      {*reference must be from 1 to 4, got 0*}
+    dummies         {-dummies 2}                        {*dummies must be one of 0, 1, got '2'*}
+    zero_current    {-current 0}                        {*current must be above 0 and at most 5, got 0*}
+    unknown_option  {-rail VDD}                         {*unknown option '-rail'*}
+    odd_options     {-w}                                {*options come in pairs*}
+} {
+    test hv_mirror-param-$case "hv_mirror refuses $arguments" -body {
+        list [catch {finrx::hv_mirror bad_mirror_$case {*}$arguments} message] \
+            [string match $pattern $message] [leaves_nothing bad_mirror_$case]
+    } -result {1 1 1}
+}
+
+test hv_mirror-param-least "the shortest gate of each type is drawn" -body {
+    finrx::hv_mirror t_mirror_least_n -type nmos -w 0.3 -l 0.45 -fingers 1
+    finrx::hv_mirror t_mirror_least_p -type pmos -w 0.3 -l 0.4 -fingers 1
+    list [file exists [file join $finrx::build_dir gds t_mirror_least_n.gds]] \
+        [file exists [file join $finrx::build_dir gds t_mirror_least_p.gds]]
+} -result {1 1}
+
+# Order of the units along the row
+foreach {case ratios reference dummies row} {
+    one             1           1   1   D1RD
+    four            4           1   1   D11R11D
+    three_three     {3 3}       1   1   D121R221D
+    centroid        {1 1}       2   1   DR1221RD
+    two_two         {2 2}       2   1   D12R1221R21D
+    bare            2           1   0   1R1
+    three_outputs   {1 2 1}     2   1   D2R132231R2D
+} {
+    test hv_mirror-row-$case "row of ratios $ratios from a reference of $reference" -body {
+        finrx::mirror::row $ratios $reference $dummies
+    } -result $row
+}
+
+# Every group whose count is even lies on a common centroid, whatever the order of the groups
+foreach {case ratios reference} {
+    rising      {1 2 3}     2
+    falling     {3 2 1}     2
+    even        {2 4}       1
+} {
+    test hv_mirror-row-centroid-$case "groups of ratios $ratios on a common centroid" -body {
+        set row [finrx::mirror::row $ratios $reference 1]
+        set middle [expr {([string length $row] - 1) / 2.0}]
+        set offsets {}
+        foreach group [lsort -unique [split [string map {D ""} $row] ""]] {
+            set sum 0
+            set count 0
+            foreach index [lsearch -all [split $row ""] $group] {
+                incr sum $index
+                incr count
+            }
+            lappend offsets [expr {$sum / double($count) - $middle}]
+        }
+        lsort -unique $offsets
+    } -result 0.0
+}
+
+# Reference netlists and ports
+
+test hv_mirror-netlist-nmos "an nmos mirror of one into two outputs" -body {
+    finrx::hv_mirror t_mirror_nmos -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios {2 1}
+    lrange [split [string trim [netlist_of t_mirror_nmos]] \n] 2 end
+} -result [list {.subckt t_mirror_nmos IREF VSS OUT1 OUT2 B} \
+    {XMR IREF IREF VSS B sg13_hv_nmos w=1u l=0.45u ng=1 m=1} \
+    {XM1 OUT1 IREF VSS B sg13_hv_nmos w=1u l=0.45u ng=1 m=2} \
+    {XM2 OUT2 IREF VSS B sg13_hv_nmos w=1u l=0.45u ng=1 m=1} \
+    {XMD VSS VSS VSS B sg13_hv_nmos w=1u l=0.45u ng=1 m=2} \
+    {.ends t_mirror_nmos}]
+
+test hv_mirror-netlist-pmos "a pmos mirror of two-finger units without dummies" -body {
+    finrx::hv_mirror t_mirror_pmos -type pmos -w 2.0 -l 0.5 -fingers 2 -ratios 3 -reference 2 -dummies 0
+    lrange [split [string trim [netlist_of t_mirror_pmos]] \n] 2 end
+} -result [list {.subckt t_mirror_pmos IREF VDD OUT1 B} \
+    {XMR IREF IREF VDD B sg13_hv_pmos w=4u l=0.5u ng=2 m=2} \
+    {XM1 OUT1 IREF VDD B sg13_hv_pmos w=4u l=0.5u ng=2 m=6} \
+    {.ends t_mirror_pmos}]
+
+# Strip current against its rating. A strip of Metal1 0.26 um wide takes 0.36 mA, below its
+# Via1 (0.4 mA) and its three contacts (0.9 mA) on a 1 um channel. A unit of two fingers has
+# one source strip, which carries the whole unit current.
+foreach {case arguments code} {
+    one_at          {-fingers 1 -current 0.36}                  0
+    one_over        {-fingers 1 -current 0.361}                 1
+    two_over        {-fingers 2 -current 0.361}                 1
+    reference_at    {-fingers 1 -reference 2 -current 0.72}     0
+    reference_over  {-fingers 1 -reference 2 -current 0.722}    1
+} {
+    test hv_mirror-rating-$case "a strip current at or just over its rating, $arguments" -body {
+        set code [catch {finrx::hv_mirror t_mirror_rating_$case -w 1.0 -l 0.45 -ratios 1 {*}$arguments} message]
+        list $code [expr {$code ? [string match {*a source or drain strip would carry*} $message] : 1}]
+    } -result [list $code 1]
+}
+
+# Buses as wide as their currents need: 0.9 mA on the rail needs 0.45 um of Metal2 and
+# 0.6 mA on OUT1 the least 0.3 um
+test hv_mirror-bus-drawn "the drawn buses are as wide as their currents need" -body {
+    finrx::hv_mirror t_mirror_bus -w 1.0 -l 0.45 -fingers 1 -ratios 2 -current 0.3
+    load t_mirror_bus -silent
+    lmap port {VSS OUT1} {
+        select clear
+        findlabel $port
+        lassign [box values] x1 y1 x2 y2
+        format %.2f [expr {$y2 - $y1}]
+    }
+} -result {0.45 0.30}
+
+# Checks of drawn mirrors, on cells of the tests' own
+
+source [file join tests cases rewired_mirror.tcl]
+
+test hv_mirror-check-drawn "a drawn mirror reads back in the order of its call" -body {
+    finrx::hv_mirror t_mirror_check -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios {2 2}
+    set call [dict get [finrx::built_netlist [file join $finrx::build_dir netlist t_mirror_check.spice]] call]
+    set result [finrx::mirror::check t_mirror_check $call]
+    list [dict get $result drawn] [dict get $result expected] [dict get $result problems] \
+        [dict map {group x} [dict get $result centroids] {format %.3f $x}]
+} -result {D12R21D D12R21D {} {1 0.000 2 0.000 R 0.000}}
+
+test hv_mirror-check-pmos "a drawn pmos mirror of two-finger units reads back" -body {
+    finrx::hv_mirror t_mirror_check_p -type pmos -w 2.0 -l 0.5 -fingers 2 -ratios {1 1} -reference 2
+    set call [dict get [finrx::built_netlist [file join $finrx::build_dir netlist t_mirror_check_p.spice]] call]
+    set result [finrx::mirror::check t_mirror_check_p $call]
+    list [dict get $result drawn] [dict get $result problems]
+} -result {DR1221RD {}}
+
+test hv_mirror-check-rewired "a unit moved from OUT1 to OUT2 is found" -body {
+    finrx::hv_mirror t_mirror_rewired -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios {2 2}
+    rewire_mirror_unit t_mirror_rewired OUT1 OUT2
+    set call [dict get [finrx::built_netlist [file join $finrx::build_dir netlist t_mirror_rewired.spice]] call]
+    dict get [finrx::mirror::check t_mirror_rewired $call] problems
+} -result {{drawn order D22R21D differs from D12R21D}}
+
+# The wiring against its ratings, with the call claiming more current than was drawn. A rail
+# of 0.3 um carries 0.6 mA, which three units at 0.2 mA reach exactly.
+foreach {case claimed problems} {
+    at      0.2     0
+    over    0.201   1
+} {
+    test hv_mirror-check-wires-$case "a rail of 0.3 um with units at $claimed mA" -body {
+        finrx::hv_mirror t_mirror_wires_$case -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios 2 -current 0.1
+        set call [dict get [finrx::built_netlist [file join $finrx::build_dir netlist t_mirror_wires_$case.spice]] call]
+        set call [string map [list "-current 0.1" "-current $claimed"] $call]
+        set result [finrx::mirror::check t_mirror_wires_$case $call]
+        list [llength [dict get $result problems]] \
+            [expr {$problems ? [string match {metal2 0.300 um wide carries 0.603 mA, above its 0.600 mA rating} \
+                [lindex [dict get $result problems] 0]] : 1}]
+    } -result [list $problems 1]
+}
+
+# Units read through each of Magic's eight orientations: the rectangles of a turned master
+# land where Magic puts the same shapes in a use. The master's outline is 0 0 2 3, so its
+# Metal2 square lies at 0.5 1.0 1.0 1.5 from the centre.
+foreach orientation {0 90 180 270 h v 90h 90v} {
+    test hv_mirror-turn-$orientation "a shape of a use placed $orientation" -body {
+        load t_turn_master -silent
+        box 0 0 0 0
+        finrx::rect metal1 0 0 2.0 1.0
+        finrx::rect metal1 0 0 0.5 3.0
+        finrx::rect metal2 1.5 2.5 2.0 3.0
+        set name t_turn_[string map {h f} $orientation]
+        load $name -silent
+        finrx::place t_turn_master 4.0 5.0 U1 $orientation
+        lassign [finrx::uses $name] use
+        lassign $use instance master outline turned
+        lassign $outline ux1 uy1 ux2 uy2
+        set want [finrx::mirror::shift [finrx::drawn::turn {0.5 1.0 1.0 1.5} $turned] \
+            [expr {($ux1 + $ux2) / 2.0}] [expr {($uy1 + $uy2) / 2.0}]]
+        set found [finrx::drawn::boxes $name MET2]
+        list [llength $found] [expr {[lmap value [lindex $found 0] {format %.3f $value}] eq \
+            [lmap value $want {format %.3f $value}]}]
+    } -result {1 1}
+}
+
+test hv_mirror-turn-bad "an orientation that cannot be read stops" -body {
+    list [catch {finrx::drawn::turn {0 0 1 1} 45} message] $message
+} -result {1 {finrx: cannot read the orientation '45'}}
