@@ -8,16 +8,22 @@ SIGNOFF ?= signoff
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
+# Python with KLayout's module, chosen as the library chooses it for the EXTBlock step
+KLAYOUT_PYTHON = $(or $(FINRX_PYTHON),$(PYTHON_EXE),python3)
+
 LIBRARY = $(wildcard lib/finrx/*.tcl)
 SWEEPS = $(wildcard sweeps/*.tcl)
 PARENTS = $(wildcard sweeps/parents/*.tcl)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Cells drawn in the user guide, one of each primitive and a parent. Add a name to draw one more.
+PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f pair_load_u2
+
 # Lines of Magic's output worth showing; the whole output stays in the log
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests check ring-check characterise signoff pending clean
+.PHONY: all test own-tests pictures check ring-check characterise signoff pending clean
 
 all: build/parents.done
 
@@ -38,11 +44,15 @@ build/parents.done: build/cells.done $(PARENTS)
 	@grep -q '^build: done' build/parents.log || { echo "make: the build of the parents did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests check ring-check characterise signoff
+test: own-tests pictures check ring-check characterise signoff
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
 	@grep -q -E '^tests: [1-9][0-9]* passed, 0 failed' build/tests.log || { echo "make: the tests did not all pass"; exit 1; }
+
+# Pictures of the user guide, doc/pictures/CELL.png, drawn by KLayout from the built GDS
+pictures: all
+	$(KLAYOUT_PYTHON) scripts/picture.py doc/pictures $(PICTURES:%=build/gds/%.gds)
 
 # Drawn order, wire currents, array dummies and EXTBlock of every built cell, or of those named in CELLS
 check: all

@@ -13,7 +13,7 @@ The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 t
 | KLayout | 0.30 | DRC and LVS decks of the kit, through signoff |
 | netgen | 1.5 | LVS matching, through signoff |
 | tclsh | 8.6, with tcllib | Scripts |
-| Python | 3, with KLayout's `klayout` module | The EXTBlock step of the rppd arrays |
+| Python | 3, with KLayout's `klayout` module | The EXTBlock step of the rppd arrays and the pictures of the user guide |
 | signoff | 1.6 | The project's sign-off |
 | IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
 
@@ -28,9 +28,12 @@ make        # draws every cell of sweeps/, then every parent of sweeps/parents/ 
 make check  # reads every built cell back: drawn order of the units, currents in the wiring, the arrays' dummies, pSD and EXTBlock over every rppd resistor
 make ring-check  # reads every built cell with a guard ring and every parent back: the ring is closed around every npn13G2
 make characterise  # extracted resistance and capacitance of the built arrays against hand values
-make test   # builds, runs the tests in tests/, make check, make ring-check, make characterise, then signoff run on every configuration in signoff/
+make pictures  # draws the cells of the user guide from their built GDS with KLayout, into doc/pictures (about 1 s)
+make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, then signoff run on every configuration in signoff/
 make pending  # prints the open list, signoff/pending
 ```
+
+The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell shows as a changed picture in `git status`.
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module if the Python in use lacks it, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used.
 
@@ -57,4 +60,4 @@ This draws the cell `my_pair`, four units a side inside a guard ring, and writes
 | scripts/ | Build and check scripts |
 | signoff/ | Configurations, the locked limits and the open list |
 | tests/ | tcltest files; tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted faults |
-| doc/ | User guide and design review table |
+| doc/ | User guide with its pictures, and design review table |
