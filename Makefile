@@ -23,7 +23,7 @@ PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f pair_lo
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests pictures check ring-check characterise signoff pending clean
+.PHONY: all test own-tests pictures check ring-check characterise signoff areas pending clean
 
 all: build/parents.done
 
@@ -78,6 +78,11 @@ signoff: all
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Table of the areas of the last signoff run of signoff/primitives.toml, for the user guide.
+# It reads that run and starts none, so run signoff first.
+areas:
+	tclsh scripts/areas.tcl build/signoff/primitives/report.json doc/areas.rst
 
 pending:
 	@echo "make: open items in signoff/pending"

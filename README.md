@@ -30,10 +30,11 @@ make ring-check  # reads every built cell with a guard ring and every parent bac
 make characterise  # extracted resistance and capacitance of the built arrays against hand values
 make pictures  # draws the cells of the user guide from their built GDS with KLayout, into doc/pictures (about 1 s)
 make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, then signoff run on every configuration in signoff/
+make areas  # writes doc/areas.rst, the areas of the last signoff run of signoff/primitives.toml; run it after signoff
 make pending  # prints the open list, signoff/pending
 ```
 
-The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell shows as a changed picture in `git status`.
+The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell shows as a changed picture in `git status`. `make areas` runs no signoff itself and is not part of `make test`, because its table names the date and commit of the run.
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module if the Python in use lacks it, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used.
 
@@ -60,4 +61,4 @@ This draws the cell `my_pair`, four units a side inside a guard ring, and writes
 | scripts/ | Build and check scripts |
 | signoff/ | Configurations, the locked limits and the open list |
 | tests/ | tcltest files; tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted faults |
-| doc/ | User guide with its pictures, and design review table |
+| doc/ | User guide with its pictures and areas table, and design review table |
