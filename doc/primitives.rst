@@ -6,6 +6,7 @@ the kit's ``ihp-sg13g2.magicrc``, with a cell name and options. It draws the cel
 on metal in the top cell and writes ``build/gds/CELL.gds`` and ``build/netlist/CELL.spice``. The
 netlist uses the kit's subcircuit names and sizes, so signoff can compare it with the layout, and
 its second line records the call that drew the cell. ``finrx::build_dir`` sets the build folder.
+A cell name is a letter followed by letters, digits or ``_``.
 
 A call with a bad option stops with an error that names the option, before anything is drawn. A
 draw that fails part way removes its cell again, so a failed call never leaves a partial cell in
@@ -29,34 +30,34 @@ generator is not used, because the kit's DRC deck refuses its GDS.
    :header-rows: 1
 
    * - Option
-     - Values
      - Default
      - Meaning
+     - Allowed range
    * - ``-units``
-     - 1 to 16
      - 2
      - Units a side
+     - 1 to 16
    * - ``-dummies``
-     - 1 to 4
      - 1
      - Dummy units at each end
+     - 1 to 4
    * - ``-pattern``
-     - ``abba``, ``abab``
      - ``abba``
      - Order of the units along the row. ``abba`` repeats ABBA, which is common-centroid for an
        even number of units a side (ABBAABBA for four).
+     - ``abba``, ``abab``
    * - ``-emitter``
-     - ``E``, ``VSS``
      - ``E``
      - Net of the common emitter. ``VSS`` ties it to VSS inside the cell and drops the E port.
+     - ``E``, ``VSS``
    * - ``-unit_current``
-     - above 0, at most 0.4
      - 0.15
      - Collector current of one unit in mA, for which the wiring is sized
+     - above 0, at most 0.4, and within the rating of the emitter return (see Current ratings)
    * - ``-ring``
-     - 0, 1
      - 0
      - 1 draws a guard ring around the row (see guard_ring below)
+     - 0, 1
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -78,6 +79,14 @@ generator is not used, because the kit's DRC deck refuses its GDS.
      - Metal1 or Metal2
      - Dummies and substrate. With ``-emitter VSS`` it is the emitter return, one pin at each end
        on Metal2. Otherwise it is one pin on the Metal1 tap strap at the left end.
+
+.. figure:: pictures/hbt_pair_u2_ring.png
+   :width: 100%
+   :alt: Layout of hbt_pair_u2_ring
+
+   hbt_pair_u2_ring, drawn with ``-units 2 -ring 1``. A dummy stands at each end of the row, the
+   collector tracks CA and CB run above the emitter strap and the base tracks BA and BB below it,
+   and the guard ring surrounds the row. From ``make pictures`` of 2026-12-20 on commit 3c429bf.
 
 Layout
 ~~~~~~
@@ -331,23 +340,23 @@ the substrate around the HBTs to VSS.
    :header-rows: 1
 
    * - Option
-     - Values
      - Default
      - Meaning
+     - Allowed range
    * - ``-inner``
-     - x1 y1 x2 y2 in um, multiples of 0.005 um, x2 above x1 and y2 above y1
      - none, you must give it
      - Inner edge of the ring
+     - x1 y1 x2 y2 in um, multiples of 0.005 um, x2 above x1 and y2 above y1
    * - ``-width``
-     - at least 0.3, a multiple of 0.01
      - 0.3
      - Width of the tap and of its Metal1, in um. At 0.3 um a 0.16 um cut has the 0.07 um of
        Activ on each side that the kit requires.
+     - 0.3 to 100, a multiple of 0.01
    * - ``-pitch``
-     - at least 0.34, a multiple of 0.005
      - 0.34
      - Largest distance between neighbouring contacts, in um. At 0.34 um the cuts are 0.18 um
        apart, the kit's least spacing.
+     - 0.34 to 100, a multiple of 0.005
 
 .. list-table:: Ports
    :header-rows: 1
@@ -358,6 +367,13 @@ the substrate around the HBTs to VSS.
    * - VSS
      - Metal1
      - The ring, with its pin on the lower left corner
+
+.. figure:: pictures/guard_ring_7x7.png
+   :width: 60%
+   :alt: Layout of guard_ring_7x7
+
+   guard_ring_7x7, the ring ring_7x7 (``-inner {0 0 7.0 7.4}``) placed around one kit npn13G2, as
+   signoff judges it (see Swept rings). From ``make pictures`` of 2026-12-20 on commit 3c429bf.
 
 The lower and upper sides run the whole width, and the left and right sides fill in between.
 The contacts sit on the centre line of the ring, spread evenly along the lower and upper sides
@@ -534,33 +550,33 @@ segment and ties both heads of each dummy to VSS.
    :header-rows: 1
 
    * - Option
-     - Values
      - Default
      - Meaning
+     - Allowed range
    * - ``-w``
-     - 0.5 to 50, a multiple of 0.01
      - 1.0
      - Width of a segment's body in um (Rppd.a)
-   * - ``-l``
      - 0.5 to 50, a multiple of 0.01
+   * - ``-l``
      - 3.6
      - Length of a segment's body in um, between its heads (Rppd.e)
+     - 0.5 to 50, a multiple of 0.01
    * - ``-segments``
-     - 1 to 64
      - 1
      - Active segments
+     - 1 to 64
    * - ``-connection``
-     - ``series``, ``parallel``
      - ``series``
      - How the active segments are joined
+     - ``series``, ``parallel``
    * - ``-dummies``
-     - 0, 1
      - 1
      - 1 places a dummy segment at each end of the row
+     - 0, 1
    * - ``-current``
-     - above 0, at most 10
      - 0.2
      - Largest DC current from R1 to R2 in mA, for which the straps are sized
+     - above 0, at most 10, and within the rating of a segment (see below)
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -578,6 +594,14 @@ segment and ties both heads of each dummy to VSS.
    * - VSS
      - Metal1
      - The ring, with its pin on the lower left corner. It is the body of every segment.
+
+.. figure:: pictures/rppd_array_3k.png
+   :width: 60%
+   :alt: Layout of rppd_array_3k
+
+   rppd_array_3k, drawn with ``-w 1.0 -l 3.6 -segments 3 -current 0.5``. Three segments in series
+   lie between a dummy at each end, inside the ring. From ``make pictures`` of 2026-12-20 on commit
+   3c429bf.
 
 The segments are 0.18 um apart, the least GatPoly space (Gat.b), so their SalBlock, pSD and
 EXTBlock merge into one. In series, neighbouring segments are joined alternately at their upper
@@ -659,21 +683,21 @@ Metal5, the bottom plate, and its own top plate, which Vmim ties to TopMetal1.
    :header-rows: 1
 
    * - Option
-     - Values
      - Default
      - Meaning
+     - Allowed range
    * - ``-side``
-     - 2.0 to 30, a multiple of 0.01
      - 5.0
      - Side of a unit's MIM in um. At 2 um the unit's TopMetal1 is 1.64 um wide (TM1.a).
+     - 2.0 to 30, a multiple of 0.01
    * - ``-rows``, ``-columns``
-     - 1 to 16
      - 1
      - Active units
+     - 1 to 16
    * - ``-dummies``
-     - 0, 1
      - 0
      - 1 surrounds the active units with a ring of dummy units, open in the middle of its lower row
+     - 0, 1
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1
@@ -688,6 +712,14 @@ Metal5, the bottom plate, and its own top plate, which Vmim ties to TopMetal1.
    * - MINUS
      - Metal5
      - Bottom plates, on one sheet, with its pin on the lower left corner
+
+.. figure:: pictures/cmim_array_150f.png
+   :width: 60%
+   :alt: Layout of cmim_array_150f
+
+   cmim_array_150f, drawn with ``-side 3.3 -rows 3 -columns 3``. Nine units lie on one Metal5 sheet
+   under one TopMetal1 sheet, without dummies. From ``make pictures`` of 2026-12-20 on commit
+   3c429bf.
 
 Layout
 ~~~~~~
@@ -771,6 +803,84 @@ then writes every placed cell back exactly as it was signed off.
        list {R1 R2 VSS} {"XR R1 R2 VSS rppd_array_3k"}
    }
 
+.. list-table:: Calls for a parent
+   :header-rows: 1
+
+   * - Call
+     - Does
+   * - ``finrx::parent NAME SCRIPT``
+     - Draws the cell NAME with SCRIPT and writes its GDS and netlist. The netlist holds the
+       subcircuits of the built cells that it places, each once, before its own.
+   * - ``finrx::place_built CELL X Y NAME ?ORIENTATION?``
+     - Places the built CELL as the instance NAME, with its origin at X Y.
+   * - ``finrx::built_view CELL``
+     - Returns the outline of the built CELL and the rectangles of its pins by name, in its own
+       um, so that a parent can place and wire it from its ports.
+   * - ``finrx::place CELL X Y NAME ?ORIENTATION?``
+     - Places a kit cell, such as npn13G2, that the library read read-only from the kit's GDS.
+   * - ``finrx::wire LAYER X1 Y1 X2 Y2 CURRENT``
+     - Paints a wire and stops if it is too narrow for CURRENT (process specification,
+       section 2.15, the narrow side of the rectangle taken as its width).
+   * - ``finrx::cuts TYPE X Y CURRENT``
+     - Draws a row of cuts along x, centred on X Y and 0.42 um apart, as many as CURRENT needs,
+       and returns the length of the row.
+   * - ``finrx::pin NAME LAYER X1 Y1 X2 Y2 INDEX``
+     - Labels the port NAME on LAYER over the rectangle, as port number INDEX.
+
+.. list-table:: Arguments
+   :header-rows: 1
+
+   * - Argument
+     - Default
+     - Meaning
+     - Allowed range
+   * - NAME of ``finrx::parent``
+     - none
+     - Name of the parent cell
+     - a letter followed by letters, digits or ``_``
+   * - SCRIPT
+     - none
+     - Tcl script, run in the caller's scope, that places and wires the cells. It returns the
+       ports, in the order of the subcircuit, and the instance lines of the netlist, as two lists.
+     - Every cell that it places must be a built cell placed with ``finrx::place_built`` or a
+       kit cell placed with ``finrx::place``.
+   * - CELL
+     - none
+     - Cell to place or read
+     - For ``finrx::place_built`` and ``finrx::built_view``, a cell with ``build/gds/CELL.gds``
+       and ``build/netlist/CELL.spice`` that this Magic session did not draw. For
+       ``finrx::place``, a cell of the kit's ``sg13g2_pr.gds``.
+   * - NAME of the placing calls
+     - none
+     - Instance name, as in the instance lines that SCRIPT returns
+     - any
+   * - X, Y, X1, Y1, X2, Y2
+     - none
+     - Coordinates in the parent, in um
+     - any
+   * - ORIENTATION
+     - 0, not turned
+     - Magic orientation of the placed cell
+     - 0, 90, 180, 270, h, v, 90h, 90v
+   * - LAYER
+     - none
+     - Layer of the wire or pin
+     - metal1 to metal5 for a wire, any layer of Magic's technology for a pin
+   * - TYPE
+     - none
+     - Cut of the row, 0.2 um square
+     - via1 to via4
+   * - CURRENT
+     - none
+     - DC current of the wire or of the row of cuts, in mA
+     - For a wire, at most its rating: Metal1 1 mA/um above 0.36 um of width and 0.36 mA
+       below, Metal2 to Metal5 2 mA/um above 0.3 um and 0.6 mA below. A row of cuts takes any
+       current, with one cut for each 0.4 mA, and at least one.
+   * - INDEX
+     - none
+     - Number of the port, from 1 in the order of the subcircuit
+     - 1 and up
+
 A cell drawn earlier in the same session is not the cell that was signed off. Magic writes a
 generated rppd a second time without its pSD, and EXTBlock exists only in the primitive's own GDS,
 so such a parent loses all its resistors in LVS and in extraction. A parent of a pair drawn in the
@@ -781,27 +891,6 @@ a built GDS replaces a cell that the session drew, such as a generator's rppd un
 size. Every draw, primitive or parent, refuses a use whose cell was neither read read-only from a
 GDS nor drawn by Magic's generator for that primitive. ``make`` therefore draws the primitives of
 ``sweeps/`` in one Magic and the parents of ``sweeps/parents/`` in a second one.
-
-.. list-table:: Calls for a parent
-   :header-rows: 1
-
-   * - Call
-     - Does
-   * - ``finrx::parent NAME SCRIPT``
-     - Draws the cell NAME with SCRIPT, which returns its ports and instance lines, and writes its
-       GDS and netlist. The netlist holds the subcircuits of the built cells that it places, each
-       once, before its own.
-   * - ``finrx::place_built CELL X Y NAME ?ORIENTATION?``
-     - Places the built CELL with its origin at X Y, turned by one of Magic's orientations 90,
-       180, 270, h, v, 90h and 90v, or not at all.
-   * - ``finrx::built_view CELL``
-     - Returns the outline of the built CELL and the rectangles of its pins by name, in its own
-       um, so that a parent can place and wire it from its ports.
-   * - ``finrx::wire LAYER X1 Y1 X2 Y2 CURRENT``
-     - Paints a wire and stops if it is too narrow for CURRENT in mA (process specification,
-       section 2.15, the narrow side of the rectangle taken as its width).
-   * - ``finrx::cuts TYPE X Y CURRENT``
-     - Draws a row of via cuts along x, 0.42 um apart, as many as CURRENT needs at 0.4 mA a cut.
 
 signoff extracts no wire resistance and judges no current density, so a parent draws every wire
 that carries current with ``finrx::wire`` and every via row with ``finrx::cuts``.
@@ -837,6 +926,14 @@ will be mirror images.
    * - VSS
      - Metal2
      - The left end of the emitter return, tied to both loads' rings
+
+.. figure:: pictures/pair_load_u2.png
+   :width: 100%
+   :alt: Layout of pair_load_u2
+
+   pair_load_u2. RLB and RLA lie left of hbt_pair_u2_vss_ring, the collectors run left to their R1,
+   and the VDD strap lies over both loads' R2. From ``make pictures`` of 2026-12-20 on commit
+   3c429bf.
 
 At the pair's 0.15 mA a unit each collector carries 0.3 mA on 0.4 um of Metal3, rated for 0.8 mA,
 and through one cut of each via, rated for 0.4 mA. The VDD strap is 0.5 um wide and carries
@@ -958,3 +1055,13 @@ passes the script fails until it leaves the list.
 Every cell of the table passes drc, lvs and pex. Their wiring capacitances are 0.80 to 5.90 fF for
 the resistors and 2.80 to 18.25 fF for the capacitors (the same signoff run). signoff runs
 neither bench itself, because no row of the specification uses them.
+
+Areas
+-----
+
+The table below gives the area and the wiring capacitance of every cell that signoff judges, from
+the last ``signoff run signoff/primitives.toml`` before the table was written. ``make areas``
+writes it from that run's ``build/signoff/primitives/report.json`` and names the run in its
+title. The other figures of this guide name their own runs.
+
+.. include:: areas.rst
