@@ -17,7 +17,7 @@ PARENTS = $(wildcard sweeps/parents/*.tcl)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells drawn in the user guide, one of each primitive and a parent. Add a name to draw one more.
-PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f pair_load_u2
+PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirror_p33 pair_load_u2
 
 # Lines of Magic's output worth showing; the whole output stays in the log
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
@@ -64,7 +64,7 @@ ring-check: all
 	FINRX_CELLS="$(CELLS)" $(MAGIC_BATCH) scripts/ring_check.tcl </dev/null 2>&1 | tee build/ring_check.log | grep -E '^ring-check:'
 	@grep -q -E '^ring-check: 0 problems in [1-9]' build/ring_check.log || { echo "make: the ring check failed"; exit 1; }
 
-# Extracted values of every built rppd_array and cmim_array, or of those named in CELLS,
+# Extracted values of every built rppd_array, cmim_array and hv_mirror, or of those named in CELLS,
 # against their hand values
 characterise: all
 	FINRX_CELLS="$(CELLS)" SIGNOFF="$(SIGNOFF)" tclsh scripts/characterise.tcl 2>&1 | tee build/characterise.log | grep -E '^characterise:'

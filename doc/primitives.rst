@@ -785,6 +785,212 @@ cmim_array_150f_ring.
      - 0.275 fF
      - 9.106 fF
 
+hv_mirror
+---------
+
+``finrx::hv_mirror`` draws a current mirror of thick-oxide MOS devices from Magic's generator
+(``sg13g2::sg13_hv_nmos`` or ``sg13g2::sg13_hv_pmos``). Every unit is the same device of one or
+more fingers. The reference units are diode-connected, each output has an integer number of
+units for each reference unit, and a dummy unit at each end of the row has its gate, drain and
+source on the rail. A ring of contacted tap surrounds the row and is the bulk. For nmos it is p+
+substrate tap, and for pmos n+ tap in an NWell that covers the whole cell.
+
+.. code-block:: tcl
+
+   finrx::hv_mirror assist -type pmos -w 4.0 -l 0.5 -fingers 4 -ratios {3 3} -current 0.05
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+     - Allowed range
+   * - ``-type``
+     - ``nmos``
+     - ``nmos`` draws sg13_hv_nmos with the rail VSS, ``pmos`` sg13_hv_pmos with the rail VDD
+     - ``nmos``, ``pmos``
+   * - ``-w``
+     - 2.0
+     - Width of one finger in um. A contact row across the channel needs 0.3 um.
+     - 0.3 to 20, a multiple of 0.01
+   * - ``-l``
+     - 0.45
+     - Gate length in um, at least the kit's shortest thick-oxide gate: 0.45 um for nmos and 0.4 um
+       for pmos
+     - 0.45 (nmos) or 0.4 (pmos) to 20, a multiple of 0.01
+   * - ``-fingers``
+     - 2
+     - Fingers of one unit
+     - 1 to 8
+   * - ``-ratios``
+     - 1
+     - Output current over the reference current, one whole number for each output
+     - one to four numbers, each 1 to 16
+   * - ``-reference``
+     - 1
+     - Units of the reference. Each output has its ratio times as many.
+     - 1 to 4
+   * - ``-dummies``
+     - 1
+     - 1 places a dummy unit at each end of the row
+     - 0, 1
+   * - ``-current``
+     - 0.05
+     - Reference current in mA, for which the strips, buses and gate line are sized
+     - above 0, at most 5
+
+.. list-table:: Ports, in the order of the subcircuit
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - IREF
+     - Metal1
+     - Gate line over the row, joined to the reference units' drains. The pin is a square at its
+       left end.
+   * - VSS or VDD
+     - Metal2
+     - The rail: every source and the dummies. A bus under the row, with a square pin at its left
+       end.
+   * - OUT1 to OUTn
+     - Metal2
+     - Drains of each output's units, on a bus each under the rail, with a square pin at its left
+       end
+   * - B
+     - Metal1
+     - The ring, with its pin on the lower left corner. Tie it to VSS for nmos and to VDD for pmos.
+
+.. figure:: pictures/hv_mirror_p33.png
+   :width: 90%
+   :alt: Layout of hv_mirror_p33
+
+   hv_mirror_p33, the TIA's current assist, drawn with the call above. From left to right the
+   units are D 1 2 1 R 2 2 1 D, under the IREF gate line and over the VDD, OUT1 and OUT2 buses.
+   From ``make pictures`` (see ``doc/pictures/README``).
+
+Layout
+~~~~~~
+
+The generator draws each unit with ``guard 0``, ``conn_gates 1``, ``botc 0`` and no vias, so its
+gates are joined by one Metal1 strip along the top and its source and drain strips are free at
+the bottom. Neighbouring units keep 0.21 um of Activ between them (Act.b). The library reads the
+unit's Activ and Metal1 back from the generated cell, and stops if they are not the source and
+drain strips and the single gate strip that it expects.
+
+The gate line joins the gate strips of every active unit. The drain strips of the reference units
+reach up to it in Metal1, which makes the reference diode-connected without a via. Every strip
+runs down in Metal1 to its bus, where one Via1 lands on it. The dummies' strips reach up to their
+own gate strips and down to the rail. The ring keeps 0.5 um of tap from the units' Activ and
+0.22 um of Metal1 from the gate line and the lowest bus. Thick gate oxide covers the ring too,
+because the tap is drawn with the generator's thick-oxide types, and the pmos NWell reaches
+0.62 um beyond the ring's n+ tap (NW.e1).
+
+The units of each group are split evenly about the centre of the row. The middle of the row holds
+one unit of each group whose count is odd, with the reference in the centre. Every group whose
+count is even therefore lies on a common centroid. In hv_mirror_p33 the two outputs of three
+units each are 1.09 um off the centre, one on each side, and in hv_mirror_p22, drawn with
+``-reference 2``, every group is centred. Choose ``-reference 2`` where the outputs must match
+each other.
+
+.. list-table:: Orders of the sweep, from ``make check``
+   :header-rows: 1
+
+   * - Cell
+     - Call
+     - Drawn order
+   * - hv_mirror_n1
+     - ``-type nmos -w 4.0 -l 0.5 -fingers 2 -ratios 1``
+     - D1RD
+   * - hv_mirror_n4
+     - ``-type nmos -w 1.0 -l 0.45 -fingers 1 -ratios 4 -current 0.02``
+     - D11R11D
+   * - hv_mirror_n22
+     - ``-type nmos -w 2.0 -l 0.9 -fingers 2 -ratios {1 1} -reference 2 -current 0.1``
+     - DR1221RD
+   * - hv_mirror_p1
+     - ``-type pmos -w 1.0 -l 0.4 -fingers 1 -ratios 1 -current 0.01``
+     - D1RD
+   * - hv_mirror_p33
+     - ``-type pmos -w 4.0 -l 0.5 -fingers 4 -ratios {3 3}``
+     - D121R221D
+   * - hv_mirror_p22
+     - ``-type pmos -w 4.0 -l 1.0 -fingers 2 -ratios {2 2} -reference 2 -current 0.1``
+     - D12R1221R21D
+
+The reference netlist holds one subcircuit line for each group with its units as ``m``, and one
+for the dummies with drain, gate and source on the rail. LVS merges the units of a group and
+cannot see their order, so ``make check`` reads every built mirror back. It takes each unit's
+drain, source and gate nets from the Metal1 under its strips, through the unit's orientation,
+and requires the order of the call. The fault mirror_order of ``signoff/primitives.toml``, with
+the outputs of hv_mirror_p33 wired as D111R222D, passes LVS and is caught by it.
+
+Current ratings
+~~~~~~~~~~~~~~~
+
+A call is refused when one source or drain strip would carry more than the least of its Metal1,
+0.26 um wide and rated for 0.36 mA, its contacts at 0.3 mA each and its Via1 at 0.4 mA (process
+specification, section 2.15). A unit of an even number of fingers has one source strip fewer than
+drain strips, and that count binds. The rail carries the reference and every output, and each
+bus is 0.3 um of Metal2, rated for 0.6 mA, or the next 10 nm above the width that carries its
+current at 2 mA/um. ``make check`` solves the currents of the drawn wiring, with each active unit
+drawing the call's unit current through its strips, and holds every cross-section and cut
+against its rating. The rail of hv_mirror_p33 carries 0.35 mA, 0.583 of its rating, the most of
+the sweep after hv_mirror_p22 at 0.300 mA on a 0.3 um rail (``make check`` of 2026-12-20 on
+commit bfc4e11).
+
+Ratio
+~~~~~
+
+``make characterise`` runs ``benches/hv_mirror.sp`` on the extracted mirrors at the three
+corners. Each mirror takes its drawn current at IREF, with the pmos bulk on VDD and the nmos
+bulk on VSS. Every output is held at the voltage of the reference's drain, so that output and
+reference units see the same drain-source voltage. The script holds each output's current over
+the reference current against the ratio of the call within 5 % at the typical corner. Every
+output of the sweep gave its ratio to five digits at all three corners. The extraction gives
+capacitance only, so this figure checks the wiring of each output and not the matching of the
+units. The bench also prints each ratio with the output at half the supply, where channel-length
+modulation shows.
+
+.. list-table:: Ratios with the output at half the supply, and the reference's gate-source voltage at 50 uA, from ``signoff sim signoff/primitives.toml mirror`` of 2026-12-20 on commit bfc4e11
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Worst
+     - Best
+   * - hv_mirror_n1, OUT1
+     - 0.9833
+     - 0.9694
+     - 1.0022
+   * - hv_mirror_n4, OUT1 (4)
+     - 3.850
+     - 3.774
+     - 3.947
+   * - hv_mirror_p33, OUT1 (3)
+     - 2.978
+     - 2.968
+     - 2.987
+   * - hv_mirror_p22, OUT1 (2)
+     - 1.981
+     - 1.971
+     - 1.988
+   * - hv_mirror_n1, VGS of the reference
+     - 0.836 V
+     - 0.891 V
+     - 0.778 V
+   * - hv_mirror_p33, VSG of the reference
+     - 0.917 V
+     - 0.946 V
+     - 0.885 V
+
+The thick-oxide devices need a large gate voltage. At 50 uA, ss, 85 C, a 4 um wide and 1 um
+long sg13_hv_pmos needs 1.66 V, more than the supply of 1.425 V at that corner, and W/L of 32
+brings it to 0.98 V (a schematic run of ngspice with the kit's models, 2026-12-20). The sweep's
+TIA mirrors are sized for that: each unit of hv_mirror_p33 has W/L = 32 and each of hv_mirror_n1
+W/L = 16.
+
 Parents
 -------
 
