@@ -930,15 +930,16 @@ Current ratings
 ~~~~~~~~~~~~~~~
 
 A call is refused when one source or drain strip would carry more than the least of its Metal1,
-0.26 um wide and rated for 0.36 mA, its contacts at 0.3 mA each and its Via1 at 0.4 mA (process
-specification, section 2.15). A unit of an even number of fingers has one source strip fewer than
-drain strips, and that count binds. The rail carries the reference and every output, and each
-bus is 0.3 um of Metal2, rated for 0.6 mA, or the next 10 nm above the width that carries its
-current at 2 mA/um. ``make check`` solves the currents of the drawn wiring, with each active unit
-drawing the call's unit current through its strips, and holds every cross-section and cut
-against its rating. The rail of hv_mirror_p33 carries 0.35 mA, 0.583 of its rating, the most of
-the sweep after hv_mirror_p22 at 0.300 mA on a 0.3 um rail (``make check`` of 2026-12-20 on
-commit bfc4e11).
+0.26 um wide and rated for 0.36 mA, its contacts, counted in the generated unit, at 0.3 mA each
+and its Via1 at 0.4 mA (process specification, section 2.15). A unit of an even number of
+fingers has one source strip fewer than drain strips, and that count binds. The rail carries
+the reference and every output, and each bus is 0.3 um of Metal2, rated for 0.6 mA, or the next
+10 nm above the width that carries its current at 2 mA/um. ``make check`` solves the currents
+of the drawn wiring, with each active unit drawing the call's unit current through its strips,
+and holds every cross-section and cut against its rating. The most loaded wire of the sweep is
+the rail of hv_mirror_p22, which carries 0.5 mA at 0.833 of its rating, and that of
+hv_mirror_p33 carries 0.35 mA at 0.583 (``make check`` of 2026-12-20 on commit bfc4e11). Both
+are the sum of the reference and output currents of their calls.
 
 Ratio
 ~~~~~
@@ -948,10 +949,10 @@ corners. Each mirror takes its drawn current at IREF, with the pmos bulk on VDD 
 bulk on VSS. Every output is held at the voltage of the reference's drain, so that output and
 reference units see the same drain-source voltage. The script holds each output's current over
 the reference current against the ratio of the call within 5 % at the typical corner. Every
-output of the sweep gave its ratio to five digits at all three corners. The extraction gives
-capacitance only, so this figure checks the wiring of each output and not the matching of the
-units. The bench also prints each ratio with the output at half the supply, where channel-length
-modulation shows.
+output of the sweep gave its ratio to five digits at all three corners (``make characterise``
+of 2026-12-20 on commit bfc4e11). The extraction gives capacitance only, so this figure checks
+the wiring of each output and not the matching of the units. The bench also prints each ratio
+with the output at half the supply, where channel-length modulation shows.
 
 .. list-table:: Ratios with the output at half the supply, and the reference's gate-source voltage at 50 uA, from ``signoff sim signoff/primitives.toml mirror`` of 2026-12-20 on commit bfc4e11
    :header-rows: 1
@@ -984,6 +985,43 @@ modulation shows.
      - 0.917 V
      - 0.946 V
      - 0.885 V
+
+The kit's mismatch models spread the ratios. Over 30 samples of ``signoff sim
+signoff/primitives.toml mirror --samples 30`` (2026-12-20, on the tree of commit 438192f with
+the mirror code of bfc4e11), one sigma of each output's ratio was as below, in percent of the
+ratio. Larger units and a reference of two units narrow it, as in hv_mirror_p22.
+
+.. list-table:: One sigma of the ratio over 30 mismatch samples, typical corner, output at the reference's drain voltage
+   :header-rows: 1
+
+   * - Cell
+     - Unit W/L (um)
+     - OUT1
+     - OUT2
+   * - hv_mirror_n1
+     - 8/0.5
+     - 4.3 %
+     -
+   * - hv_mirror_n4
+     - 1/0.45
+     - 5.2 %
+     -
+   * - hv_mirror_n22
+     - 4/0.9
+     - 1.6 %
+     - 1.2 %
+   * - hv_mirror_p1
+     - 1/0.4
+     - 3.7 %
+     -
+   * - hv_mirror_p33
+     - 16/0.5
+     - 1.3 %
+     - 1.1 %
+   * - hv_mirror_p22
+     - 8/1.0
+     - 0.44 %
+     - 0.52 %
 
 The thick-oxide devices need a large gate voltage. At 50 uA, ss, 85 C, a 4 um wide and 1 um
 long sg13_hv_pmos needs 1.66 V, more than the supply of 1.425 V at that corner, and W/L of 32

@@ -97,13 +97,16 @@ test hv_mirror-netlist-pmos "a pmos mirror of two-finger units without dummies" 
 
 # Strip current against its rating. A strip of Metal1 0.26 um wide takes 0.36 mA, below its
 # Via1 (0.4 mA) and its three contacts (0.9 mA) on a 1 um channel. A unit of two fingers has
-# one source strip, which carries the whole unit current.
+# one source strip, which carries the whole unit current. On a 0.3 um channel the strip has a
+# single contact, which binds at 0.3 mA.
 foreach {case arguments code} {
     one_at          {-fingers 1 -current 0.36}                  0
     one_over        {-fingers 1 -current 0.361}                 1
     two_over        {-fingers 2 -current 0.361}                 1
     reference_at    {-fingers 1 -reference 2 -current 0.72}     0
     reference_over  {-fingers 1 -reference 2 -current 0.722}    1
+    contact_at      {-w 0.3 -fingers 1 -current 0.3}            0
+    contact_over    {-w 0.3 -fingers 1 -current 0.301}          1
 } {
     test hv_mirror-rating-$case "a strip current at or just over its rating, $arguments" -body {
         set code [catch {finrx::hv_mirror t_mirror_rating_$case -w 1.0 -l 0.45 -ratios 1 {*}$arguments} message]

@@ -30,9 +30,6 @@ namespace eval finrx::mirror {
     # NWell beyond the n+ tap of the pmos ring, which lies in ThickGateOx (NW.e1)
     variable well_margin 0.62
 
-    # Metal1 strip of a source or drain, as the generator draws it
-    variable strip_width 0.26
-
     variable defaults {type nmos w 2.0 l 0.45 fingers 2 ratios 1 reference 1 dummies 1 current 0.05}
 }
 
@@ -135,7 +132,21 @@ proc finrx::mirror::unit {master fingers} {
     }
     set strips [lsort -real -index 0 $strips]
     set terminals [lmap strip $strips {expr {[incr k] % 2 ? "D" : "S"}}]
-    dict create outline $outline diff $diff strips $strips terminals $terminals gate [lindex $gates 0]
+
+    # Contacts under each strip
+    set cuts [lmap strip $strips {
+        lassign $strip x1 y1 x2 y2
+        set count 0
+        foreach cut [finrx::drawn::boxes $master CONT] {
+            lassign $cut cx1 cy1 cx2 cy2
+            if {$cx1 >= $x1 && $cx2 <= $x2 && $cy1 >= $y1 && $cy2 <= $y2} {
+                incr count
+            }
+        }
+        set count
+    }]
+    dict create outline $outline diff $diff strips $strips terminals $terminals cuts $cuts \
+        gate [lindex $gates 0]
 }
 
 proc finrx::mirror::bounds {rects} {
@@ -182,7 +193,6 @@ proc finrx::mirror::layout {name type width length fingers ratios reference row 
     variable ring_clearance
     variable metal1_space
     variable well_margin
-    variable strip_width
 
     set device [dict get $types $type device]
     set rail [dict get $types $type rail]
@@ -201,7 +211,8 @@ proc finrx::mirror::layout {name type width length fingers ratios reference row 
     set drains [llength [lsearch -all $terminals D]]
     set sources [llength [lsearch -all $terminals S]]
     set strip_current [expr {$unit_current / min($drains, $sources)}]
-    set cuts [expr {int(floor(($dy2 - $dy1 - 0.14 + 0.18) / 0.34 + 1e-9))}]
+    set cuts [tcl::mathfunc::min {*}[dict get $unit cuts]]
+    set strip_width [tcl::mathfunc::min {*}[lmap strip $strips {expr {[lindex $strip 2] - [lindex $strip 0]}}]]
     set rating [expr {min([finrx::rating::wire metal1 $strip_width], $cuts * [finrx::rating::cut contact], \
         [finrx::rating::cut via1])}]
     if {$strip_current > $rating + 1e-9} {
