@@ -197,3 +197,13 @@ foreach orientation {0 90 180 270 h v 90h 90v} {
 test hv_mirror-turn-bad "an orientation that cannot be read stops" -body {
     list [catch {finrx::drawn::turn {0 0 1 1} 45} message] $message
 } -result {1 {finrx: cannot read the orientation '45'}}
+
+test hv_mirror-check-no_units "a cell without mirror units fails the check" -body {
+    load t_mirror_none -silent
+    finrx::rect metal1 0 0 2.0 1.0
+    dict get [finrx::mirror::check t_mirror_none "finrx::hv_mirror t_mirror_none -ratios 1"] problems
+} -result {{the units come from 0 cells, not one}}
+
+test hv_mirror-check-garbled "a call that is not a mirror's stops the check" -body {
+    list [catch {finrx::mirror::check t_mirror_none "finrx::hv_mirror t_mirror_none -bends 2"} message] $message
+} -result {1 {finrx: unknown option '-bends', expected one of -type, -w, -l, -fingers, -ratios, -reference, -dummies, -current}}

@@ -130,6 +130,16 @@ proc finrx::rating::wire {layer width} {
     expr {[dict get $rule density] * max($width, [dict get $rule narrow])}
 }
 
+# Width in um of a wire for a current in mA: the minimum, or the next 10 nm above the width
+# that carries the current
+proc finrx::rating::width {layer minimum current} {
+    set result $minimum
+    while {[wire $layer $result] < $current - 1e-9} {
+        set result [expr {round(100 * $result + 1) / 100.0}]
+    }
+    return $result
+}
+
 proc finrx::rating::cut {layer} {
     variable cut
     dict get $cut $layer

@@ -1,7 +1,7 @@
 # sg13_hv current mirror
 
 namespace eval finrx::mirror {
-    # Kit device, rail, ring tap and gate of the dummies for each type
+    # Kit device, rail, ring tap and well of each type
     variable types {
         nmos {device sg13_hv_nmos rail VSS tap {hvpsd hvpsc} well 0}
         pmos {device sg13_hv_pmos rail VDD tap {hvnsd hvnsc} well 1}
@@ -174,15 +174,6 @@ proc finrx::mirror::currents {ratios current} {
     return $result
 }
 
-# Width in um of a wire on a layer for a current, on the next 10 nm above the need
-proc finrx::mirror::width {layer minimum current} {
-    set result $minimum
-    while {[finrx::rating::wire $layer $result] < $current - 1e-9} {
-        set result [expr {round(100 * $result + 1) / 100.0}]
-    }
-    return $result
-}
-
 # Draw the mirror into the edited cell, with its ring, and return its ports and instances
 proc finrx::mirror::layout {name type width length fingers ratios reference row current} {
     variable types
@@ -234,9 +225,9 @@ proc finrx::mirror::layout {name type width length fingers ratios reference row 
     # Buses under the row: the rail, then the outputs in turn
     set groups [currents $ratios $current]
     set total [tcl::mathop::+ {*}[dict values $groups]]
-    set buses [list $rail [width metal2 $bus_min $total]]
+    set buses [list $rail [finrx::rating::width metal2 $bus_min $total]]
     for {set k 1} {$k <= [llength $ratios]} {incr k} {
-        lappend buses OUT$k [width metal2 $bus_min [dict get $groups $k]]
+        lappend buses OUT$k [finrx::rating::width metal2 $bus_min [dict get $groups $k]]
     }
     set left [expr {[lindex $xs 0] + $dx1}]
     set right [expr {[lindex $xs end] + $dx2}]
@@ -252,7 +243,7 @@ proc finrx::mirror::layout {name type width length fingers ratios reference row 
 
     # Gate line over the active units, joined to the reference's drains
     set active [lsearch -all -not [split $row ""] D]
-    set gate_top [finrx::snap [expr {$gy1 + [width metal1 $gate_min $current]}]]
+    set gate_top [finrx::snap [expr {$gy1 + [finrx::rating::width metal1 $gate_min $current]}]]
     set line_left [expr {[lindex $xs [lindex $active 0]] + $gx1}]
     set line_right [expr {[lindex $xs [lindex $active end]] + $gx2}]
     finrx::rect metal1 $line_left $gy1 $line_right $gate_top

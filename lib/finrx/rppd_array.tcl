@@ -84,12 +84,8 @@ proc finrx::rppd::strap {width segments connection current} {
             wider segments, more in parallel or a lower current" $each $rating $width [cuts $width]]
     }
 
-    # Straps carry the whole current, on the next 10 nm above the need
-    set result $strap_min
-    while {[finrx::rating::wire metal1 $result] < $current - 1e-9} {
-        set result [expr {round(100 * $result + 1) / 100.0}]
-    }
-    return $result
+    # Straps carry the whole current
+    finrx::rating::width metal1 $strap_min $current
 }
 
 # Lower left corners of the bodies' cells along the row, dummies included
