@@ -868,7 +868,7 @@ substrate tap, and for pmos n+ tap in an NWell that covers the whole cell.
 
    hv_mirror_p33, the TIA's current assist, drawn with the call above. From left to right the
    units are D 1 2 1 R 2 2 1 D, under the IREF gate line and over the VDD, OUT1 and OUT2 buses.
-   From ``make pictures`` (see ``doc/pictures/README``).
+   From ``make pictures`` of 2026-12-20 on commit e11531d.
 
 Layout
 ~~~~~~
@@ -890,11 +890,11 @@ because the tap is drawn with the generator's thick-oxide types, and the pmos NW
 The units of each group are split evenly about the centre of the row. The middle of the row holds
 one unit of each group whose count is odd, with the reference in the centre. Every group whose
 count is even therefore lies on a common centroid. In hv_mirror_p33 the two outputs of three
-units each are 1.09 um off the centre, one on each side, and in hv_mirror_p22, drawn with
-``-reference 2``, every group is centred. Choose ``-reference 2`` where the outputs must match
+units each are 1.343 um off the centre, one on each side, and in hv_mirror_p22, drawn with
+``-reference 2``, every group is centred (``make check`` of 2026-12-20 on commit 76da8fc). Choose ``-reference 2`` where the outputs must match
 each other.
 
-.. list-table:: Orders of the sweep, from ``make check``
+.. list-table:: Orders of the sweep, from ``make check`` of 2026-12-20 on commit 76da8fc
    :header-rows: 1
 
    * - Cell

@@ -15,21 +15,24 @@ proc finrx::drawn::require {cell} {
 }
 
 # Centres in um of the top-level uses of a cell whose masters match a pattern, in rows from
-# the bottom and from left to right, and their masters. The centres are rounded to 0.1 nm,
-# so that a row is not split by the rounding of an outline.
+# the bottom and from left to right, the same centres each with its use's orientation, and
+# their masters. The centres are rounded to 0.1 nm, so that a row is not split by the
+# rounding of an outline.
 proc finrx::drawn::placed {cell pattern} {
     require $cell
-    set centres {}
+    set turned {}
     set masters {}
     foreach use [finrx::uses $cell] {
-        lassign $use instance master outline
+        lassign $use instance master outline orientation
         if {![string match $pattern $master]} continue
         lassign $outline x1 y1 x2 y2
-        lappend centres [list [expr {round(($x1 + $x2) * 5000) / 1e4}] [expr {round(($y1 + $y2) * 5000) / 1e4}]]
+        lappend turned [list [expr {round(($x1 + $x2) * 5000) / 1e4}] \
+            [expr {round(($y1 + $y2) * 5000) / 1e4}] $orientation]
         lappend masters $master
     }
-    set centres [lsort -real -index 1 [lsort -real -index 0 $centres]]
-    dict create centres $centres masters [lsort -unique $masters]
+    set turned [lsort -real -index 1 [lsort -real -index 0 $turned]]
+    dict create centres [lmap use $turned {lrange $use 0 1}] turned $turned \
+        masters [lsort -unique $masters]
 }
 
 # Problems of drawn centres against a grid of columns and rows at a pitch, from the first

@@ -134,10 +134,11 @@ proc finrx::mirror::unit {master fingers} {
     set terminals [lmap strip $strips {expr {[incr k] % 2 ? "D" : "S"}}]
 
     # Contacts under each strip
+    set contacts [finrx::drawn::boxes $master CONT]
     set cuts [lmap strip $strips {
         lassign $strip x1 y1 x2 y2
         set count 0
-        foreach cut [finrx::drawn::boxes $master CONT] {
+        foreach cut $contacts {
             lassign $cut cx1 cy1 cx2 cy2
             if {$cx1 >= $x1 && $cx2 <= $x2 && $cy1 >= $y1 && $cy2 <= $y2} {
                 incr count
@@ -322,19 +323,8 @@ proc finrx::mirror::check {cell call} {
     set reference [dict get $params reference]
     set expected [row $ratios $reference [dict get $params dummies]]
 
-    # Units from the left, each with its centre and orientation
-    set placed {}
-    set masters {}
-    foreach use [finrx::uses $cell] {
-        lassign $use instance master outline orientation
-        if {![string match sg13_hv_* $master]} continue
-        lassign $outline x1 y1 x2 y2
-        lappend placed [list [expr {round(($x1 + $x2) * 5000) / 1e4}] \
-            [expr {round(($y1 + $y2) * 5000) / 1e4}] $orientation]
-        lappend masters $master
-    }
-    set placed [lsort -real -index 1 [lsort -real -index 0 $placed]]
-    set masters [lsort -unique $masters]
+    set placed [finrx::drawn::placed $cell sg13_hv_*]
+    set masters [dict get $placed masters]
     set problems {}
     if {[llength $masters] != 1} {
         return [dict create drawn "" expected $expected centroids {} wires {} \
@@ -345,7 +335,7 @@ proc finrx::mirror::check {cell call} {
     lassign [dict get $unit outline] ox1 oy1 ox2 oy2
     lassign [dict get $unit diff] dx1 dy1 dx2 dy2
     set pitch [expr {$dx2 - $dx1 + $unit_space}]
-    set centres [lmap use $placed {lrange $use 0 1}]
+    set centres [dict get $placed centres]
     lappend problems {*}[finrx::drawn::grid_problems $centres [string length $expected] 1 $pitch "unit"]
 
     # Group of each unit from its nets, from the left
@@ -357,7 +347,7 @@ proc finrx::mirror::check {cell call} {
     set sign [expr {$type eq "nmos" ? 1 : -1}]
     set mx [expr {($ox1 + $ox2) / 2.0}]
     set my [expr {($oy1 + $oy2) / 2.0}]
-    foreach centre $placed {
+    foreach centre [dict get $placed turned] {
         lassign $centre cx cy orientation
         set nets {D {} S {} G {}}
         set areas {D {} S {} G {}}
