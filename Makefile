@@ -12,22 +12,27 @@ MAGIC_BATCH = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PYTHON = $(or $(FINRX_PYTHON),$(PYTHON_EXE),python3)
 
 LIBRARY = $(wildcard lib/finrx/*.tcl)
-SWEEPS = $(wildcard sweeps/*.tcl)
+SWEEPS = $(wildcard sweeps/*.tcl) blocks/tia/cells.tcl
 PARENTS = $(wildcard sweeps/parents/*.tcl)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells drawn in the user guide, one of each primitive and a parent. Add a name to draw one more.
 PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirror_p33 pair_load_u2
 
+# Targets of the TIA's sizing script, at typical: transimpedance in dBOhm, collector current a
+# side, assist current a side and bias reference current in mA, supply in V, photodiode and load
+# capacitance in fF
+TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20
+
 # Lines of Magic's output worth showing; the whole output stays in the log
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests pictures check ring-check characterise signoff areas pending clean
+.PHONY: all test own-tests pictures check ring-check characterise signoff tia-plots areas tia-figures crossings sizes pending clean
 
 all: build/parents.done
 
-build/cells.done: $(LIBRARY) $(SWEEPS) scripts/build.tcl
+build/cells.done: $(LIBRARY) $(SWEEPS) blocks/tia/sizes.tcl scripts/build.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT must point at the folder that holds ihp-sg13g2"; exit 1; }
 	@mkdir -p build
 	FINRX_SWEEPS="$(SWEEPS)" $(MAGIC_BATCH) scripts/build.tcl </dev/null >build/build.log 2>&1 \
@@ -44,7 +49,7 @@ build/parents.done: build/cells.done $(PARENTS)
 	@grep -q '^build: done' build/parents.log || { echo "make: the build of the parents did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests pictures check ring-check characterise signoff
+test: own-tests pictures check ring-check characterise signoff tia-plots
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -79,10 +84,34 @@ signoff: all
 	done; \
 	exit $$status
 
+# Transimpedance and noise density of the TIA at the three corners, doc/pictures/tia_response.png,
+# drawn by gnuplot from the bench output of the last signoff run of signoff/tia.toml
+TIA_SPEC = build/signoff/tia/spec
+TIA_PLOT_DATA = $(foreach corner,typical worst best,$(TIA_SPEC)/ac/$(corner)/zt.dat $(TIA_SPEC)/noise/$(corner)/noise.dat)
+tia-plots:
+	@for data in $(TIA_PLOT_DATA); do \
+		test -s $$data || { echo "make: no bench output $$data; run signoff run signoff/tia.toml first"; exit 1; }; \
+	done
+	gnuplot -e "dir='$(TIA_SPEC)'; out='doc/pictures/tia_response.png'" scripts/tia_plot.gp
+
 # Table of the areas of the last signoff run of signoff/primitives.toml, for the user guide.
 # It reads that run and starts none, so run signoff first.
 areas:
 	tclsh scripts/areas.tcl build/signoff/primitives/report.json doc/areas.rst
+
+# Sizes of the TIA's cells from TIA_TARGETS, into blocks/tia/sizes.tcl, which is committed
+sizes:
+	tclsh scripts/size_tia.tcl $(TIA_TARGETS) -out blocks/tia/sizes.tcl
+
+# The op, ac and noise benches of the TIA's schematic at the crossings of benches/crossings.toml
+# and at the three corners. It is run outside make test.
+crossings: all
+	@for bench in op ac noise; do $(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^$$bench "; done
+
+# Tables of the figures of the last signoff run of signoff/tia.toml, for the TIA's user guide.
+# Like make areas, it reads that run and starts none.
+tia-figures:
+	tclsh scripts/tia_figures.tcl build/signoff/tia/report.json $(TIA_SPEC)/values.csv doc/tia_figures.rst
 
 pending:
 	@echo "make: open items in signoff/pending"

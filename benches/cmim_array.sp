@@ -40,10 +40,17 @@ XLEASTM pleastm mleastm cmim_array_least
 VGLEASTM pleastm 0 0
 VDLEASTM mleastm 0 dc 0 ac 1
 
+XTIA_CDP ptia_cdp mtia_cdp cmim_array_tia_cd
+VDTIA_CDP ptia_cdp 0 dc 0 ac 1
+VGTIA_CDP mtia_cdp 0 0
+XTIA_CDM ptia_cdm mtia_cdm cmim_array_tia_cd
+VGTIA_CDM ptia_cdm 0 0
+VDTIA_CDM mtia_cdm 0 dc 0 ac 1
+
 .control
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
-foreach size 50f 150f 150f_ring 400f least
+foreach size 50f 150f 150f_ring 400f least tia_cd
     let plates = 1e15 * abs(imag(i(vg{$size}p))) / omega
     let plus = 1e15 * abs(imag(i(vd{$size}p))) / omega - plates
     let minus = 1e15 * abs(imag(i(vd{$size}m))) / omega - 1e15 * abs(imag(i(vg{$size}m))) / omega

@@ -41,6 +41,17 @@ EP22 hp22 0 rp22 0 1
 VP22A op22a hp22 0
 VP22B op22b hp22 0
 
+XTA rta sup ota1 ota2 sup hv_mirror_tia_assist
+ITA rta 0 50u
+ETA hta 0 rta 0 1
+VTA1 ota1 hta 0
+VTA2 ota2 hta 0
+
+XTB rtb 0 otb 0 hv_mirror_tia_bias
+ITB sup rtb 50u
+ETB htb 0 rtb 0 1
+VTB htb otb 0
+
 .control
 op
 let half = v(sup) / 2
@@ -61,6 +72,12 @@ let gain_n22 = half / v(rn22)
 let gain_p1 = half / v(rp1)
 let gain_p33 = half / v(rp33)
 let gain_p22 = half / v(rp22)
+let ratio_ta1 = i(vta1) / 50u
+let ratio_ta2 = i(vta2) / 50u
+let ratio_tb = i(vtb) / 50u
+echo "ratio_tia_assist_out1 = $&ratio_ta1"
+echo "ratio_tia_assist_out2 = $&ratio_ta2"
+echo "ratio_tia_bias_out1 = $&ratio_tb"
 echo "ratio_n1_out1 = $&ratio_n1"
 echo "ratio_n4_out1 = $&ratio_n4"
 echo "ratio_n22_out1 = $&ratio_n22a"

@@ -16,6 +16,15 @@ V10K a10k 0 {vtest}
 XLEAST aleast 0 0 rppd_array_least
 VLEAST aleast 0 {vtest}
 
+XTIA_RF atia_rf 0 0 rppd_array_tia_rf
+VTIA_RF atia_rf 0 {vtest}
+
+XTIA_RC atia_rc 0 0 rppd_array_tia_rc
+VTIA_RC atia_rc 0 {vtest}
+
+XTIA_RREF atia_rref 0 0 rppd_array_tia_rref
+VTIA_RREF atia_rref 0 {vtest}
+
 .control
 op
 let r500 = 10m / -i(v500)
@@ -26,5 +35,9 @@ echo "r_500_ohm = $&r500"
 echo "r_3k_ohm = $&r3k"
 echo "r_10k_ohm = $&r10k"
 echo "r_least_ohm = $&rleast"
+foreach name tia_rf tia_rc tia_rref
+    let resistance = 10m / -i(v{$name})
+    echo "r_{$name}_ohm = $&resistance"
+end
 .endc
 .end

@@ -1,31 +1,6 @@
 # Areas of the last sign-off run, as a table of the user guide
 
-package require json
-
-# A plain decimal number, which Tcl's own test would also pass for NaN and Inf
-proc number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
-# The report as a dict, or an error that says why it cannot be read
-proc read_report {path} {
-    if {![file exists $path]} {
-        error "no sign-off report $path; run signoff run signoff/primitives.toml first"
-    }
-    if {[catch {
-        set in [open $path]
-        set text [read $in]
-        close $in
-    } message]} {
-        error "cannot read $path: $message"
-    }
-    # Validate the whole text as well, because the parser takes an object followed by anything
-    if {![string match "\{*" [string trim $text]] || [catch {json::validate $text} valid]
-            || !$valid || [catch {json::json2dict $text} report]} {
-        error "$path is not a JSON object, the report of a complete signoff run"
-    }
-    return $report
-}
+source [file join [file dirname [info script]] report.tcl]
 
 # Area and wiring capacitance of each cell in the report's figures
 proc cell_figures {report path} {
@@ -58,18 +33,6 @@ proc cell_figures {report path} {
     return $cells
 }
 
-# The run's name, signoff version and verdict, each of which the table must name
-proc run_fields {report path} {
-    set result {}
-    foreach field {name version verdict} {
-        if {![dict exists $report $field] || [dict get $report $field] in {"" null}} {
-            error "$path does not give the run's $field"
-        }
-        lappend result [dict get $report $field]
-    }
-    return $result
-}
-
 set status [catch {
     set report_path [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/primitives/report.json"}]
     set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/areas.rst"}]
@@ -82,14 +45,7 @@ set status [catch {
     lassign [run_fields $report $report_path] name version verdict
     set cells [cell_figures $report $report_path]
 
-    # Name the commit and the date, which the report does not hold. signoff empties its folder
-    # at the start of every run and writes the report at the end, so the report's time is the
-    # run's.
-    if {[catch {exec git rev-parse --short HEAD 2>@1} commit]} {
-        error "cannot name the commit of the run: $commit"
-    }
-    set date [clock format [file mtime $report_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    set run "signoff run $name (signoff $version, verdict $verdict) of $date on commit $commit"
+    set run [run_name $report_path $name $version $verdict]
 
     # Write the table beside the output and rename it, so that a failure leaves the old one
     set lines [list \
@@ -112,11 +68,7 @@ set status [catch {
             "     - [format %.2f [dict get $values area_um2]]" \
             "     - $wiring"
     }
-    file mkdir [file dirname $output]
-    set out [open $output.part w]
-    puts $out [join $lines \n]
-    close $out
-    file rename -force $output.part $output
+    write_lines $output $lines
     puts "areas: wrote $output, [dict size $cells] cells from the $run"
 } message]
 if {$status} {

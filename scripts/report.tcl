@@ -1,0 +1,60 @@
+# Reading signoff's report, for the tables of the user guide
+
+package require json
+
+# A plain decimal number, which Tcl's own test would also pass for NaN and Inf
+proc number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# The report as a dict, or an error that says why it cannot be read
+proc read_report {path} {
+    if {![file exists $path]} {
+        error "no sign-off report $path; run signoff first"
+    }
+    if {[catch {
+        set in [open $path]
+        set text [read $in]
+        close $in
+    } message]} {
+        error "cannot read $path: $message"
+    }
+    # Validate the whole text as well, because the parser takes an object followed by anything
+    if {![string match "\{*" [string trim $text]] || [catch {json::validate $text} valid]
+            || !$valid || [catch {json::json2dict $text} report]} {
+        error "$path is not a JSON object, the report of a complete signoff run"
+    }
+    return $report
+}
+
+# The run's name, signoff version and verdict, each of which the table must name
+proc run_fields {report path} {
+    set result {}
+    foreach field {name version verdict} {
+        if {![dict exists $report $field] || [dict get $report $field] in {"" null}} {
+            error "$path does not give the run's $field"
+        }
+        lappend result [dict get $report $field]
+    }
+    return $result
+}
+
+# The run as a table names it. The report holds no commit or date, and signoff empties its
+# folder at the start of every run and writes the report at the end, so the report's time is the
+# run's.
+proc run_name {path name version verdict} {
+    if {[catch {exec git rev-parse --short HEAD 2>@1} commit]} {
+        error "cannot name the commit of the run: $commit"
+    }
+    set date [clock format [file mtime $path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    return "signoff run $name (signoff $version, verdict $verdict) of $date on commit $commit"
+}
+
+# Write a table beside its output and rename it, so that a failure leaves the old one
+proc write_lines {output lines} {
+    file mkdir [file dirname $output]
+    set out [open $output.part w]
+    puts $out [join $lines \n]
+    close $out
+    file rename -force $output.part $output
+}

@@ -1,0 +1,35 @@
+# Photodiode model
+
+# Run the model in ngspice with a load of 1 Ohm and return the photocurrent at the operating
+# point, the AC photocurrent for 1 V on CTRL, and the noise density at 1 MHz
+proc photodiode_run {} {
+    set folder [file join $finrx::build_dir photodiode]
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder deck.sp] w]
+    puts $out "photodiode case"
+    puts $out ".include [file join [pwd] models photodiode.sp]"
+    puts $out ".include [file join [pwd] tests cases photodiode_static.sp]"
+    puts $out ".control\nop\nlet dc = -v(k)\necho \"dc = \$&dc\""
+    puts $out "ac lin 1 1meg 1meg\nlet ac = mag(v(k))\necho \"ac = \$&ac\""
+    puts $out "noise v(k) vctrl lin 1 1meg 1meg\nsetplot noise1\nlet density = onoise_spectrum"
+    puts $out "echo \"density = \$&density\"\n.endc\n.end"
+    close $out
+    lassign [run_in $folder {ngspice -b deck.sp}] code output
+    set figures {}
+    foreach name {dc ac density} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            error "ngspice printed no $name: $output"
+        }
+        lappend figures $value
+    }
+    return $figures
+}
+
+# 0.5 A/W at 40 uW is 20 uA, so 2 q I = 6.408e-24 A2/Hz, 2.5314 pA/rtHz. The current leaves
+# the load through K, so v(k) is -20 uV at the operating point.
+test photodiode-static "photocurrent, AC photocurrent and shot noise at 20 uA, within 1 %" -body {
+    lassign [photodiode_run] dc ac density
+    list [expr {abs($dc / 20e-6 - 1) < 0.01}] [expr {abs($ac / 0.5e-3 - 1) < 0.01}] \
+        [expr {abs($density / 2.5314e-12 - 1) < 0.01}]
+} -result {1 1 1}

@@ -1,0 +1,140 @@
+# TIA sizing script
+
+# Run the script and return its exit code and output
+proc size_tia {args} {
+    set code [catch {exec tclsh scripts/size_tia.tcl {*}$args 2>@1} output]
+    list $code $output
+}
+
+# A figure that the script printed as "size_tia: name = value"
+proc size_figure {output name} {
+    if {![regexp -line "^size_tia: $name = (\\S+)\$" $output -> value]} {
+        error "size_tia printed no $name"
+    }
+    return $value
+}
+
+# The options that the script chose for a cell
+proc size_cell {output cell} {
+    if {![regexp -line "^size_tia: $cell +(-.*)\$" $output -> options]} {
+        error "size_tia printed no sizes for $cell"
+    }
+    return $options
+}
+
+proc within {value hand tolerance} {
+    expr {abs($value / $hand - 1) <= $tolerance}
+}
+
+# Hand calculation for the Makefile's targets, -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05
+# -vdd 1.5. VT = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.865 mV. Each of the 4 units
+# carries 0.15 mA, so VBE = 0.798 V, and IB = 0.6 / 797 = 0.753 uA. gm = 0.6 mA / (1.018 *
+# 25.865 mV) = 22.787 mS, which the 28.5 / 4 Ohm of emitter resistance lowers to
+# 22.787 / (1 + 0.022787 * 7.125) = 19.604 mS.
+# RC = (1.5 - 0.8004) / (0.6 + 0.00075 - 0.15) mA = 1552 Ohm, with the collector at VBE plus
+# 0.753 uA through RF.
+# Without rpi, |Zt| = (gm RF - 1) RC / (1 + gm RC), so 69.5 dBOhm = 2985.4 Ohm needs
+# RF = (2985.4 * (1 + 30.43) / 1552 + 1) / 0.019604 = 3135 Ohm.
+# The reference resistor is (1.5 - 0.772) / 50 uA = 14560 Ohm.
+# The supply current is 2 * (0.6 + 0.00075) + 2 * 0.05 = 1.3015 mA.
+test size_tia-hand "the sizes of the Makefile's targets against the hand calculation, within 1 %" -body {
+    lassign [size_tia -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5] code output
+    list $code \
+        [within [size_figure $output rf_ohm] 3135 0.01] \
+        [within [size_figure $output rc_ohm] 1552 0.01] \
+        [within [size_figure $output rref_ohm] 14560 0.01] \
+        [within [size_figure $output idd_ma] 1.3015 0.01] \
+        [within [size_figure $output zt_dbohm] 69.5 0.01]
+} -result {0 1 1 1 1 1}
+
+# One rppd segment 1 um wide and 3.6 um long is 1000.4 Ohm, so 3135 Ohm takes 3 segments of
+# (1045 - 70) / (260 / 1.006) = 3.77 um and 1552 Ohm takes 2 of (776 - 70) / 258.45 = 2.73 um.
+# A 0.5 um segment of 3.6 um is 1989.8 Ohm, so 14560 Ohm takes 7 segments of
+# (2080 - 140) / (260 / 0.506) = 3.78 um.
+test size_tia-segments "the resistor arrays' segments for the Makefile's targets" -body {
+    lassign [size_tia -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5] code output
+    set result [list $code]
+    foreach cell {rf rc rref} {
+        set options [size_cell $output $cell]
+        lappend result [dict get $options -w] [dict get $options -segments]
+    }
+    lappend result [within [dict get [size_cell $output rf] -l] 3.77 0.01]
+    lappend result [within [dict get [size_cell $output rc] -l] 2.73 0.01]
+    lappend result [within [dict get [size_cell $output rref] -l] 3.78 0.01]
+    lappend result [dict get [size_cell $output assist] -ratios]
+} -result {0 1.0 3 1.0 2 0.5 7 1 1 1 {3 3}}
+
+# Each refusal just past its bound, beside a call just inside it. RF halved gives 66 dBOhm
+# where RF = 2 * (1995.3 * 31.39 / 1550.3 + 1) / 0.019604 = 4224 Ohm, which gives 72.13 dBOhm.
+# The pair rates a unit for 0.4 mA, which the margin of 1.5 reaches at -ic 4 * 0.4 / 1.5 =
+# 1.0667 mA. A segment of 0.5 um, the least, is 199 Ohm at 1 um width, which RC reaches at
+# -vdd 0.8004 + 199 * 0.45075e-3 = 0.890 V. The collector sits at 0.8004 V.
+foreach {case arguments pattern} {
+    half_rf     {-zt 72.2}                  {*half of it still gives 66.0*}
+    half_rf_in  {-zt 72.05}                 {}
+    below       {-zt 65.99}                 {*below the specification's 66 dBOhm*}
+    below_in    {-zt 66.0}                  {}
+    unit        {-ic 1.068}                 {*above the 0.4 mA that hbt_pair rates a unit for*}
+    unit_in     {-ic 1.066}                 {}
+    assist      {-assist 0.6}               {*must be below -ic 0.600 mA*}
+    assist_in   {-assist 0.55}              {}
+    ratio       {-assist 0.1516}            {*not a whole multiple of -reference 0.0500 mA*}
+    ratio_in    {-assist 0.1515}            {}
+    segment     {-vdd 0.88}                 {*needs segments 0.4* um long*}
+    segment_in  {-vdd 0.90}                 {}
+    headroom    {-vdd 0.799}                {*leaves no headroom above the collector at 0.800 V*}
+    unreachable {-zt 100}                   {*no feedback resistor up to 100000 Ohm reaches 100.0 dBOhm*}
+} {
+    test size_tia-bound-$case "size_tia $arguments" -body {
+        lassign [size_tia {*}$arguments] code output
+        if {$pattern eq ""} {
+            list $code [regexp -line {^size_tia: predicted at typical} $output]
+        } else {
+            list $code [string match $pattern $output]
+        }
+    } -result [expr {$pattern eq "" ? {0 1} : {1 1}}]
+}
+
+# Missing and garbled arguments
+foreach {case arguments pattern} {
+    odd         {-zt}                       {*every option needs a value*}
+    word        {-zt high}                  {*-zt must be a positive number, got 'high'*}
+    nan         {-ic nan}                   {*-ic must be a positive number, got 'nan'*}
+    negative    {-vdd -1.5}                 {*-vdd must be a positive number*}
+    zero        {-reference 0}              {*-reference must be a positive number*}
+    unknown     {-gain 10}                  {*unknown option '-gain'*}
+    bare        {zt 69}                     {*unknown option 'zt'*}
+    folder      {-out nokit/sizes.tcl}      {*nokit/sizes.tcl*}
+} {
+    test size_tia-bad-$case "size_tia $arguments fails" -body {
+        lassign [size_tia {*}$arguments] code output
+        list $code [string match $pattern $output]
+    } -result {1 1}
+}
+
+# The committed sizes file is what its first line's command writes
+test size_tia-committed "blocks/tia/sizes.tcl is the output of the command on its first line" -body {
+    set in [open blocks/tia/sizes.tcl]
+    set committed [read $in]
+    close $in
+    regexp {^# Generated by scripts/size_tia.tcl, with: tclsh scripts/size_tia.tcl (.*) -out blocks/tia/sizes.tcl\n} \
+        $committed -> arguments
+    set out [file join $finrx::build_dir sizes.tcl]
+    lassign [size_tia {*}$arguments -out $out] code output
+    set in [open $out]
+    set fresh [read $in]
+    close $in
+    list $code [string equal [string map [list $out blocks/tia/sizes.tcl] $fresh] $committed]
+} -result {0 1}
+
+# The same targets as the Makefile's
+test size_tia-makefile "the Makefile's TIA_TARGETS are the committed file's" -body {
+    set in [open Makefile]
+    set makefile [read $in]
+    close $in
+    set in [open blocks/tia/sizes.tcl]
+    set committed [gets $in]
+    close $in
+    regexp -line {^TIA_TARGETS = (.*)$} $makefile -> targets
+    string match "*size_tia.tcl $targets -out blocks/tia/sizes.tcl" $committed
+} -result 1

@@ -1,0 +1,89 @@
+# TIA schematic and its cells
+
+proc read_text {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Elements of the subcircuit tia, and the netlists that the file includes
+proc tia_schematic {path} {
+    set includes {}
+    set elements {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -nocase -- [lindex $words 0] {
+            .include {lappend includes [file join [file dirname $path] [lindex $words 1]]}
+            .subckt {set inside 1}
+            .ends {set inside 0}
+            default {
+                if {$inside} {
+                    lappend elements $words
+                }
+            }
+        }
+    }
+    list $includes $elements
+}
+
+test tia-ports "the TIA's ports" -body {
+    regexp -inline -line {^\.subckt tia .*$} [read_text blocks/tia/tia.spice]
+} -result {{.subckt tia IN OUTP OUTN VDD VSS}}
+
+# Problems of a schematic: every element must be a primitive cell that the file includes
+proc tia_problems {path} {
+    lassign [tia_schematic $path] includes elements
+    set problems {}
+    set cells {}
+    foreach include $includes {
+        if {![regexp -line {^\* drawn with finrx::[a-z_]+ (\S+) } [read_text $include] -> cell]} {
+            lappend problems "$include is not a netlist that finrx wrote"
+            continue
+        }
+        lappend cells $cell
+    }
+    foreach element $elements {
+        if {![string match -nocase x* [lindex $element 0]] || [lindex $element end] ni $cells} {
+            lappend problems "[lindex $element 0] is not a primitive cell"
+        }
+    }
+    list [llength $elements] [lsort $cells] $problems
+}
+
+test tia-cells "every element of tia.spice is a primitive cell that it includes" -body {
+    tia_problems blocks/tia/tia.spice
+} -result {9 {cmim_array_tia_cd hbt_pair_tia hv_mirror_tia_assist hv_mirror_tia_bias rppd_array_tia_rc rppd_array_tia_rf rppd_array_tia_rref} {}}
+
+# A copy in the tests' folder, whose includes reach build/netlist through the same relative path
+test tia-cells-bare "a schematic with a bare capacitor fails the check" -body {
+    set path [file join $finrx::build_dir tia_bare.spice]
+    set out [open $path w]
+    puts $out [string map {"XCD DIN VSS cmim_array_tia_cd" "C1 DIN VSS 150f"} [read_text blocks/tia/tia.spice]]
+    close $out
+    lindex [tia_problems $path] 2
+} -result {{C1 is not a primitive cell}}
+
+# The built cells carry the options of blocks/tia/sizes.tcl
+test tia-sizes "each built cell of the TIA was drawn with the sizes file's options" -body {
+    source blocks/tia/sizes.tcl
+    set problems {}
+    set cells {pair hbt_pair_tia rf rppd_array_tia_rf rc rppd_array_tia_rc rref rppd_array_tia_rref
+               assist hv_mirror_tia_assist bias hv_mirror_tia_bias cd cmim_array_tia_cd}
+    dict for {key options} $tia_sizes {
+        set text [read_text [file join build netlist [dict get $cells $key].spice]]
+        regexp -line {^\* drawn with (.*)$} $text -> call
+        set drawn [lrange $call 2 end]
+        dict for {option value} $options {
+            if {![dict exists $drawn $option] || [dict get $drawn $option] != $value} {
+                lappend problems "$key $option"
+            }
+        }
+    }
+    set problems
+} -result {}

@@ -2,7 +2,9 @@
 
 finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, and the optical-receiver blocks that are drawn from them. Each primitive is a Tcl procedure that runs inside Magic with the kit's technology file. It draws one parameterised device group, labels its ports on metal and writes a reference SPICE netlist of the same circuit, so every cell can be checked for DRC and LVS and extracted as soon as it is drawn. The first block is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode on a 1.5 V supply.
 
-The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies, open where the top plate leaves, and `finrx::hv_mirror`, a current mirror of sg13_hv nmos or pmos units with integer output ratios, dummies and a ring of its bulk. A parent, such as a block, is drawn with `finrx::parent` and places the built GDS of its cells read-only with `finrx::place_built`, in a Magic session that draws no primitive, so that every cell keeps the layers that were signed off. The sweep's parents are the three guard rings, each around one npn13G2 so that LVS judges its tie to VSS, and `pair_load_u2`, a ringed pair with an rppd load on each collector. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units of the pairs and mirrors read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2, the dummies of the arrays, which LVS drops, and pSD and EXTBlock over every rppd resistor of every built GDS. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification, and the extracted mirrors' current ratios against the ratios of their calls. The release 0.1 library has no open row left, and `signoff run signoff/primitives.toml --release` passes. The TIA is still on the open list in `signoff/pending`. The user guide of the primitives is `doc/primitives.rst`.
+The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies, open where the top plate leaves, and `finrx::hv_mirror`, a current mirror of sg13_hv nmos or pmos units with integer output ratios, dummies and a ring of its bulk. A parent, such as a block, is drawn with `finrx::parent` and places the built GDS of its cells read-only with `finrx::place_built`, in a Magic session that draws no primitive, so that every cell keeps the layers that were signed off. The sweep's parents are the three guard rings, each around one npn13G2 so that LVS judges its tie to VSS, and `pair_load_u2`, a ringed pair with an rppd load on each collector. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units of the pairs and mirrors read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2, the dummies of the arrays, which LVS drops, and pSD and EXTBlock over every rppd resistor of every built GDS. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification, and the extracted mirrors' current ratios against the ratios of their calls. The release 0.1 library has no open row left, and `signoff run signoff/primitives.toml --release` passes. The user guide of the primitives is `doc/primitives.rst`.
+
+The TIA exists as a schematic, `blocks/tia/tia.spice`, that instantiates only primitive cells drawn by `make` at the sizes that `scripts/size_tia.tcl` chose from its targets. `signoff run signoff/tia.toml` holds that schematic to every row of the specification at the three corners, with the op, AC and noise benches of `benches/` and the behavioural photodiode of `models/photodiode.sp`. The TIA has no layout yet, so its rows stay on the open list in `signoff/pending` and the run ends `SIGNOFF OPEN`. Its user guide is `doc/tia.rst`.
 
 ## Tools
 
@@ -13,6 +15,7 @@ The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 t
 | KLayout | 0.30 | DRC and LVS decks of the kit, through signoff |
 | netgen | 1.5 | LVS matching, through signoff |
 | tclsh | 8.6, with tcllib | Scripts |
+| gnuplot | 6, from Debian's gnuplot-nox | The TIA's plots in the user guide |
 | Python | 3, with KLayout's `klayout` module | The EXTBlock step of the rppd arrays and the pictures of the user guide |
 | signoff | 1.6 | The project's sign-off |
 | IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
@@ -29,12 +32,16 @@ make check  # reads every built cell back: drawn order of the units, currents in
 make ring-check  # reads every built cell with a guard ring and every parent back: the ring is closed around every npn13G2
 make characterise  # extracted resistance and capacitance of the built arrays and current ratios of the built mirrors against hand values
 make pictures  # draws the cells of the user guide from their built GDS with KLayout, into doc/pictures (about 1 s)
-make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, then signoff run on every configuration in signoff/
+make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, signoff run on every configuration in signoff/, then make tia-plots
 make areas  # writes doc/areas.rst, the areas of the last signoff run of signoff/primitives.toml; run it after signoff
+make tia-plots  # draws doc/pictures/tia_response.png from the bench output of the last signoff run of signoff/tia.toml
+make tia-figures  # writes doc/tia_figures.rst, the figures of the last signoff run of signoff/tia.toml; run it after signoff
+make sizes  # writes blocks/tia/sizes.tcl from the Makefile's TIA_TARGETS with scripts/size_tia.tcl
+make crossings  # runs the TIA's op, ac and noise benches on its schematic at the crossings of benches/crossings.toml
 make pending  # prints the open list, signoff/pending
 ```
 
-The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell shows as a changed picture in `git status`. `make areas` runs no signoff itself and is not part of `make test`, because its table names the date and commit of the run.
+The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell or to the TIA's figures shows as a changed picture in `git status`. `make areas` and `make tia-figures` run no signoff themselves and are not part of `make test`, because their tables name the date and commit of the run. `blocks/tia/sizes.tcl` is generated and committed, and a test holds it equal to what its first line's command writes.
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module if the Python in use lacks it, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used.
 
@@ -57,8 +64,10 @@ This draws the cell `my_pair`, four units a side inside a guard ring, and writes
 |---|---|
 | lib/finrx/ | The Tcl package, one file a primitive, the common helpers and the checks of drawn cells |
 | sweeps/ | The size sweep of release 0.1, one file a primitive, and in sweeps/parents/ the parents placed from its built cells |
+| blocks/tia/ | The TIA's cells, their generated sizes and its hand-written schematic |
+| models/ | The behavioural photodiode, which only the benches use |
 | benches/ | ngspice decks with their control scripts |
-| scripts/ | Build and check scripts |
+| scripts/ | Build, check, sizing and table scripts |
 | signoff/ | Configurations, the locked limits and the open list |
 | tests/ | tcltest files; tests/cases/ for inputs written here, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted faults |
 | doc/ | User guide with its pictures and areas table, and design review table |
