@@ -53,11 +53,10 @@ far, or says that none has and which part will run it.
        is off, K reads a false 1.73 and vce_sparam is judged on an amplifier that is off.
      - medium
      - Ideal series blocking capacitors in the bench, which prints v(IN) and v(OUTP).
-     - Not run yet. The op bench of ``signoff run signoff/tia.toml`` (2026-12-20, the commit that
-       added the TIA's schematic) prints the values that the sparam bench must meet within 1 mV:
-       v(IN) 0.8022 V and v(OUTP) 0.8045 V at typical, 0.7506 V and 0.7561 V at worst, and
-       0.8608 V and 0.8615 V at best. The sparam bench is not written yet, so vce_sparam and the
-       stability row stay open.
+     - Not run yet. The op bench of ``signoff run signoff/tia.toml`` (2026-12-20, commit 6c7d956)
+       prints the values that the sparam bench must meet within 1 mV: v(IN) 0.8022 V and v(OUTP)
+       0.8045 V at typical, 0.7506 V and 0.7561 V at worst, and 0.8608 V and 0.8615 V at best. The
+       sparam bench is not written yet, so vce_sparam and the stability row stay open.
    * - 4
      - Two units a side give abs(mean) + 3 sigma of 12 to 14.9 mV over 30 seeds, against 15 mV.
        Units written with m share one mismatch draw, which makes it worse.
@@ -91,10 +90,10 @@ far, or says that none has and which part will run it.
      - Size the reference for at least 0.1 V of VDS margin at that crossing.
      - On the schematic. The bias nmos is 16 um wide (4 fingers of 4 um, l 0.5 um). The row
        bias_headroom of signoff/tia.toml runs the op bench at -40, 27 and 85 C at every corner, and
-       a goal holds its least value to 0.1 V. ``signoff run signoff/tia.toml`` of 2026-12-20 (the
-       commit that added the TIA's schematic) gave 0.330 V at ss, resistors at wcs, -40 C and
-       1.425 V, where the reference is 33.7 uA and the assist 101 uA a side. The extracted TIA is
-       not laid out yet (release-0.2:crossings).
+       a goal holds its least value to 0.1 V. ``signoff run signoff/tia.toml`` of 2026-12-20 on
+       commit 6c7d956 gave 0.330 V at ss, resistors at wcs, -40 C and 1.425 V, where the reference
+       is 33.7 uA and the assist 101 uA a side. The extracted TIA is not laid out yet
+       (release-0.2:crossings).
    * - 8
      - A 150 fF cmim with a dummy ring needs about 410 um2, above its share of 250 um2.
      - medium
@@ -115,10 +114,9 @@ far, or says that none has and which part will run it.
        locked limits, and add ss at -40 C and 1.425 V with the resistors at wcs to the crossings.
      - On the schematic only. ``make crossings`` runs the op, ac and noise benches at the five
        crossings of benches/crossings.toml, ss at -40 C and 1.425 V with the resistors at wcs among
-       them, and at the three corners. Its run of 2026-12-20 (the commit that added the TIA's
-       schematic) met every row at every crossing: at least 68.50 dBOhm, 3.90 GHz, at most
-       194.2 nA and 1.404 mA (doc/tia.rst). The study on the extracted TIA stays open in the row
-       release-0.2:crossings.
+       them, and at the three corners. Its run of 2026-12-20 on commit 6c7d956 met every row at
+       every crossing: at least 68.50 dBOhm, 3.90 GHz, at most 194.2 nA and 1.404 mA
+       (doc/tia.rst). The study on the extracted TIA stays open in the row release-0.2:crossings.
    * - 10
      - The emitters of hbt_pair_u4_vss reached VSS only through the two dummies' Metal1 columns
        (0.7 um) and the 0.4 um Metal1 tap strap, with the one VSS pin at the left end. The left

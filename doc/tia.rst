@@ -90,7 +90,7 @@ checks that every built cell carries the sizes file's options.
      - 153.6 fF
 
 The resistances and the capacitance are the extracted values of ``make characterise`` (2026-12-20,
-the commit that added the TIA), and the currents are those of the op bench at typical. The same
+commit 6c7d956), and the currents are those of the op bench at typical. The same
 cells are part of ``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its
 own, and the pair to the ring check and the wire check of ``make check``.
 
@@ -110,8 +110,8 @@ current, the supply, the photodiode's capacitance and the load.
    -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20
 
 The script works from hand values of one npn13G2 unit at 0.15 mA (VBE 0.798 V, beta 797, cbe
-3.86 fF, cbc with cbep 1.27 fF, cbcp 1.19 fF, from ngspice's listing of the kit's VBIC model) and of
-the mirrors at 50 uA. In order, it:
+3.86 fF, cbc with cbep 1.27 fF, cbcp 1.19 fF, from ngspice's operating point of the kit's VBIC
+model) and of the mirrors at 50 uA. In order, it:
 
 #. sets the collector at VBE plus the base current through RF, and RC to carry the collector
    current less the assist current from the rest of the supply,
@@ -137,8 +137,8 @@ under 0.5 um. The tests ``size_tia-*`` hold one set of sizes against a hand calc
 the test, and try each refusal just past its bound.
 
 The predictions for these targets stand beside the simulated schematic at typical below. The
-simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-20 on the commit that
-added the TIA.
+simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-20 on commit
+6c7d956.
 
 .. list-table::
    :header-rows: 1
@@ -241,11 +241,11 @@ the larger of two unequal voltages in both orders, in an operating point and in 
 
 The kit's VBIC model prints "temperature limiting function received NaN" and ngspice falls back to
 gmin stepping for the dummy units, whose terminals are all on VSS. The op, ac and noise benches were
-run once at typical (``signoff sim`` with ``--schematic``, 2026-12-20) on a copy of the schematic
-with the two dummies removed. At 27 C the message and the gmin stepping went away, and the figures
-did not move: v(IN) and v(OUTP) changed by 2e-10 V, and the transimpedance (69.4199 dBOhm),
-bandwidth (4.37402 GHz), peaking and noise (174.659 nA) were equal in every printed digit. At
-85 C the message appears with or without the dummies, with equal figures.
+run once at typical (``signoff sim`` with ``--schematic``, 2026-12-20, commit 6c7d956) on a copy
+of the schematic with the two dummies removed. At 27 C the message and the gmin stepping went away,
+and the figures did not move: v(IN) and v(OUTP) changed by 2e-10 V, and the transimpedance
+(69.4199 dBOhm), bandwidth (4.37402 GHz), peaking and noise (174.659 nA) were equal in every
+printed digit. At 85 C the message appears with or without the dummies, with equal figures.
 
 Figures
 -------
@@ -282,8 +282,8 @@ Crossings
 ``make crossings`` runs the op, ac and noise benches on the schematic at the corners of
 ``benches/crossings.toml`` as well as the three locked ones: ss with -40 C and 1.575 V, ff with
 85 C and 1.425 V, resistors at bcs against transistors at ss and at wcs against ff (1.5 V, 27 C),
-and ss at -40 C and 1.425 V with the resistors at wcs. A run of 2026-12-20 on the commit that added
-the TIA gave the figures below. The transimpedance reaches 0.17 dB past the three corners'
+and ss at -40 C and 1.425 V with the resistors at wcs. A run of 2026-12-20 on commit 6c7d956 gave
+the figures below. The transimpedance reaches 0.17 dB past the three corners'
 spread at each end, and the supply current at ss, -40 C and 1.425 V lies below the corners' least.
 Every figure meets its row.
 

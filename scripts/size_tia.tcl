@@ -17,7 +17,8 @@ namespace eval size {
 
     # Bias nmos (4 fingers of 4 um, l 0.5 um) and assist pmos (4 fingers of 4 um, l 0.5 um)
     # at 50 uA, tt and 27 C, from the TIA's operating point in ngspice 45. The pmos drain
-    # capacitance and gm are per mA of output current.
+    # capacitance (cdb with cdg, whose gate line is held by the mirror's gates) and gm are per mA
+    # of output current.
     variable bias_unit {-type nmos -w 4.0 -l 0.5 -fingers 4 -reference 1 -dummies 1}
     variable assist_unit {-type pmos -w 4.0 -l 0.5 -fingers 4 -reference 1 -dummies 1}
     variable vgs_bias 0.772
