@@ -6,7 +6,7 @@ proc vce_max {log raw} {
 }
 
 proc vce_case {log raw} {
-    vce_max [file join tests cases $log.log] [file join tests cases $raw.raw]
+    vce_max [file join tests cases $log.out] [file join tests cases $raw.ascii]
 }
 
 # Two HBTs at 1.2 V and 1.3 V, listed in both orders, with the voltages in both orders
@@ -45,7 +45,7 @@ foreach {case log raw pattern} {
 }
 
 test vce_max-usage "vce_max with one argument fails" -body {
-    list [catch {exec tclsh scripts/vce_max.tcl tests/cases/vce_two.log 2>@1} output] \
+    list [catch {exec tclsh scripts/vce_max.tcl tests/cases/vce_two.out 2>@1} output] \
         [string match *usage* $output]
 } -result {1 1}
 
