@@ -106,7 +106,9 @@ sizes:
 # The op, ac and noise benches of the TIA's schematic at the crossings of benches/crossings.toml
 # and at the three corners. It is run outside make test.
 crossings: all
-	@for bench in op ac noise; do $(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^$$bench "; done
+	@for bench in op ac noise; do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^$$bench " || exit 1; \
+	done
 
 # Tables of the figures of the last signoff run of signoff/tia.toml, for the TIA's user guide.
 # Like make areas, it reads that run and starts none.

@@ -135,7 +135,7 @@ proc size::segments {value width current} {
     set count [expr {max(1, round($value / $one))}]
 
     # Solve one segment's length, then round it to the grid
-    set head [expr {[rppd [list -w $width -l 0 -segments 1]]}]
+    set head [rppd [list -w $width -l 0 -segments 1]]
     set sheet [expr {[rppd [list -w $width -l 1 -segments 1]] - $head}]
     set length [expr {($value / $count - $head) / $sheet}]
     set length [expr {round($length / $grid) * $grid}]
@@ -238,7 +238,7 @@ proc size::noise {model band} {
     dict with model {}
     set four_kt [expr {4 * $boltzmann * $kelvin}]
     set current [expr {$four_kt / $feedback + 2 * $charge * $ib}]
-    set voltage [expr {(2 * $charge * $ic + $four_kt / $load_resistor
+    set voltage [expr {(2 * $charge * $ic + $four_kt / $load
                         + $four_kt * $gamma * $gm_mirror) / ($gm * $gm) + $four_kt * $rb}]
     set ct [expr {($cin + $cmu) * 1e-15}]
     set power [expr {$current * $band
@@ -343,7 +343,7 @@ proc size::design {targets} {
     set zt_drawn [db [response $model 1e6]]
     set bandwidth [bandwidth $model]
     set noise [noise [dict merge $model [dict create ib [expr {$ib * 1e-3}] ic [expr {$ic * 1e-3}] \
-        load_resistor $load_drawn gm_mirror $gm_mirror rb [expr {[dict get $unit rb] / $units}]]] 2e9]
+        gm_mirror $gm_mirror rb [expr {[dict get $unit rb] / $units}]]] 2e9]
     set reference_drawn_ma [expr {($vdd - $vgs_bias) / $reference_drawn * 1e3}]
     set idd [expr {2 * ($ic + $ib) + 2 * $reference_drawn_ma}]
     set headroom_bias [expr {$vdd - $vsg_assist - $vdsat_bias}]

@@ -112,7 +112,8 @@ proc vce::voltages {raw} {
     return $voltages
 }
 
-# Return the largest collector-emitter voltage over every device and point, and its device
+# Return the largest collector-emitter voltage over every device and point, and its device. A
+# device with its collector and emitter on ground counts at 0 V.
 proc vce::largest {devices voltages} {
     set best {}
     foreach device $devices {
@@ -128,7 +129,7 @@ proc vce::largest {devices voltages} {
             }
         }
         lassign $lists high low
-        set points [expr {max([llength $high], [llength $low])}]
+        set points [expr {max([llength $high], [llength $low], 1)}]
         for {set k 0} {$k < $points} {incr k} {
             set vce [expr {([llength $high] ? [lindex $high $k] : 0.0)
                            - ([llength $low] ? [lindex $low $k] : 0.0)}]
