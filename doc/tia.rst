@@ -63,7 +63,7 @@ checks that every built cell carries the sizes file's options.
    * - XQ
      - hbt_pair_tia
      - 4 units a side with a dummy at each end, emitters on VSS, in a guard ring
-     - 0.15 mA a unit
+     - 0.15 mA a unit (sizing target)
    * - XRFA, XRFD
      - rppd_array_tia_rf
      - 3 segments of 1.0 by 3.77 um in series
@@ -83,16 +83,18 @@ checks that every built cell carries the sizes file's options.
    * - XMA
      - hv_mirror_tia_assist
      - sg13_hv_pmos, 4 fingers of 4.0 by 0.5 um, 1:3:3
-     - 0.15 mA each output
+     - 145.5 uA each output
    * - XCD
      - cmim_array_tia_cd
      - 3 by 3 units of 3.3 um, no dummies
      - 153.6 fF
 
 The resistances and the capacitance are the extracted values of ``make characterise`` (2026-12-20,
-commit 6c7d956), and the currents are those of the op bench at typical. The same
-cells are part of ``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its
-own, and the pair to the ring check and the wire check of ``make check``.
+commit 6c7d956). The bias current is the op bench's at typical in ``signoff run
+signoff/tia.toml`` of the same day and commit, and each assist output is three times it, the
+ratio that ``make characterise`` measured on the extracted mirror. The same cells are part of
+``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its own, and the
+pair to the ring check and the wire check of ``make check``.
 
 Each input unit is its own instance, because units written with ``m`` share one mismatch draw, and
 the dummy units have their collector, base and emitter on VSS.
@@ -162,8 +164,8 @@ simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-20 on
      - 0.415
      - 0.422
 
-The two-node model leaves out the rppd bodies' spread capacitance and the delay of the input
-units, so it gives 9 % more bandwidth than the simulation.
+The two-node model gives 9 % more bandwidth than the simulation. Its lumped capacitances were
+taken at the operating point, and where the difference comes from was not studied.
 
 Benches
 -------

@@ -76,7 +76,7 @@ proc size::targets {arguments} {
         if {[string index $option 0] ne "-" || ![dict exists $defaults $key]} {
             error "unknown option '$option'; the options are -[join [dict keys $defaults] {, -}] and -out"
         }
-        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+        if {![finrx::hand::finite $value] || $value <= 0} {
             error "$option must be a positive number, got '$value'"
         }
         dict set targets $key $value
@@ -84,10 +84,9 @@ proc size::targets {arguments} {
     list $targets $out
 }
 
-# Low-frequency transimpedance in Ohm of one side: the nodal solution with gm, rpi, RF and RL
+# Low-frequency transimpedance in Ohm of one side, from the two-node model without capacitance
 proc size::transimpedance {gm rpi feedback load} {
-    set gain [expr {(1.0 / $feedback - $gm) / (1.0 / $load + 1.0 / $feedback)}]
-    expr {abs($gain / ((1.0 - $gain) / $feedback + 1.0 / $rpi))}
+    response [dict create gm $gm rpi $rpi feedback $feedback load $load cin 0 cout 0 cmu 0] 0
 }
 
 # Small-signal gm of one side in S, with the emitter resistance of its units
@@ -202,13 +201,12 @@ proc size::cdiv {x y} {
     list [expr {($a * $c + $b * $d) / $norm}] [expr {($b * $c - $a * $d) / $norm}]
 }
 
-# -3 dB frequency in Hz of the two-node model, past its peak
+# -3 dB frequency in Hz of the two-node model, its first fall below the 1 MHz value less 3 dB
 proc size::bandwidth {model} {
     set reference [response $model 1e6]
     set target [expr {$reference / sqrt(2)}]
     set low 1e6
     set high 1e6
-    set peak [list $reference 1e6]
     while {[response $model $high] >= $target} {
         set low $high
         set high [expr {$high * 1.05}]
@@ -296,6 +294,7 @@ proc size::design {targets} {
     set rpi [expr {$beta / $gm}]
 
     # The collector sits above VBE by the base current through RF, so solve both together
+    set zt_ohm [expr {pow(10, $zt / 20.0)}]
     set feedback 3000.0
     for {set k 0} {$k < 20} {incr k} {
         set vc [expr {$vbe + $ib * 1e-3 * $feedback}]
@@ -304,7 +303,6 @@ proc size::design {targets} {
             error [format "-vdd %.3f V leaves no headroom above the collector at %.3f V" $vdd $vc]
         }
         set load [expr {$headroom / (($ic + $ib - $assist) * 1e-3)}]
-        set zt_ohm [expr {pow(10, $zt / 20.0)}]
         set feedback [solve_feedback $zt_ohm $gm $rpi $load]
     }
 

@@ -1,5 +1,7 @@
 # Largest HBT collector-emitter voltage of a bench run
 
+source [file join [file dirname [info script]] report.tcl]
+
 namespace eval vce {}
 
 # Read every bipolar device of ngspice's expanded listing, with its collector, base and emitter
@@ -94,8 +96,7 @@ proc vce::voltages {raw} {
                 set fields [lrange $fields 1 end]
             }
             set value [lindex $fields 0]
-            if {[llength $fields] != 1 || ![string is double -strict $value]
-                    || [string match -nocase *n* $value]} {
+            if {[llength $fields] != 1 || ![number $value]} {
                 error "cannot read $name at point $point of $raw"
             }
             dict lappend values $name $value
