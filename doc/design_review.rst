@@ -5,9 +5,9 @@ Rows 1 to 8 are the findings of the design review of the plan. That review read 
 the requirements and the locked specification, and backed its numbers with short ngspice runs on a
 schematic of the starting circuit. Row 9 comes from a second reading of the plan, in which nothing
 was simulated. Rows 10 to 15 come from a layout review of hbt_pair at commit 394cb2b, which read the
-primitive and probed it in scratch copies. Rows 16 to 18 come from a review of the guard ring,
-rppd_array and cmim_array at commit ec7a98c, which read them and placed their built cells in
-parents in Magic and KLayout. The last column names the run or test that has covered each row so
+primitive and probed it in scratch copies. Rows 16 to 22 come from a review of the guard ring,
+its check, rppd_array and cmim_array at commit ec7a98c, which read them and placed their built
+cells in parents in Magic and KLayout. The last column names the run or test that has covered each row so
 far, or says that none has and which part will run it.
 
 .. list-table::
@@ -247,3 +247,69 @@ far, or says that none has and which part will run it.
        lvs and pex, and the row ``primitives:lvs:guard_ring_*`` has left ``signoff/pending``.
        The fault untied_ring, rings without contacts, fails the lvs of guard_ring_7x7 (``port
        VSS lacks 1 npn13g2 substrate``). A scratch build of the same patch failed all three.
+   * - 19
+     - The ring check stopped on any mirrored or turned use. A parent with the ringed pair and an
+       rppd_array placed mirrored stopped with ``use RFD of rppd_array_3k is placed turned (0h),
+       which the reader does not take``, though the rppd holds no npn13G2. The TIA's halves are
+       mirror images, so its ring check could never run.
+     - high
+     - Every reader carries the whole transform of each use, its rotation and flip composed down
+       the hierarchy: the outlines of the kit cells for the ring check, and the units and their
+       terminal areas for the order and wire checks. The sweep gains pair_load_u2_mirrored,
+       pair_load_u2 drawn mirrored with every use placed sideways.
+     - ``make own-tests`` of 2026-12-21: a ringed pair placed in a parent in each of the eight
+       orientations passes (``ring_check-turn-*``), the same pair without its lower side fails
+       as open in each (``ring_check-turn-open-*``), and an rppd_array placed sideways and turned
+       beside it changes nothing (``ring_check-turn-beside``). ``ring_script-turned`` and
+       ``ring_script-turned-open`` read such a parent from its GDS. A unit turned upside down
+       is read with its terminals turned (``drawn-turned-unit``), units flipped sideways give
+       the same order and wire currents (``drawn-sideways-units``), and kit cells below a turned
+       use of a mirrored use are placed (``drawn-nested-outlines``). ``signoff run
+       signoff/primitives.toml`` of 2026-12-21: pair_load_u2_mirrored passes drc, lvs and pex,
+       and ``make check`` and ``make ring-check`` of the same day pass it.
+   * - 20
+     - The ring check read labels and the VSS net on Metal1 to Metal3 only. A parent whose VSS
+       label is on Metal4 stopped with ``label VSS of tia_m4 is on metal4, not on Metal1 to
+       Metal3``, and a ring tied to VSS only through Metal4 or above would read as no ring.
+     - medium
+     - The nets are traced through Metal1 to TopMetal2 and Via1 to TopVia2, and labels are read
+       on every metal. The wire check takes the sheet and cut resistances (process specification,
+       sections 2.13 and 2.14) and the ratings (section 2.15) of the upper layers, and
+       ``finrx::cuts`` refuses contacts and top vias, whose cuts it does not draw.
+     - ``make own-tests`` of 2026-12-21: a ring tied to VSS through Metal4 only passes
+       (``ring_check-metal4``), and fails as untied with its Via3 erased
+       (``ring_check-metal4-no-via3``). Labels on each metal are read (``drawn-label-metals``),
+       a Metal4 strap at and past its rating passes and fails the wire check
+       (``wires-limit-metal4_*``), and ``rating-*``, ``parent-wire-*`` and ``parent-cuts-type``
+       hold the ratings and refusals.
+   * - 21
+     - ``finrx::guard_ring sparse -inner {0 0 60.0 8.0} -pitch 100`` drew 2 contacts on a ring
+       about 137 um around, and the ring check passed it, because it asked for one contact a
+       piece. The far side lay about 230 squares of tap from a contact.
+     - medium
+     - No point of a ring's tap may lie more than 0.845 um from a contact's cut, along x or y:
+       2.82 squares of the narrowest ring, at 7.8 Ohm a square the 22 Ohm of one contact (the
+       user guide gives the reasoning). From where the contacts are drawn, ``-pitch`` is at most
+       0.925 um and pitch and width together at most 1.85 um. The ring check reports every part
+       of a ring beyond the reach of its contacts.
+     - ``make own-tests`` of 2026-12-21: ``-pitch 0.93``, pitch and width of 1.86 um and of
+       1.855 um are refused, and a ring at 0.925 um and 0.92 um is drawn
+       (``guard_ring-param-*``). Cuts 1.695 um apart fail the check, 1.69 and 1.685 um pass
+       (``ring_check-stretch-over``, ``-at``, ``-under``), a stub of tap beyond the reach fails
+       (``ring_check-stretch-stub``) and a ring at both bounds passes
+       (``ring_check-stretch-bound``). The fault sparse_contacts of signoff/primitives.toml,
+       every seventh contact kept, is caught by ``make ring-check`` in ``signoff run
+       signoff/primitives.toml`` of 2026-12-21. A scratch build of it passed drc and lvs.
+   * - 22
+     - The guard ring's only VSS pin was a 0.3 um square at a corner. A GDS text without a pin
+       shape, as KLayout writes a label, was read as lying on no metal, though metal was under
+       it.
+     - low
+     - guard_ring labels VSS over each side, rppd_array labels VSS and hv_mirror labels B the
+       same way, and the user guide tells a parent to tie the ring at several points. A label
+       that is a point or a line names the net of the metal that touches it, and one that
+       touches two nets stops the reader.
+     - ``make own-tests`` of 2026-12-21: ``guard_ring-cell-pins``, ``rppd_array-ring-pins`` and
+       ``hv_mirror-ring-pins`` read four pins, and ``drawn-text-metal1``, ``-metal4``, ``-bare``
+       and ``-corner`` read texts that KLayout wrote without pin shapes. The cells with the new
+       pins pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` of 2026-12-21.

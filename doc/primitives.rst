@@ -329,8 +329,8 @@ guard_ring
 ----------
 
 ``finrx::guard_ring`` draws a closed ring of contacted p+ substrate tap around an inner box and
-labels it VSS. The tap is Activ under pSD, with Cont and Metal1 over its whole length, and it ties
-the substrate around the HBTs to VSS.
+labels each of its sides VSS. The tap is Activ under pSD, with Cont and Metal1 over its whole
+length, and it ties the substrate around the HBTs to VSS.
 
 .. code-block:: tcl
 
@@ -351,12 +351,12 @@ the substrate around the HBTs to VSS.
      - 0.3
      - Width of the tap and of its Metal1, in um. At 0.3 um a 0.16 um cut has the 0.07 um of
        Activ on each side that the kit requires.
-     - 0.3 to 100, a multiple of 0.01
+     - 0.3 to 1.51, a multiple of 0.01, and at most 1.85 less the pitch
    * - ``-pitch``
      - 0.34
      - Largest distance between neighbouring contacts, in um. At 0.34 um the cuts are 0.18 um
        apart, the kit's least spacing.
-     - 0.34 to 100, a multiple of 0.005
+     - 0.34 to 0.925, a multiple of 0.005, and at most 1.85 less the width
 
 .. list-table:: Ports
    :header-rows: 1
@@ -366,7 +366,7 @@ the substrate around the HBTs to VSS.
      - Description
    * - VSS
      - Metal1
-     - The ring, with its pin on the lower left corner
+     - The ring, with a pin over each of its four sides
 
 .. figure:: pictures/guard_ring_7x7.png
    :width: 60%
@@ -380,6 +380,31 @@ The contacts sit on the centre line of the ring, spread evenly along the lower a
 from corner to corner and along the left and right sides between them. Each contact is drawn as
 its own 0.16 um cut. Magic places the cuts of a longer contact area on a grid of its own and would
 not keep the pitch. The netlist of a ring holds no device.
+
+Tie the ring to VSS at several points, at least once on each side that your routing reaches,
+rather than through one pin. The tap ties the substrate only where its current reaches a contact
+and a wire, and a single tie leaves the far side of a long ring hanging on the ring's Metal1 and
+on the parent's one via.
+
+Contact pitch
+~~~~~~~~~~~~~
+
+Every point of the tap must lie within 0.845 um of a contact's cut, taken along x or along y,
+whichever is larger. At the narrowest ring, 0.3 um, that is 2.82 squares of tap. The process
+specification gives no sheet resistance for salicided Activ. The tap takes that of salicided
+GatPoly, which the same salicide step forms, 7.8 Ohm a square at most (Rsil, section 2.7), so
+2.82 squares come to 22 Ohm, the largest resistance of one contact on pSD-Activ (section 2.14).
+Within this reach the tap adds no more than one contact's resistance to the tie of any point. A
+wider ring has fewer squares over the same length, so the same reach holds for every width. The kit's latch-up rule
+(LU.d1, 6 um of substrate tie beyond a contact) is looser and is met as well. The unsalicided
+pSD-Activ of section 2.13, 79 to 89 Ohm a square, would need cuts closer than the least pitch.
+
+The pitch and width bounds follow from where ``draw`` places the contacts. Two neighbouring cuts
+on a side may be 1.69 um apart, the reach on each side. The lower and upper sides leave up to half
+a pitch between a corner and their first contact, so the outer corner lies half a pitch and half
+a width from that cut's centre, and pitch and width together may reach 1.85 um. A left or right
+side shorter than two pitches gets no contact of its own and is reached from the corner contacts
+alone, which limits the pitch to 0.925 um. A call past either bound is refused.
 
 Rings around the pair
 ~~~~~~~~~~~~~~~~~~~~~
@@ -476,23 +501,30 @@ built and ring-checked around their inner boxes, and signoff does not list them.
      - 0.89
 
 The pins C and B lie on the unit's Metal1 collector and base bars, E on its Metal2 emitter pad and
-VSS on the ring's lower left corner. All three cells pass drc, lvs and pex.
+VSS of the parent on the ring's lower left corner, beside the ring's own pins. All three cells
+pass drc, lvs and pex.
 
 The ring check
 ~~~~~~~~~~~~~~
 
-An extraction cannot see a missing or open ring. ``make ring-check`` reads every built cell that
-was drawn with a ring, every guard_ring cell and every parent, or the cells named in ``CELLS``,
-back from its GDS in Magic and decides two things. The ring must be closed, and every npn13G2 must lie inside it.
+An extraction cannot see a missing or open ring, nor a ring whose contacts lie too far apart.
+``make ring-check`` reads every built cell that was drawn with a ring, every guard_ring cell and
+every parent, or the cells named in ``CELLS``, back from its GDS in Magic and decides three
+things. The ring must be closed, every npn13G2 must lie inside it, and every point of it must lie
+within the reach of a contact (see Contact pitch).
 
 .. code-block:: none
 
    make ring-check CELLS=hbt_pair_u4_vss_ring
 
 The check finds every kit npn13G2 cell through the hierarchy, with its outline, and requires every
-emitter window of the layout to lie inside one of them. The ring is what lies under Activ, pSD and
-Metal1 on a net that carries a VSS port, out of NWell and out of every npn13G2 outline, in pieces
-joined side to side that hold at least one contact. The closed, uncontacted p+ loop inside every
+emitter window of the layout to lie inside one of them. Each use is followed through its
+orientation, so the mirrored and turned halves of a block are read as drawn. The ring is what
+lies under Activ, pSD and Metal1 on a net that carries a VSS port, out of NWell and out of every
+npn13G2 outline, in pieces joined side to side that hold at least one contact. The nets are
+traced through every metal and via from Metal1 to TopMetal2, and a port is a label of the top
+cell on any metal. A GDS text without a pin shape, as KLayout writes a label, is a point, and it
+names the net of the metal that touches it. The closed, uncontacted p+ loop inside every
 kit npn13G2 cell and the contacted top bar of the pair's loops are therefore never taken for the
 ring.
 
@@ -502,7 +534,9 @@ Shapes that lie wholly inside one outline are left out, and a raster above 1e6 c
 check. The check floods once from the frame through every cell that is not ring, to the diagonal
 neighbours as well, so that pieces which only touch at a corner do not close. The cell fails
 where the flood reaches an npn13G2 outline. For a guard_ring cell, the inner box of its call
-takes the place of the npn13G2 outlines.
+takes the place of the npn13G2 outlines. Last, each raster cell of the ring is cut on the edges of
+the squares that its contacts reach, 0.845 um beyond each cut, and every part that no square
+covers is reported, joined with the parts that touch it.
 
 .. list-table:: Verdicts
    :header-rows: 1
@@ -520,9 +554,12 @@ takes the place of the npn13G2 outlines.
      - ``no npn13G2 in CELL``
    * - An emitter window in no kit cell
      - ``an emitter window at ... lies in no npn13G2 cell, which the check cannot place``
+   * - Contacts more than 1.69 um apart, or tap more than 0.845 um beyond its last contact
+     - ``the ring from X1 Y1 to X2 Y2 lies more than 0.845 um from every contact``, for each
+       stretch
 
-A missing netlist or layout, a layout that Magic cannot read, a unit placed turned and a raster
-above its bound stop the check with a message instead. For each cell it prints what it read and
+A missing netlist or layout, a layout that Magic cannot read, a label on no metal or where two
+nets meet, and a raster above its bound stop the check with a message instead. For each cell it prints what it read and
 its verdict, for example:
 
 .. code-block:: none
@@ -531,7 +568,12 @@ its verdict, for example:
    ring-check: hbt_pair_u4_vss_ring passed, the ring on VSS closes around all 10 npn13G2 cells
 
 The largest raster of the sweep is 147 x 19 cells, for hbt_pair_u16_ring (``make ring-check`` of
-2026-12-20).
+2026-12-21). Two faults of ``signoff/primitives.toml`` plant what LVS and DRC pass: open_ring draws
+every ring without its right side, and sparse_contacts keeps every seventh contact, 2.38 um apart.
+``make ring-check`` finds hbt_pair_u4_vss_ring open in the first and reports its stretches
+without a contact in the second. A scratch build of sparse_contacts passed drc and lvs on every
+cell of the configuration and failed ``make ring-check`` of hbt_pair_u4_vss_ring with 54
+stretches (2026-12-21).
 
 rppd_array
 ----------
@@ -593,7 +635,7 @@ segment and ties both heads of each dummy to VSS.
        the lower one for an even number. In parallel, the upper strap.
    * - VSS
      - Metal1
-     - The ring, with its pin on the lower left corner. It is the body of every segment.
+     - The ring, with a pin over each of its four sides. It is the body of every segment.
 
 .. figure:: pictures/rppd_array_3k.png
    :width: 60%
@@ -860,7 +902,8 @@ substrate tap, and for pmos n+ tap in an NWell that covers the whole cell.
        end
    * - B
      - Metal1
-     - The ring, with its pin on the lower left corner. Tie it to VSS for nmos and to VDD for pmos.
+     - The ring, with a pin over each of its four sides. Tie it to VSS for nmos and to VDD for
+       pmos.
 
 .. figure:: pictures/hv_mirror_p33.png
    :width: 90%
@@ -1189,6 +1232,13 @@ In ``signoff run signoff/primitives.toml`` of 2026-12-20 (signoff 1.6c), pair_lo
 lvs and pex with an area of 410.84 um2 and 28.59 fF of wiring capacitance. ``make check`` of the
 same day finds its 10 rppd, segments and dummies, under pSD and EXTBlock, and ``make ring-check``
 finds its ring closed around all 6 npn13G2 cells.
+
+``pair_load_u2_mirrored`` is the same cell drawn mirrored about x = 0, as one half of the TIA is
+drawn against the other. Every use is placed sideways (``0h``), the loads lie right of the pair
+and every wire is mirrored with them. It holds the checks of drawn cells to turned uses on every
+build. In ``signoff run signoff/primitives.toml`` of 2026-12-21 it passes drc, lvs and pex with
+the same 410.84 um2 and 28.59 fF as pair_load_u2, ``make check`` finds its 10 rppd under pSD and
+EXTBlock, and ``make ring-check`` finds its ring closed around all 6 npn13G2 cells.
 
 Characterisation
 ----------------

@@ -37,14 +37,15 @@ foreach {case value pattern} {
 # Current ratings of the process specification, section 2.15
 
 test rating-wires "narrow lines have a fixed rating, wider ones a density" -body {
-    lmap {layer width} {metal1 0.2 metal1 0.36 metal1 0.5 metal2 0.2 metal2 0.3 metal3 0.4} {
+    lmap {layer width} {metal1 0.2 metal1 0.36 metal1 0.5 metal2 0.2 metal2 0.3 metal3 0.4
+                        metal4 0.2 metal4 0.5 metal5 0.5 metal6 1.64 metal6 2.0 metal7 2.0} {
         format %.2f [finrx::rating::wire $layer $width]
     }
-} -result {0.36 0.36 0.50 0.60 0.60 0.80}
+} -result {0.36 0.36 0.50 0.60 0.60 0.80 0.60 1.00 1.00 24.60 30.00 32.00}
 
 test rating-cuts "cuts have a fixed rating" -body {
-    lmap layer {contact via1 via2} {finrx::rating::cut $layer}
-} -result {0.3 0.4 0.4}
+    lmap layer {contact via1 via2 via3 via4 via5 via6} {finrx::rating::cut $layer}
+} -result {0.3 0.4 0.4 0.4 0.4 1.4 10.0}
 
 test rating-unknown "a layer without a rating stops" -body {
     catch {finrx::rating::wire poly 1.0}

@@ -18,6 +18,9 @@ foreach {case arguments pattern} {
     off_grid_width  {-inner {0 0 5 5} -width 0.305}     {*width must be a multiple of 0.01 um, got 0.305*}
     wide            {-inner {0 0 5 5} -width 100.01}    {*width must be above 0 and at most 100, got 100.01*}
     far_pitch       {-inner {0 0 5 5} -pitch 100.005}   {*pitch must be above 0 and at most 100, got 100.005*}
+    sparse_pitch    {-inner {0 0 5 5} -pitch 0.93}      {*pitch must be at most 0.925 um*0.845 um from a contact, got 0.93}
+    sparse_corner   {-inner {0 0 5 5} -pitch 0.34 -width 1.52} {*pitch and width must add up to at most 1.85 um*got 0.34 and 1.52}
+    wide_corner     {-inner {0 0 5 5} -pitch 0.925 -width 0.93} {*pitch and width must add up to at most 1.85 um*got 0.925 and 0.93}
     close_pitch     {-inner {0 0 5 5} -pitch 0.335}     {*pitch must be at least 0.34 um*got 0.335*}
     off_grid_pitch  {-inner {0 0 5 5} -pitch 0.3425}    {*pitch must be a multiple of 0.005 um, got 0.3425*}
     unknown_option  {-inner {0 0 5 5} -radius 2}        {*unknown option '-radius'*}
@@ -38,6 +41,22 @@ test guard_ring-param-bounds "the narrowest width and closest pitch are drawn" -
     finrx::guard_ring t_ring_least -inner {0 0 5 5} -width 0.3 -pitch 0.34
     file exists [file join $finrx::build_dir gds t_ring_least.gds]
 } -result 1
+
+test guard_ring-param-sparse "the sparsest pitch and the widest ring at the closest pitch are drawn" -body {
+    finrx::guard_ring t_ring_sparse -inner {0 0 5 5} -width 0.92 -pitch 0.925
+    finrx::guard_ring t_ring_widest -inner {0 0 5 5} -width 1.51 -pitch 0.34
+    list [file exists [file join $finrx::build_dir gds t_ring_sparse.gds]] \
+        [file exists [file join $finrx::build_dir gds t_ring_widest.gds]]
+} -result {1 1}
+
+# The reach from sheet and contact resistance, as the user guide gives it: 0.845 um of a 0.3 um
+# ring is 2.82 squares, at most 7.8 Ohm each, against 22 Ohm for one contact
+test guard_ring-reach "the reach is one contact's resistance of the narrowest tap" -body {
+    set squares [expr {$finrx::ring::reach / $finrx::ring::width_min}]
+    list [format %.2f $squares] [expr {$squares * 7.8 <= 22.0}] [expr {($squares + 0.02) * 7.8 > 22.0}] \
+        [format %.3f [expr {$finrx::ring::reach + $finrx::ring::cut / 2}]] \
+        [format %.2f [expr {2 * $finrx::ring::reach + $finrx::ring::cut}]]
+} -result {2.82 1 1 0.925 1.85}
 
 # Contacts, by hand for a 1 um square at the least width and pitch. The centre line runs from
 # -0.15 to 1.15 um, 1.3 um that take four contacts 0.34 um apart, 0.14 um in from each corner.
@@ -110,6 +129,13 @@ test guard_ring-cell "a ring cell has its VSS port, no device and the call that 
     list [regexp -inline -line {^\.subckt .*$} $text] [regexp -all -line {^X} $text] \
         [regexp -inline -line {^\* drawn with .*$} $text]
 } -result {{{.subckt t_ring_cell VSS}} 0 {{* drawn with finrx::guard_ring t_ring_cell -inner {0 0 10 5} -width 0.3 -pitch 0.34}}}
+
+test guard_ring-cell-pins "a ring cell labels VSS on the Metal1 of each side" -body {
+    lsort [lmap label [finrx::drawn::labels t_ring_cell] {
+        lassign $label name layer rect
+        list $name $layer [lmap value $rect {format %.2f $value}]
+    }]
+} -result {{VSS MET1 {-0.30 -0.30 10.30 0.00}} {VSS MET1 {-0.30 0.00 0.00 5.00}} {VSS MET1 {-0.30 5.00 10.30 5.30}} {VSS MET1 {10.00 0.00 10.30 5.00}}}
 
 test guard_ring-cell-size "a ring cell is its inner box and one width on each side" -body {
     load t_ring_cell -silent

@@ -87,6 +87,16 @@ test hv_mirror-netlist-nmos "an nmos mirror of one into two outputs" -body {
     {XMD VSS VSS VSS B sg13_hv_nmos w=1u l=0.45u ng=1 m=2} \
     {.ends t_mirror_nmos}]
 
+test hv_mirror-ring-pins "the bulk ring labels B on the Metal1 of each of its four sides" -body {
+    set sides [lmap label [finrx::drawn::labels t_mirror_nmos] {
+        lassign $label name layer rect
+        if {$name ne "B"} continue
+        lassign $rect x1 y1 x2 y2
+        list $layer [expr {$x2 - $x1 > $y2 - $y1 ? "across" : "up"}]
+    }]
+    lsort $sides
+} -result {{MET1 across} {MET1 across} {MET1 up} {MET1 up}}
+
 test hv_mirror-netlist-pmos "a pmos mirror of two-finger units without dummies" -body {
     finrx::hv_mirror t_mirror_pmos -type pmos -w 2.0 -l 0.5 -fingers 2 -ratios 3 -reference 2 -dummies 0
     lrange [split [string trim [netlist_of t_mirror_pmos]] \n] 2 end

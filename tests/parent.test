@@ -96,6 +96,12 @@ foreach {case layer width current code} {
     metal3_over     metal3  0.4     0.801   1
     metal1_narrow   metal1  0.2     0.36    0
     metal1_over     metal1  0.2     0.361   1
+    metal5_at       metal5  0.5     1.0     0
+    metal5_over     metal5  0.5     1.001   1
+    topmetal1_at    metal6  1.64    24.6    0
+    topmetal1_over  metal6  1.64    24.601  1
+    topmetal2_at    metal7  2.0     32.0    0
+    topmetal2_over  metal7  2.0     32.001  1
 } {
     test parent-wire-$case "a $width um $layer wire carrying $current mA" -body {
         load t_wires -silent
@@ -109,3 +115,10 @@ test parent-cuts "cuts for no current, a cut's rating and just over it" -body {
     load t_cuts -silent
     lmap current {0 0.4 0.401 0.8 0.801} {format %.2f [finrx::cuts via1 [expr {$current * 10}] 0 $current]}
 } -result {0.20 0.20 0.62 0.62 1.04}
+
+test parent-cuts-type "a row of contacts or of top vias is refused" -body {
+    load t_cuts -silent
+    lmap type {contact via5 via6 via4} {
+        list [catch {finrx::cuts $type 0 0 0.1} message] [string match {finrx: type must be one of via1, via2, via3, via4*} $message]
+    }
+} -result {{1 1} {1 1} {1 1} {0 0}}

@@ -171,17 +171,153 @@ test ring_check-composed "a guard_ring cell placed around a bare pair closes" -b
     list [dict get $result hbts] [dict get $result problems]
 } -result {4 {}}
 
-test ring_check-nested-turned "a unit turned inside a subcell stops the check" -body {
+test ring_check-nested-turned "a unit turned upside down inside a subcell is placed by its orientation" -body {
     finrx::hbt_pair t_turned_pair -units 1 -ring 1
     load t_turned_pair -silent
     select cell QA1
     upsidedown
     select clear
+    lassign [finrx::outline t_turned_pair] x1 y1
     finrx::forget t_turned
     load t_turned -silent
     finrx::place t_turned_pair 0 0 P1
-    list [catch {finrx::ring::check t_turned} message] $message
-} -result {1 {finrx: use P1/QA1 of npn13G2 is placed turned (180h), which the reader does not take}}
+    finrx::pin VSS metal1 $x1 $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] 1
+    set result [finrx::ring::check t_turned]
+    list [dict get $result hbts] [dict get $result problems]
+} -result {4 {}}
+
+# Turned and mirrored uses. A parent holds one cell at 0 0 in one of Magic's orientations and
+# labels VSS on Metal1 at the lower left corner of the use, which is a corner of the ring.
+
+proc turned_parent {name cell orientation} {
+    finrx::forget $name
+    load $name -silent
+    finrx::place $cell 0 0 P1 $orientation
+    lassign [lindex [finrx::uses $name] 0 2] x1 y1
+    finrx::rect metal1 $x1 $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+    finrx::pin VSS metal1 $x1 $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] 1
+    return $name
+}
+
+set open_lower [ringed t_turn_open_lower -units 1]
+delete_side $open_lower lower
+
+foreach orientation {0 90 180 270 h v 90h 90v} {
+    test ring_check-turn-$orientation "a ringed pair placed $orientation in a parent passes" -body {
+        set result [finrx::ring::check [turned_parent t_turn_$orientation t_ring_u1 $orientation]]
+        list [dict get $result hbts] [dict get $result read pieces] [dict get $result problems]
+    } -result {4 1 {}}
+
+    test ring_check-turn-open-$orientation "a ringed pair without its lower side placed $orientation is open" -body {
+        ring_causes [turned_parent t_turn_open_$orientation $open_lower $orientation]
+    } -result {4 {{the ring is open: the flood from the cell's edge reaches npn13G2}}}
+}
+
+test ring_check-turn-beside "an rppd_array mirrored and turned beside a ringed pair changes nothing" -body {
+    finrx::rppd_array t_turn_rppd -w 0.5 -l 1.0
+    set alone [finrx::ring::check [turned_parent t_turn_alone t_ring_u1 0]]
+    set cell [turned_parent t_turn_beside t_ring_u1 0]
+    finrx::place t_turn_rppd 30 0 R1 h
+    finrx::place t_turn_rppd 30 20 R2 90
+    set beside [finrx::ring::check $cell]
+    list [lsort [lmap use [finrx::uses $cell] {lindex $use 3}]] [dict get $beside hbts] \
+        [dict get $beside problems] [expr {[dict get $beside read pieces] == [dict get $alone read pieces]}]
+} -result {{0 0h 90} 4 {} 1}
+
+# Ties on the upper metals. The parent's only VSS label is on Metal4, led down to the lower left
+# corner of the ring through a staircase of Via3, Via2 and Via1 cuts to its left.
+
+proc metal4_tie {name} {
+    finrx::forget $name
+    load $name -silent
+    finrx::place t_ring_u1 0 0 P1
+    lassign [lindex [finrx::uses $name] 0 2] x1 y1
+    set y [expr {$y1 + 0.15}]
+    foreach {layer from to} {metal1 -1.25 0.3 metal2 -2.25 -0.75 metal3 -3.25 -1.75 metal4 -5.0 -2.75} {
+        finrx::rect $layer [expr {$x1 + $from}] [expr {$y - 0.25}] [expr {$x1 + $to}] [expr {$y + 0.25}]
+    }
+    foreach via {via1 via2 via3} at {-1.0 -2.0 -3.0} {
+        finrx::cut $via [expr {$x1 + $at}] $y
+    }
+    finrx::pin VSS metal4 [expr {$x1 - 5.0}] [expr {$y - 0.25}] [expr {$x1 - 4.5}] [expr {$y + 0.25}] 1
+    return [expr {$x1 - 3.0}]
+}
+
+test ring_check-metal4 "a ring tied to VSS through Metal4 only closes" -body {
+    metal4_tie t_tie_metal4
+    set result [finrx::ring::check t_tie_metal4]
+    list [dict get $result hbts] [dict get $result problems] \
+        [lsort -unique [lmap port [dict get [finrx::drawn::model t_tie_metal4] ports] {dict get $port layer}]]
+} -result {4 {} MET4}
+
+test ring_check-metal4-no-via3 "the same ring without its Via3 is untied" -body {
+    set x [metal4_tie t_tie_no_via3]
+    lassign [lindex [finrx::uses t_tie_no_via3] 0 2] x1 y1
+    box [finrx::fmt [expr {$x - 0.1}]] [finrx::fmt [expr {$y1 + 0.05}]] [finrx::fmt [expr {$x + 0.1}]] [finrx::fmt [expr {$y1 + 0.25}]]
+    erase via3
+    select clear
+    ring_problems t_tie_no_via3
+} -result {{no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}
+
+# Stretches of ring without a contact. On a ring cell around 0 0 10 5 at the default pitch, the
+# lower side's contacts lie at -0.1 um and every 0.34 um after it. The six contacts after the
+# one at 1.6 um are taken off and one contact is drawn at a given distance right of it, so that
+# the cuts are that distance less 0.16 um apart. The bound is 2 x 0.845 = 1.69 um between cuts.
+
+proc sparse_ring {name offset} {
+    finrx::guard_ring $name -inner {0 0 10 5}
+    set window {1.7 -0.3 3.88 0}
+    erase_area $name $window
+    finrx::rect psd {*}$window
+    finrx::rect metal1 {*}$window
+    set x [expr {1.6 + $offset}]
+    finrx::rect psc [expr {$x - 0.08}] -0.23 [expr {$x + 0.08}] -0.07
+    select clear
+    dict get [finrx::ring::check_alone $name {0 0 10 5}] problems
+}
+
+test ring_check-stretch-over "cuts 1.695 um apart leave a stretch of ring beyond the reach" -body {
+    sparse_ring t_stretch_over 1.855
+} -result {{the ring from 2.525 -0.300 to 2.530 0.000 lies more than 0.845 um from every contact}}
+
+test ring_check-stretch-at "cuts 1.69 um apart keep the ring within the reach" -body {
+    sparse_ring t_stretch_at 1.85
+} -result {}
+
+test ring_check-stretch-under "cuts 1.685 um apart keep the ring within the reach" -body {
+    sparse_ring t_stretch_under 1.845
+} -result {}
+
+test ring_check-stretch-drawn "the planned contacts of the sparse ring are the drawn ones" -body {
+    lsort -real [lmap rect [finrx::drawn::boxes t_stretch_over CONT] {
+        lassign $rect x1 y1 x2 y2
+        if {$y2 > 0} continue
+        if {$x1 < 1.0 || $x2 > 4.5} continue
+        format %.3f [expr {($x1 + $x2) / 2}]
+    }]
+} -result {1.260 1.600 3.455 3.980 4.320}
+
+# A tap that runs on beyond its last contact, as a stub of the ring: the lower side is extended
+# 1.0 um to the left without contacts. The nearest cut is that of the left side's lowest
+# contact, whose square reaches from -0.23 um to -1.075 um, so the stub's last 0.225 um is
+# reported.
+test ring_check-stretch-stub "a tap that runs past the reach of its last contact is reported" -body {
+    finrx::guard_ring t_stretch_stub -inner {0 0 10 5}
+    load t_stretch_stub -silent
+    finrx::rect psd -1.3 -0.3 -0.3 0
+    finrx::rect metal1 -1.3 -0.3 -0.3 0
+    select clear
+    dict get [finrx::ring::check_alone t_stretch_stub {0 0 10 5}] problems
+} -result {{the ring from -1.300 -0.300 to -1.075 0.000 lies more than 0.845 um from every contact}}
+
+# The primitive at its bounds: pitch 0.925 um and width 0.92 um, on a box whose lower side leaves
+# the largest remainder, 0.92 um, at its corners, and whose left and right sides are shorter than
+# two pitches, so that they get no contact of their own
+test ring_check-stretch-bound "a ring drawn at the bounds of pitch and width keeps the reach" -body {
+    finrx::guard_ring t_stretch_bound -inner {0 0 1.85 0.925} -width 0.92 -pitch 0.925
+    set points [finrx::ring::contacts {0 0 1.85 0.925} 0.92 0.925]
+    list [llength $points] [dict get [finrx::ring::check_alone t_stretch_bound {0 0 1.85 0.925}] problems]
+} -result {6 {}}
 
 # Raster size, a count of cells
 
@@ -255,3 +391,22 @@ test ring_script-named-bare "a pair named for the ring check without a ring fail
     finrx::hbt_pair t_script_bare -units 1
     run_ring_check [built_folder ring_bare {} t_script_bare] t_script_bare
 } -result {1 {ring-check: 1 problems in 1 cells} {{ring-check: t_script_bare FAILED, no ring: no substrate tap outside the guarded areas carries Cont and Metal1 on VSS}}}
+
+test ring_script-turned "a parent with a ringed pair placed 90h passes the ring check from its GDS" -body {
+    set parent [turned_parent t_script_turned t_ring_u1 90h]
+    set folder [built_folder ring_turned [list $parent \
+        "* $parent\n* drawn with finrx::parent $parent\n.subckt $parent VSS\n.ends $parent"]]
+    load $parent -silent
+    gds write [file join $folder build gds $parent.gds]
+    run_ring_check $folder ""
+} -result {0 {ring-check: 0 problems in 1 cells} {}}
+
+test ring_script-turned-open "the same parent around a pair without its lower side fails from its GDS" -body {
+    set parent [turned_parent t_script_turned_open $open_lower 90h]
+    set folder [built_folder ring_turned_open [list $parent \
+        "* $parent\n* drawn with finrx::parent $parent\n.subckt $parent VSS\n.ends $parent"]]
+    load $parent -silent
+    gds write [file join $folder build gds $parent.gds]
+    lassign [run_ring_check $folder ""] code last failed
+    list $code $last [llength $failed]
+} -result {1 {ring-check: 4 problems in 1 cells} 4}

@@ -85,6 +85,16 @@ test rppd_array-netlist-parallel "two segments in parallel without dummies" -bod
     {XR1 R1 R2 VSS rppd w=2.0u l=1.5u m=2} \
     {.ends t_rppd_parallel}]
 
+test rppd_array-ring-pins "the ring labels VSS on the Metal1 of each of its four sides" -body {
+    set sides [lmap label [finrx::drawn::labels t_rppd_series] {
+        lassign $label name layer rect
+        if {$name ne "VSS"} continue
+        lassign $rect x1 y1 x2 y2
+        expr {$x2 - $x1 > $y2 - $y1 ? "across" : "up"}
+    }]
+    list [llength $sides] [lsort $sides]
+} -result {4 {across across up up}}
+
 # EXTBlock over the resistors, which Magic does not write
 
 test rppd_array-extblock-built "a drawn array's GDS holds EXTBlock over every resistor" -body {

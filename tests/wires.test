@@ -18,6 +18,8 @@ foreach {case layer width emitter expected} {
     metal1_past  metal1 0.4  0.401 {{metal1 0.400 um wide} 0.4010 fail}
     via_in       metal3 1.0  0.399 {{via2 cut} 0.3990 pass}
     via_past     metal3 1.0  0.401 {{via2 cut} 0.4010 fail}
+    metal4_in    metal4 0.25 0.599 {{metal4 0.250 um wide} 0.5990 pass}
+    metal4_past  metal4 0.25 0.601 {{metal4 0.250 um wide} 0.6010 fail}
 } {
     test wires-limit-$case "$width um of $layer at $emitter mA" -body {
         strap_case t_wire_$case [list [list 0 $layer $width 6]]

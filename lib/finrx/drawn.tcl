@@ -1,10 +1,15 @@
 # Reading a drawn cell back: shapes, kit units and their nets
 
 namespace eval finrx::drawn {
-    # CIF layers that can be read, and the metal layers of the connectivity
-    variable readable {MET1 MET2 MET3 MET6 VIA1 VIA2 VIA5 CONT EMITTER DIFF PSD NWELL}
-    variable metals {MET1 metal1 MET2 metal2 MET3 metal3}
-    variable vias {VIA1 {MET1 MET2 via1} VIA2 {MET2 MET3 via2}}
+    # CIF layers that can be read, and the metal layers of the connectivity with Magic's names.
+    # MET6 and MET7 are TopMetal1 and TopMetal2, VIA5 and VIA6 TopVia1 and TopVia2.
+    variable readable {MET1 MET2 MET3 MET4 MET5 MET6 MET7 VIA1 VIA2 VIA3 VIA4 VIA5 VIA6 CONT EMITTER
+        DIFF PSD NWELL}
+    variable metals {MET1 metal1 MET2 metal2 MET3 metal3 MET4 metal4 MET5 metal5 MET6 metal6 MET7 metal7}
+    variable vias {
+        VIA1 {MET1 MET2 via1} VIA2 {MET2 MET3 via2} VIA3 {MET3 MET4 via3} VIA4 {MET4 MET5 via4}
+        VIA5 {MET5 MET6 via5} VIA6 {MET6 MET7 via6}
+    }
     variable terminals {}
 }
 
@@ -96,51 +101,98 @@ proc finrx::drawn::kit_terminals {} {
     return $terminals
 }
 
-# Kit npn13G2 uses of a cell, as {name x y}, sorted along x. Only uses in the kit's own
-# orientation are read.
+# Kit npn13G2 uses of a cell, as {name x y orientation}, where x y is the place of the kit
+# cell's origin, sorted along x
 proc finrx::drawn::units {cell} {
     require $cell
-    lassign [finrx::outline npn13G2] kx1 ky1
+    set kit [finrx::outline npn13G2]
 
     set result {}
     foreach use [finrx::kit_uses $cell] {
         lassign $use name outline orientation
-        if {$orientation ne "0"} {
-            error "finrx: npn13G2 use $name is placed turned ($orientation), which the reader does not take"
-        }
-        lassign $outline x1 y1
-        lappend result [list $name [expr {$x1 - $kx1}] [expr {$y1 - $ky1}]]
+        lassign [placement $kit $outline $orientation] xx xy yx yy dx dy
+        lappend result [list $name $dx $dy $orientation]
     }
     return [lsort -real -index 1 $result]
 }
 
 # Kit npn13G2 cells anywhere below a cell, each as its path of use names and its outline in
-# the cell's um. Only uses in their masters' own orientation are read.
+# the cell's um, through every use's orientation
 proc finrx::drawn::kit_outlines {cell} {
     require $cell
-    set result [outlines_below $cell {} 0.0 0.0]
+    set result [outlines_below $cell {} {1 0 0 1 0.0 0.0}]
     load $cell -silent
     return $result
 }
 
-proc finrx::drawn::outlines_below {cell path dx dy} {
+proc finrx::drawn::outlines_below {cell path transform} {
     set result {}
     foreach use [finrx::uses $cell] {
         lassign $use instance master bbox orientation
-        if {$orientation ne "0"} {
-            error "finrx: use [join [concat $path $instance] /] of $master is placed turned ($orientation), which the reader does not take"
-        }
-        lassign $bbox x1 y1 x2 y2
         if {$master eq "npn13G2"} {
-            lappend result [list [concat $path $instance] [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
-                [expr {$x2 + $dx}] [expr {$y2 + $dy}]]]
+            lappend result [list [concat $path $instance] [apply $transform $bbox]]
             continue
         }
-        lassign [finrx::outline $master] mx1 my1
-        lappend result {*}[outlines_below $master [concat $path $instance] \
-            [expr {$dx + $x1 - $mx1}] [expr {$dy + $y1 - $my1}]]
+        set inner [compose $transform [placement [finrx::outline $master] $bbox $orientation]]
+        lappend result {*}[outlines_below $master [concat $path $instance] $inner]
     }
     return $result
+}
+
+# Transforms, as {xx xy yx yy dx dy}: a point x y of a master lands at xx x + xy y + dx,
+# yx x + yy y + dy
+
+# Linear part of one of Magic's orientations. Magic turns clockwise, then flips x with h.
+proc finrx::drawn::rotation {orientation} {
+    if {![regexp {^(0|90|180|270)(h?)$} $orientation -> angle flip]} {
+        error "finrx: cannot read the orientation '$orientation'"
+    }
+    set linear [dict get {0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}} $angle]
+    if {$flip eq "h"} {
+        lset linear 0 [expr {-[lindex $linear 0]}]
+        lset linear 1 [expr {-[lindex $linear 1]}]
+    }
+    return $linear
+}
+
+# Transform of a use from its master's outline, the use's outline and its orientation. The
+# orientation maps the master's outline onto the use's, so their centres meet.
+proc finrx::drawn::placement {master outline orientation} {
+    lassign [rotation $orientation] xx xy yx yy
+    lassign $master mx1 my1 mx2 my2
+    lassign $outline ux1 uy1 ux2 uy2
+    set mx [expr {($mx1 + $mx2) / 2.0}]
+    set my [expr {($my1 + $my2) / 2.0}]
+    list $xx $xy $yx $yy [expr {($ux1 + $ux2) / 2.0 - $xx * $mx - $xy * $my}] \
+        [expr {($uy1 + $uy2) / 2.0 - $yx * $mx - $yy * $my}]
+}
+
+# Transform of a use of a use: first inner, then outer
+proc finrx::drawn::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner p q r s t u
+    list [expr {$a * $p + $b * $r}] [expr {$a * $q + $b * $s}] [expr {$c * $p + $d * $r}] \
+        [expr {$c * $q + $d * $s}] [expr {$a * $t + $b * $u + $e}] [expr {$c * $t + $d * $u + $f}]
+}
+
+# A rectangle of a master as it lies in the cell that holds the use
+proc finrx::drawn::apply {transform rect} {
+    lassign $transform xx xy yx yy dx dy
+    lassign $rect x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        lappend xs [expr {$xx * $x + $xy * $y + $dx}]
+        lappend ys [expr {$yx * $x + $yy * $y + $dy}]
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] \
+        [tcl::mathfunc::max {*}$ys]
+}
+
+# Transform of a kit unit, from its origin and orientation
+proc finrx::drawn::unit_transform {unit} {
+    lassign $unit name x y orientation
+    concat [rotation $orientation] [list $x $y]
 }
 
 # Raster of the metal layers on the compressed coordinates of their edges, with the nets that
@@ -173,11 +225,11 @@ proc finrx::drawn::model {cell} {
         lappend ys $y1 $y2
     }
     foreach unit $units {
-        lassign $unit name ux uy
+        set transform [unit_transform $unit]
         dict for {terminal rect} $kit {
-            lassign $rect x1 y1 x2 y2
-            lappend xs [expr {$ux + $x1}] [expr {$ux + $x2}]
-            lappend ys [expr {$uy + $y1}] [expr {$uy + $y2}]
+            lassign [apply $transform $rect] x1 y1 x2 y2
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
         }
     }
     set xs [lsort -real -unique [lmap value $xs {format %.4f $value}]]
@@ -233,12 +285,15 @@ proc finrx::drawn::model {cell} {
     set ports {}
     foreach label $labels {
         lassign $label name layer rect
-        set inside [cells $model $rect]
-        if {![llength $inside] || ![dict exists $covered $layer,[lindex $inside 0]]} {
+        set under [under $model $layer $rect]
+        if {![llength $under]} {
             error "finrx: label $name at $rect has no [dict get $metals $layer] under it"
         }
-        lappend ports [dict create name $name layer $layer rect $rect cells $inside \
-            net [dict get $nets $layer,[lindex $inside 0]]]
+        set on [lsort -unique [lmap index $under {dict get $nets $layer,$index}]]
+        if {[llength $on] > 1} {
+            error "finrx: label $name at $rect touches [llength $on] nets of [dict get $metals $layer]"
+        }
+        lappend ports [dict create name $name layer $layer rect $rect cells $under net [lindex $on 0]]
     }
     dict set model ports $ports
     return $model
@@ -288,6 +343,37 @@ proc finrx::drawn::cells {model rect} {
     return $result
 }
 
+# Covered raster cells of a layer under a label: those inside its rectangle, or those that touch
+# it where the label is a point or a line, as a GDS text without a pin shape is read
+proc finrx::drawn::under {model layer rect} {
+    lassign $rect x1 y1 x2 y2
+    set span {}
+    foreach low [list $x1 $y1] high [list $x2 $y2] edges [list [dict get $model xs] [dict get $model ys]] {
+        set first [lsearch -sorted -real $edges [format %.4f $low]]
+        set last [lsearch -sorted -real $edges [format %.4f $high]]
+        if {$first < 0 || $last < 0} {
+            error "finrx: rectangle $rect is not on the raster"
+        }
+        if {$first == $last} {
+            set first [expr {max(0, $first - 1)}]
+            set last [expr {min([llength $edges] - 1, $last + 1)}]
+        }
+        lappend span $first $last
+    }
+    lassign $span i1 i2 j1 j2
+    set nx [dict get $model nx]
+    set result {}
+    for {set j $j1} {$j < $j2} {incr j} {
+        for {set i $i1} {$i < $i2} {incr i} {
+            set index [expr {$j * $nx + $i}]
+            if {[dict exists $model covered $layer,$index]} {
+                lappend result $index
+            }
+        }
+    }
+    return $result
+}
+
 # Labels of the top cell on metal, as {name layer rect}. Magic returns each selected label
 # twice from setlabel, which is checked rather than assumed.
 proc finrx::drawn::labels {cell} {
@@ -314,7 +400,7 @@ proc finrx::drawn::labels {cell} {
         }
         set cif [lsearch -inline [dict keys $metals] [string map {metal MET} [lindex $layers $k]]]
         if {$cif eq ""} {
-            error "finrx: label $name of $cell is on [lindex $layers $k], not on Metal1 to Metal3"
+            error "finrx: label $name of $cell is on [lindex $layers $k], not on a metal"
         }
         lappend result [list $name $cif $rect]
     }
@@ -323,9 +409,7 @@ proc finrx::drawn::labels {cell} {
 
 # Metal1 raster cells over the kit terminal area of a unit
 proc finrx::drawn::terminal_cells {model unit terminal} {
-    lassign $unit name ux uy
-    lassign [dict get $model kit $terminal] x1 y1 x2 y2
-    set rect [list [expr {$ux + $x1}] [expr {$uy + $y1}] [expr {$ux + $x2}] [expr {$uy + $y2}]]
+    set rect [apply [unit_transform $unit] [dict get $model kit $terminal]]
     set result {}
     foreach index [cells $model $rect] {
         if {[dict exists $model covered MET1,$index]} {
@@ -397,26 +481,7 @@ proc finrx::drawn::covered_within {model layer rect} {
 }
 
 # A rectangle of a master, given about the master's own centre, as it lies in a use of the
-# given orientation about the use's centre. Magic turns clockwise, then flips x with h.
+# given orientation about the use's centre
 proc finrx::drawn::turn {rect orientation} {
-    if {![regexp {^(0|90|180|270)(h?)$} $orientation -> angle flip]} {
-        error "finrx: cannot read the orientation '$orientation'"
-    }
-    lassign $rect x1 y1 x2 y2
-    set corners {}
-    foreach {x y} [list $x1 $y1 $x2 $y2] {
-        switch -- $angle {
-            0 {set point [list $x $y]}
-            90 {set point [list $y [expr {-$x}]]}
-            180 {set point [list [expr {-$x}] [expr {-$y}]]}
-            270 {set point [list [expr {-$y}] $x]}
-        }
-        if {$flip eq "h"} {
-            lset point 0 [expr {-[lindex $point 0]}]
-        }
-        lappend corners $point
-    }
-    lassign $corners first second
-    list [expr {min([lindex $first 0], [lindex $second 0])}] [expr {min([lindex $first 1], [lindex $second 1])}] \
-        [expr {max([lindex $first 0], [lindex $second 0])}] [expr {max([lindex $first 1], [lindex $second 1])}]
+    apply [concat [rotation $orientation] {0.0 0.0}] $rect
 }

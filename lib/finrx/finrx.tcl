@@ -109,7 +109,8 @@ proc finrx::load_kit {} {
 
 # Current ratings of the kit's process specification, section 2.15 (11 years at 105 C).
 # A wire of width w carries density * max(w, narrow) mA, which gives the fixed rating
-# of the narrow lines, and a cut carries a fixed current.
+# of the narrow lines, and a cut carries a fixed current. metal6 and metal7 are TopMetal1 and
+# TopMetal2, which have no fixed rating for narrow lines; via5 and via6 are TopVia1 and TopVia2.
 namespace eval finrx::rating {
     variable wire {
         metal1 {narrow 0.36 density 1.0}
@@ -117,8 +118,10 @@ namespace eval finrx::rating {
         metal3 {narrow 0.3 density 2.0}
         metal4 {narrow 0.3 density 2.0}
         metal5 {narrow 0.3 density 2.0}
+        metal6 {narrow 0.0 density 15.0}
+        metal7 {narrow 0.0 density 16.0}
     }
-    variable cut {contact 0.3 via1 0.4 via2 0.4 via3 0.4 via4 0.4}
+    variable cut {contact 0.3 via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10.0}
 
     # Least current gain of npn13G2 (section 3.1), for the largest base current
     variable beta_min 300

@@ -11,10 +11,23 @@ namespace eval finrx::ring {
     variable grid 0.005
     variable width_grid 0.01
 
+    # Farthest that any point of a ring's tap may lie from a contact cut, along x or along y.
+    # At the narrowest ring this is 2.82 squares of tap, which at 7.8 Ohm a square, the kit's
+    # largest salicide sheet resistance (Rsil, process specification, section 2.7), is the
+    # 22 Ohm of one contact on pSD-Activ (section 2.14).
+    variable reach 0.845
+
+    # Largest pitch and largest pitch plus width at which every ring that draw places keeps
+    # every point within the reach: a left or right side shorter than two pitches gets no
+    # contact of its own, and a corner lies up to half a pitch and half a width beyond the
+    # nearest contact of the lower or upper side
+    variable pitch_max 0.925
+    variable corner_max 1.85
+
     variable defaults {inner {} width 0.3 pitch 0.34}
 }
 
-# A ring cell around an inner box, with its VSS port on the lower left corner
+# A ring cell around an inner box, with a VSS port on each side
 proc finrx::guard_ring {name args} {
     set params [finrx::options $finrx::ring::defaults $args]
     finrx::check_name $name
@@ -46,6 +59,17 @@ proc finrx::ring::sizes {params} {
         "the narrowest contacted substrate tap"]
     set pitch [finrx::length pitch [dict get $params pitch] $pitch_min 100 $grid \
         "0.16 um cuts 0.18 um apart"]
+    variable pitch_max
+    variable corner_max
+    variable reach
+    if {$pitch > $pitch_max + 1e-9} {
+        error "finrx: pitch must be at most $pitch_max um, so that no point of the ring lies more\
+            than $reach um from a contact, got $pitch"
+    }
+    if {$pitch + $width > $corner_max + 1e-9} {
+        error "finrx: pitch and width must add up to at most $corner_max um, so that the corners\
+            lie within $reach um of a contact, got $pitch and $width"
+    }
     list $inner $width $pitch
 }
 
@@ -131,9 +155,22 @@ proc finrx::ring::draw {inner width pitch {tap psd} {contact psc}} {
     list $ox1 $oy1 $ox2 $oy2
 }
 
+# Label the Metal1 of each side of a ring drawn around an inner box as one port
+proc finrx::ring::pins {name inner width index} {
+    lassign $inner x1 y1 x2 y2
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+    foreach side [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]] {
+        finrx::pin $name metal1 {*}$side $index
+    }
+}
+
 # The ring alone, with its port
 proc finrx::ring::cell {inner width pitch} {
-    lassign [draw $inner $width $pitch] ox1 oy1
-    finrx::pin VSS metal1 $ox1 $oy1 [expr {$ox1 + $width}] [expr {$oy1 + $width}] 1
+    draw $inner $width $pitch
+    pins VSS $inner $width 1
     list {VSS} {}
 }

@@ -285,7 +285,7 @@ proc finrx::mirror::layout {name type width length fingers ratios reference row 
         lassign [dict get $bus_y $net] low high
         finrx::pin $net metal2 $left $low [expr {$left + $high - $low}] $high [incr index]
     }
-    finrx::pin B metal1 $rx1 $ry1 [expr {$rx1 + $ring_width}] [expr {$ry1 + $ring_width}] [incr index]
+    finrx::ring::pins B $inner $ring_width [incr index]
 
     set ports [concat IREF [dict keys $buses] B]
     list $ports [netlist $type $width $length $fingers $ratios $reference $row $rail] {}

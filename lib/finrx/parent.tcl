@@ -152,8 +152,10 @@ proc finrx::wire {layer x1 y1 x2 y2 current} {
 }
 
 # A row of cuts along x, centred on x y, as many as the current in mA needs; returns the
-# length of the row from the first cut's left edge to the last one's right edge
+# length of the row from the first cut's left edge to the last one's right edge. Only Via1 to
+# Via4 are taken, because the row's size and pitch are theirs, not those of contacts or top vias.
 proc finrx::cuts {type x y current} {
+    oneof type $type {via1 via2 via3 via4}
     set count [expr {max(1, int(ceil($current / [rating::cut $type] - 1e-9)))}]
     set pitch $finrx::parent::via_pitch
     set first [expr {$x - ($count - 1) * $pitch / 2.0}]

@@ -146,6 +146,13 @@ proc finrx::ring::flood {cell guarded} {
         }
     }
     set piece_boxes [lmap {piece members} $piece_boxes {extent $raster $members}]
+
+    # Parts of the ring beyond the reach of its contacts
+    set stretches [stretches $raster $ring [lmap rect [finrx::drawn::boxes $cell CONT] {
+        set index [locate $raster $rect]
+        if {$index < 0 || ![lindex $ring $index]} continue
+        set rect
+    }]]
     set ring_shapes 0
     foreach rect [dict get $shapes DIFF] {
         foreach index [finrx::drawn::cells $raster $rect] {
@@ -191,8 +198,15 @@ proc finrx::ring::flood {cell guarded} {
         }
     }
 
+    # Report each part beyond the reach of the contacts
+    variable reach
+    set problems [lmap stretch $stretches {
+        format "the ring from %s to %s lies more than %s um from every contact" \
+            [join [lmap value [lrange $stretch 0 1] {format %.3f $value}] { }] \
+            [join [lmap value [lrange $stretch 2 3] {format %.3f $value}] { }] $reach
+    }]
+
     # An area reached inside a ring piece's extent finds an opening; one beyond it is outside
-    set problems {}
     foreach number [lsort -integer [dict keys $reached]] {
         lassign [lindex $guarded $number] name outline
         set where [join [lmap value [lrange $outline 0 1] {format %.3f $value}] { }]
@@ -208,6 +222,104 @@ proc finrx::ring::flood {cell guarded} {
     }
     dict set read problems $problems
     return $read
+}
+
+# Parts of the ring farther than the reach from every contact, along x or along y, each as the
+# box around a group of touching parts. Each ring cell of the raster is cut on the edges of the
+# squares that the contacts reach.
+proc finrx::ring::stretches {raster ring contacts} {
+    variable reach
+    set squares [lmap rect $contacts {
+        lassign $rect x1 y1 x2 y2
+        list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]
+    }]
+    set xs [dict get $raster xs]
+    set ys [dict get $raster ys]
+    set nx [dict get $raster nx]
+    set parts {}
+    set index 0
+    foreach inside $ring {
+        if {$inside} {
+            set i [expr {$index % $nx}]
+            set j [expr {$index / $nx}]
+            set rect [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]
+            lappend parts {*}[uncovered $rect $squares]
+        }
+        incr index
+    }
+    merge $parts
+}
+
+# Parts of a rectangle that no square covers, on the raster of the edges of the squares over it
+proc finrx::ring::uncovered {rect squares} {
+    lassign $rect x1 y1 x2 y2
+    set over {}
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach square $squares {
+        lassign $square sx1 sy1 sx2 sy2
+        if {$sx2 <= $x1 || $sx1 >= $x2 || $sy2 <= $y1 || $sy1 >= $y2} continue
+        lappend over $square
+        lappend xs [expr {max($sx1, $x1)}] [expr {min($sx2, $x2)}]
+        lappend ys [expr {max($sy1, $y1)}] [expr {min($sy2, $y2)}]
+    }
+    set xs [lsort -real -unique [lmap value $xs {format %.4f $value}]]
+    set ys [lsort -real -unique [lmap value $ys {format %.4f $value}]]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set covered [lrepeat [expr {$nx * $ny}] 0]
+    foreach square $over {
+        lassign $square sx1 sy1 sx2 sy2
+        set i1 [lsearch -sorted -real $xs [format %.4f [expr {max($sx1, $x1)}]]]
+        set i2 [lsearch -sorted -real $xs [format %.4f [expr {min($sx2, $x2)}]]]
+        set j1 [lsearch -sorted -real $ys [format %.4f [expr {max($sy1, $y1)}]]]
+        set j2 [lsearch -sorted -real $ys [format %.4f [expr {min($sy2, $y2)}]]]
+        for {set j $j1} {$j < $j2} {incr j} {
+            for {set i $i1} {$i < $i2} {incr i} {
+                lset covered [expr {$j * $nx + $i}] 1
+            }
+        }
+    }
+    set result {}
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            if {[lindex $covered [expr {$j * $nx + $i}]]} continue
+            lappend result [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]
+        }
+    }
+    return $result
+}
+
+# Boxes around groups of rectangles that touch or overlap, sorted along x
+proc finrx::ring::merge {rects} {
+    set count [llength $rects]
+    set group {}
+    for {set a 0} {$a < $count} {incr a} {
+        lappend group $a
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $rects $a] ax1 ay1 ax2 ay2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $rects $b] bx1 by1 bx2 by2
+            if {$bx1 > $ax2 + 1e-6 || $bx2 < $ax1 - 1e-6 || $by1 > $ay2 + 1e-6 || $by2 < $ay1 - 1e-6} continue
+            set from [lindex $group $b]
+            set to [lindex $group $a]
+            if {$from == $to} continue
+            set group [lmap value $group {expr {$value == $from ? $to : $value}}]
+        }
+    }
+    set boxes {}
+    foreach rect $rects number $group {
+        lassign $rect x1 y1 x2 y2
+        if {![dict exists $boxes $number]} {
+            dict set boxes $number $rect
+            continue
+        }
+        lassign [dict get $boxes $number] bx1 by1 bx2 by2
+        dict set boxes $number [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] \
+            [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
+    }
+    lsort -real -index 0 [lsort -real -index 1 [dict values $boxes]]
 }
 
 # Whether rectangle a holds rectangle b

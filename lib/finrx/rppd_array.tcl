@@ -129,7 +129,7 @@ proc finrx::rppd::layout {width length segments connection dummies strap} {
     set inner [list [expr {-$ring_clearance}] [expr {-$reach}] \
         [expr {[lindex $xs end] + $width + $ring_clearance}] [expr {$height + $reach}]]
     set ring_width [dict get $finrx::ring::defaults width]
-    lassign [finrx::ring::draw $inner $ring_width [dict get $finrx::ring::defaults pitch]] ox1 oy1
+    finrx::ring::draw $inner $ring_width [dict get $finrx::ring::defaults pitch]
 
     # Active segments, then their joins and end pads
     set active [lrange $xs $dummies [expr {$dummies + $segments - 1}]]
@@ -175,7 +175,7 @@ proc finrx::rppd::layout {width length segments connection dummies strap} {
             finrx::rect metal1 [expr {$last + $inset}] $low $x2 $high
         }
     }
-    finrx::pin VSS metal1 $ox1 $oy1 [expr {$ox1 + $ring_width}] [expr {$oy1 + $ring_width}] 3
+    finrx::ring::pins VSS $inner $ring_width 3
 
     list {R1 R2 VSS} [netlist $width $length $segments $connection $dummies] {extblock}
 }

@@ -5,9 +5,12 @@ namespace eval finrx::wires {
 
     # Typical sheet resistances (process specification, section 2.13) in Ohm per square,
     # and resistance of one cut (section 2.14) in Ohm
-    variable sheet {MET1 0.110 MET2 0.088 MET3 0.088}
-    variable cut {VIA1 9.0 VIA2 9.0}
-    variable layer_names {MET1 metal1 MET2 metal2 MET3 metal3 VIA1 via1 VIA2 via2}
+    variable sheet {MET1 0.110 MET2 0.088 MET3 0.088 MET4 0.088 MET5 0.088 MET6 0.018 MET7 0.011}
+    variable cut {VIA1 9.0 VIA2 9.0 VIA3 9.0 VIA4 9.0 VIA5 2.2 VIA6 1.1}
+    variable layer_names {
+        MET1 metal1 MET2 metal2 MET3 metal3 MET4 metal4 MET5 metal5 MET6 metal6 MET7 metal7
+        VIA1 via1 VIA2 via2 VIA3 via3 VIA4 via4 VIA5 via5 VIA6 via6
+    }
 
     # Ties of a port to ground, in Ohm, and of an open port in a scenario
     variable tied 1e-3
@@ -359,6 +362,8 @@ proc finrx::wires::load_items {model carrying values} {
     set items {}
 
     foreach layer [dict keys $finrx::drawn::metals] {
+        if {![llength [dict get $model shapes $layer]]} continue
+
         # Current along x through each run of cells across a column edge, then along y
         foreach direction {x y} {
             set outer [expr {$direction eq "x" ? $nx - 1 : $ny - 1}]

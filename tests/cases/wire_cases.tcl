@@ -3,7 +3,8 @@
 # One kit unit at x with its collector and base ported on their own Metal1 bars, so that only
 # the emitter current flows in drawn wiring. The emitter pad is led along x on a strap of the
 # given layer and width, to a port at its far end. A Metal3 strap starts from a single Via2 cut
-# on a wide Metal2 lead, a Metal1 strap from two Via1 cuts. Length is signed: a negative one
+# on a wide Metal2 lead, a Metal1 strap from two Via1 cuts, and a Metal4 strap from two Via3
+# cuts on a Metal3 pad that two Via2 cuts join to the lead. Length is signed: a negative one
 # leads the strap to the left.
 proc strap_unit {x suffix layer width length} {
     finrx::place npn13G2 $x 0 Q$suffix
@@ -19,6 +20,12 @@ proc strap_unit {x suffix layer width length} {
         finrx::rect metal2 [expr {min($edge, $cut + $direction * 0.3)}] -0.5 [expr {max($edge, $cut + $direction * 0.3)}] 0.5
         if {$layer eq "metal3"} {
             finrx::cut via2 $cut 0
+        } elseif {$layer eq "metal4"} {
+            finrx::rect via2 [expr {$cut - 0.1}] -0.305 [expr {$cut + 0.1}] 0.305
+            set step [expr {$cut + $direction * 0.6}]
+            finrx::rect metal3 [expr {min($cut, $step) - 0.3}] -0.5 [expr {max($cut, $step) + 0.3}] 0.5
+            finrx::rect via3 [expr {$step - 0.1}] -0.305 [expr {$step + 0.1}] 0.305
+            set cut $step
         } else {
             finrx::rect via1 [expr {$cut - 0.1}] -0.305 [expr {$cut + 0.1}] 0.305
         }

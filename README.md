@@ -2,7 +2,7 @@
 
 finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, and the optical-receiver blocks that are drawn from them. Each primitive is a Tcl procedure that runs inside Magic with the kit's technology file. It draws one parameterised device group, labels its ports on metal and writes a reference SPICE netlist of the same circuit, so every cell can be checked for DRC and LVS and extracted as soon as it is drawn. The first block is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode on a 1.5 V supply.
 
-The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies, open where the top plate leaves, and `finrx::hv_mirror`, a current mirror of sg13_hv nmos or pmos units with integer output ratios, dummies and a ring of its bulk. A parent, such as a block, is drawn with `finrx::parent` and places the built GDS of its cells read-only with `finrx::place_built`, in a Magic session that draws no primitive, so that every cell keeps the layers that were signed off. The sweep's parents are the three guard rings, each around one npn13G2 so that LVS judges its tie to VSS, and `pair_load_u2`, a ringed pair with an rppd load on each collector. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units of the pairs and mirrors read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2, the dummies of the arrays, which LVS drops, and pSD and EXTBlock over every rppd resistor of every built GDS. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification, and the extracted mirrors' current ratios against the ratios of their calls. The release 0.1 library has no open row left, and `signoff run signoff/primitives.toml --release` passes. The user guide of the primitives is `doc/primitives.rst`.
+The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies, open where the top plate leaves, and `finrx::hv_mirror`, a current mirror of sg13_hv nmos or pmos units with integer output ratios, dummies and a ring of its bulk. A parent, such as a block, is drawn with `finrx::parent` and places the built GDS of its cells read-only with `finrx::place_built`, in a Magic session that draws no primitive, so that every cell keeps the layers that were signed off. The sweep's parents are the three guard rings, each around one npn13G2 so that LVS judges its tie to VSS, `pair_load_u2`, a ringed pair with an rppd load on each collector, and `pair_load_u2_mirrored`, the same cell drawn mirrored with every use placed sideways. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units of the pairs and mirrors read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2 and the reach of its contacts, read through mirrored and turned uses and every metal up to TopMetal2, the dummies of the arrays, which LVS drops, and pSD and EXTBlock over every rppd resistor of every built GDS. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification, and the extracted mirrors' current ratios against the ratios of their calls. The release 0.1 library has no open row left, and `signoff run signoff/primitives.toml --release` passes. The user guide of the primitives is `doc/primitives.rst`.
 
 The TIA exists as a schematic, `blocks/tia/tia.spice`, that instantiates only primitive cells drawn by `make` at the sizes that `scripts/size_tia.tcl` chose from its targets. `signoff run signoff/tia.toml` holds that schematic to every row of the specification at the three corners, with the op, AC and noise benches of `benches/` and the behavioural photodiode of `models/photodiode.sp`. The TIA has no layout yet, so its rows stay on the open list in `signoff/pending` and the run ends `SIGNOFF OPEN`. Its user guide is `doc/tia.rst`.
 
@@ -29,7 +29,7 @@ You must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The kit's npn13G2
 ```
 make        # draws every cell of sweeps/, then every parent of sweeps/parents/ in a second Magic, into build/gds and build/netlist
 make check  # reads every built cell back: drawn order of the units, currents in the wiring, the arrays' dummies, pSD and EXTBlock over every rppd resistor
-make ring-check  # reads every built cell with a guard ring and every parent back: the ring is closed around every npn13G2
+make ring-check  # reads every built cell with a guard ring and every parent back: the ring is closed around every npn13G2 and every point of it lies within 0.845 um of a contact
 make characterise  # extracted resistance and capacitance of the built arrays and current ratios of the built mirrors against hand values
 make pictures  # draws the cells of the user guide from their built GDS with KLayout, into doc/pictures (about 1 s)
 make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, signoff run on every configuration in signoff/, then make tia-plots
