@@ -373,7 +373,7 @@ length, and it ties the substrate around the HBTs to VSS.
    :alt: Layout of guard_ring_7x7
 
    guard_ring_7x7, the ring ring_7x7 (``-inner {0 0 7.0 7.4}``) placed around one kit npn13G2, as
-   signoff judges it (see Swept rings). From ``make pictures`` of 2026-12-20 on commit 3c429bf.
+   signoff judges it (see Swept rings). From ``make pictures`` of 2026-12-21 on commit 7954766.
 
 The lower and upper sides run the whole width, and the left and right sides fill in between.
 The contacts sit on the centre line of the ring, spread evenly along the lower and upper sides
@@ -642,8 +642,8 @@ segment and ties both heads of each dummy to VSS.
    :alt: Layout of rppd_array_3k
 
    rppd_array_3k, drawn with ``-w 1.0 -l 3.6 -segments 3 -current 0.5``. Three segments in series
-   lie between a dummy at each end, inside the ring. From ``make pictures`` of 2026-12-20 on commit
-   3c429bf.
+   lie between a dummy at each end, inside the ring. From ``make pictures`` of 2026-12-21 on commit
+   7954766.
 
 The segments are 0.18 um apart, the least GatPoly space (Gat.b), so their SalBlock, pSD and
 EXTBlock merge into one. In series, neighbouring segments are joined alternately at their upper
@@ -911,7 +911,7 @@ substrate tap, and for pmos n+ tap in an NWell that covers the whole cell.
 
    hv_mirror_p33, the TIA's current assist, drawn with the call above. From left to right the
    units are D 1 2 1 R 2 2 1 D, under the IREF gate line and over the VDD, OUT1 and OUT2 buses.
-   From ``make pictures`` of 2026-12-20 on commit e11531d.
+   From ``make pictures`` of 2026-12-21 on commit 7954766.
 
 Layout
 ~~~~~~
@@ -1219,8 +1219,8 @@ will be mirror images.
    :alt: Layout of pair_load_u2
 
    pair_load_u2. RLB and RLA lie left of hbt_pair_u2_vss_ring, the collectors run left to their R1,
-   and the VDD strap lies over both loads' R2. From ``make pictures`` of 2026-12-20 on commit
-   3c429bf.
+   and the VDD strap lies over both loads' R2. From ``make pictures`` of 2026-12-21 on commit
+   7954766.
 
 At the pair's 0.15 mA a unit each collector carries 0.3 mA on 0.4 um of Metal3, rated for 0.8 mA,
 and through one cut of each via, rated for 0.4 mA. The VDD strap is 0.5 um wide and carries
@@ -1239,6 +1239,13 @@ and every wire is mirrored with them. It holds the checks of drawn cells to turn
 build. In ``signoff run signoff/primitives.toml`` of 2026-12-21 it passes drc, lvs and pex with
 the same 410.84 um2 and 28.59 fF as pair_load_u2, ``make check`` finds its 10 rppd under pSD and
 EXTBlock, and ``make ring-check`` finds its ring closed around all 6 npn13G2 cells.
+
+.. figure:: pictures/pair_load_u2_mirrored.png
+   :width: 100%
+   :alt: Layout of pair_load_u2_mirrored
+
+   pair_load_u2_mirrored, the mirror image of pair_load_u2. From ``make pictures`` of 2026-12-21
+   on commit 7954766.
 
 Characterisation
 ----------------
