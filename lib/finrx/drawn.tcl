@@ -139,8 +139,8 @@ proc finrx::drawn::outlines_below {cell path transform} {
     return $result
 }
 
-# Transforms, as {xx xy yx yy dx dy}: a point x y of a master lands at xx x + xy y + dx,
-# yx x + yy y + dy
+# A transform is a list {xx xy yx yy dx dy}. It puts the point x y of a master at
+# xx x + xy y + dx, yx x + yy y + dy in the cell that holds the use.
 
 # Linear part of one of Magic's orientations. Magic turns clockwise, then flips x with h.
 proc finrx::drawn::rotation {orientation} {

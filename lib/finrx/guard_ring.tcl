@@ -12,15 +12,16 @@ namespace eval finrx::ring {
     variable width_grid 0.01
 
     # Farthest that any point of a ring's tap may lie from a contact cut, along x or along y.
-    # At the narrowest ring this is 2.82 squares of tap, which at 7.8 Ohm a square, the kit's
-    # largest salicide sheet resistance (Rsil, process specification, section 2.7), is the
-    # 22 Ohm of one contact on pSD-Activ (section 2.14).
+    # At the narrowest ring this is 2.82 squares of tap. The process specification gives no
+    # sheet resistance for salicided Activ, so the tap takes the largest of salicided GatPoly,
+    # 7.8 Ohm a square (Rsil, section 2.7), and 2.82 squares are then the 22 Ohm of one contact
+    # on pSD-Activ (section 2.14).
     variable reach 0.845
 
     # Largest pitch and largest pitch plus width at which every ring that draw places keeps
-    # every point within the reach: a left or right side shorter than two pitches gets no
+    # every point within the reach. A left or right side shorter than two pitches gets no
     # contact of its own, and a corner lies up to half a pitch and half a width beyond the
-    # nearest contact of the lower or upper side
+    # nearest contact of the lower or upper side.
     variable pitch_max 0.925
     variable corner_max 1.85
 
