@@ -536,7 +536,9 @@ neighbours as well, so that pieces which only touch at a corner do not close. Th
 where the flood reaches an npn13G2 outline. For a guard_ring cell, the inner box of its call
 takes the place of the npn13G2 outlines. Last, each raster cell of the ring is cut on the edges of
 the squares that its contacts reach, 0.845 um beyond each cut, and every part that no square
-covers is reported, joined with the parts that touch it.
+covers is reported, joined with the parts that touch it. The reach is measured straight, not
+along the tap, so tap that passes within 0.845 um of a contact on another arm of the ring counts
+as reached. The substrate joins the two arms over that distance.
 
 .. list-table:: Verdicts
    :header-rows: 1
