@@ -299,7 +299,9 @@ far, or says that none has and which part will run it.
        (``ring_check-stretch-stub``) and a ring at both bounds passes
        (``ring_check-stretch-bound``). The fault sparse_contacts of signoff/primitives.toml,
        every seventh contact kept, is caught by ``make ring-check`` in ``signoff run
-       signoff/primitives.toml`` of 2026-12-21. A scratch build of it passed drc and lvs.
+       signoff/primitives.toml`` of 2026-12-21. A scratch build of it on the same day passed
+       ``signoff run signoff/primitives.toml --only drc,lvs`` on the 39 cells then listed and
+       failed ``make ring-check`` of hbt_pair_u4_vss_ring with 54 stretches.
    * - 22
      - The guard ring's only VSS pin was a 0.3 um square at a corner. A GDS text without a pin
        shape, as KLayout writes a label, was read as lying on no metal, though metal was under

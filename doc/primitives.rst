@@ -573,9 +573,10 @@ The largest raster of the sweep is 147 x 19 cells, for hbt_pair_u16_ring (``make
 2026-12-21). Two faults of ``signoff/primitives.toml`` plant what LVS and DRC pass: open_ring draws
 every ring without its right side, and sparse_contacts keeps every seventh contact, 2.38 um apart.
 ``make ring-check`` finds hbt_pair_u4_vss_ring open in the first and reports its stretches
-without a contact in the second. A scratch build of sparse_contacts passed drc and lvs on every
-cell of the configuration and failed ``make ring-check`` of hbt_pair_u4_vss_ring with 54
-stretches (2026-12-21).
+without a contact in the second. A scratch build of sparse_contacts (2026-12-21, before pair_load_u2_mirrored was added)
+passed ``signoff run signoff/primitives.toml --only drc,lvs`` on the 39 cells that the
+configuration then listed and failed ``make ring-check`` of hbt_pair_u4_vss_ring with 54
+stretches.
 
 rppd_array
 ----------

@@ -346,32 +346,23 @@ proc finrx::drawn::cells {model rect} {
 # Covered raster cells of a layer under a label: those inside its rectangle, or those that touch
 # it where the label is a point or a line, as a GDS text without a pin shape is read
 proc finrx::drawn::under {model layer rect} {
-    lassign $rect x1 y1 x2 y2
     set span {}
-    foreach low [list $x1 $y1] high [list $x2 $y2] edges [list [dict get $model xs] [dict get $model ys]] {
-        set first [lsearch -sorted -real $edges [format %.4f $low]]
-        set last [lsearch -sorted -real $edges [format %.4f $high]]
-        if {$first < 0 || $last < 0} {
-            error "finrx: rectangle $rect is not on the raster"
-        }
-        if {$first == $last} {
-            set first [expr {max(0, $first - 1)}]
-            set last [expr {min([llength $edges] - 1, $last + 1)}]
-        }
-        lappend span $first $last
-    }
-    lassign $span i1 i2 j1 j2
-    set nx [dict get $model nx]
-    set result {}
-    for {set j $j1} {$j < $j2} {incr j} {
-        for {set i $i1} {$i < $i2} {incr i} {
-            set index [expr {$j * $nx + $i}]
-            if {[dict exists $model covered $layer,$index]} {
-                lappend result $index
+    foreach low [lrange $rect 0 1] high [lrange $rect 2 3] edges [list [dict get $model xs] [dict get $model ys]] {
+        if {$low == $high} {
+            set at [lsearch -sorted -real $edges [format %.4f $low]]
+            if {$at < 0} {
+                error "finrx: rectangle $rect is not on the raster"
             }
+            set low [lindex $edges [expr {max(0, $at - 1)}]]
+            set high [lindex $edges [expr {min([llength $edges] - 1, $at + 1)}]]
         }
+        lappend span $low $high
     }
-    return $result
+    lassign $span x1 x2 y1 y2
+    lmap index [cells $model [list $x1 $y1 $x2 $y2]] {
+        if {![dict exists $model covered $layer,$index]} continue
+        set index
+    }
 }
 
 # Labels of the top cell on metal, as {name layer rect}. Magic returns each selected label

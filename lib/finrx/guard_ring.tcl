@@ -138,11 +138,8 @@ proc finrx::ring::draw {inner width pitch {tap psd} {contact psc}} {
     set ox2 [expr {$x2 + $width}]
     set oy2 [expr {$y2 + $width}]
 
-    # Lower, upper, left and right sides
-    set sides [list \
-        [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
-        [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]]
-    foreach side $sides {
+    # Tap and Metal1 of each side
+    foreach side [sides $inner $width] {
         finrx::rect $tap {*}$side
         finrx::rect metal1 {*}$side
     }
@@ -156,15 +153,21 @@ proc finrx::ring::draw {inner width pitch {tap psd} {contact psc}} {
     list $ox1 $oy1 $ox2 $oy2
 }
 
-# Label the Metal1 of each side of a ring drawn around an inner box as one port
-proc finrx::ring::pins {name inner width index} {
+# Lower, upper, left and right sides of a ring around an inner box. The lower and upper sides
+# run the whole width, and the left and right sides fill in between.
+proc finrx::ring::sides {inner width} {
     lassign $inner x1 y1 x2 y2
     set ox1 [expr {$x1 - $width}]
     set oy1 [expr {$y1 - $width}]
     set ox2 [expr {$x2 + $width}]
     set oy2 [expr {$y2 + $width}]
-    foreach side [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
-        [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]] {
+    list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] [list $ox1 $y1 $x1 $y2] \
+        [list $x2 $y1 $ox2 $y2]
+}
+
+# Label the Metal1 of each side of a ring drawn around an inner box as one port
+proc finrx::ring::pins {name inner width index} {
+    foreach side [sides $inner $width] {
         finrx::pin $name metal1 {*}$side $index
     }
 }

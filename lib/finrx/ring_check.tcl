@@ -124,10 +124,12 @@ proc finrx::ring::flood {cell guarded} {
     # Pieces of the ring, joined side to side, that hold a contact
     set pieces [pieces $raster $ring]
     set contacts {}
+    set cuts {}
     foreach rect [finrx::drawn::boxes $cell CONT] {
         set index [locate $raster $rect]
         if {$index >= 0 && [lindex $ring $index]} {
             dict incr contacts [lindex $pieces $index]
+            lappend cuts $rect
         }
     }
     set ring_cells 0
@@ -148,11 +150,7 @@ proc finrx::ring::flood {cell guarded} {
     set piece_boxes [lmap {piece members} $piece_boxes {extent $raster $members}]
 
     # Parts of the ring beyond the reach of its contacts
-    set stretches [stretches $raster $ring [lmap rect [finrx::drawn::boxes $cell CONT] {
-        set index [locate $raster $rect]
-        if {$index < 0 || ![lindex $ring $index]} continue
-        set rect
-    }]]
+    set stretches [stretches $raster $ring $cuts]
     set ring_shapes 0
     foreach rect [dict get $shapes DIFF] {
         foreach index [finrx::drawn::cells $raster $rect] {
@@ -267,17 +265,14 @@ proc finrx::ring::uncovered {rect squares} {
     set ys [lsort -real -unique [lmap value $ys {format %.4f $value}]]
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
+    set local [dict create xs $xs ys $ys nx $nx ny $ny]
     set covered [lrepeat [expr {$nx * $ny}] 0]
     foreach square $over {
         lassign $square sx1 sy1 sx2 sy2
-        set i1 [lsearch -sorted -real $xs [format %.4f [expr {max($sx1, $x1)}]]]
-        set i2 [lsearch -sorted -real $xs [format %.4f [expr {min($sx2, $x2)}]]]
-        set j1 [lsearch -sorted -real $ys [format %.4f [expr {max($sy1, $y1)}]]]
-        set j2 [lsearch -sorted -real $ys [format %.4f [expr {min($sy2, $y2)}]]]
-        for {set j $j1} {$j < $j2} {incr j} {
-            for {set i $i1} {$i < $i2} {incr i} {
-                lset covered [expr {$j * $nx + $i}] 1
-            }
+        set clipped [list [expr {max($sx1, $x1)}] [expr {max($sy1, $y1)}] [expr {min($sx2, $x2)}] \
+            [expr {min($sy2, $y2)}]]
+        foreach index [finrx::drawn::cells $local $clipped] {
+            lset covered $index 1
         }
     }
     set result {}

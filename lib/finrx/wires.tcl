@@ -7,9 +7,11 @@ namespace eval finrx::wires {
     # and resistance of one cut (section 2.14) in Ohm
     variable sheet {MET1 0.110 MET2 0.088 MET3 0.088 MET4 0.088 MET5 0.088 MET6 0.018 MET7 0.011}
     variable cut {VIA1 9.0 VIA2 9.0 VIA3 9.0 VIA4 9.0 VIA5 2.2 VIA6 1.1}
-    variable layer_names {
-        MET1 metal1 MET2 metal2 MET3 metal3 MET4 metal4 MET5 metal5 MET6 metal6 MET7 metal7
-        VIA1 via1 VIA2 via2 VIA3 via3 VIA4 via4 VIA5 via5 VIA6 via6
+
+    # Magic's names of the metals and vias, by their CIF names
+    variable layer_names $finrx::drawn::metals
+    dict for {via rule} $finrx::drawn::vias {
+        dict set layer_names $via [lindex $rule 2]
     }
 
     # Ties of a port to ground, in Ohm, and of an open port in a scenario
