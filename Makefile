@@ -28,7 +28,7 @@ TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -c
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests pictures check ring-check characterise signoff tia-plots areas tia-figures crossings sizes pending clean
+.PHONY: all test own-tests pictures check ring-check characterise signoff tia-plots areas tia-figures tia-cells crossings sizes pending clean
 
 all: build/parents.done
 
@@ -49,7 +49,7 @@ build/parents.done: build/cells.done $(PARENTS)
 	@grep -q '^build: done' build/parents.log || { echo "make: the build of the parents did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests pictures check ring-check characterise signoff tia-plots
+test: own-tests pictures check ring-check characterise crossings signoff tia-plots
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -99,15 +99,22 @@ tia-plots:
 areas:
 	tclsh scripts/areas.tcl build/signoff/primitives/report.json doc/areas.rst
 
-# Sizes of the TIA's cells from TIA_TARGETS, into blocks/tia/sizes.tcl, which is committed
+# Sizes of the TIA's cells from TIA_TARGETS, into blocks/tia/sizes.tcl, and the user guide's
+# table of the cells drawn at them, doc/tia_cells.rst. Both are committed.
 sizes:
 	tclsh scripts/size_tia.tcl $(TIA_TARGETS) -out blocks/tia/sizes.tcl
+	$(MAKE) --no-print-directory tia-cells
 
-# The op, ac and noise benches of the TIA's schematic at the crossings of benches/crossings.toml
-# and at the three corners. It is run outside make test.
+tia-cells:
+	tclsh scripts/tia_cells.tcl blocks/tia/sizes.tcl blocks/tia/cells.tcl blocks/tia/tia.spice doc/tia_cells.rst
+
+# The op, ac, noise and currents benches of the TIA's schematic at the crossings of
+# benches/crossings.toml and at the three corners. A row missed at any of them fails it.
+CROSSINGS_BENCHES = op ac noise currents
 crossings: all
-	@for bench in op ac noise; do \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^$$bench " || exit 1; \
+	@for bench in $(CROSSINGS_BENCHES); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^($$bench |row )" \
+			|| { echo "make: the $$bench bench missed a row at the crossings"; exit 1; }; \
 	done
 
 # Tables of the figures of the last signoff run of signoff/tia.toml, for the TIA's user guide.

@@ -1,6 +1,7 @@
 TIA noise
 
-* The output noise of v(OUTP) - v(OUTN) with the photodiode dark, over the transimpedance at 1 MHz
+* Input-referred noise current with the photodiode dark: the density of v(OUTP) - v(OUTN) over
+* the transimpedance at each frequency, integrated from 10 kHz to 2 GHz
 .include $ROOT/models/photodiode.sp
 .param resp = 0.5
 .csparam iph = {resp * 1m}
@@ -20,19 +21,30 @@ set filetype=ascii
 write op.raw
 listing expand
 
-* Transimpedance at 1 MHz
-ac lin 1 1meg 1meg
-let zt1 = mag(v(outp) - v(outn)) / iph
-
-* Integrate from 10 kHz to 2 GHz
-noise v(outp, outn) vctrl dec 20 10k 2g
+* Integrate from 10 kHz to 2 GHz. ngspice refers the noise to VCTRL through the gain at each
+* frequency, and iph turns volts on VCTRL into amperes of photocurrent.
+noise v(outp, outn) vctrl dec 100 10k 2g
 setplot noise2
-let in_rms = 1e9 * onoise_total / ac1.zt1
+let in_rms = 1e9 * inoise_total * iph
 echo "in_rms_na = $&in_rms"
 
-* Output density over the 1 MHz transimpedance for the user guide's plot
+* The output noise over the transimpedance at 1 MHz
+ac lin 1 1meg 1meg
+let zt1 = mag(v(outp) - v(outn)) / iph
+set zt1 = "$&zt1"
+setplot noise2
+let in_rms_zt1 = 1e9 * onoise_total / $zt1
+echo "in_rms_zt1_na = $&in_rms_zt1"
+
+* Output density and transimpedance for the hand integration, and both input densities for the
+* user guide's plot
+ac dec 100 10k 2g
+let zt = mag(v(outp) - v(outn)) / iph
+wrdata zt_noise.dat zt
 setplot noise1
-let density = onoise_spectrum / ac1.zt1
-wrdata noise.dat density
+let density = inoise_spectrum * iph
+let density_zt1 = onoise_spectrum / $zt1
+wrdata noise.dat density density_zt1
+wrdata onoise.dat onoise_spectrum
 .endc
 .end

@@ -53,40 +53,32 @@ sizes of ``blocks/tia/sizes.tcl``. ``tia.spice`` includes the cells' netlists fr
 ``build/netlist`` and holds no other element. The test ``tia-cells`` checks this, and ``tia-sizes``
 checks that every built cell carries the sizes file's options.
 
+.. include:: tia_cells.rst
+
+The table is generated from the sizes file by ``make tia-cells``, which ``make sizes`` runs after
+writing the sizes, and the test ``tia_cells-committed`` holds it equal to the generator's output.
+The last column is each cell's ``-current`` option, the current that its straps and vias are sized
+for against the ratings of the process specification. For a mirror, the outputs are drawn for
+their ratio times the reference current.
+
+At typical the cells have the values below.
+
 .. list-table::
    :header-rows: 1
 
    * - Instance
-     - Cell
-     - Size
      - Value at typical
-   * - XQ
-     - hbt_pair_tia
-     - 4 units a side with a dummy at each end, emitters on VSS, in a guard ring
-     - 0.15 mA a unit (sizing target)
    * - XRFA, XRFD
-     - rppd_array_tia_rf
-     - 3 segments of 1.0 by 3.77 um in series
      - 3131 Ohm
    * - XRCA, XRCD
-     - rppd_array_tia_rc
-     - 2 segments of 1.0 by 2.73 um in series
      - 1543 Ohm
    * - XRR
-     - rppd_array_tia_rref
-     - 7 segments of 0.5 by 3.78 um in series
      - 14417 Ohm
    * - XMB
-     - hv_mirror_tia_bias
-     - sg13_hv_nmos, 4 fingers of 4.0 by 0.5 um, 1:1
      - 48.5 uA
    * - XMA
-     - hv_mirror_tia_assist
-     - sg13_hv_pmos, 4 fingers of 4.0 by 0.5 um, 1:3:3
      - 145.5 uA each output
    * - XCD
-     - cmim_array_tia_cd
-     - 3 by 3 units of 3.3 um, no dummies
      - 153.6 fF
 
 The resistances and the capacitance are the extracted values of ``make characterise`` (2026-12-20,
@@ -126,8 +118,11 @@ model) and of the mirrors at 50 uA. In order, it:
    Cmu across RF), the noise from the current noise of RF and the base and the voltage noise of
    the collector, base resistance, load and assist, and the supply current.
 
-Every ``-current`` option of a cell is the typical current times 1.5, which covers the best
-corner.
+Every ``-current`` option of a cell is the typical current times 1.5. The feedback resistor
+carries the base current instead, which is largest where beta is least, so its option is the
+collector current over the least beta of a unit, 317 at the worst corner, times 1.5. ``make
+crossings`` holds the current simulated in every device against these options at every corner and
+crossing (see Crossings below).
 
 The script refuses a target whose RF would still meet 66 dBOhm at half its value, because the
 planted fault that halves the feedback resistor must then fail the transimpedance row. With the
@@ -217,13 +212,29 @@ source of amplitude sqrt(q I / NT), computed from the operating point.
      - zt_dbohm, bw_ghz, peaking_db, vce_max_v
    * - noise
      - benches/tia_noise.sp
-     - in_rms_na, vce_max_v
+     - in_rms_na, in_rms_zt1_na, vce_max_v
+   * - currents
+     - benches/tia_currents.sp
+     - drawn_share_max and one share a cell, through scripts/drawn_currents.tcl; run by ``make
+       crossings`` only
 
 The transimpedance is v(OUTP) - v(OUTN) over the photocurrent at 1 MHz, with an AC of 1 V on CTRL.
 The bandwidth is the first frequency past the peak where it falls 3 dB below its 1 MHz value,
 interpolated in log frequency between the points of a sweep at 50 points a decade, and the peaking
-is its largest value above the 1 MHz value. The noise is the rms of v(OUTP) - v(OUTN) from 10 kHz
-to 2 GHz, with the photodiode dark, over the 1 MHz transimpedance.
+is its largest value above the 1 MHz value.
+
+The noise row's figure, ``in_rms_na``, is the input-referred noise current with the photodiode
+dark. It is the square root of the integral from 10 kHz to 2 GHz of the density of v(OUTP) -
+v(OUTN) over the squared magnitude of the transimpedance at each frequency, at 100 points a
+decade. ngspice refers the output noise to the AC source on CTRL through the gain at each
+frequency, and the bench turns volts on CTRL into amperes of photocurrent with the responsivity.
+The bench also prints ``in_rms_zt1_na``, the integrated output noise over the 1 MHz
+transimpedance, which was the noise row's figure before. It reads low once the response falls
+before 2 GHz. The stretch row ``noise_over_zt1`` of ``signoff/tia.toml`` records it and gates
+nothing. The test ``tia_noise-hand`` runs the bench at the worst corner and integrates the
+written output density over the written transimpedance by the trapezoid rule. The two methods
+agreed within 0.1 % (197.94 nA from the bench, 197.80 nA by hand, ``make own-tests`` of
+2026-12-21), and the older figure, 194.74 nA, lies 1.6 % below.
 
 The op bench's ``headroom_v`` is the drain-source voltage of the bias nmos that feeds the pmos
 mirror's reference, less its saturation voltage (PSP's vdss). It is read from the device inside
@@ -265,8 +276,9 @@ transimpedance, 1 GHz of bandwidth at the worst corner and 50 nA of noise.
 .. figure:: pictures/tia_response.png
 
    Transimpedance and noise density of the schematic at the three corners, drawn by ``make
-   tia-plots`` from the bench output of the last ``signoff run signoff/tia.toml``. The noise
-   density is the output noise over the 1 MHz transimpedance, whose integral gives the noise row.
+   tia-plots`` from the bench output of the last ``signoff run signoff/tia.toml``. The solid noise
+   density is input-referred at each frequency, and its integral gives the noise row. The dashed
+   one is the output noise over the 1 MHz transimpedance.
 
 Bias reference headroom
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -68,7 +68,8 @@ def render(gds, png, properties, width):
     pixels = view.get_pixels_with_options(width, height, 0, 1, 0, frame)
     blank = lay.PixelBuffer(width, height)
     blank.fill(BACKGROUND)
-    if pixels.to_bytes() == blank.to_bytes():
+    # PixelBuffer's == compares every pixel; to_bytes is missing from the module of 0.30.8
+    if pixels == blank:
         sys.exit(f"picture: nothing was drawn for {top.name}")
 
     # Write beside the picture and rename, so that a failed write leaves the old one

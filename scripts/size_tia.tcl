@@ -41,9 +41,16 @@ namespace eval size {
     variable length_max 20.0
     variable grid 0.01
 
-    # Every -current option of a cell is the typical current times this margin, which covers
-    # the best corner
+    # Every -current option of a cell is the typical current times this margin. The highest
+    # currents among the crossings of make crossings, at ff with resistors, capacitors and HBT at
+    # bcs, 1.575 V and 85 C, reach 87 to 88 % of the drawn currents.
     variable margin 1.5
+
+    # The feedback resistor carries the base current, which is largest where beta is least. The
+    # least beta of a unit, 317, is that of the worst corner (ss, wcs, 1.425 V, 85 C) in the
+    # TIA's operating point in ngspice 45, from the collector and feedback currents that make
+    # crossings prints.
+    variable beta_min 317
 
     # 150 fF from nine 3.3 um cap_cmim units
     variable capacitor {-side 3.3 -rows 3 -columns 3 -dummies 0}
@@ -261,6 +268,7 @@ proc size::design {targets} {
     variable load_width
     variable reference_width
     variable margin
+    variable beta_min
     variable capacitor
     dict with targets {}
 
@@ -271,8 +279,8 @@ proc size::design {targets} {
     # Collector current a unit, within the pair's rating
     set per_unit [expr {$ic / $units}]
     if {$per_unit * $margin > $finrx::hbt::unit_current_max} {
-        error [format "-ic %.3f mA gives %.3f mA a unit, and with the margin %.2f for the best\
-            corner %.3f mA, above the %.1f mA that hbt_pair rates a unit for" $ic $per_unit \
+        error [format "-ic %.3f mA gives %.3f mA a unit, and with the margin of %.2f for the\
+            highest-current corner %.3f mA, above the %.1f mA that hbt_pair rates a unit for" $ic $per_unit \
             $margin [expr {$per_unit * $margin}] $finrx::hbt::unit_current_max]
     }
 
@@ -318,11 +326,11 @@ proc size::design {targets} {
     set reference_resistor [expr {($vdd - $vgs_bias) / ($reference * 1e-3)}]
 
     # Cells
-    set rf [segments $feedback $feedback_width [expr {$ib * $margin}]]
+    set rf [segments $feedback $feedback_width [expr {$ic / $beta_min * $margin}]]
     set rc [segments $load $load_width [expr {($ic + $ib - $assist) * $margin}]]
     set rref [segments $reference_resistor $reference_width [expr {$reference * $margin}]]
     set sizes [dict create \
-        pair [list -units $units -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1] \
+        pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1] \
         rf $rf rc $rc rref $rref \
         assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]]] \
         bias [list {*}$bias_unit -ratios 1 -current [format %.3f [expr {$reference * $margin}]]] \

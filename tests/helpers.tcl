@@ -49,3 +49,46 @@ proc run_script {script prefix folder cells} {
     lassign [run_in $folder [list env FINRX_CELLS=$cells magic -dnull -noconsole -rcfile $rc $path]] code output
     list $code [regexp -all -inline -line "^$prefix: .*\$" $output]
 }
+
+# Run a bench of benches/ on the TIA's schematic in ngspice at a corner, {process res cap hbt vdd
+# temp}, with the kit's libraries as signoff loads them, and return its folder and what it printed
+proc tia_bench {name bench corner} {
+    lassign $corner process res cap hbt vdd temp
+    set folder [file join $finrx::build_dir $name]
+    file delete -force $folder
+    file mkdir $folder
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set root [pwd]
+
+    # Load the kit's compiled models
+    set out [open [file join $folder .spiceinit] w]
+    puts $out "set num_threads=1\nset ng_nomodcheck"
+    foreach model {psp103 r3_cmc} {
+        puts $out "osdi [file join $kit osdi $model.osdi]"
+    }
+    close $out
+
+    # Write the corner's libraries, the schematic and the bench without its title
+    set in [open [file join benches $bench]]
+    set lines [split [string map [list {$ROOT} $root] [read $in]] \n]
+    close $in
+    set out [open [file join $folder deck.sp] w]
+    puts $out "[lindex $lines 0] at $process, $vdd V, $temp C"
+    foreach {library section} [list cornerMOSlv.lib mos_$process cornerMOShv.lib mos_$process \
+            cornerRES.lib res_$res cornerCAP.lib cap_$cap cornerHBT.lib hbt_$hbt] {
+        puts $out ".lib [file join $kit models $library] $section"
+    }
+    puts $out ".temp $temp\n.param vdd=$vdd"
+    puts $out ".include [file join $root blocks tia tia.spice]"
+    puts $out [join [lrange $lines 1 end] \n]
+    close $out
+
+    lassign [run_in $folder {sh -c {ngspice -b deck.sp > run.log 2>&1}}] code output
+    set in [open [file join $folder run.log]]
+    set printed [read $in]
+    close $in
+    if {$code} {
+        error "ngspice failed on $bench at $process, $vdd V, $temp C: $output [string range $printed end-400 end]"
+    }
+    list $folder $printed
+}

@@ -50,3 +50,28 @@ test picture-garbled "a layout that KLayout cannot read fails, and leaves the ol
     close $in
     list $code [string match "picture: cannot read $gds: *" $printed] $old
 } -result {1 1 {the old picture}}
+
+# The Python module of the installed klayout program, such as Debian's 0.30.8 for the system's
+# Python 3, whose PixelBuffer has no to_bytes
+proc klayout_program_python {} {
+    if {[catch {exec klayout -v} version] || ![regexp {KLayout (\S+)} $version -> version]} {
+        return ""
+    }
+    foreach python [list /usr/bin/python3 python3 [finrx::python]] {
+        if {![catch {exec $python -c "import klayout.db as db; print(db.__version__)" 2>/dev/null} module]
+                && [string trim $module] eq $version} {
+            return $python
+        }
+    }
+    return ""
+}
+set program_python [klayout_program_python]
+testConstraint klayoutProgramModule [expr {$program_python ne ""}]
+
+test picture-program-module "the ring is drawn with the klayout program's own Python module" -constraints klayoutProgramModule -body {
+    set gds [file join $finrx::build_dir gds t_picture_ring.gds]
+    set png [file join $picture_folder t_picture_ring.png]
+    file delete -force $png
+    lassign [run_in [pwd] [list $program_python [file join scripts picture.py] $picture_folder $gds]] code printed
+    list $code [lindex [split [string trim $printed] \n] end] [png_size $png]
+} -result [list 0 "picture: [file join $::picture_folder t_picture_ring.png], t_picture_ring 4.66 x 2.66 um at 800 x 476 px" {800 476}]

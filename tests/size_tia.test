@@ -138,3 +138,14 @@ test size_tia-makefile "the Makefile's TIA_TARGETS are the committed file's" -bo
     regexp -line {^TIA_TARGETS = (.*)$} $makefile -> targets
     string match "*size_tia.tcl $targets -out blocks/tia/sizes.tcl" $committed
 } -result 1
+
+# The drawn currents for the Makefile's targets: 1.5 times the typical currents, 0.15 mA a unit,
+# 0.6 + 0.00075 - 0.15 = 0.45075 mA in RC and 0.05 mA in the mirrors' references, and for RF
+# the base current at the least beta, 1.5 * 0.6 / 317 = 0.00284 mA
+test size_tia-currents "the cells' drawn currents for the Makefile's targets" -body {
+    lassign [size_tia -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5] code output
+    list $code [dict get [size_cell $output pair] -unit_current] \
+        [dict get [size_cell $output rf] -current] [dict get [size_cell $output rc] -current] \
+        [dict get [size_cell $output rref] -current] [dict get [size_cell $output assist] -current] \
+        [dict get [size_cell $output bias] -current]
+} -result {0 0.225 0.003 0.676 0.075 0.075 0.075}
