@@ -7,7 +7,8 @@ schematic of the starting circuit. Row 9 comes from a second reading of the plan
 was simulated. Rows 10 to 15 come from a layout review of hbt_pair at commit 394cb2b, which read the
 primitive and probed it in scratch copies. Rows 16 to 22 come from a review of the guard ring,
 its check, rppd_array and cmim_array at commit ec7a98c, which read them and placed their built
-cells in parents in Magic and KLayout. The last column names the run or test that has covered each row so
+cells in parents in Magic and KLayout. Rows 23 to 26 come from a review of the TIA's schematic, its
+benches and its user guide at commit cf4daba, which ran its own benches beside them. The last column names the run or test that has covered each row so
 far, or says that none has and which part will run it.
 
 .. list-table::
@@ -315,3 +316,52 @@ far, or says that none has and which part will run it.
        ``hv_mirror-ring-pins`` read four pins, and ``drawn-text-metal1``, ``-metal4``, ``-bare``
        and ``-corner`` read texts that KLayout wrote without pin shapes. The cells with the new
        pins pass drc, lvs and pex in ``signoff run signoff/primitives.toml`` of 2026-12-21.
+   * - 23
+     - With the system's Python 3, whose KLayout module is Debian's 0.30.8 (the version of the
+       klayout program), ``scripts/picture.py`` stopped on ``PixelBuffer.to_bytes``, which that
+       module lacks, and ``make test`` failed at the test picture-ring.
+     - high
+     - The script compares the drawn pixels with a blank buffer through ``PixelBuffer ==``,
+       which both modules have. ``.ci/run`` probes every call that the project's Python makes
+       and installs the PyPI module when one is missing. The README names the module.
+     - ``picture-program-module`` draws the ring with the klayout program's own module (0.30.8
+       on this machine). It failed with the old script and passes with the new one in ``make
+       own-tests`` of 2026-12-21. ``.ci/run`` on a clean clone of f12e0f7 with an empty HOME,
+       PATH cut to the system's standard directories and PYTHON_EXE unset (2026-12-21) used
+       python3 with klayout 0.30.8, passed 576 tests, drew every picture and ended SIGNOFF PASS
+       primitives and SIGNOFF OPEN tia.
+   * - 24
+     - Every ``-current`` option of the TIA's cells was taken as 1.5 times the typical current,
+       said to cover the best corner. The highest currents lie at ff with resistors, capacitors
+       and HBT at bcs, 1.575 V and 85 C (1.70 mA of supply), where the cells reach 87 to 88 % of
+       their drawn currents, and nothing compared the two.
+     - medium
+     - That point is a crossing of ``benches/crossings.toml``. The currents bench prints the
+       current of every device of the cells, ``scripts/drawn_currents.tcl`` divides each by what
+       its cell was drawn for, and the row ``drawn_current`` holds the largest share to 1 at
+       every point. ``make test`` runs ``make crossings``. The first run found the feedback
+       resistor at 159 % of its 0.001 mA at the worst corner, where beta is least, so
+       ``scripts/size_tia.tcl`` now draws it for the base current at a beta of 317.
+     - ``make crossings`` on f12e0f7 (2026-12-21): largest share 0.877 at ff, bcs, 1.575 V and
+       85 C (bias mirror); the feedback resistor at 0.531 at the worst corner. ``drawn_currents-*``
+       in ``make own-tests`` of 2026-12-21 hold a unit just past and just below its drawn
+       current, the larger of two currents in both orders, and missing and garbled inputs.
+   * - 25
+     - The noise row divided the integrated output noise by the 1 MHz transimpedance. Where the
+       response falls before 2 GHz this reads low: 194.7 nA at the worst corner against 197.8 nA
+       for the input-referred integral.
+     - medium
+     - The noise bench prints the input-referred integral as ``in_rms_na``, from ngspice's
+       input-referred total at 100 points a decade, and the old figure as ``in_rms_zt1_na``,
+       which the stretch row ``noise_over_zt1`` records.
+     - ``tia_noise-hand`` in ``make own-tests`` of 2026-12-21: at the worst corner the bench
+       gives 197.94 nA and a trapezoid integration of its written density and transimpedance
+       197.80 nA. The old figure, 194.74 nA, is within 0.1 % of its own hand integration.
+   * - 26
+     - The TIA guide's cell table gave the feedback resistor's segments as 3.77 um long, where
+       ``blocks/tia/sizes.tcl`` draws 3.79 um.
+     - low
+     - ``scripts/tia_cells.tcl`` writes the table, ``doc/tia_cells.rst``, from the sizes file and
+       the calls of ``blocks/tia/cells.tcl``, and ``make sizes`` runs it.
+     - ``tia_cells-committed`` holds the committed table equal to the generator's output, and
+       ``tia_cells-rows`` reads 3.79 um, in ``make own-tests`` of 2026-12-21.

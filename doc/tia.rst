@@ -81,9 +81,9 @@ At typical the cells have the values below.
    * - XCD
      - 153.6 fF
 
-The resistances and the capacitance are the extracted values of ``make characterise`` (2026-12-20,
-commit 6c7d956). The bias current is the op bench's at typical in ``signoff run
-signoff/tia.toml`` of the same day and commit, and each assist output is three times it, the
+The resistances and the capacitance are the extracted values of ``make characterise`` in
+``.ci/run`` of 2026-12-21 on commit f12e0f7. The bias current is the op bench's at typical in
+``signoff run signoff/tia.toml`` of the same run, and each assist output is three times it, the
 ratio that ``make characterise`` measured on the extracted mirror. The same cells are part of
 ``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its own, and the
 pair to the ring check and the wire check of ``make check``.
@@ -134,8 +134,8 @@ under 0.5 um. The tests ``size_tia-*`` hold one set of sizes against a hand calc
 the test, and try each refusal just past its bound.
 
 The predictions for these targets stand beside the simulated schematic at typical below. The
-simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-20 on commit
-6c7d956.
+simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-21 on commit
+f12e0f7.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-20 on
      - 4.37
    * - Noise (nA rms)
      - 169
-     - 174.7
+     - 174.4
    * - Supply current (mA)
      - 1.301
      - 1.289
@@ -293,13 +293,14 @@ The bias nmos is 16 um wide, so that its saturation voltage stays low at that po
 Crossings
 ~~~~~~~~~
 
-``make crossings`` runs the op, ac and noise benches on the schematic at the corners of
-``benches/crossings.toml`` as well as the three locked ones: ss with -40 C and 1.575 V, ff with
-85 C and 1.425 V, resistors at bcs against transistors at ss and at wcs against ff (1.5 V, 27 C),
-and ss at -40 C and 1.425 V with the resistors at wcs. A run of 2026-12-20 on commit 6c7d956 gave
-the figures below. The transimpedance reaches 0.17 dB past the three corners'
-spread at each end, and the supply current at ss, -40 C and 1.425 V lies below the corners' least.
-Every figure meets its row.
+``make crossings`` runs the op, ac, noise and currents benches on the schematic at the corners
+of ``benches/crossings.toml`` as well as the three locked ones: ss with -40 C and 1.575 V, ff with
+85 C at 1.425 V and at 1.575 V, resistors at bcs against transistors at ss and at wcs against ff
+(1.5 V, 27 C), and ss at -40 C and 1.425 V with the resistors at wcs. ``make test`` runs it, and
+it fails where any row is missed at any of them. The run of 2026-12-21 on commit f12e0f7 gave the
+figures below. The transimpedance reaches 0.17 dB past the three corners' spread at each end,
+and the supply current at ss, -40 C and 1.425 V lies below the corners' least. Every figure meets
+its row.
 
 .. list-table::
    :header-rows: 1
@@ -310,36 +311,75 @@ Every figure meets its row.
      - Noise (nA)
      - IDD (mA)
      - Headroom (V)
+     - Largest drawn share
    * - ss, -40 C, 1.575 V
      - 70.23
      - 4.27
-     - 152.3
+     - 152.5
      - 1.185
      - 0.440
+     - 0.622
    * - ff, 85 C, 1.425 V
      - 68.56
      - 4.57
-     - 194.2
+     - 193.7
      - 1.404
      - 0.405
+     - 0.743
+   * - ff, 85 C, 1.575 V
+     - 68.64
+     - 5.00
+     - 191.6
+     - 1.698
+     - 0.510
+     - 0.877
    * - resistors bcs, transistors ss
      - 68.50
      - 4.40
-     - 188.2
+     - 188.6
      - 1.352
      - 0.358
+     - 0.720
    * - resistors wcs, transistors ff
      - 70.25
      - 4.38
-     - 163.6
+     - 162.7
      - 1.236
      - 0.486
+     - 0.674
    * - ss, resistors wcs, -40 C, 1.425 V
      - 70.15
      - 3.90
-     - 153.8
+     - 154.3
      - 0.939
      - 0.330
+     - 0.507
+
+Drawn currents
+~~~~~~~~~~~~~~
+
+Each cell's straps and vias were sized for its ``-current`` option, and nothing in signoff judges
+the current that the circuit then puts through them. The currents bench prints the collector
+current of every input unit, the body current of every resistor segment and the drain current of
+every mirror device at the operating point, with the photodiode dark. ``scripts/drawn_currents.tcl``
+reads each cell's call from the ``drawn with`` line of its built netlist and divides each current
+by what the device was drawn for: the unit current of the pair, the array's current for a series
+resistor, and the reference current or its ratio times it for a mirror. It prints the largest
+share of each cell and ``drawn_share_max``, which the row ``drawn_current`` of
+``benches/crossings.toml`` holds to 1 at every point. The script fails on a device of a cell that
+the bench printed no current for, a current for a device that no cell draws, or a line it cannot
+read. The tests ``drawn_currents-*`` hold its shares at typical against a hand division, and the
+currents against Kirchhoff's law at OUTP within 0.1 %.
+
+The highest currents lie at ff with the resistors, capacitors and HBT at bcs, 1.575 V and 85 C,
+where the supply current is 1.698 mA. There the bias mirror and the assist's reference carry
+87.7 % of their drawn 0.075 mA, the reference resistor 87.7 %, each input unit 86.9 % of 0.225 mA
+and each load 86.7 % of 0.676 mA. The feedback resistor carries the base current, which peaks at
+the worst corner, where beta is least (317). It was drawn for 0.001 mA at first and carried
+1.59 uA there, 159 %. It is now drawn for 0.003 mA, and its largest share is 53 % at the worst
+corner. A DC photocurrent also flows through the feedback resistor, and the currents bench runs
+dark, so the feedback resistor's share holds for the dark TIA only. Its straps are 0.3 um wide,
+the least, for any current up to 0.3 mA (``finrx::rppd::strap``).
 
 The crossings study that closes the corners must run on the extracted TIA, and stays open
 (release-0.2:crossings).
