@@ -114,7 +114,7 @@ CROSSINGS_BENCHES = op ac noise currents
 crossings: all
 	@for bench in $(CROSSINGS_BENCHES); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^($$bench |row )" \
-			|| { echo "make: the $$bench bench missed a row at the crossings"; exit 1; }; \
+			|| { echo "make: signoff sim of the $$bench bench failed or missed a row at the crossings"; exit 1; }; \
 	done
 
 # Tables of the figures of the last signoff run of signoff/tia.toml, for the TIA's user guide.

@@ -339,7 +339,8 @@ far, or says that none has and which part will run it.
      - That point is a crossing of ``benches/crossings.toml``. The currents bench prints the
        current of every device of the cells, ``scripts/drawn_currents.tcl`` divides each by what
        its cell was drawn for, and the row ``drawn_current`` holds the largest share to 1 at
-       every point. ``make test`` runs ``make crossings``. The first run found the feedback
+       every point. ``make test`` runs ``make crossings``. Its first run, on 2026-12-21 with the
+       sizes of commit 552c4e1, found the feedback
        resistor at 159 % of its 0.001 mA at the worst corner, where beta is least, so
        ``scripts/size_tia.tcl`` now draws it for the base current at a beta of 317.
      - ``make crossings`` on f12e0f7 (2026-12-21): largest share 0.877 at ff, bcs, 1.575 V and
@@ -356,7 +357,7 @@ far, or says that none has and which part will run it.
        which the stretch row ``noise_over_zt1`` records.
      - ``tia_noise-hand`` in ``make own-tests`` of 2026-12-21: at the worst corner the bench
        gives 197.94 nA and a trapezoid integration of its written density and transimpedance
-       197.80 nA. The old figure, 194.74 nA, is within 0.1 % of its own hand integration.
+       197.80 nA (also in ``.ci/run`` on 8fc66bd). The old figure, 194.74 nA, is within 0.1 % of its own hand integration.
    * - 26
      - The TIA guide's cell table gave the feedback resistor's segments as 3.77 um long, where
        ``blocks/tia/sizes.tcl`` draws 3.79 um.

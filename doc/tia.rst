@@ -233,8 +233,8 @@ transimpedance, which was the noise row's figure before. It reads low once the r
 before 2 GHz. The stretch row ``noise_over_zt1`` of ``signoff/tia.toml`` records it and gates
 nothing. The test ``tia_noise-hand`` runs the bench at the worst corner and integrates the
 written output density over the written transimpedance by the trapezoid rule. The two methods
-agreed within 0.1 % (197.94 nA from the bench, 197.80 nA by hand, ``make own-tests`` of
-2026-12-21), and the older figure, 194.74 nA, lies 1.6 % below.
+agreed within 0.1 % (197.94 nA from the bench, 197.80 nA by hand, in ``.ci/run`` of 2026-12-21
+on commit 8fc66bd), and the older figure, 194.74 nA, lies 1.6 % below.
 
 The op bench's ``headroom_v`` is the drain-source voltage of the bias nmos that feeds the pmos
 mirror's reference, less its saturation voltage (PSP's vdss). It is read from the device inside
@@ -371,13 +371,15 @@ the bench printed no current for, a current for a device that no cell draws, or 
 read. The tests ``drawn_currents-*`` hold its shares at typical against a hand division, and the
 currents against Kirchhoff's law at OUTP within 0.1 %.
 
-The highest currents lie at ff with the resistors, capacitors and HBT at bcs, 1.575 V and 85 C,
-where the supply current is 1.698 mA. There the bias mirror and the assist's reference carry
+In the same run of ``make crossings`` on f12e0f7, the highest currents lie at ff with the
+resistors, capacitors and HBT at bcs, 1.575 V and 85 C, where the supply current is 1.698 mA.
+There the bias mirror and the assist's reference carry
 87.7 % of their drawn 0.075 mA, the reference resistor 87.7 %, each input unit 86.9 % of 0.225 mA
 and each load 86.7 % of 0.676 mA. The feedback resistor carries the base current, which peaks at
-the worst corner, where beta is least (317). It was drawn for 0.001 mA at first and carried
-1.59 uA there, 159 %. It is now drawn for 0.003 mA, and its largest share is 53 % at the worst
-corner. A DC photocurrent also flows through the feedback resistor, and the currents bench runs
+the worst corner, where beta is least (317). It was drawn for 0.001 mA at first, and a run of
+``make crossings`` of 2026-12-21 with the sizes of commit 552c4e1 found it carrying 1.59 uA
+there, 159 %. It is now drawn for 0.003 mA, and its largest share is 53 % at the worst corner
+(f12e0f7). A DC photocurrent also flows through the feedback resistor, and the currents bench runs
 dark, so the feedback resistor's share holds for the dark TIA only. Its straps are 0.3 um wide,
 the least, for any current up to 0.3 mA (``finrx::rppd::strap``).
 

@@ -1,24 +1,22 @@
 # Currents of the TIA's cells against their drawn currents
 
 source [file join [file dirname [info script]] report.tcl]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require finrx
 
 namespace eval currents {}
 
-proc currents::read_text {path what} {
+# Read the currents that the bench printed, in A, each under its device's path in the TIA
+proc currents::printed {log} {
     if {[catch {
-        set in [open $path]
+        set in [open $log]
         set text [read $in]
         close $in
     } message]} {
-        error "cannot read $what $path: $message"
+        error "cannot read the bench's output $log: $message"
     }
-    return $text
-}
-
-# Read the currents that the bench printed, in A, each under its device's path in the TIA
-proc currents::printed {log} {
     set currents {}
-    foreach line [split [read_text $log "the bench's output"] \n] {
+    foreach line [split $text \n] {
         if {![string match "current *" $line]} {
             continue
         }
@@ -37,48 +35,28 @@ proc currents::printed {log} {
     return $currents
 }
 
-# Read the instances of the schematic's subcircuit tia, each as {instance cell netlist}
+# Read the instances of the schematic's subcircuit tia, each as {instance cell}
 proc currents::instances {schematic} {
-    set folder [file dirname $schematic]
-    set netlists {}
-    set instances {}
-    set inside 0
-    foreach line [split [read_text $schematic "the schematic"] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -nocase -glob -- [lindex $words 0] {
-            .include {
-                set path [file join $folder [lindex $words 1]]
-                dict set netlists [file rootname [file tail $path]] $path
-            }
-            .subckt {set inside [string equal -nocase [lindex $words 1] tia]}
-            .ends {set inside 0}
-            x* {
-                if {$inside} {
-                    set cell [lindex $words end]
-                    if {![dict exists $netlists $cell]} {
-                        error "[lindex $words 0] of $schematic is a $cell, whose netlist it does not include"
-                    }
-                    lappend instances [list [string tolower [lindex $words 0]] $cell [dict get $netlists $cell]]
-                }
-            }
-        }
-    }
+    set instances [lmap entry [tia_instances $schematic] {
+        lassign $entry instance cell
+        list [string tolower $instance] $cell
+    }]
     if {![llength $instances]} {
         error "$schematic holds no instance in a subcircuit tia"
     }
     return $instances
 }
 
-# Read a cell's call from its netlist, {procedure options}, and the names of its devices
-proc currents::drawn {netlist cell} {
-    set text [read_text $netlist "the netlist of $cell"]
-    if {![regexp -line {^\* drawn with finrx::(\w+) (\S+) (.*)$} $text -> procedure name options]
-            || $name ne $cell} {
-        error "$netlist does not say how finrx drew $cell"
+# Read a cell's call from its built netlist, and the names of its devices
+proc currents::drawn {cell} {
+    set built [finrx::built_netlist [finrx::built_netlists [list $cell]]]
+    set call [dict get $built call]
+    if {[lindex $call 1] ne $cell} {
+        error "the built netlist of $cell says that it drew [lindex $call 1]"
     }
     set devices {}
     set inside 0
-    foreach line [split $text \n] {
+    foreach line [split [dict get $built text] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -nocase -glob -- [lindex $words 0] {
             .subckt {set inside 1}
@@ -90,62 +68,48 @@ proc currents::drawn {netlist cell} {
             }
         }
     }
-    list $procedure $options $devices
-}
-
-proc currents::option {options name cell} {
-    if {![dict exists $options -$name] || ![number [dict get $options -$name]]} {
-        error "the call of $cell gives no number for -$name"
-    }
-    dict get $options -$name
+    list $call $devices
 }
 
 # Drawn current in mA of each device of one instance that carries a signal current, keyed by
 # its path. Dummies and capacitors have none.
-proc currents::limits {instance cell procedure options devices} {
+proc currents::limits {instance call devices} {
     set limits {}
-    switch -- $procedure {
-        hbt_pair {
-            set unit [option $options unit_current $cell]
+    switch -- [lindex $call 0] {
+        finrx::hbt_pair {
+            set options [finrx::hand::options $call finrx::hbt_pair -unit_current]
             foreach device $devices {
                 if {[regexp {^xq[ab][0-9]+$} $device]} {
-                    dict set limits $instance.$device $unit
+                    dict set limits $instance.$device [dict get $options -unit_current]
                 }
             }
         }
-        rppd_array {
-            set current [option $options current $cell]
-            set segments [option $options segments $cell]
-            if {[dict exists $options -connection] && [dict get $options -connection] eq "parallel"} {
-                set current [expr {double($current) / $segments}]
-            }
+        finrx::rppd_array {
+            set options [finrx::hand::options $call finrx::rppd_array {-segments -connection -current}]
+            set current [finrx::rppd::segment_current [dict get $options -segments] \
+                [dict get $options -connection] [dict get $options -current]]
             foreach device $devices {
                 if {[regexp {^xr[0-9]+$} $device]} {
                     dict set limits $instance.$device $current
                 }
             }
         }
-        hv_mirror {
-            set current [option $options current $cell]
-            if {![dict exists $options -ratios]} {
-                error "the call of $cell gives no -ratios"
-            }
-            set ratios [dict get $options -ratios]
+        finrx::hv_mirror {
+            set options [finrx::hand::options $call finrx::hv_mirror {-ratios -current}]
+            set groups [finrx::mirror::currents [dict get $options -ratios] [dict get $options -current]]
             foreach device $devices {
-                if {$device eq "xmr"} {
-                    dict set limits $instance.$device $current
-                } elseif {[regexp {^xm([0-9]+)$} $device -> k]} {
-                    set ratio [lindex $ratios [expr {$k - 1}]]
-                    if {![number $ratio]} {
-                        error "$device of $cell has no ratio in -ratios {$ratios}"
-                    }
-                    dict set limits $instance.$device [expr {$ratio * $current}]
+                if {![regexp {^xm(r|[0-9]+)$} $device -> group]} {
+                    continue
                 }
+                if {![dict exists $groups [string toupper $group]]} {
+                    error "$device of [lindex $call 1] has no ratio in -ratios {[dict get $options -ratios]}"
+                }
+                dict set limits $instance.$device [dict get $groups [string toupper $group]]
             }
         }
-        cmim_array {}
+        finrx::cmim_array {}
         default {
-            error "$cell is drawn by finrx::$procedure, whose currents this check does not know"
+            error "[lindex $call 1] is drawn by [lindex $call 0], whose currents this check does not know"
         }
     }
     return $limits
@@ -157,9 +121,9 @@ proc currents::shares {instances printed} {
     set worst {}
     set known {}
     foreach entry $instances {
-        lassign $entry instance cell netlist
-        lassign [drawn $netlist $cell] procedure options devices
-        dict for {device limit} [limits $instance $cell $procedure $options $devices] {
+        lassign $entry instance cell
+        lassign [drawn $cell] call devices
+        dict for {device limit} [limits $instance $call $devices] {
             lappend known $device
             if {![dict exists $printed $device]} {
                 error "the bench printed no current for $device of $cell"

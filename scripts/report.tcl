@@ -58,3 +58,49 @@ proc write_lines {output lines} {
     close $out
     file rename -force $output.part $output
 }
+
+# Instances of the subcircuit tia of a schematic, each as {instance cell}, in its order
+proc tia_instances {path} {
+    if {[catch {
+        set in [open $path]
+        set text [read $in]
+        close $in
+    } message]} {
+        error "cannot read the schematic $path: $message"
+    }
+
+    # Join continuation lines and drop comments
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+
+    set instances {}
+    set state before
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$state eq "before"} {
+            if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "tia"} {
+                set state inside
+            }
+        } elseif {$first eq ".ends"} {
+            set state after
+            break
+        } elseif {[string match x* $first]} {
+            lappend instances [list [lindex $words 0] [lindex $words end]]
+        }
+    }
+    if {$state eq "before"} {
+        error "the schematic $path holds no .subckt tia"
+    }
+    if {$state eq "inside"} {
+        error "the schematic $path does not close .subckt tia with .ends"
+    }
+    return $instances
+}

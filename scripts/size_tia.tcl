@@ -47,9 +47,9 @@ namespace eval size {
     variable margin 1.5
 
     # The feedback resistor carries the base current, which is largest where beta is least. The
-    # least beta of a unit, 317, is that of the worst corner (ss, wcs, 1.425 V, 85 C) in the
-    # TIA's operating point in ngspice 45, from the collector and feedback currents that make
-    # crossings prints.
+    # least beta of a unit, 317, is that of the worst corner (ss, wcs, 1.425 V, 85 C), from the
+    # collector and feedback currents of the currents bench in make crossings (ngspice 45,
+    # 2026-12-21).
     variable beta_min 317
 
     # 150 fF from nine 3.3 um cap_cmim units

@@ -92,67 +92,32 @@ proc read_calls {sizes cells} {
 
 # Instances of each cell in the subcircuit tia, by cell, in the order of the schematic
 proc read_instances {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-
-    # Join continuation lines and drop comments
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend lines $line
-        }
-    }
-
     set instances [dict create]
-    set state before
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$state eq "before"} {
-            if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "tia"} {
-                set state inside
-            }
-        } elseif {$first eq ".ends"} {
-            set state after
-            break
-        } elseif {[string match x* $first]} {
-            dict lappend instances [lindex $words end] [lindex $words 0]
-        }
-    }
-    if {$state eq "before"} {
-        error "the schematic $path holds no .subckt tia"
-    }
-    if {$state eq "inside"} {
-        error "the schematic $path does not close .subckt tia with .ends"
+    foreach entry [tia_instances $path] {
+        lassign $entry instance cell
+        dict lappend instances $cell $instance
     }
     return $instances
 }
 
-# An option that the words need, which must be a positive number
-proc positive {cell options option} {
+# An option that the words need, which the check command must pass and which must be positive
+proc numeric {cell options option check words} {
     if {![dict exists $options $option]} {
         error "$cell is drawn without $option"
     }
     set value [dict get $options $option]
-    if {![number $value] || $value <= 0} {
-        error "$cell is drawn with $option '$value', which is not a positive number"
+    if {![{*}$check $value] || $value <= 0} {
+        error "$cell is drawn with $option '$value', which is not $words"
     }
     return $value
 }
 
+proc positive {cell options option} {
+    numeric $cell $options $option number "a positive number"
+}
+
 proc whole {cell options option} {
-    if {![dict exists $options $option]} {
-        error "$cell is drawn without $option"
-    }
-    set value [dict get $options $option]
-    if {![regexp {^[1-9][0-9]*$} $value]} {
-        error "$cell is drawn with $option '$value', which is not a positive whole number"
-    }
-    return $value
+    numeric $cell $options $option {regexp {^[1-9][0-9]*$}} "a positive whole number"
 }
 
 # An option with a few values. Without a default it must be given.

@@ -13,7 +13,7 @@ proc printed_figure {output name} {
 }
 
 # The currents bench on the schematic at typical, whose log the cases below start from
-lassign [tia_bench drawn_currents tia_currents.sp {tt typ typ typ 1.5 27}] currents_folder currents_printed
+lassign [tia_bench drawn_currents benches/tia_currents.sp {tt typ typ typ 1.5 27}] currents_folder currents_printed
 set currents_typical {}
 foreach {line device value} [regexp -all -inline -line {^current (\S+) = (\S+)$} $currents_printed] {
     dict set currents_typical $device $value
@@ -133,7 +133,7 @@ foreach {case log schematic pattern} {
     empty       {$empty_log}                                    blocks/tia/tia.spice
         {*holds no current*}
     schematic   {[currents_log schematic {}]}                   {$garbled_schematic}
-        {*holds no instance in a subcircuit tia*}
+        {*holds no .subckt tia*}
     no_schematic {[currents_log no_schematic {}]}               nokit.spice
         {*cannot read the schematic nokit.spice*}
 } {
@@ -143,7 +143,8 @@ foreach {case log schematic pattern} {
     } -result {1 1 0}
 }
 
-# A netlist whose call cannot be read, in a copy of the schematic beside copied netlists
+# A netlist whose call cannot be read, in a folder of its own with copies of the schematic and
+# of the built netlists
 test drawn_currents-bad-call "a cell netlist without its drawn-with line fails" -body {
     set folder [file join $finrx::build_dir drawn_currents_call]
     file delete -force $folder
@@ -151,16 +152,17 @@ test drawn_currents-bad-call "a cell netlist without its drawn-with line fails" 
     file copy blocks/tia/tia.spice [file join $folder blocks tia]
     foreach path [glob build/netlist/*_tia*.spice] {
         set in [open $path]
-        set text [regsub -line {^\* drawn with .*$} [read $in] "* drawn by hand"]
+        set text [read $in]
         close $in
-        if {![string match *rppd_array_tia_rc* $path]} {
-            file copy $path [file join $folder build netlist]
-            continue
+        if {[string match *rppd_array_tia_rc* $path]} {
+            set text [regsub -line {^\* drawn with .*$} $text "* drawn by hand"]
         }
         set out [open [file join $folder build netlist [file tail $path]] w]
         puts -nonewline $out $text
         close $out
     }
-    lassign [drawn_currents [file join $currents_folder run.log] [file join $folder blocks tia tia.spice]] code output
-    list $code [string match "*rppd_array_tia_rc.spice does not say how finrx drew rppd_array_tia_rc*" $output]
+    set script [file join [pwd] scripts drawn_currents.tcl]
+    set log [file normalize [file join $currents_folder run.log]]
+    lassign [run_in $folder [list tclsh $script $log [file join blocks tia tia.spice]]] code output
+    list $code [string match "*rppd_array_tia_rc.spice does not say which call drew it*" $output]
 } -result {1 1}

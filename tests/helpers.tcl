@@ -50,9 +50,10 @@ proc run_script {script prefix folder cells} {
     list $code [regexp -all -inline -line "^$prefix: .*\$" $output]
 }
 
-# Run a bench of benches/ on the TIA's schematic in ngspice at a corner, {process res cap hbt vdd
-# temp}, with the kit's libraries as signoff loads them, and return its folder and what it printed
-proc tia_bench {name bench corner} {
+# Run a deck that places the TIA, such as a bench of benches/, on its schematic in ngspice at a
+# corner, {process res cap hbt vdd temp}, with the kit's libraries as signoff loads them, and
+# return its folder and what it printed
+proc tia_bench {name deck corner} {
     lassign $corner process res cap hbt vdd temp
     set folder [file join $finrx::build_dir $name]
     file delete -force $folder
@@ -69,7 +70,7 @@ proc tia_bench {name bench corner} {
     close $out
 
     # Write the corner's libraries, the schematic and the bench without its title
-    set in [open [file join benches $bench]]
+    set in [open $deck]
     set lines [split [string map [list {$ROOT} $root] [read $in]] \n]
     close $in
     set out [open [file join $folder deck.sp] w]
@@ -88,7 +89,7 @@ proc tia_bench {name bench corner} {
     set printed [read $in]
     close $in
     if {$code} {
-        error "ngspice failed on $bench at $process, $vdd V, $temp C: $output [string range $printed end-400 end]"
+        error "ngspice failed on $deck at $process, $vdd V, $temp C: $output [string range $printed end-400 end]"
     }
     list $folder $printed
 }

@@ -48,7 +48,7 @@ proc hand_integrals {folder zt1} {
 # The worst corner, where the transimpedance falls most by 2 GHz. The hand integrals must meet
 # the bench's figures within 1 %, and the two definitions differ there by more than that.
 test tia_noise-hand "the noise bench's integrals at the worst corner against a hand integration" -body {
-    lassign [tia_bench tia_noise tia_noise.sp {ss wcs wcs wcs 1.425 85}] folder printed
+    lassign [tia_bench tia_noise benches/tia_noise.sp {ss wcs wcs wcs 1.425 85}] folder printed
     foreach name {in_rms_na in_rms_zt1_na} {
         if {![regexp -line "^$name = (\\S+)\$" $printed -> figure($name)]} {
             error "the noise bench printed no $name"

@@ -53,39 +53,17 @@ test vce_max-usage "vce_max with one argument fails" -body {
 # The TIA's schematic with one more HBT held at a given VCE, through ngspice with the kit's
 # typical models, as a bench of signoff/tia.toml runs it
 proc vce_extra {vextra} {
-    set folder [file join $finrx::build_dir vce_extra_$vextra]
-    file delete -force $folder
-    file mkdir $folder
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set root [pwd]
-
-    # Load the kit's compiled models as signoff does
-    set out [open [file join $folder .spiceinit] w]
-    puts $out "set num_threads=1\nset ng_nomodcheck"
-    foreach model {psp103 r3_cmc} {
-        puts $out "osdi [file join $models osdi $model.osdi]"
-    }
-    close $out
-
     set in [open [file join tests cases vce_extra_hbt.sp]]
     set case [string map [list ".param vextra = 1.6" ".param vextra = $vextra"] [read $in]]
     close $in
-    set out [open [file join $folder deck.sp] w]
+    set deck [file join $finrx::build_dir vce_extra_$vextra.sp]
+    set out [open $deck w]
     puts $out "vce_max case"
-    foreach {library section} {cornerMOShv.lib mos_tt cornerRES.lib res_typ cornerCAP.lib cap_typ
-                               cornerHBT.lib hbt_typ} {
-        puts $out ".lib [file join $models models $library] $section"
-    }
-    puts $out ".include [file join $root models photodiode.sp]"
-    puts $out ".include [file join $root blocks tia tia.spice]"
+    puts $out {.include $ROOT/models/photodiode.sp}
     puts $out $case
     puts $out ".control\nop\nset filetype=ascii\nwrite op.raw\nlisting expand\n.endc\n.end"
     close $out
-
-    lassign [run_in $folder {sh -c {ngspice -b deck.sp > run.log 2>&1}}] code output
-    if {$code} {
-        error "ngspice failed on the case at $vextra V: $output"
-    }
+    set folder [lindex [tia_bench vce_extra_$vextra $deck {tt typ typ typ 1.5 27}] 0]
     vce_max [file join $folder run.log] [file join $folder op.raw]
 }
 

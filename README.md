@@ -44,7 +44,7 @@ make pending  # prints the open list, signoff/pending
 
 The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell or to the TIA's figures shows as a changed picture in `git status`. `make areas` and `make tia-figures` run no signoff themselves and are not part of `make test`, because their tables name the date and commit of the run. `blocks/tia/sizes.tcl` and `doc/tia_cells.rst` are generated and committed, and tests hold each equal to what its generator writes.
 
-CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module from PyPI if the Python in use lacks it or lacks a call that the project makes, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used. The project needs KLayout's Python module 0.30.8 or newer, with `klayout.db` and `klayout.lay`. Debian's module for the system's Python 3, the version of the installed klayout program, serves, and so does the PyPI module, and the test `picture-program-module` draws a picture with the klayout program's own module where it is installed. For guard_ring_7x7 the Debian module 0.30.8 and the PyPI module 0.30.12 drew equal pixels into PNG files of different bytes, so a picture drawn under the other module shows as changed in `git status`.
+CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module from PyPI if the Python in use lacks it or lacks a call that the project makes, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used. The project needs KLayout's Python module 0.30.8 or newer, with `klayout.db` and `klayout.lay`. Debian's module for the system's Python 3, the version of the installed klayout program, serves, and so does the PyPI module, and the test `picture-program-module` draws a picture with the klayout program's own module where it is installed. In a run of `scripts/picture.py` under each module on 2026-12-21 (commit 552c4e1 with the fix), the Debian module 0.30.8 and the PyPI module 0.30.12 drew guard_ring_7x7 in equal pixels into PNG files of different bytes, so a picture drawn under the other module shows as changed in `git status`.
 
 ## Using the library
 
