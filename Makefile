@@ -28,7 +28,7 @@ TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -c
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests pictures check ring-check characterise signoff tia-plots areas tia-figures tia-cells crossings sizes pending clean
+.PHONY: all test own-tests pictures check ring-check characterise photodiode-noise signoff tia-plots areas tia-figures tia-cells crossings sizes pending clean
 
 all: build/parents.done
 
@@ -49,7 +49,7 @@ build/parents.done: build/cells.done $(PARENTS)
 	@grep -q '^build: done' build/parents.log || { echo "make: the build of the parents did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests pictures check ring-check characterise crossings signoff tia-plots
+test: own-tests pictures check ring-check characterise crossings photodiode-noise signoff tia-plots
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -74,6 +74,10 @@ ring-check: all
 characterise: all
 	FINRX_CELLS="$(CELLS)" SIGNOFF="$(SIGNOFF)" tclsh scripts/characterise.tcl 2>&1 | tee build/characterise.log | grep -E '^characterise:'
 	@grep -q -E '^characterise: 0 problems in [1-9]' build/characterise.log || { echo "make: the characterisation failed"; exit 1; }
+
+# Shot noise of the photodiode model at 20 uA against 2 q I, from .noise and from a trnoise transient
+photodiode-noise:
+	tclsh scripts/photodiode_noise.tcl build/photodiode_noise
 
 # Run every configuration, then fail if any of them failed
 signoff: all

@@ -80,12 +80,16 @@ proc vce::voltages {raw} {
         error "$raw is not an ASCII raw file of ngspice with variables and values"
     }
 
-    # Read each point, its index first, then one value a variable
+    # Read each point, its index first, then one value a variable. ngspice writes a blank line
+    # after each point of a transient.
     set values [dict create]
     foreach name $names {
         dict set values $name {}
     }
     for {set point 0} {$point < $points} {incr point} {
+        while {$at < $total && [string trim [lindex $lines $at]] eq ""} {
+            incr at
+        }
         foreach name $names k [lsearch -all $names *] {
             set fields [regexp -all -inline {\S+} [lindex $lines $at]]
             incr at

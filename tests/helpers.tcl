@@ -93,3 +93,18 @@ proc tia_bench {name deck corner} {
     }
     list $folder $printed
 }
+
+# Read the limit of a row of signoff/tia.toml
+proc row_limit {name bound} {
+    set in [open [file join signoff tia.toml]]
+    set text [read $in]
+    close $in
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
+        set rest [string range $text [lindex $block 1] end]
+        set rest [string range $rest 0 [expr {[string first "\n\[" $rest 1] - 1}]]
+        if {[regexp "\nname = \"$name\"" $rest] && [regexp "\n$bound = (\\S+)" $rest -> limit]} {
+            return $limit
+        }
+    }
+    error "signoff/tia.toml has no row $name with a $bound"
+}

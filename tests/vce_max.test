@@ -17,6 +17,7 @@ foreach {case log raw expected} {
     swapped_second  vce_two_swapped     vce_two_reversed    {q.x1.qnpn13g2 1.3}
     emitter         vce_two             vce_two_emitter     {q.x1.qnpn13g2 1.2}
     transient       vce_two             vce_tran            {q.x1.qnpn13g2 1.45}
+    blank_lines     vce_two             vce_tran_blank      {q.x1.qnpn13g2 1.45}
     grounded        vce_grounded        vce_two             {q.x1.qnpn13g2 0.0}
 } {
     test vce_max-largest-$case "the largest VCE of $log with $raw" -body {

@@ -1,0 +1,177 @@
+# TIA frequency and step response
+
+source [file join [file dirname [info script]] vce_max.tcl]
+source [file join [file dirname [info script]] noise_record.tcl]
+
+namespace eval response {}
+
+# Read a file of lines "name = number" and return the value of name
+proc response::printed {path name} {
+    if {[catch {
+        set in [open $path]
+        set text [read $in]
+        close $in
+    } message]} {
+        error "cannot read the bench's output $path: $message"
+    }
+    set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+    if {![llength $values]} {
+        error "$path prints no '$name = number'"
+    }
+    if {[llength $values] > 2} {
+        error "$path prints $name more than once"
+    }
+    set value [lindex $values 1]
+    if {![number $value]} {
+        error "$path prints $name as '$value', not a number"
+    }
+    return $value
+}
+
+# Read the transimpedance in dBOhm over frequency, as wrdata writes it
+proc response::read_ac {path} {
+    if {[catch {
+        set in [open $path]
+        set lines [split [string trim [read $in]] \n]
+        close $in
+    } message]} {
+        error "cannot read the AC response $path: $message"
+    }
+    set frequencies {}
+    set zt {}
+    set row 0
+    foreach line $lines {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]} {
+            error "line $row of $path is not a frequency and a transimpedance: '$line'"
+        }
+        lassign $fields frequency value
+        if {[llength $frequencies] && $frequency <= [lindex $frequencies end]} {
+            error "the frequencies of $path do not rise at line $row"
+        }
+        lappend frequencies $frequency
+        lappend zt $value
+    }
+    if {[llength $frequencies] < 2} {
+        error "$path holds fewer than two frequencies"
+    }
+    return [list $frequencies $zt]
+}
+
+# Transimpedance at 1 MHz, the first point, its peaking, and the first frequency past the peak
+# where it falls 3 dB below its 1 MHz value, interpolated in log frequency
+proc response::figures {frequencies zt} {
+    if {abs([lindex $frequencies 0] / 1e6 - 1) > 1e-6} {
+        error "the AC response starts at [lindex $frequencies 0] Hz, not at 1 MHz"
+    }
+    set zt1 [lindex $zt 0]
+
+    # Find the peak
+    set peak 0
+    foreach value $zt k [lsearch -all $zt *] {
+        if {$value > [lindex $zt $peak]} {
+            set peak $k
+        }
+    }
+
+    # Find the first point past it 3 dB down
+    set target [expr {$zt1 - 3}]
+    for {set k $peak} {$k < [llength $zt]} {incr k} {
+        if {[lindex $zt $k] < $target} {
+            break
+        }
+    }
+    if {$k == [llength $zt]} {
+        error "the transimpedance stays within 3 dB of its 1 MHz value up to [lindex $frequencies end] Hz"
+    }
+    set below [expr {$k - 1}]
+    set ratio [expr {($target - [lindex $zt $below]) / ([lindex $zt $k] - [lindex $zt $below])}]
+    set low [lindex $frequencies $below]
+    set bandwidth [expr {$low * ([lindex $frequencies $k] / $low) ** $ratio}]
+    dict create zt_dbohm $zt1 peaking_db [expr {[lindex $zt $peak] - $zt1}] \
+        bw_ghz [expr {$bandwidth * 1e-9}]
+}
+
+# Height and 10-90 % rise time of a rising step that starts at time start. The level before
+# the step is the mean of the points before start, and the level after it the mean of the last
+# fifth of the record, so the record reaches both crossings.
+proc response::step {dt values start} {
+    set count [llength $values]
+    set first [expr {int(ceil($start / $dt - 1e-9))}]
+    set last [expr {$count - max(1, $count / 5)}]
+    if {$first < 1 || $first >= $last} {
+        error "the record of $count points at $dt s holds no settled part before or after the step at $start s"
+    }
+    set before [expr {double([tcl::mathop::+ {*}[lrange $values 0 $first-1]]) / $first}]
+    set after [expr {double([tcl::mathop::+ {*}[lrange $values $last end]]) / ($count - $last)}]
+    set height [expr {$after - $before}]
+    if {$height <= 0} {
+        error "the step does not rise: from $before to $after"
+    }
+
+    # First crossing of each level after the start, interpolated
+    set times {}
+    foreach fraction {0.1 0.9} {
+        set level [expr {$before + $fraction * $height}]
+        for {set k $first} {[lindex $values $k] < $level} {incr k} {}
+        set previous [lindex $values $k-1]
+        lappend times [expr {($k - 1 + ($level - $previous) / ([lindex $values $k] - $previous)) * $dt}]
+    }
+    list $height [expr {[lindex $times 1] - [lindex $times 0]}]
+}
+
+# Print the ac bench's figures from its folder
+proc response::ac_main {folder} {
+    lassign [response::read_ac [file join $folder zt.dat]] frequencies zt
+    dict for {name value} [response::figures $frequencies $zt] {
+        puts "$name = $value"
+    }
+    vce::main [file join $folder run.log] [file join $folder op.raw]
+}
+
+# Print the step bench's figures, and the step against the AC response of the same run
+proc response::step_main {folder} {
+    set log [file join $folder run.log]
+    set current [expr {[response::printed $log step_ua] * 1e-6}]
+    set start [expr {[response::printed $log step_at_ps] * 1e-12}]
+    lassign [record::read [file join $folder step.dat]] dt values
+    lassign [response::step $dt $values $start] height rise
+    lassign [response::read_ac [file join $folder zt.dat]] frequencies zt
+    set ac [response::figures $frequencies $zt]
+
+    set zt_step [expr {20 * log10($height / $current)}]
+    set zt_diff [expr {$zt_step - [dict get $ac zt_dbohm]}]
+    set bw_rise [expr {0.35 / $rise * 1e-9}]
+    set bw_diff [expr {100 * ($bw_rise / [dict get $ac bw_ghz] - 1)}]
+    puts "step: [format %.3f [expr {$height * 1e3}]] mV for [format %.3f [expr {$current * 1e6}]] uA,\
+        AC [format %.3f [dict get $ac zt_dbohm]] dBOhm and [format %.3f [dict get $ac bw_ghz]] GHz"
+    puts "zt_step_dbohm = $zt_step"
+    puts "rise_ps = [expr {$rise * 1e12}]"
+    puts "bw_rise_ghz = $bw_rise"
+    puts "zt_step_diff_db = $zt_diff"
+    puts "zt_step_error_db = [expr {abs($zt_diff)}]"
+    puts "bw_rise_diff_pct = $bw_diff"
+    puts "bw_rise_error_pct = [expr {abs($bw_diff)}]"
+    vce::main $log [file join $folder tran.raw]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "response.tcl"} {
+    if {[llength $argv] == 1 && [info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } elseif {[llength $argv] == 2} {
+        set folder [lindex $argv 1]
+    } else {
+        puts stderr "usage: tclsh scripts/response.tcl ac|step \[FOLDER\], FOLDER from SIGNOFF_DIR by default"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {$bench ni {ac step}} {
+        puts stderr "response: no bench '$bench'; ac or step"
+        exit 2
+    }
+    if {[catch {response::${bench}_main $folder} message]} {
+        puts stderr "response: $message"
+        exit 1
+    }
+}

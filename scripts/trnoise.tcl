@@ -1,0 +1,132 @@
+# TIA noise from .noise against a transient
+
+source [file join [file dirname [info script]] response.tcl]
+
+namespace eval trnoise {
+    # The band of both integrals, the bins of a 2 us record from 0.5 MHz to 2 GHz
+    variable fmin 0.5e6
+    variable fmax 2e9
+}
+
+# Read the transimpedance magnitude at the record's bins, k df for k = 1 .. 4000
+proc trnoise::zt {path df bins} {
+    if {[catch {
+        set in [open $path]
+        set lines [split [string trim [read $in]] \n]
+        close $in
+    } message]} {
+        error "cannot read the transimpedance $path: $message"
+    }
+    if {[llength $lines] != $bins} {
+        error "$path holds [llength $lines] frequencies, not the record's $bins bins"
+    }
+    set zt {}
+    set k 1
+    foreach line $lines {
+        lassign [regexp -all -inline {\S+} $line] frequency value
+        if {[llength [regexp -all -inline {\S+} $line]] != 2 || ![number $frequency]
+                || ![number $value] || $value <= 0} {
+            error "line $k of $path is not a frequency and a transimpedance: '$line'"
+        }
+        if {abs($frequency / ($k * $df) - 1) > 1e-6} {
+            error "line $k of $path is at $frequency Hz, not at the record's bin [expr {$k * $df}] Hz"
+        }
+        lappend zt $value
+        incr k
+    }
+    return $zt
+}
+
+# Share of the input noise power of .noise in the HBTs' base, emitter and collector resistances,
+# which have no source in the transient
+proc trnoise::omitted {path} {
+    if {[catch {
+        set in [open $path]
+        set text [read $in]
+        close $in
+    } message]} {
+        error "cannot read the generators of .noise $path: $message"
+    }
+    if {![regexp -line {^inoise_total = (\S+)$} $text -> total] || ![number $total] || $total <= 0} {
+        error "$path gives no inoise_total"
+    }
+    set power 0.0
+    set count 0
+    foreach {- value} [regexp -all -inline -line {^inoise_total_q\.\S+_(?:rb|rbi|rbp|re|rc|rci|rs) = (\S+)$} $text] {
+        if {![number $value]} {
+            error "$path gives a generator as '$value'"
+        }
+        set power [expr {$power + $value ** 2}]
+        incr count
+    }
+    if {!$count} {
+        error "$path lists no resistance of an HBT"
+    }
+    expr {$power / $total ** 2}
+}
+
+# Integrals of the record over the band, at the output and referred to the input
+proc trnoise::record {dt values zt} {
+    variable fmin
+    variable fmax
+    lassign [record::spectrum $dt $values] df densities
+    set output [record::band $df $densities [expr {$fmin - $df / 2}] [expr {$fmax + $df / 2}]]
+    set input 0.0
+    foreach density [lrange $densities 0 [llength $zt]-1] value $zt {
+        set input [expr {$input + $density / $value ** 2}]
+    }
+    list [expr {sqrt($output)}] [expr {sqrt($input * $df)}]
+}
+
+# Print the bench's figures from its folder
+proc trnoise::main {folder} {
+    variable fmin
+    variable fmax
+    set log [file join $folder run.log]
+    set noise_in [response::printed $log noise_in_a]
+    set noise_out [response::printed $log noise_out_v]
+
+    # Take 2 us of the record
+    lassign [record::read [file join $folder record.dat]] dt values
+    set count [expr {1 << int(floor(log(2e-6 / $dt + 0.5) / log(2)))}]
+    if {[llength $values] < $count || abs($count * $dt / 2e-6 - 1) > 1e-3} {
+        error "the record holds [llength $values] points at $dt s, not 2 us on a power of two"
+    }
+    set df [expr {1.0 / ($count * $dt)}]
+    set bins [expr {int(round(($fmax - $fmin) / $df)) + 1}]
+    set zt [trnoise::zt [file join $folder zt_bins.dat] $df $bins]
+    lassign [trnoise::record $dt [lrange $values 0 $count-1] $zt] tran_out tran_in
+
+    # Compare with .noise without the generators that have no source, and with all of it
+    set generators [file join $folder generators.txt]
+    set omitted [trnoise::omitted $generators]
+    set same [expr {$noise_in * sqrt(1 - $omitted)}]
+    set diff [expr {100 * ($tran_in / $same - 1)}]
+    puts "trnoise: $count points at [format %.3f [expr {$dt * 1e12}]] ps,\
+        [format %.1f [expr {100 * $omitted}]] % of the input noise power of .noise without a source"
+    puts "tran_in_na = [expr {$tran_in * 1e9}]"
+    puts "noise_in_na = [expr {$noise_in * 1e9}]"
+    puts "noise_same_in_na = [expr {$same * 1e9}]"
+    puts "tran_out_uv = [expr {$tran_out * 1e6}]"
+    puts "noise_out_uv = [expr {$noise_out * 1e6}]"
+    puts "omitted_pct = [expr {100 * $omitted}]"
+    puts "tran_diff_pct = $diff"
+    puts "tran_error_pct = [expr {abs($diff)}]"
+    puts "tran_all_diff_pct = [expr {100 * ($tran_in / $noise_in - 1)}]"
+    vce::main $log [file join $folder op.raw]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "trnoise.tcl"} {
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    } elseif {![llength $argv] && [info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "usage: tclsh scripts/trnoise.tcl \[FOLDER\], FOLDER from SIGNOFF_DIR by default"
+        exit 2
+    }
+    if {[catch {trnoise::main $folder} message]} {
+        puts stderr "trnoise: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,101 @@
+# TIA noise from .noise against a transient
+
+source [file join scripts trnoise.tcl]
+
+# A bench folder of made-up outputs: a 2 us record on 65536 points of a sine of amplitude 1 mV at
+# 500 MHz, a flat transimpedance of 3 kOhm, and the integrals of .noise that ngspice would print
+proc trnoise_folder {name noise_in {lines {}}} {
+    set folder [file join $finrx::build_dir trnoise_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set dt [expr {2e-6 / 65536}]
+    set out [open [file join $folder record.dat] w]
+    for {set k 0} {$k <= 65536} {incr k} {
+        puts $out [format " %.15e  %.10e " [expr {10e-9 + $k * $dt}] [expr {1e-3 * sin(2 * acos(-1) * 1000 * $k / 65536.0)}]]
+    }
+    close $out
+    set out [open [file join $folder zt_bins.dat] w]
+    for {set k 1} {$k <= 4000} {incr k} {
+        puts $out [format " %.10e  %.10e " [expr {$k * 0.5e6}] 3000.0]
+    }
+    close $out
+    set out [open [file join $folder generators.txt] w]
+    puts $out "inoise_total = 1.000000e-03\ninoise_total_q.xdut.xq.xqa1.qnpn13g2_rbi = 3.000000e-04"
+    puts $out "inoise_total_q.xdut.xq.xqa1.qnpn13g2_ic = 5.000000e-04\ninoise_total_q.xdut.xq.xqa1.qnpn13g2_re = 4.000000e-04"
+    puts $out "onoise_total_q.xdut.xq.xqa1.qnpn13g2_rb = 9.000000e-04"
+    close $out
+    set out [open [file join $folder run.log] w]
+    puts $out "noise_in_a = $noise_in\nnoise_out_v = 1.000000e-03"
+    set in [open [file join tests cases vce_two.out]]
+    puts $out [read $in]
+    close $in
+    close $out
+    file copy [file join tests cases vce_tran_blank.ascii] [file join $folder op.raw]
+    foreach {file text} $lines {
+        set out [open [file join $folder $file] w]
+        puts -nonewline $out $text
+        close $out
+    }
+    return $folder
+}
+
+proc trnoise_run {folder} {
+    set code [catch {exec tclsh scripts/trnoise.tcl $folder 2>@1} output]
+    set figures [dict create code $code output $output]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The sine's power is A^2 / 2 in its bin, so 707.1 uV at the output and 235.7 nA at the input.
+# The generators without a source carry 0.3^2 + 0.4^2 of the input power, so .noise's 272.2 nA
+# leaves 235.7 nA. The output generator of 0.9 mV is not counted.
+test trnoise-sine "a sine at 500 MHz through a flat 3 kOhm" -body {
+    set figures [trnoise_run [trnoise_folder sine 2.722e-7]]
+    list [dict get $figures code] [format %.1f [dict get $figures tran_out_uv]] \
+        [format %.2f [dict get $figures tran_in_na]] [format %.1f [dict get $figures omitted_pct]] \
+        [format %.2f [dict get $figures noise_same_in_na]] [format %.1f [dict get $figures tran_diff_pct]] \
+        [dict get $figures vce_max_v]
+} -result {0 707.1 235.70 25.0 235.73 -0.0 1.45}
+
+# The row's limit just inside and just past on both sides
+foreach {case error} {above_inside 14.9 above_past 15.1 below_inside -14.9 below_past -15.1} {
+    test trnoise-crosscheck-$case "the transient $error % from .noise" -body {
+        set tran [expr {1e-3 / sqrt(2) / 3000}]
+        set noise [expr {$tran / (1 + $error / 100.0) / sqrt(0.75)}]
+        set figures [trnoise_run [trnoise_folder $case $noise]]
+        set value [dict get $figures tran_error_pct]
+        list [dict get $figures code] [expr {abs($value - abs($error)) < 1e-6}] \
+            [expr {$value > [row_limit crosscheck_noise max]}]
+    } -result [list 0 1 [string match *past $case]]
+}
+
+# Missing and garbled outputs
+foreach {case lines pattern} {
+    no_record       {record.dat ""}                                 {*holds no points*}
+    short_record    {record.dat " 0 1\n 1e-9 2\n 2e-9 3\n"}         {*not 2 us on a power of two*}
+    garbled_record  {record.dat " 0 1\n 1e-9 x\n"}                  {*is not a time and a value*}
+    no_zt           {zt_bins.dat ""}                                {*holds 0 frequencies*}
+    zt_off_bin      {zt_bins.dat " 6e5 3000\n"}                     {*holds 1 frequencies*}
+    no_generators   {generators.txt "inoise_total = 1e-3\n"}        {*lists no resistance of an HBT*}
+    no_total        {generators.txt "inoise_total_q.x_rb = 1e-4\n"} {*gives no inoise_total*}
+    garbled_gen     {generators.txt "inoise_total = 1e-3\ninoise_total_q.x_rb = x\n"} {*gives a generator as 'x'*}
+    garbled_noise   {run.log "noise_in_a = lots\nnoise_out_v = 1e-3\n"} {*prints noise_in_a as 'lots'*}
+    no_noise        {run.log "noise_out_v = 1e-3\n"}                {*prints no 'noise_in_a = number'*}
+    no_listing      {run.log "noise_in_a = 1e-7\nnoise_out_v = 1e-3\n"} {*holds no expanded listing*}
+} {
+    test trnoise-bad-$case "a bench run with $case fails" -body {
+        set figures [trnoise_run [trnoise_folder $case 2.357e-7 $lines]]
+        list [dict get $figures code] [dict get $figures output]
+    } -match glob -result [list 1 $pattern]
+}
+
+# A transimpedance file whose bins lie off the record's
+test trnoise-bad-zt-bins "a transimpedance off the record's bins fails" -body {
+    set path [file join $finrx::build_dir trnoise_bins.dat]
+    set out [open $path w]
+    puts $out " 5.0e5 3000\n 1.1e6 3000"
+    close $out
+    trnoise::zt $path 0.5e6 2
+} -returnCodes error -match glob -result {*line 2 of*at 1.1e6 Hz, not at the record's bin*}
