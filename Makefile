@@ -21,8 +21,8 @@ PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirr
 
 # Targets of the TIA's sizing script, at typical: transimpedance in dBOhm, collector current a
 # side, assist current a side and bias reference current in mA, supply in V, photodiode and load
-# capacitance in fF
-TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20
+# capacitance in fF, and output resistor in Ohm
+TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
 
 # Lines of Magic's output worth showing; the whole output stays in the log
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
@@ -89,14 +89,19 @@ signoff: all
 	exit $$status
 
 # Transimpedance and noise density of the TIA at the three corners, doc/pictures/tia_response.png,
-# drawn by gnuplot from the bench output of the last signoff run of signoff/tia.toml
+# and the step response and the noise density from .noise and from a trnoise record,
+# doc/pictures/tia_step.png and tia_noise_methods.png, drawn by gnuplot from the bench output of
+# the last signoff run of signoff/tia.toml
 TIA_SPEC = build/signoff/tia/spec
-TIA_PLOT_DATA = $(foreach corner,typical worst best,$(TIA_SPEC)/ac/$(corner)/zt.dat $(TIA_SPEC)/noise/$(corner)/noise.dat)
+TIA_PLOT_DATA = $(foreach corner,typical worst best,$(TIA_SPEC)/ac/$(corner)/zt.dat $(TIA_SPEC)/noise/$(corner)/noise.dat \
+	$(TIA_SPEC)/step/$(corner)/step.dat $(TIA_SPEC)/trnoise/$(corner)/spectra.dat)
 tia-plots:
 	@for data in $(TIA_PLOT_DATA); do \
 		test -s $$data || { echo "make: no bench output $$data; run signoff run signoff/tia.toml first"; exit 1; }; \
 	done
 	gnuplot -e "dir='$(TIA_SPEC)'; out='doc/pictures/tia_response.png'" scripts/tia_plot.gp
+	gnuplot -e "dir='$(TIA_SPEC)'; step='doc/pictures/tia_step.png'; noise='doc/pictures/tia_noise_methods.png'" \
+		scripts/tia_check_plot.gp
 
 # Table of the areas of the last signoff run of signoff/primitives.toml, for the user guide.
 # It reads that run and starts none, so run signoff first.

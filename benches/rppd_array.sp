@@ -22,6 +22,9 @@ VTIA_RF atia_rf 0 {vtest}
 XTIA_RC atia_rc 0 0 rppd_array_tia_rc
 VTIA_RC atia_rc 0 {vtest}
 
+XTIA_RO atia_ro 0 0 rppd_array_tia_ro
+VTIA_RO atia_ro 0 {vtest}
+
 XTIA_RREF atia_rref 0 0 rppd_array_tia_rref
 VTIA_RREF atia_rref 0 {vtest}
 
@@ -35,7 +38,7 @@ echo "r_500_ohm = $&r500"
 echo "r_3k_ohm = $&r3k"
 echo "r_10k_ohm = $&r10k"
 echo "r_least_ohm = $&rleast"
-foreach name tia_rf tia_rc tia_rref
+foreach name tia_rf tia_rc tia_ro tia_rref
     let resistance = 10m / -i(v{$name})
     echo "r_{$name}_ohm = $&resistance"
 end

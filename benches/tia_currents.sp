@@ -22,7 +22,7 @@ foreach unit xqa1 xqa2 xqa3 xqa4 xqb1 xqb2 xqb3 xqb4
 end
 
 * Body current of each resistor segment
-foreach segment xrfa.xr1 xrfa.xr2 xrfa.xr3 xrfd.xr1 xrfd.xr2 xrfd.xr3 xrca.xr1 xrca.xr2 xrcd.xr1 xrcd.xr2 xrr.xr1 xrr.xr2 xrr.xr3 xrr.xr4 xrr.xr5 xrr.xr6 xrr.xr7
+foreach segment xrfa.xr1 xrfa.xr2 xrfa.xr3 xrfd.xr1 xrfd.xr2 xrfd.xr3 xrca.xr1 xrca.xr2 xrcd.xr1 xrcd.xr2 xroa.xr1 xrod.xr1 xrr.xr1 xrr.xr2 xrr.xr3 xrr.xr4 xrr.xr5 xrr.xr6 xrr.xr7
   let current = @n.xdut.{$segment}.nr1[ibody]
   echo "current $segment = $&current"
 end

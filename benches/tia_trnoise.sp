@@ -2,10 +2,11 @@ TIA noise in a transient
 
 * The dark TIA's noise from .noise against a transient, both over 0.5 MHz to 2 GHz. In the
 * transient a trnoise source stands for each larger noise generator of .noise, at its density at
-* the operating point: the thermal noise 4kT/R of each feedback and load resistor, and the shot
-* noise 2qI of each side's collector and base currents. The HBTs' base, emitter and collector
-* resistances have no source, so scripts/trnoise.tcl takes their part out of the .noise integral
-* before the two are compared. The mirrors' noise is left in; it is common to both sides or small.
+* the operating point: the thermal noise 4kT/R of each feedback, load and output resistor, and
+* the shot noise 2qI of each side's collector and base currents. The HBTs' base, emitter and
+* collector resistances have no source, so scripts/trnoise.tcl takes their part out of the
+* .noise integral before the two are compared. The mirrors' noise is left in, because it is
+* common to both sides or small.
 .include $ROOT/models/photodiode.sp
 .include $ROOT/models/noise_source.sp
 .param resp = 0.5
@@ -15,6 +16,8 @@ TIA noise in a transient
 .param rfd = 0
 .param rca = 0
 .param rcd = 0
+.param roa = 0
+.param rod = 0
 .param ica = 0
 .param icd = 0
 .param iba = 0
@@ -27,13 +30,16 @@ VCTRL ctrl 0 dc 0 ac 1
 COP outp 0 20f
 CON outn 0 20f
 
-* Noise generators, on the active side and on the dummy side, whose input is DIN
-XNRFA outp in noise_source density={rfa} nt={nt}
-XNRFD outn xdut.din noise_source density={rfd} nt={nt}
-XNRCA vdd outp noise_source density={rca} nt={nt}
-XNRCD vdd outn noise_source density={rcd} nt={nt}
-XNICA outp 0 noise_source density={ica} nt={nt}
-XNICD outn 0 noise_source density={icd} nt={nt}
+* Noise generators, on the active side, whose collector is CA, and on the dummy side, whose
+* collector is CD and input DIN
+XNRFA xdut.ca in noise_source density={rfa} nt={nt}
+XNRFD xdut.cd xdut.din noise_source density={rfd} nt={nt}
+XNRCA vdd xdut.ca noise_source density={rca} nt={nt}
+XNRCD vdd xdut.cd noise_source density={rcd} nt={nt}
+XNROA xdut.ca outp noise_source density={roa} nt={nt}
+XNROD xdut.cd outn noise_source density={rod} nt={nt}
+XNICA xdut.ca 0 noise_source density={ica} nt={nt}
+XNICD xdut.cd 0 noise_source density={icd} nt={nt}
 XNIBA in 0 noise_source density={iba} nt={nt}
 XNIBD xdut.din 0 noise_source density={ibd} nt={nt}
 
@@ -52,11 +58,13 @@ let rfa = fourkt / (@n.xdut.xrfa.xr1.nr1[r_dc] + @n.xdut.xrfa.xr2.nr1[r_dc] + @n
 let rfd = fourkt / (@n.xdut.xrfd.xr1.nr1[r_dc] + @n.xdut.xrfd.xr2.nr1[r_dc] + @n.xdut.xrfd.xr3.nr1[r_dc])
 let rca = fourkt / (@n.xdut.xrca.xr1.nr1[r_dc] + @n.xdut.xrca.xr2.nr1[r_dc])
 let rcd = fourkt / (@n.xdut.xrcd.xr1.nr1[r_dc] + @n.xdut.xrcd.xr2.nr1[r_dc])
+let roa = fourkt / @n.xdut.xroa.xr1.nr1[r_dc]
+let rod = fourkt / @n.xdut.xrod.xr1.nr1[r_dc]
 let ica = twoq * (@q.xdut.xq.xqa1.qnpn13g2[ic] + @q.xdut.xq.xqa2.qnpn13g2[ic] + @q.xdut.xq.xqa3.qnpn13g2[ic] + @q.xdut.xq.xqa4.qnpn13g2[ic])
 let icd = twoq * (@q.xdut.xq.xqb1.qnpn13g2[ic] + @q.xdut.xq.xqb2.qnpn13g2[ic] + @q.xdut.xq.xqb3.qnpn13g2[ic] + @q.xdut.xq.xqb4.qnpn13g2[ic])
 let iba = twoq * (@q.xdut.xq.xqa1.qnpn13g2[ib] + @q.xdut.xq.xqa2.qnpn13g2[ib] + @q.xdut.xq.xqa3.qnpn13g2[ib] + @q.xdut.xq.xqa4.qnpn13g2[ib])
 let ibd = twoq * (@q.xdut.xq.xqb1.qnpn13g2[ib] + @q.xdut.xq.xqb2.qnpn13g2[ib] + @q.xdut.xq.xqb3.qnpn13g2[ib] + @q.xdut.xq.xqb4.qnpn13g2[ib])
-foreach name rfa rfd rca rcd ica icd iba ibd
+foreach name rfa rfd rca rcd roa rod ica icd iba ibd
   let density = $name
   set density = "$&density"
   echo "trnoise: generator $name, $density A2/Hz"
@@ -71,6 +79,9 @@ let noise_out = onoise_total
 echo "noise_in_a = $&noise_in"
 echo "noise_out_v = $&noise_out"
 print all > generators.txt
+setplot noise1
+let density = inoise_spectrum * iph
+wrdata noise_bins.dat density
 
 * Transimpedance at the record's frequencies
 ac lin 4000 0.5meg 2g

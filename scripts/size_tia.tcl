@@ -36,6 +36,7 @@ namespace eval size {
     # Unit body size of each resistor in um, and the grid of a length
     variable feedback_width 1.0
     variable load_width 1.0
+    variable output_width 2.0
     variable reference_width 0.5
     variable length_nominal 3.6
     variable length_max 20.0
@@ -55,7 +56,7 @@ namespace eval size {
     # 150 fF from nine 3.3 um cap_cmim units
     variable capacitor {-side 3.3 -rows 3 -columns 3 -dummies 0}
 
-    variable defaults {zt 69.0 ic 0.6 assist 0.15 reference 0.05 vdd 1.5 cin 150 cload 20}
+    variable defaults {zt 69.0 ic 0.6 assist 0.15 reference 0.05 vdd 1.5 cin 150 cload 20 rout 150}
 }
 
 # Thermal voltage at 27 C
@@ -266,6 +267,7 @@ proc size::design {targets} {
     variable gm_assist
     variable feedback_width
     variable load_width
+    variable output_width
     variable reference_width
     variable margin
     variable beta_min
@@ -325,18 +327,21 @@ proc size::design {targets} {
     # Bias reference resistor, whose nmos VGS lies below the collector
     set reference_resistor [expr {($vdd - $vgs_bias) / ($reference * 1e-3)}]
 
-    # Cells
+    # Cells. The output resistor carries no current into the benches' capacitive load, so it is
+    # drawn for the input current of a next stage like this one, a side's base current.
     set rf [segments $feedback $feedback_width [expr {$ic / $beta_min * $margin}]]
     set rc [segments $load $load_width [expr {($ic + $ib - $assist) * $margin}]]
+    set ro [segments $rout $output_width [expr {$ic / $beta_min * $margin}]]
     set rref [segments $reference_resistor $reference_width [expr {$reference * $margin}]]
     set sizes [dict create \
         pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1] \
-        rf $rf rc $rc rref $rref \
+        rf $rf rc $rc ro $ro rref $rref \
         assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]]] \
         bias [list {*}$bias_unit -ratios 1 -current [format %.3f [expr {$reference * $margin}]]] \
         cd $capacitor]
 
-    # Predictions with the drawn resistor values
+    # Predictions with the drawn resistor values. The model leaves out the output resistor, whose
+    # pole with the load lies near 50 GHz.
     set feedback_drawn [rppd $rf]
     set load_drawn [rppd $rc]
     set reference_drawn [rppd $rref]
@@ -355,7 +360,7 @@ proc size::design {targets} {
     set headroom_bias [expr {$vdd - $vsg_assist - $vdsat_bias}]
     set predictions [dict create zt_dbohm $zt_drawn bw_ghz [expr {$bandwidth * 1e-9}] \
         in_rms_na [expr {$noise * 1e9}] idd_ma $idd headroom_v $headroom_bias \
-        rf_ohm $feedback_drawn rc_ohm $load_drawn rref_ohm $reference_drawn \
+        rf_ohm $feedback_drawn rc_ohm $load_drawn ro_ohm [rppd $ro] rref_ohm $reference_drawn \
         half_rf_dbohm $half vc_v $vc]
     list $sizes $predictions
 }
@@ -380,8 +385,9 @@ proc size::main {arguments} {
     dict for {cell options} $sizes {
         puts [format "size_tia: %-7s %s" $cell $options]
     }
-    puts [format "size_tia: RF %.1f Ohm, RC %.1f Ohm, reference resistor %.1f Ohm as drawn" \
-        [dict get $predictions rf_ohm] [dict get $predictions rc_ohm] [dict get $predictions rref_ohm]]
+    puts [format "size_tia: RF %.1f Ohm, RC %.1f Ohm, RO %.1f Ohm, reference resistor %.1f Ohm as drawn" \
+        [dict get $predictions rf_ohm] [dict get $predictions rc_ohm] [dict get $predictions ro_ohm] \
+        [dict get $predictions rref_ohm]]
     puts [format "size_tia: predicted at typical: transimpedance %.2f dBOhm (%.2f with RF halved),\
         bandwidth %.2f GHz, noise %.0f nA, supply current %.3f mA, bias headroom %.3f V" \
         [dict get $predictions zt_dbohm] [dict get $predictions half_rf_dbohm] \

@@ -8,33 +8,34 @@ namespace eval trnoise {
     variable fmax 2e9
 }
 
-# Read the transimpedance magnitude at the record's bins, k df for k = 1 .. 4000
-proc trnoise::zt {path df bins} {
+# Read a positive value at each of the record's bins, k df for k = 1 .. bins, as wrdata writes
+# the transimpedance magnitude or the noise density of .noise
+proc trnoise::bins {path df bins} {
     if {[catch {
         set in [open $path]
         set lines [split [string trim [read $in]] \n]
         close $in
     } message]} {
-        error "cannot read the transimpedance $path: $message"
+        error "cannot read $path: $message"
     }
     if {[llength $lines] != $bins} {
         error "$path holds [llength $lines] frequencies, not the record's $bins bins"
     }
-    set zt {}
+    set values {}
     set k 1
     foreach line $lines {
-        lassign [regexp -all -inline {\S+} $line] frequency value
-        if {[llength [regexp -all -inline {\S+} $line]] != 2 || ![number $frequency]
-                || ![number $value] || $value <= 0} {
-            error "line $k of $path is not a frequency and a transimpedance: '$line'"
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields frequency value
+        if {[llength $fields] != 2 || ![number $frequency] || ![number $value] || $value <= 0} {
+            error "line $k of $path is not a frequency and a positive value: '$line'"
         }
         if {abs($frequency / ($k * $df) - 1) > 1e-6} {
             error "line $k of $path is at $frequency Hz, not at the record's bin [expr {$k * $df}] Hz"
         }
-        lappend zt $value
+        lappend values $value
         incr k
     }
-    return $zt
+    return $values
 }
 
 # Share of the input noise power of .noise in the HBTs' base, emitter and collector resistances,
@@ -65,17 +66,39 @@ proc trnoise::omitted {path} {
     expr {$power / $total ** 2}
 }
 
-# Integrals of the record over the band, at the output and referred to the input
+# Integrals of the record over the band, at the output and referred to the input, and the input
+# density at each bin of the band
 proc trnoise::record {dt values zt} {
     variable fmin
     variable fmax
     lassign [record::spectrum $dt $values] df densities
     set output [record::band $df $densities [expr {$fmin - $df / 2}] [expr {$fmax + $df / 2}]]
-    set input 0.0
+    set input {}
     foreach density [lrange $densities 0 [llength $zt]-1] value $zt {
-        set input [expr {$input + $density / $value ** 2}]
+        lappend input [expr {$density / $value ** 2}]
     }
-    list [expr {sqrt($output)}] [expr {sqrt($input * $df)}]
+    list [expr {sqrt($output)}] [expr {sqrt([tcl::mathop::+ {*}$input] * $df)}] $input
+}
+
+# Write both input densities in pA/rtHz, each the root of its mean power over bands of a
+# twentieth of a decade, for the user guide's plot
+proc trnoise::write_spectra {path df tran noise} {
+    set lines {}
+    set first 0
+    while {$first < [llength $tran]} {
+        set top [expr {($first + 1) * $df * 10 ** 0.05}]
+        set last [expr {min([llength $tran], int(floor($top / $df))) - 1}]
+        set count [expr {$last - $first + 1}]
+        set tran_power [tcl::mathop::+ {*}[lrange $tran $first $last]]
+        set noise_power 0.0
+        foreach density [lrange $noise $first $last] {
+            set noise_power [expr {$noise_power + $density ** 2}]
+        }
+        lappend lines [format "%.6e %.6e %.6e" [expr {sqrt(($first + 1) * ($last + 1)) * $df}] \
+            [expr {1e12 * sqrt($tran_power / $count)}] [expr {1e12 * sqrt($noise_power / $count)}]]
+        set first [expr {$last + 1}]
+    }
+    write_lines $path $lines
 }
 
 # Print the bench's figures from its folder
@@ -94,8 +117,10 @@ proc trnoise::main {folder} {
     }
     set df [expr {1.0 / ($count * $dt)}]
     set bins [expr {int(round(($fmax - $fmin) / $df)) + 1}]
-    set zt [trnoise::zt [file join $folder zt_bins.dat] $df $bins]
-    lassign [trnoise::record $dt [lrange $values 0 $count-1] $zt] tran_out tran_in
+    set zt [trnoise::bins [file join $folder zt_bins.dat] $df $bins]
+    set noise_density [trnoise::bins [file join $folder noise_bins.dat] $df $bins]
+    lassign [trnoise::record $dt [lrange $values 0 $count-1] $zt] tran_out tran_in tran_density
+    trnoise::write_spectra [file join $folder spectra.dat] $df $tran_density $noise_density
 
     # Compare with .noise without the generators that have no source, and with all of it
     set generators [file join $folder generators.txt]

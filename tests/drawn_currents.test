@@ -33,17 +33,19 @@ proc currents_log {name changes {extra {}}} {
     return $path
 }
 
-# At typical the currents meet Kirchhoff's law at OUTP, where the four A units' collectors, RF
-# and the assist output meet RC, within 0.1 %. ibody is negative from R1 to R2 in both arrays.
-test drawn_currents-kcl "the load current at typical is the collectors' and RF's less the assist's" -body {
+# At typical the currents meet Kirchhoff's law at the collector CA, where the four A units'
+# collectors, RF, RO and the assist output meet RC, within 0.1 %. ibody is negative from R1 to
+# R2 in every array.
+test drawn_currents-kcl "the load current at typical is the collectors', RF's and RO's less the assist's" -body {
     set units 0.0
     foreach unit {xqa1 xqa2 xqa3 xqa4} {
         set units [expr {$units + [dict get $currents_typical xq.$unit]}]
     }
     set load [expr {-[dict get $currents_typical xrca.xr1]}]
     set feedback [expr {-[dict get $currents_typical xrfa.xr1]}]
+    set output [expr {-[dict get $currents_typical xroa.xr1]}]
     set assist [dict get $currents_typical xma.xm1]
-    list [expr {abs(($units + $feedback - $assist) / $load - 1) < 0.001}] \
+    list [expr {abs(($units + $feedback + $output - $assist) / $load - 1) < 0.001}] \
         [expr {[dict get $currents_typical xrr.xr1] == -[dict get $currents_typical xmb.xmr]}]
 } -result {1 1}
 

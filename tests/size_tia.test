@@ -50,25 +50,28 @@ test size_tia-hand "the sizes of the Makefile's targets against the hand calcula
 # One rppd segment 1 um wide and 3.6 um long is 1000.4 Ohm, so 3135 Ohm takes 3 segments of
 # (1045 - 70) / (260 / 1.006) = 3.77 um and 1552 Ohm takes 2 of (776 - 70) / 258.45 = 2.73 um.
 # A 0.5 um segment of 3.6 um is 1989.8 Ohm, so 14560 Ohm takes 7 segments of
-# (2080 - 140) / (260 / 0.506) = 3.78 um.
+# (2080 - 140) / (260 / 0.506) = 3.78 um. At 2 um the head is 70 * 1.006 / 2.006 = 35.1 Ohm, so
+# the output resistor's 150 Ohm takes one segment of (150 - 35.1) / (260 / 2.006) = 0.89 um.
 test size_tia-segments "the resistor arrays' segments for the Makefile's targets" -body {
-    lassign [size_tia -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5] code output
+    lassign [size_tia -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -rout 150] code output
     set result [list $code]
-    foreach cell {rf rc rref} {
+    foreach cell {rf rc ro rref} {
         set options [size_cell $output $cell]
         lappend result [dict get $options -w] [dict get $options -segments]
     }
     lappend result [within [dict get [size_cell $output rf] -l] 3.77 0.01]
     lappend result [within [dict get [size_cell $output rc] -l] 2.73 0.01]
+    lappend result [within [dict get [size_cell $output ro] -l] 0.89 0.01]
     lappend result [within [dict get [size_cell $output rref] -l] 3.78 0.01]
     lappend result [dict get [size_cell $output assist] -ratios]
-} -result {0 1.0 3 1.0 2 0.5 7 1 1 1 {3 3}}
+} -result {0 1.0 3 1.0 2 2.0 1 0.5 7 1 1 1 1 {3 3}}
 
 # Each refusal just past its bound, beside a call just inside it. RF halved gives 66 dBOhm
 # where RF = 2 * (1995.3 * 31.39 / 1550.3 + 1) / 0.019604 = 4224 Ohm, which gives 72.13 dBOhm.
 # The pair rates a unit for 0.4 mA, which the margin of 1.5 reaches at -ic 4 * 0.4 / 1.5 =
 # 1.0667 mA. A segment of 0.5 um, the least, is 199 Ohm at 1 um width, which RC reaches at
-# -vdd 0.8004 + 199 * 0.45075e-3 = 0.890 V. The collector sits at 0.8004 V.
+# -vdd 0.8004 + 199 * 0.45075e-3 = 0.890 V. The collector sits at 0.8004 V. The output resistor's
+# one segment of 2 um width reaches 0.5 um at -rout 35.1 + 0.5 * 129.6 = 99.9 Ohm.
 foreach {case arguments pattern} {
     half_rf     {-zt 72.2}                  {*half of it still gives 66.0*}
     half_rf_in  {-zt 72.05}                 {}
@@ -83,6 +86,8 @@ foreach {case arguments pattern} {
     segment     {-vdd 0.88}                 {*needs segments 0.4* um long*}
     segment_in  {-vdd 0.90}                 {}
     headroom    {-vdd 0.799}                {*leaves no headroom above the collector at 0.800 V*}
+    output      {-rout 99}                  {*99 Ohm needs segments 0.49 um long at 2.0 um width*}
+    output_in   {-rout 100}                 {}
     unreachable {-zt 100}                   {*no feedback resistor up to 100000 Ohm reaches 100.0 dBOhm*}
 } {
     test size_tia-bound-$case "size_tia $arguments" -body {
@@ -102,6 +107,7 @@ foreach {case arguments pattern} {
     nan         {-ic nan}                   {*-ic must be a positive number, got 'nan'*}
     negative    {-vdd -1.5}                 {*-vdd must be a positive number*}
     zero        {-reference 0}              {*-reference must be a positive number*}
+    no_output   {-rout 0}                   {*-rout must be a positive number*}
     unknown     {-gain 10}                  {*unknown option '-gain'*}
     bare        {zt 69}                     {*unknown option 'zt'*}
     folder      {-out nokit/sizes.tcl}      {*nokit/sizes.tcl*}

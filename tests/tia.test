@@ -58,7 +58,7 @@ proc tia_problems {path} {
 
 test tia-cells "every element of tia.spice is a primitive cell that it includes" -body {
     tia_problems blocks/tia/tia.spice
-} -result {9 {cmim_array_tia_cd hbt_pair_tia hv_mirror_tia_assist hv_mirror_tia_bias rppd_array_tia_rc rppd_array_tia_rf rppd_array_tia_rref} {}}
+} -result {11 {cmim_array_tia_cd hbt_pair_tia hv_mirror_tia_assist hv_mirror_tia_bias rppd_array_tia_rc rppd_array_tia_rf rppd_array_tia_ro rppd_array_tia_rref} {}}
 
 # A copy in the tests' folder, whose includes reach build/netlist through the same relative path
 test tia-cells-bare "a schematic with a bare capacitor fails the check" -body {
@@ -73,7 +73,8 @@ test tia-cells-bare "a schematic with a bare capacitor fails the check" -body {
 test tia-sizes "each built cell of the TIA was drawn with the sizes file's options" -body {
     source blocks/tia/sizes.tcl
     set problems {}
-    set cells {pair hbt_pair_tia rf rppd_array_tia_rf rc rppd_array_tia_rc rref rppd_array_tia_rref
+    set cells {pair hbt_pair_tia rf rppd_array_tia_rf rc rppd_array_tia_rc ro rppd_array_tia_ro
+               rref rppd_array_tia_rref
                assist hv_mirror_tia_assist bias hv_mirror_tia_bias cd cmim_array_tia_cd}
     dict for {key options} $tia_sizes {
         set text [read_text [file join build netlist [dict get $cells $key].spice]]

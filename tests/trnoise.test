@@ -3,7 +3,8 @@
 source [file join scripts trnoise.tcl]
 
 # A bench folder of made-up outputs: a 2 us record on 65536 points of a sine of amplitude 1 mV at
-# 500 MHz, a flat transimpedance of 3 kOhm, and the integrals of .noise that ngspice would print
+# 500 MHz, a flat transimpedance of 3 kOhm, a flat .noise density of 1 pA/rtHz, and the integrals
+# of .noise that ngspice would print
 proc trnoise_folder {name noise_in {lines {}}} {
     set folder [file join $finrx::build_dir trnoise_$name]
     file delete -force $folder
@@ -14,11 +15,13 @@ proc trnoise_folder {name noise_in {lines {}}} {
         puts $out [format " %.15e  %.10e " [expr {10e-9 + $k * $dt}] [expr {1e-3 * sin(2 * acos(-1) * 1000 * $k / 65536.0)}]]
     }
     close $out
-    set out [open [file join $folder zt_bins.dat] w]
-    for {set k 1} {$k <= 4000} {incr k} {
-        puts $out [format " %.10e  %.10e " [expr {$k * 0.5e6}] 3000.0]
+    foreach {file value} {zt_bins.dat 3000.0 noise_bins.dat 1e-12} {
+        set out [open [file join $folder $file] w]
+        for {set k 1} {$k <= 4000} {incr k} {
+            puts $out [format " %.10e  %.10e " [expr {$k * 0.5e6}] $value]
+        }
+        close $out
     }
-    close $out
     set out [open [file join $folder generators.txt] w]
     puts $out "inoise_total = 1.000000e-03\ninoise_total_q.xdut.xq.xqa1.qnpn13g2_rbi = 3.000000e-04"
     puts $out "inoise_total_q.xdut.xq.xqa1.qnpn13g2_ic = 5.000000e-04\ninoise_total_q.xdut.xq.xqa1.qnpn13g2_re = 4.000000e-04"
@@ -59,6 +62,29 @@ test trnoise-sine "a sine at 500 MHz through a flat 3 kOhm" -body {
         [dict get $figures vce_max_v]
 } -result {0 707.1 235.70 25.0 235.73 -0.0 1.45}
 
+# The spectra for the plot: single bins up to 4.5 MHz and 20 bands a decade above, 58 in all, the
+# sine's power of 235.7 nA squared in the band that holds 500 MHz, about 122 bins wide, and the
+# flat 1 pA/rtHz of .noise in every band
+test trnoise-spectra "the input densities of both methods in bands of a twentieth of a decade" -body {
+    set folder [file join $finrx::build_dir trnoise_sine]
+    set in [open [file join $folder spectra.dat]]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    set peak {0 0 0}
+    set flat 1
+    foreach line $lines {
+        lassign $line frequency tran noise
+        if {$tran > [lindex $peak 1]} {
+            set peak $line
+        }
+        set flat [expr {$flat && abs($noise - 1.0) < 1e-6}]
+    }
+    lassign $peak frequency tran
+    set bins [expr {round(($tran * 1e-12) ** -2 * 2.357e-7 ** 2 / 0.5e6)}]
+    list [llength $lines] $flat [expr {$frequency > 450e6 && $frequency < 550e6}] \
+        [expr {$bins > 100 && $bins < 130}]
+} -result {58 1 1 1}
+
 # The row's limit just inside and just past on both sides
 foreach {case error} {above_inside 14.9 above_past 15.1 below_inside -14.9 below_past -15.1} {
     test trnoise-crosscheck-$case "the transient $error % from .noise" -body {
@@ -77,6 +103,8 @@ foreach {case lines pattern} {
     short_record    {record.dat " 0 1\n 1e-9 2\n 2e-9 3\n"}         {*not 2 us on a power of two*}
     garbled_record  {record.dat " 0 1\n 1e-9 x\n"}                  {*is not a time and a value*}
     no_zt           {zt_bins.dat ""}                                {*holds 0 frequencies*}
+    no_density      {noise_bins.dat ""}                             {*noise_bins.dat holds 0 frequencies*}
+    zero_density    {noise_bins.dat " 5e5 0\n"}                     {*holds 1 frequencies*}
     zt_off_bin      {zt_bins.dat " 6e5 3000\n"}                     {*holds 1 frequencies*}
     no_generators   {generators.txt "inoise_total = 1e-3\n"}        {*lists no resistance of an HBT*}
     no_total        {generators.txt "inoise_total_q.x_rb = 1e-4\n"} {*gives no inoise_total*}
@@ -97,5 +125,13 @@ test trnoise-bad-zt-bins "a transimpedance off the record's bins fails" -body {
     set out [open $path w]
     puts $out " 5.0e5 3000\n 1.1e6 3000"
     close $out
-    trnoise::zt $path 0.5e6 2
+    trnoise::bins $path 0.5e6 2
 } -returnCodes error -match glob -result {*line 2 of*at 1.1e6 Hz, not at the record's bin*}
+
+test trnoise-bad-zero-bin "a density of zero at a bin fails" -body {
+    set path [file join $finrx::build_dir trnoise_bins.dat]
+    set out [open $path w]
+    puts $out " 5.0e5 1e-12\n 1.0e6 0"
+    close $out
+    trnoise::bins $path 0.5e6 2
+} -returnCodes error -match glob -result {*line 2 of*is not a frequency and a positive value*}

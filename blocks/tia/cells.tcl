@@ -6,6 +6,7 @@ foreach {key procedure cell} {
     pair    hbt_pair    hbt_pair_tia
     rf      rppd_array  rppd_array_tia_rf
     rc      rppd_array  rppd_array_tia_rc
+    ro      rppd_array  rppd_array_tia_ro
     rref    rppd_array  rppd_array_tia_rref
     assist  hv_mirror   hv_mirror_tia_assist
     bias    hv_mirror   hv_mirror_tia_bias

@@ -4,7 +4,7 @@ finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, a
 
 The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies, open where the top plate leaves, and `finrx::hv_mirror`, a current mirror of sg13_hv nmos or pmos units with integer output ratios, dummies and a ring of its bulk. A parent, such as a block, is drawn with `finrx::parent` and places the built GDS of its cells read-only with `finrx::place_built`, in a Magic session that draws no primitive, so that every cell keeps the layers that were signed off. The sweep's parents are the three guard rings, each around one npn13G2 so that LVS judges its tie to VSS, `pair_load_u2`, a ringed pair with an rppd load on each collector, and `pair_load_u2_mirrored`, the same cell drawn mirrored with every use placed sideways. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units of the pairs and mirrors read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2 and the reach of its contacts, read through mirrored and turned uses and every metal up to TopMetal2, the dummies of the arrays, which LVS drops, and pSD and EXTBlock over every rppd resistor of every built GDS. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification, and the extracted mirrors' current ratios against the ratios of their calls. The release 0.1 library has no open row left, and `signoff run signoff/primitives.toml --release` passes. The user guide of the primitives is `doc/primitives.rst`.
 
-The TIA exists as a schematic, `blocks/tia/tia.spice`, that instantiates only primitive cells drawn by `make` at the sizes that `scripts/size_tia.tcl` chose from its targets. `signoff run signoff/tia.toml` holds that schematic to every row of the specification at the three corners, with the op, AC and noise benches of `benches/` and the behavioural photodiode of `models/photodiode.sp`. The noise row reads the input-referred noise current, the output noise density over the transimpedance at each frequency, integrated to 2 GHz. The TIA has no layout yet, so its rows stay on the open list in `signoff/pending` and the run ends `SIGNOFF OPEN`. Its user guide is `doc/tia.rst`.
+The TIA exists as a schematic, `blocks/tia/tia.spice`, that instantiates only primitive cells drawn by `make` at the sizes that `scripts/size_tia.tcl` chose from its targets. `signoff run signoff/tia.toml` holds that schematic to every row of the specification at the three corners, with the op, AC, noise, step, offset, supply-rejection and S-parameter benches of `benches/` and the behavioural photodiode of `models/photodiode.sp`. The noise row reads the input-referred noise current, the output noise density over the transimpedance at each frequency, integrated to 2 GHz. Rows of the project's own hold the transimpedance against the height of a small step, the bandwidth against the step's rise time, and the integrated noise against a transient driven by trnoise sources, each at every corner. The TIA has no layout yet, so its rows stay on the open list in `signoff/pending` and the run ends `SIGNOFF OPEN`. Its user guide is `doc/tia.rst`.
 
 ## Tools
 
@@ -32,9 +32,10 @@ make check  # reads every built cell back: drawn order of the units, currents in
 make ring-check  # reads every built cell with a guard ring and every parent back: the ring is closed around every npn13G2 and every point of it lies within 0.845 um of a contact
 make characterise  # extracted resistance and capacitance of the built arrays and current ratios of the built mirrors against hand values
 make pictures  # draws the cells of the user guide from their built GDS with KLayout, into doc/pictures (about 1 s)
-make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, make crossings, signoff run on every configuration in signoff/, then make tia-plots
+make test   # builds, runs the tests in tests/, make pictures, make check, make ring-check, make characterise, make crossings, make photodiode-noise, signoff run on every configuration in signoff/, then make tia-plots
 make areas  # writes doc/areas.rst, the areas of the last signoff run of signoff/primitives.toml; run it after signoff
-make tia-plots  # draws doc/pictures/tia_response.png from the bench output of the last signoff run of signoff/tia.toml
+make photodiode-noise  # the photodiode model's shot noise at 20 uA against 2qI, from .noise and from a trnoise record (about 4 s)
+make tia-plots  # draws doc/pictures/tia_response.png, tia_step.png and tia_noise_methods.png from the bench output of the last signoff run of signoff/tia.toml
 make tia-figures  # writes doc/tia_figures.rst, the figures of the last signoff run of signoff/tia.toml; run it after signoff
 make sizes  # writes blocks/tia/sizes.tcl from the Makefile's TIA_TARGETS with scripts/size_tia.tcl, then make tia-cells
 make tia-cells  # writes doc/tia_cells.rst, the user guide's table of the TIA's cells, from blocks/tia/sizes.tcl
@@ -42,7 +43,7 @@ make crossings  # runs the TIA's op, ac, noise and currents benches on its schem
 make pending  # prints the open list, signoff/pending
 ```
 
-The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell or to the TIA's figures shows as a changed picture in `git status`. `make areas` and `make tia-figures` run no signoff themselves and are not part of `make test`, because their tables name the date and commit of the run. `blocks/tia/sizes.tcl` and `doc/tia_cells.rst` are generated and committed, and tests hold each equal to what its generator writes.
+The pictures in `doc/pictures` are committed. `make test` draws them again, so a change to a drawn cell or to the TIA's figures shows as a changed picture in `git status`. ngspice 45 seeds trnoise from its process id whatever seed the deck sets, so the trnoise records, the noise cross-check's figure and `tia_noise_methods.png` differ from run to run. `make areas` and `make tia-figures` run no signoff themselves and are not part of `make test`, because their tables name the date and commit of the run. `blocks/tia/sizes.tcl` and `doc/tia_cells.rst` are generated and committed, and tests hold each equal to what its generator writes.
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module from PyPI if the Python in use lacks it or lacks a call that the project makes, calls `make test` and then prints the open list with `make pending`. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used. The project needs KLayout's Python module 0.30.8 or newer, with `klayout.db` and `klayout.lay`. Debian's module for the system's Python 3, the version of the installed klayout program, serves, and so does the PyPI module, and the test `picture-program-module` draws a picture with the klayout program's own module where it is installed. In a run of `scripts/picture.py` under each module on 2026-12-21 (commit 552c4e1 with the fix), the Debian module 0.30.8 and the PyPI module 0.30.12 drew guard_ring_7x7 in equal pixels into PNG files of different bytes, so a picture drawn under the other module shows as changed in `git status`.
 
