@@ -54,10 +54,14 @@ far, or says that none has and which part will run it.
        is off, K reads a false 1.73 and vce_sparam is judged on an amplifier that is off.
      - medium
      - Ideal series blocking capacitors in the bench, which prints v(IN) and v(OUTP).
-     - Not run yet. The op bench of ``signoff run signoff/tia.toml`` (2026-12-20, commit 6c7d956)
-       prints the values that the sparam bench must meet within 1 mV: v(IN) 0.8022 V and v(OUTP)
-       0.8045 V at typical, 0.7506 V and 0.7561 V at worst, and 0.8608 V and 0.8615 V at best. The
-       sparam bench is not written yet, so vce_sparam and the stability row stay open.
+     - ``benches/tia_sparam.sp`` reaches each port through 1 uF and holds a copy of the op bench's
+       circuit. The row ``sparam_bias`` of ``signoff/tia.toml`` holds the larger shift of v(IN) and
+       v(OUTP) from the copy's to 1 mV at every corner, 3.3e-11 mV at most in ``signoff run
+       signoff/tia.toml`` of 2026-12-21 on commit d30e134. Without the capacitors the shift read
+       801 mV and K 1.67 (a scratch run of 2026-12-21). The tests ``tia_benches-bias-*`` hold the
+       bench's v(IN) and v(OUTP) against the op bench's own run within 1 mV at the three corners.
+       The least K was then 0.47 to 0.58, and the output resistors of 150 Ohm lifted it to 1.37 to
+       1.40 (``doc/tia.rst``, Stability).
    * - 4
      - Two units a side give abs(mean) + 3 sigma of 12 to 14.9 mV over 30 seeds, against 15 mV.
        Units written with m share one mismatch draw, which makes it worse.
@@ -83,7 +87,10 @@ far, or says that none has and which part will run it.
        cross-check alone breaks the 60-minute CI budget.
      - high
      - A 2 us record at NT = 50 ps, compared with .noise over 0.5 MHz to 2 GHz.
-     - Not run yet (release-0.2:crosscheck_noise).
+     - ``benches/tia_trnoise.sp`` records 2 us at NT = 50 ps on 65536 points, and the row
+       ``crosscheck_noise`` holds it within 15 % of .noise over 0.5 MHz to 2 GHz at every corner.
+       Each corner's transient took about 60 s on one thread in ``signoff run signoff/tia.toml``
+       of 2026-12-21 on commit d30e134, which gave differences of -0.1 % to +0.8 %.
    * - 7
      - At ss, -40 C and 1.425 V the reference NMOS has VDS of 0.264 V against a saturation
        voltage of 0.274 V, so the assist current falls to 97 uA.

@@ -4,7 +4,8 @@ TIA
 The TIA is a pseudo-differential shunt-feedback transimpedance amplifier for a 150 fF photodiode
 on a 1.5 V supply, after circuit f of the integrated CMOS optical receivers thesis (section 4.5,
 Study of simple receivers). Each side is one common-emitter stage of four npn13G2 units with an
-rppd load from VDD and an rppd feedback resistor from collector to base. The active side faces the
+rppd load from VDD and an rppd feedback resistor from collector to base, and an rppd resistor of
+150 Ohm leads from the collector to the output. The active side faces the
 photodiode at IN. The dummy side has its input loaded with a 150 fF MIM capacitor instead, so a
 disturbance on the supply reaches both outputs alike and cancels in v(OUTP) - v(OUTN).
 
@@ -42,8 +43,8 @@ Ports
      - Ground and substrate
 
 Both outputs sit near one VBE, 0.80 V at typical, because the feedback resistor carries only base
-current at DC. The benches load each output with 20 fF, which stands for the input of the next
-stage.
+current at DC and the output resistor none. The benches load each output with 20 fF, which stands
+for the input of the next stage.
 
 Circuit
 -------
@@ -72,6 +73,8 @@ At typical the cells have the values below.
      - 3131 Ohm
    * - XRCA, XRCD
      - 1543 Ohm
+   * - XROA, XROD
+     - 150.0 Ohm
    * - XRR
      - 14417 Ohm
    * - XMB
@@ -81,9 +84,10 @@ At typical the cells have the values below.
    * - XCD
      - 153.6 fF
 
-The resistances and the capacitance are the extracted values of ``make characterise`` in
-``.ci/run`` of 2026-12-21 on commit f12e0f7. The bias current is the op bench's at typical in
-``signoff run signoff/tia.toml`` of the same run, and each assist output is three times it, the
+The resistances and the capacitance are the extracted values of ``make characterise`` of
+2026-12-21 on the tree of commit d30e134. The bias current is the op bench's at typical in
+``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, and each assist output is three
+times it, the
 ratio that ``make characterise`` measured on the extracted mirror. The same cells are part of
 ``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its own, and the
 pair to the ring check and the wire check of ``make check``.
@@ -97,11 +101,11 @@ Sizing
 ``scripts/size_tia.tcl`` (tclsh) chooses the sizes from the targets in the Makefile's
 ``TIA_TARGETS``, and ``make sizes`` writes ``blocks/tia/sizes.tcl`` from them. The targets are the
 transimpedance at typical, the collector current and assist current of a side, the bias reference
-current, the supply, the photodiode's capacitance and the load.
+current, the supply, the photodiode's capacitance, the load and the output resistor.
 
 .. code-block:: text
 
-   -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20
+   -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
 
 The script works from hand values of one npn13G2 unit at 0.15 mA (VBE 0.798 V, beta 797, cbe
 3.86 fF, cbc with cbep 1.27 fF, cbcp 1.19 fF, from ngspice's operating point of the kit's VBIC
@@ -113,14 +117,16 @@ model) and of the mirrors at 50 uA. In order, it:
    and RC,
 #. sets the reference resistor to carry the reference current at the bias nmos's VGS,
 #. turns each resistance into the rppd segments of its width that come nearest, on the 0.01 um
-   grid,
+   grid, the output resistor into one segment 2 um wide,
 #. predicts the bandwidth from the two-node model of a side (input and output capacitance with
    Cmu across RF), the noise from the current noise of RF and the base and the voltage noise of
    the collector, base resistance, load and assist, and the supply current.
 
 Every ``-current`` option of a cell is the typical current times 1.5. The feedback resistor
 carries the base current instead, which is largest where beta is least, so its option is the
-collector current over the least beta of a unit, 317 at the worst corner, times 1.5. ``make
+collector current over the least beta of a unit, 317 at the worst corner, times 1.5. The output
+resistor carries no DC current into the benches' 20 fF, and it is drawn for the same current, the
+input current of a next stage like the TIA's own input. ``make
 crossings`` holds the current simulated in every device against these options at every corner and
 crossing (see Crossings below).
 
@@ -130,12 +136,14 @@ targets above, RF halved gives 63.35 dBOhm, and the bound lies at about 72.1 dBO
 4.2 kOhm). It also refuses a target below 66 dBOhm, a unit current that the pair is not rated for
 with the margin, an assist current that is not below the collector current or not a whole multiple
 of the reference current, a collector with no headroom, and a resistor that would need segments
-under 0.5 um. The tests ``size_tia-*`` hold one set of sizes against a hand calculation written in
-the test, and try each refusal just past its bound.
+under 0.5 um, which sets the least output resistor at about 100 Ohm. The tests ``size_tia-*`` hold
+one set of sizes against a hand calculation written in the test, and try each refusal just past
+its bound.
 
 The predictions for these targets stand beside the simulated schematic at typical below. The
 simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-21 on commit
-f12e0f7.
+d30e134. The two-node model leaves out the output resistor, whose pole with the 20 fF load lies
+near 50 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -148,10 +156,10 @@ f12e0f7.
      - 69.42
    * - Bandwidth (GHz)
      - 4.75
-     - 4.37
+     - 4.26
    * - Noise (nA rms)
      - 169
-     - 174.4
+     - 177.8
    * - Supply current (mA)
      - 1.301
      - 1.289
@@ -159,7 +167,7 @@ f12e0f7.
      - 0.415
      - 0.422
 
-The two-node model gives 9 % more bandwidth than the simulation. Its lumped capacitances were
+The two-node model gives 12 % more bandwidth than the simulation. Its lumped capacitances were
 taken at the operating point, and where the difference comes from was not studied.
 
 Benches
@@ -195,8 +203,11 @@ In the operating point and in transients the photocurrent flows through a diode 
 capacitance, and a current-controlled source copies it from K to A. In AC and noise analyses a
 resistor whose ac value is 10 uOhm shorts that diode, so its shot noise, 2qI at the operating
 point's photocurrent, reaches K, and a second path carries the AC photocurrent. A transient carries
-no noise from the model, so a bench that needs the shot noise in a transient adds a trnoise current
-source of amplitude sqrt(q I / NT), computed from the operating point.
+no noise from the model, so a bench that needs the shot noise in a transient adds a white noise
+source, ``noise_source`` of ``models/noise_source.sp``, across the photodiode. Its density is
+2qI at the operating point's photocurrent, set from the control script with ``alterparam``, and
+its trnoise samples, NT apart, have the rms amplitude sqrt(density / (2 NT)), sqrt(q I / NT) for
+shot noise.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +224,21 @@ source of amplitude sqrt(q I / NT), computed from the operating point.
    * - noise
      - benches/tia_noise.sp
      - in_rms_na, in_rms_zt1_na, vce_max_v
+   * - step
+     - benches/tia_step.sp
+     - zt_step_dbohm, rise_ps, bw_rise_ghz and their differences from the AC response, vce_max_v
+   * - trnoise
+     - benches/tia_trnoise.sp
+     - tran_in_na, noise_in_na, noise_same_in_na and their difference, vce_max_v
+   * - offset
+     - benches/tia_offset.sp
+     - vos_mv, vce_max_v
+   * - psrr
+     - benches/tia_psrr.sp
+     - psrr_db, psrr_single_db, vce_max_v
+   * - sparam
+     - benches/tia_sparam.sp
+     - rollett_k_min, rollett_k_min_ghz, bias_shift_mv, vce_max_v
    * - currents
      - benches/tia_currents.sp
      - drawn_share_max and one share a cell, through scripts/drawn_currents.tcl; run by ``make
@@ -221,7 +247,11 @@ source of amplitude sqrt(q I / NT), computed from the operating point.
 The transimpedance is v(OUTP) - v(OUTN) over the photocurrent at 1 MHz, with an AC of 1 V on CTRL.
 The bandwidth is the first frequency past the peak where it falls 3 dB below its 1 MHz value,
 interpolated in log frequency between the points of a sweep at 50 points a decade, and the peaking
-is its largest value above the 1 MHz value.
+is its largest value above the 1 MHz value. The ac bench writes the transimpedance in dBOhm to
+``zt.dat``, and ``scripts/response.tcl`` reads the three figures from it, so that the step bench
+reads its own AC response with the same code. The tests ``response-*`` hold them against a
+one-pole response by hand, take the higher of two unequal peaks in both orders, and fail on a
+response that does not start at 1 MHz, never falls 3 dB, or cannot be read.
 
 The noise row's figure, ``in_rms_na``, is the input-referred noise current with the photodiode
 dark. It is the square root of the integral from 10 kHz to 2 GHz of the density of v(OUTP) -
@@ -233,24 +263,216 @@ transimpedance, which was the noise row's figure before. It reads low once the r
 before 2 GHz. The stretch row ``noise_over_zt1`` of ``signoff/tia.toml`` records it and gates
 nothing. The test ``tia_noise-hand`` runs the bench at the worst corner and integrates the
 written output density over the written transimpedance by the trapezoid rule. The two methods
-agreed within 0.1 % (197.94 nA from the bench, 197.80 nA by hand, in ``.ci/run`` of 2026-12-21
-on commit 8fc66bd), and the older figure, 194.74 nA, lies 1.6 % below.
+agreed within 0.1 % (201.33 nA from the bench, 201.18 nA by hand, in ``make own-tests`` of
+2026-12-21 on the tree of commit d30e134), and the older figure, 197.91 nA, lies 1.7 % below.
 
 The op bench's ``headroom_v`` is the drain-source voltage of the bias nmos that feeds the pmos
 mirror's reference, less its saturation voltage (PSP's vdss). It is read from the device inside
 ``hv_mirror_tia_bias``, so it runs on the schematic only.
 
+Step response
+~~~~~~~~~~~~~
+
+The step bench raises the photocurrent by 2 uA at 100 ps with a 1 ps edge, and runs the transient
+for 1.1 ns at steps of 0.5 ps with no noise source. In the same run it writes the AC response at
+the ac bench's points. ``scripts/response.tcl`` takes the level before the step as the mean before
+100 ps and the level after it as the mean of the last fifth of the record, and finds the 10 % and
+90 % crossings by linear interpolation. It prints the step's height over its current as
+``zt_step_dbohm``, the rise time as ``rise_ps`` and 0.35 over the rise time as ``bw_rise_ghz``.
+The row ``crosscheck_zt`` of ``signoff/tia.toml`` holds the height within 0.5 dB of the AC
+transimpedance at 1 MHz, and ``crosscheck_bw`` holds 0.35 over the rise time within 15 % of the
+bandwidth, at every corner. Like ``bias_headroom`` they are stretch rows held by goals.
+
+.. list-table:: Step against AC response, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134
+   :header-rows: 1
+
+   * - Corner
+     - Step height (dBOhm)
+     - Difference (dB)
+     - Rise time (ps)
+     - 0.35 / rise time (GHz)
+     - Bandwidth (GHz)
+     - Difference
+   * - typical
+     - 69.423
+     - +0.003
+     - 80.3
+     - 4.358
+     - 4.259
+     - +2.3 %
+   * - worst
+     - 70.096
+     - +0.001
+     - 104.7
+     - 3.341
+     - 3.270
+     - +2.2 %
+   * - best
+     - 68.672
+     - +0.005
+     - 59.7
+     - 5.862
+     - 5.720
+     - +2.5 %
+
+The height agrees with the AC transimpedance within 0.005 dB, so a step of 2 uA keeps the stage
+linear. The step overshoots by 5 % at typical although the AC response peaks by only 0.03 dB, and
+0.35 over the rise time reads 2 % to 2.5 % above the bandwidth, as a response with two poles does.
+The tests ``response-step-first-order`` and ``response-crosscheck-*`` hold the measurement
+against a first-order step by hand, and against each row's limit just inside and just past it on
+both sides. A step that falls or has no settled part before or after it fails.
+
+Noise in a transient
+~~~~~~~~~~~~~~~~~~~~
+
+The trnoise bench holds the noise row's method against a time-domain one. With the photodiode
+dark, a ``noise_source`` stands for each larger noise generator of the TIA: 4kT/R across each
+feedback, load and output resistor, with R the sum of the kit model's ``r_dc`` over the resistor's
+segments, and 2qI from each side's collectors and from its bases to VSS, with the currents summed
+over the side's four units. The control script sets their densities from the operating point.
+A .noise from 0.5 MHz to 2 GHz at 4000 points gives the integrals and ngspice's listing of each
+generator's part in them. A transient of 2.01 us at NT = 50 ps, written from 10 ns on at steps of
+2 us / 65536, gives the record of v(OUTP) - v(OUTN).
+
+``scripts/trnoise.tcl`` takes the record's one-sided periodogram (``scripts/noise_record.tcl``,
+mean removed, rectangular window), whose bins lie 0.5 MHz apart, divides each bin by the squared
+transimpedance of an AC sweep at the same frequencies, and integrates from 0.5 MHz to 2 GHz. The
+HBTs' base, emitter and collector resistances lie inside the kit's npn13G2 model, where a deck
+cannot place a source, so the transient has none for them. Their share of the input-referred
+power of .noise is read from the listing and taken out of the .noise integral, and the row
+``crosscheck_noise`` holds the transient within 15 % of the rest at every corner. The mirrors
+have no source either. The bias noise is common to both sides and cancels in the differential
+output. Note that ngspice 45 mislabels the parts of the OSDI devices (rppd and the PSP mirrors) in
+that listing, so the script reads only the VBIC generators, whose parts add up to their device's
+total.
+
+.. list-table:: Input-referred noise from 0.5 MHz to 2 GHz, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134
+   :header-rows: 1
+
+   * - Corner
+     - Transient (nA)
+     - .noise (nA)
+     - Left without a source
+     - .noise of the same sources (nA)
+     - Difference
+     - Difference from all of .noise
+   * - typical
+     - 168.2
+     - 178.0
+     - 12.2 %
+     - 166.8
+     - +0.8 %
+     - -5.5 %
+   * - worst
+     - 186.0
+     - 201.5
+     - 15.3 %
+     - 185.5
+     - +0.2 %
+     - -7.7 %
+   * - best
+     - 147.2
+     - 154.5
+     - 9.0 %
+     - 147.3
+     - -0.1 %
+     - -4.7 %
+
+Each corner's transient took about 60 s on one thread. ngspice 45 seeds trnoise from its process
+id whatever seed the deck sets, so the records and this row's figure change from run to run. An
+earlier run of the same schematic gave differences from 0.4 % to 1.0 %. The test
+``trnoise-sine`` runs the script on a made-up record of a sine at 500 MHz, whose power A^2 / 2 it
+must find, and ``trnoise-crosscheck-*`` hold the row's limit just inside and just past it on both
+sides. A record that is not 2 us on a power of two, a bin file off the record's frequencies, and a
+missing or garbled figure or listing fail (``trnoise-bad-*``).
+
+The photodiode's shot noise is checked the same way on its own by ``make photodiode-noise``
+(``scripts/photodiode_noise.tcl``). At 20 uA into a noiseless 1 Ohm load, the .noise density at
+1 MHz must lie within 5 % of 2qI (6.409e-24 A2/Hz, 2.532 pA/rtHz), and the mean density of a 2 us
+trnoise record from 0.5 MHz to 2 GHz within 15 %. The record reads about 2 % low, because trnoise
+interpolates linearly between its samples, which shapes its density as sinc^4(f NT), 6 % down at
+2 GHz. A run of 2026-12-21 gave +0.0 % and -4.1 %, and eight runs of the record gave -4.8 % to
++0.4 %. The fault ``trnoise_double`` of ``signoff/tia.toml`` doubles the trnoise amplitude in
+``models/noise_source.sp``, and the check must then fail (+291 % in a run of 2026-12-21).
+
+Offset and supply rejection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset bench prints v(OUTP) - v(OUTN) in mV with the photodiode dark. The locked row runs it
+over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 6.0 mV in
+``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134. Without mismatch the offset is
+below 1e-7 mV.
+
+The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
+-20 log10 of the differential output at 100 MHz as ``psrr_db``, and of v(OUTP) alone as
+``psrr_single_db``. In the same run they were 76.8, 55.1 and 62.4 dB differentially and 26.1,
+23.9 and 28.7 dB single-sided at typical, worst and best, so the dummy side buys about 30 dB. The
+test ``tia_benches-psrr`` puts a sine of 10 mV at 100 MHz on VDD in a transient at the worst
+corner, and read 55.107 dB against the bench's 55.100 dB.
+
+Stability
+~~~~~~~~~
+
+The S-parameter bench places port 1 at IN, with the photodiode still connected, and port 2 at
+OUTP, both 50 Ohm. The port sources are DC sources in every analysis, so each reaches its node
+through an ideal 1 uF capacitor. The bench holds a copy of the op bench's circuit that shares
+only VDD and ground, and prints the larger shift of v(IN) and v(OUTP) from the copy's as
+``bias_shift_mv``, which the row ``sparam_bias`` holds to 1 mV. Without the capacitors, IN sat at
+0.8 mV, the shift read 801 mV and K a false 1.67. The tests ``tia_benches-bias-*`` hold v(IN) and
+v(OUTP) against the op bench's own run within 1 mV at the three corners. The bench prints the
+least Rollett K from 10 MHz to 50 GHz, K = (1 - abs(S11)^2 - abs(S22)^2 + abs(D)^2) / (2
+abs(S12 S21)), taken with ``vecmin``, because ngspice 45 crashes on ``meas sp`` with ``when
+k=kmin``. A rebuild of the S-parameters from plain AC runs gave the same K within 1e-4.
+
+Without the output resistors the least K was 0.529, 0.584 and 0.469 at typical, worst and best,
+at 27.5, 20.9 and 38.0 GHz, near the HBTs' fT. There both ports were nearly lossless (abs(S11)
+0.96 and abs(S22) 0.84 at typical) while abs(S21) was still 0.84. The photodiode's capacitance and
+the loads did not move K, because a lossless element at a port does not change it, and 5 fF
+across RF lowered it, so the HBTs' own collector-base capacitance sets it. Three attempts at the
+input, each drawn from the primitives in a scratch copy of the schematic, lifted K above 1 at
+every corner but cost bandwidth or noise.
+
+.. list-table:: Attempts at K, at typical, worst and best (schematic without output resistors)
+   :header-rows: 1
+
+   * - Change on each side
+     - Least K
+     - Bandwidth (GHz)
+     - Noise (nA)
+   * - rppd of 149 Ohm in series with the base
+     - 1.034, 1.071, 1.003
+     - 4.26, 3.31, 5.61
+     - 210, 241, 178
+   * - rppd of 67 Ohm with 102 fF of cmim from the input to VSS
+     - 1.116, 1.156, 1.066
+     - 3.22, 2.37, 4.53
+     - 210, 252, 172
+   * - rppd of 100 Ohm from IN to the base, RF on the base side
+     - 1.057, 1.088, 1.034
+     - 3.44, 2.73, 4.40
+     - 198, 226, 170
+
+The plan's probe had found K of 1.06 with 100 Ohm in series with each base. That did not
+reproduce here (0.93 to 0.99), and about 150 Ohm was needed. The TIA takes the loss at the
+output instead. A resistor from the collector to the output lies outside the feedback loop, so it
+leaves the transimpedance as it was, and with the 20 fF load it adds a pole near 50 GHz only. With
+ideal resistors of 50, 100 and 150 Ohm the least K was 0.92, 1.18 and 1.36. The drawn 150 Ohm gives
+1.377, 1.398 and 1.368 at 6.6, 5.8 and 7.6 GHz, and costs 0.07 GHz of bandwidth and 3.4 nA of
+noise at the worst corner (``signoff run signoff/tia.toml`` of 2026-12-21 on commits 568171a and
+d30e134).
+
 Collector-emitter voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench writes its operating point to ``op.raw`` and prints ngspice's expanded listing, and
-``scripts/vce_max.tcl`` runs after it. The script takes every bipolar device of the listing, dummies
+Every bench writes its operating point to ``op.raw``, or the step bench its whole transient to
+``tran.raw``, and prints ngspice's expanded listing, and ``scripts/vce_max.tcl`` runs after it. The script takes every bipolar device of the listing, dummies
 included, with its collector and emitter nodes, and prints the largest v(C) - v(E) over all of them
 and over every point of the raw file as ``vce_max_v``. It fails on a listing with no HBT, a device
 line it cannot read, a node that the raw file lacks or a raw file it cannot read. The tests
 ``vce_max-tia-*`` run the TIA's schematic in ngspice with one more npn13G2 held at 1.6 V, which
 gives 1.6 V, and at 1.49 V, which gives 1.49 V, among 11 HBTs. The tests ``vce_max-largest-*`` find
-the larger of two unequal voltages in both orders, in an operating point and in a transient.
+the larger of two unequal voltages in both orders, in an operating point and in a transient, also
+with the blank line that ngspice 45 writes after each point of a transient.
 
 The kit's VBIC model prints "temperature limiting function received NaN" and ngspice falls back to
 gmin stepping for the dummy units, whose terminals are all on VSS. The op, ac and noise benches were
@@ -265,8 +487,8 @@ Figures
 
 The TIA's configuration is ``signoff/tia.toml``, with ``layout = ""``. Until the layout exists,
 signoff holds the schematic to every row as the item ROW/schematic, and each row itself stays open
-in ``signoff/pending``. The run ends SIGNOFF OPEN. The offset, step, supply-rejection and
-S-parameter benches are not written yet, so their rows stay open too.
+in ``signoff/pending``. The run ends SIGNOFF OPEN. Every row of the specification has its bench,
+and the schematic meets each one at the three corners, the stretch rows included.
 
 The schematic is sized for margins that the layout's parasitics will take: about 2 dB of
 transimpedance, 1 GHz of bandwidth at the worst corner and 50 nA of noise.
@@ -279,6 +501,19 @@ transimpedance, 1 GHz of bandwidth at the worst corner and 50 nA of noise.
    tia-plots`` from the bench output of the last ``signoff run signoff/tia.toml``. The solid noise
    density is input-referred at each frequency, and its integral gives the noise row. The dashed
    one is the output noise over the 1 MHz transimpedance.
+
+.. figure:: pictures/tia_step.png
+
+   Response of the schematic to a step of 2 uA at the three corners, drawn by ``make tia-plots``
+   from the step bench's output of the last ``signoff run signoff/tia.toml``.
+
+.. figure:: pictures/tia_noise_methods.png
+
+   Input-referred noise density of the trnoise bench at the three corners, from .noise (solid) and
+   from the transient record (dashed), drawn by ``make tia-plots`` from the last ``signoff run
+   signoff/tia.toml``. The record has no source for the HBTs' base, emitter and collector
+   resistances, whose noise rises with frequency through the input capacitance, so it lies below
+   .noise at the top of the band.
 
 Bias reference headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,7 +532,7 @@ Crossings
 of ``benches/crossings.toml`` as well as the three locked ones: ss with -40 C and 1.575 V, ff with
 85 C at 1.425 V and at 1.575 V, resistors at bcs against transistors at ss and at wcs against ff
 (1.5 V, 27 C), and ss at -40 C and 1.425 V with the resistors at wcs. ``make test`` runs it, and
-it fails where any row is missed at any of them. The run of 2026-12-21 on commit f12e0f7 gave the
+it fails where any row is missed at any of them. The run of 2026-12-21 on commit d30e134 gave the
 figures below. The transimpedance reaches 0.17 dB past the three corners' spread at each end,
 and the supply current at ss, -40 C and 1.425 V lies below the corners' least. Every figure meets
 its row.
@@ -314,43 +549,43 @@ its row.
      - Largest drawn share
    * - ss, -40 C, 1.575 V
      - 70.23
-     - 4.27
-     - 152.5
+     - 4.15
+     - 155.2
      - 1.185
      - 0.440
      - 0.622
    * - ff, 85 C, 1.425 V
      - 68.56
-     - 4.57
-     - 193.7
+     - 4.46
+     - 197.7
      - 1.404
      - 0.405
      - 0.743
    * - ff, 85 C, 1.575 V
      - 68.64
-     - 5.00
-     - 191.6
+     - 4.86
+     - 195.5
      - 1.698
      - 0.510
      - 0.877
    * - resistors bcs, transistors ss
      - 68.50
-     - 4.40
-     - 188.6
+     - 4.30
+     - 192.1
      - 1.352
      - 0.358
      - 0.720
    * - resistors wcs, transistors ff
      - 70.25
-     - 4.38
-     - 162.7
+     - 4.25
+     - 165.9
      - 1.236
      - 0.486
      - 0.674
    * - ss, resistors wcs, -40 C, 1.425 V
      - 70.15
-     - 3.90
-     - 154.3
+     - 3.80
+     - 157.0
      - 0.939
      - 0.330
      - 0.507
@@ -369,17 +604,18 @@ share of each cell and ``drawn_share_max``, which the row ``drawn_current`` of
 ``benches/crossings.toml`` holds to 1 at every point. The script fails on a device of a cell that
 the bench printed no current for, a current for a device that no cell draws, or a line it cannot
 read. The tests ``drawn_currents-*`` hold its shares at typical against a hand division, and the
-currents against Kirchhoff's law at OUTP within 0.1 %.
+currents against Kirchhoff's law at the collector CA within 0.1 %.
 
-In the same run of ``make crossings`` on f12e0f7, the highest currents lie at ff with the
+In the same run of ``make crossings`` on d30e134, the highest currents lie at ff with the
 resistors, capacitors and HBT at bcs, 1.575 V and 85 C, where the supply current is 1.698 mA.
 There the bias mirror and the assist's reference carry
 87.7 % of their drawn 0.075 mA, the reference resistor 87.7 %, each input unit 86.9 % of 0.225 mA
 and each load 86.7 % of 0.676 mA. The feedback resistor carries the base current, which peaks at
 the worst corner, where beta is least (317). It was drawn for 0.001 mA at first, and a run of
 ``make crossings`` of 2026-12-21 with the sizes of commit 552c4e1 found it carrying 1.59 uA
-there, 159 %. It is now drawn for 0.003 mA, and its largest share is 53 % at the worst corner
-(f12e0f7). A DC photocurrent also flows through the feedback resistor, and the currents bench runs
+there, 159 %. It is now drawn for 0.003 mA, and its largest share is 53 % at the worst corner.
+The output resistors carry no DC current into the benches' capacitive loads (shares below 1e-11).
+A DC photocurrent also flows through the feedback resistor, and the currents bench runs
 dark, so the feedback resistor's share holds for the dark TIA only. Its straps are 0.3 um wide,
 the least, for any current up to 0.3 mA (``finrx::rppd::strap``).
 

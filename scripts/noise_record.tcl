@@ -7,13 +7,7 @@ namespace eval record {}
 
 # Read a record that wrdata wrote of one linearized vector and return {dt values}
 proc record::read {path} {
-    if {[catch {
-        set in [open $path]
-        set text [::read $in]
-        close $in
-    } message]} {
-        error "cannot read the record $path: $message"
-    }
+    set text [file_text $path "the record"]
 
     # Collect the points with the line of each
     set times {}

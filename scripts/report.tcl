@@ -7,6 +7,18 @@ proc number {value} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
+# The text of a file, or an error that names what it should have held
+proc file_text {path what} {
+    if {[catch {
+        set in [open $path]
+        set text [read $in]
+        close $in
+    } message]} {
+        error "cannot read $what $path: $message"
+    }
+    return $text
+}
+
 # The report as a dict, or an error that says why it cannot be read
 proc read_report {path} {
     if {![file exists $path]} {

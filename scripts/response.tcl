@@ -7,13 +7,7 @@ namespace eval response {}
 
 # Read a file of lines "name = number" and return the value of name
 proc response::printed {path name} {
-    if {[catch {
-        set in [open $path]
-        set text [read $in]
-        close $in
-    } message]} {
-        error "cannot read the bench's output $path: $message"
-    }
+    set text [file_text $path "the bench's output"]
     set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
     if {![llength $values]} {
         error "$path prints no '$name = number'"
@@ -30,13 +24,7 @@ proc response::printed {path name} {
 
 # Read the transimpedance in dBOhm over frequency, as wrdata writes it
 proc response::read_ac {path} {
-    if {[catch {
-        set in [open $path]
-        set lines [split [string trim [read $in]] \n]
-        close $in
-    } message]} {
-        error "cannot read the AC response $path: $message"
-    }
+    set lines [split [string trim [file_text $path "the AC response"]] \n]
     set frequencies {}
     set zt {}
     set row 0

@@ -14,7 +14,7 @@ set key bottom right
 plot for [corner in corners] dir."/step/".corner."/step.dat" using ($1 * 1e12 - 100):($2 * 1e3) with lines linewidth 2 title corner
 
 set output noise
-set title "Input-referred noise density, photodiode dark (dashed: trnoise record, 20 bands a decade)"
+set title "Input-referred noise density, photodiode dark (dashed: trnoise record, 10 bands a decade)"
 set xlabel "Frequency (Hz)"
 set ylabel "Noise density (pA/sqrt(Hz))"
 set logscale x

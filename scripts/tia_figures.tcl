@@ -1,5 +1,6 @@
 # Figures of the last sign-off run of the TIA, as tables of the user guide
 
+package require csv
 source [file join [file dirname [info script]] report.tcl]
 
 # Rows of signoff's spec/values.csv, each as {row where value unit netlist}
@@ -18,7 +19,7 @@ proc read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5 || ![number [lindex $fields 2]] || [lindex $fields 0] eq ""
                 || [lindex $fields 1] eq ""} {
             error "cannot read line $number of $path: '$line'"
@@ -35,11 +36,12 @@ proc read_values {path} {
 proc figure_tables {values run} {
     set corners {typical worst best}
     set rows {}
+    set points {}
     foreach entry $values {
         lassign $entry row where value unit netlist
         dict set rows $row unit $unit
         dict set rows $row netlist $netlist
-        dict set rows $row at $where $value
+        dict lappend points $row [list $where $value]
     }
 
     set lines [list \
@@ -54,13 +56,14 @@ proc figure_tables {values run} {
     lappend lines "     - Netlist"
     set others {}
     dict for {row entry} $rows {
-        if {[lsort [dict keys [dict get $entry at]]] ne [lsort $corners]} {
+        set at [dict get $points $row]
+        if {[lsort [lmap point $at {lindex $point 0}]] ne [lsort $corners]} {
             lappend others $row
             continue
         }
         lappend lines "   * - $row" "     - [dict get $entry unit]"
         foreach corner $corners {
-            lappend lines "     - [format %.4g [dict get $entry at $corner]]"
+            lappend lines "     - [format %.4g [dict get [concat {*}$at] $corner]]"
         }
         lappend lines "     - [dict get $entry netlist]"
     }
@@ -69,7 +72,7 @@ proc figure_tables {values run} {
     }
 
     lappend lines "" \
-        ".. list-table:: Figures at other temperatures or supplies, from the $run" \
+        ".. list-table:: Figures at other temperatures or supplies, and over mismatch, from the $run" \
         "   :header-rows: 1" \
         "" \
         "   * - Row" \
@@ -79,7 +82,8 @@ proc figure_tables {values run} {
         "     - Netlist"
     foreach row $others {
         set entry [dict get $rows $row]
-        dict for {where value} [dict get $entry at] {
+        foreach point [dict get $points $row] {
+            lassign $point where value
             lappend lines "   * - $row" "     - $where" "     - [format %.4g $value]" \
                 "     - [dict get $entry unit]" "     - [dict get $entry netlist]"
         }

@@ -11,13 +11,7 @@ namespace eval trnoise {
 # Read a positive value at each of the record's bins, k df for k = 1 .. bins, as wrdata writes
 # the transimpedance magnitude or the noise density of .noise
 proc trnoise::bins {path df bins} {
-    if {[catch {
-        set in [open $path]
-        set lines [split [string trim [read $in]] \n]
-        close $in
-    } message]} {
-        error "cannot read $path: $message"
-    }
+    set lines [split [string trim [file_text $path "the bins"]] \n]
     if {[llength $lines] != $bins} {
         error "$path holds [llength $lines] frequencies, not the record's $bins bins"
     }
@@ -41,13 +35,7 @@ proc trnoise::bins {path df bins} {
 # Share of the input noise power of .noise in the HBTs' base, emitter and collector resistances,
 # which have no source in the transient
 proc trnoise::omitted {path} {
-    if {[catch {
-        set in [open $path]
-        set text [read $in]
-        close $in
-    } message]} {
-        error "cannot read the generators of .noise $path: $message"
-    }
+    set text [file_text $path "the generators of .noise"]
     if {![regexp -line {^inoise_total = (\S+)$} $text -> total] || ![number $total] || $total <= 0} {
         error "$path gives no inoise_total"
     }
@@ -80,14 +68,15 @@ proc trnoise::record {dt values zt} {
     list [expr {sqrt($output)}] [expr {sqrt([tcl::mathop::+ {*}$input] * $df)}] $input
 }
 
-# Write both input densities in pA/rtHz, each the root of its mean power over bands of a
-# twentieth of a decade, for the user guide's plot
+# Write both input densities in pA/rtHz, each the root of its mean power over bands of a tenth of
+# a decade and at least 16 bins, for the user guide's plot. A bin of the record alone scatters
+# by its whole value.
 proc trnoise::write_spectra {path df tran noise} {
     set lines {}
     set first 0
     while {$first < [llength $tran]} {
-        set top [expr {($first + 1) * $df * 10 ** 0.05}]
-        set last [expr {min([llength $tran], int(floor($top / $df))) - 1}]
+        set top [expr {max($first + 16, int(floor(($first + 1) * 10 ** 0.1)))}]
+        set last [expr {min([llength $tran], $top) - 1}]
         set count [expr {$last - $first + 1}]
         set tran_power [tcl::mathop::+ {*}[lrange $tran $first $last]]
         set noise_power 0.0

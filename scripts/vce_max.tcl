@@ -6,13 +6,7 @@ namespace eval vce {}
 
 # Read every bipolar device of ngspice's expanded listing, with its collector, base and emitter
 proc vce::devices {log} {
-    if {[catch {
-        set in [open $log]
-        set text [read $in]
-        close $in
-    } message]} {
-        error "cannot read the bench's output $log: $message"
-    }
+    set text [file_text $log "the bench's output"]
     set listed 0
     set devices {}
     foreach line [split [string tolower $text] \n] {
@@ -40,13 +34,7 @@ proc vce::devices {log} {
 
 # Read the node voltages of an ASCII raw file, each as the list of its values over the points
 proc vce::voltages {raw} {
-    if {[catch {
-        set in [open $raw]
-        set lines [split [read $in] \n]
-        close $in
-    } message]} {
-        error "cannot read the raw file $raw: $message"
-    }
+    set lines [split [file_text $raw "the raw file"] \n]
     set count -1
     set points -1
     set names {}

@@ -62,10 +62,10 @@ test trnoise-sine "a sine at 500 MHz through a flat 3 kOhm" -body {
         [dict get $figures vce_max_v]
 } -result {0 707.1 235.70 25.0 235.73 -0.0 1.45}
 
-# The spectra for the plot: single bins up to 4.5 MHz and 20 bands a decade above, 58 in all, the
-# sine's power of 235.7 nA squared in the band that holds 500 MHz, about 122 bins wide, and the
-# flat 1 pA/rtHz of .noise in every band
-test trnoise-spectra "the input densities of both methods in bands of a twentieth of a decade" -body {
+# The spectra for the plot: bands of 16 bins up to 32 MHz and of a tenth of a decade above, 22 in
+# all, the sine's power of 235.7 nA squared in the band that holds 500 MHz, about 220 bins wide,
+# and the flat 1 pA/rtHz of .noise in every band
+test trnoise-spectra "the input densities of both methods in bands of a tenth of a decade" -body {
     set folder [file join $finrx::build_dir trnoise_sine]
     set in [open [file join $folder spectra.dat]]
     set lines [split [string trim [read $in]] \n]
@@ -81,9 +81,9 @@ test trnoise-spectra "the input densities of both methods in bands of a twentiet
     }
     lassign $peak frequency tran
     set bins [expr {round(($tran * 1e-12) ** -2 * 2.357e-7 ** 2 / 0.5e6)}]
-    list [llength $lines] $flat [expr {$frequency > 450e6 && $frequency < 550e6}] \
-        [expr {$bins > 100 && $bins < 130}]
-} -result {58 1 1 1}
+    list [llength $lines] $flat [expr {$frequency > 400e6 && $frequency < 550e6}] \
+        [expr {$bins > 180 && $bins < 260}]
+} -result {22 1 1 1}
 
 # The row's limit just inside and just past on both sides
 foreach {case error} {above_inside 14.9 above_past 15.1 below_inside -14.9 below_past -15.1} {
