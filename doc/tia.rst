@@ -380,7 +380,8 @@ total.
 
 Each corner's transient took about 60 s on one thread. ngspice 45 seeds trnoise from its process
 id whatever seed the deck sets, so the records and this row's figure change from run to run. An
-earlier run of the same schematic gave differences from 0.4 % to 1.0 %. The test
+earlier run of the same schematic gave differences from 0.4 % to 1.0 %, and the ``.ci/run`` of
+commit 72717cf from -2.0 % to -0.1 %. The test
 ``trnoise-sine`` runs the script on a made-up record of a sine at 500 MHz, whose power A^2 / 2 it
 must find, and ``trnoise-crosscheck-*`` hold the row's limit just inside and just past it on both
 sides. A record that is not 2 us on a power of two, a bin file off the record's frequencies, and a

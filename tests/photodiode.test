@@ -26,12 +26,12 @@ proc photodiode_run {} {
     return $figures
 }
 
-# 0.5 A/W at 40 uW is 20 uA, so 2 q I = 6.408e-24 A2/Hz, 2.5314 pA/rtHz. The current leaves
+# 0.5 A/W at 40 uW is 20 uA, so 2 q I = 6.409e-24 A2/Hz, 2.5315 pA/rtHz. The current leaves
 # the load through K, so v(k) is -20 uV at the operating point.
 test photodiode-static "photocurrent, AC photocurrent and shot noise at 20 uA, within 1 %" -body {
     lassign [photodiode_run] dc ac density
     list [expr {abs($dc / 20e-6 - 1) < 0.01}] [expr {abs($ac / 0.5e-3 - 1) < 0.01}] \
-        [expr {abs($density / 2.5314e-12 - 1) < 0.01}]
+        [expr {abs($density / 2.5315e-12 - 1) < 0.01}]
 } -result {1 1 1}
 
 # Shot noise check of scripts/photodiode_noise.tcl
@@ -49,7 +49,7 @@ foreach {check case deviation expected} {
     record  under_within    -14.9   1
 } {
     test photodiode-noise-limit-$check-$case "a $check density $deviation % off 2qI" -body {
-        set shot 6.408e-24
+        set shot 6.409e-24
         lassign [photodiode_noise::compare $check [expr {$shot * (1 + $deviation / 100.0)}] $shot] \
             pass percent limit
         list $pass [expr {abs($percent - $deviation) < 1e-9}] $limit
