@@ -89,7 +89,7 @@ far, or says that none has and which part will run it.
      - A 2 us record at NT = 50 ps, compared with .noise over 0.5 MHz to 2 GHz.
      - ``benches/tia_trnoise.sp`` records 2 us at NT = 50 ps on 65536 points, and the row
        ``crosscheck_noise`` holds it within 15 % of .noise over 0.5 MHz to 2 GHz at every corner.
-       Each corner's transient took about 60 s on one thread in ``signoff run signoff/tia.toml``
+       Each corner's transient took 54 to 58 s on one thread in ``signoff run signoff/tia.toml``
        of 2026-12-21 on commit d30e134, which gave differences of -0.1 % to +0.8 %. The whole
        ``.ci/run`` of commit 72717cf on a clean clone held to two cores (nproc 2) took 507 s and
        was green, with differences of -2.0 % to -0.1 %.

@@ -378,23 +378,24 @@ total.
      - -0.1 %
      - -4.7 %
 
-Each corner's transient took about 60 s on one thread. ngspice 45 seeds trnoise from its process
-id whatever seed the deck sets, so the records and this row's figure change from run to run. An
-earlier run of the same schematic gave differences from 0.4 % to 1.0 %, and the ``.ci/run`` of
-commit 72717cf from -2.0 % to -0.1 %. The test
-``trnoise-sine`` runs the script on a made-up record of a sine at 500 MHz, whose power A^2 / 2 it
-must find, and ``trnoise-crosscheck-*`` hold the row's limit just inside and just past it on both
-sides. A record that is not 2 us on a power of two, a bin file off the record's frequencies, and a
-missing or garbled figure or listing fail (``trnoise-bad-*``).
+Each corner's transient took 54 to 58 s on one thread in that run. ngspice 45 seeds trnoise from
+its process id whatever seed the deck sets, so the records and this row's figure change from run to
+run. An earlier run of the same schematic gave differences from 0.4 % to 1.0 %, and the ``.ci/run``
+of commit 72717cf from -2.0 % to -0.1 %. The test ``trnoise-sine`` runs the script on a made-up
+record of a sine at 500 MHz, whose power A^2 / 2 it must find, and ``trnoise-crosscheck-*`` hold
+the row's limit just inside and just past it on both sides. A record that is not 2 us on a power of
+two, a bin file off the record's frequencies, and a missing or garbled figure or listing fail
+(``trnoise-bad-*``).
 
 The photodiode's shot noise is checked the same way on its own by ``make photodiode-noise``
 (``scripts/photodiode_noise.tcl``). At 20 uA into a noiseless 1 Ohm load, the .noise density at
 1 MHz must lie within 5 % of 2qI (6.409e-24 A2/Hz, 2.532 pA/rtHz), and the mean density of a 2 us
 trnoise record from 0.5 MHz to 2 GHz within 15 %. The record reads about 2 % low, because trnoise
 interpolates linearly between its samples, which shapes its density as sinc^4(f NT), 6 % down at
-2 GHz. A run of 2026-12-21 gave +0.0 % and -4.1 %, and eight runs of the record gave -4.8 % to
-+0.4 %. The fault ``trnoise_double`` of ``signoff/tia.toml`` doubles the trnoise amplitude in
-``models/noise_source.sp``, and the check must then fail (+291 % in a run of 2026-12-21).
+2 GHz. The ``.ci/run`` of commit 8525029 gave +0.0 % and -3.6 %, and eight runs of the record
+on the tree of commit 568171a gave -4.8 % to +0.4 %. The fault ``trnoise_double`` of
+``signoff/tia.toml`` doubles the trnoise amplitude in ``models/noise_source.sp``, and the check
+must then fail (+291 % in a run of 2026-12-21 on a patched copy of that tree).
 
 Offset and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -409,7 +410,8 @@ The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode d
 ``psrr_single_db``. In the same run they were 76.8, 55.1 and 62.4 dB differentially and 26.1,
 23.9 and 28.7 dB single-sided at typical, worst and best, so the dummy side buys about 30 dB. The
 test ``tia_benches-psrr`` puts a sine of 10 mV at 100 MHz on VDD in a transient at the worst
-corner, and read 55.107 dB against the bench's 55.100 dB.
+corner, and read 55.107 dB against the bench's 55.100 dB in ``make own-tests`` of 2026-12-21 on
+the tree of commit d30e134.
 
 Stability
 ~~~~~~~~~
@@ -419,19 +421,22 @@ OUTP, both 50 Ohm. The port sources are DC sources in every analysis, so each re
 through an ideal 1 uF capacitor. The bench holds a copy of the op bench's circuit that shares
 only VDD and ground, and prints the larger shift of v(IN) and v(OUTP) from the copy's as
 ``bias_shift_mv``, which the row ``sparam_bias`` holds to 1 mV. Without the capacitors, IN sat at
-0.8 mV, the shift read 801 mV and K a false 1.67. The tests ``tia_benches-bias-*`` hold v(IN) and
+0.8 mV, the shift read 801 mV and K a false 1.67 (a scratch run of ``signoff sim`` of 2026-12-21
+on the schematic of commit 568171a). The tests ``tia_benches-bias-*`` hold v(IN) and
 v(OUTP) against the op bench's own run within 1 mV at the three corners. The bench prints the
 least Rollett K from 10 MHz to 50 GHz, K = (1 - abs(S11)^2 - abs(S22)^2 + abs(D)^2) / (2
 abs(S12 S21)), taken with ``vecmin``, because ngspice 45 crashes on ``meas sp`` with ``when
-k=kmin``. A rebuild of the S-parameters from plain AC runs gave the same K within 1e-4.
+k=kmin``. A rebuild of the S-parameters from plain AC runs, in scratch runs of 2026-12-21 at
+typical, gave the same K within 1e-4.
 
 Without the output resistors the least K was 0.529, 0.584 and 0.469 at typical, worst and best,
-at 27.5, 20.9 and 38.0 GHz, near the HBTs' fT. There both ports were nearly lossless (abs(S11)
+at 27.5, 20.9 and 38.0 GHz, near the HBTs' fT (``signoff sim`` of the sparam bench of 2026-12-21
+on the schematic of commit 568171a). There both ports were nearly lossless (abs(S11)
 0.96 and abs(S22) 0.84 at typical) while abs(S21) was still 0.84. The photodiode's capacitance and
 the loads did not move K, because a lossless element at a port does not change it, and 5 fF
 across RF lowered it, so the HBTs' own collector-base capacitance sets it. Three attempts at the
-input, each drawn from the primitives in a scratch copy of the schematic, lifted K above 1 at
-every corner but cost bandwidth or noise.
+input, each drawn from the primitives in a scratch copy of that schematic and run with ``signoff
+sim`` on 2026-12-21, lifted K above 1 at every corner but cost bandwidth or noise.
 
 .. list-table:: Attempts at K, at typical, worst and best (schematic without output resistors)
    :header-rows: 1
@@ -457,7 +462,8 @@ The plan's probe had found K of 1.06 with 100 Ohm in series with each base. That
 reproduce here (0.93 to 0.99), and about 150 Ohm was needed. The TIA takes the loss at the
 output instead. A resistor from the collector to the output lies outside the feedback loop, so it
 leaves the transimpedance as it was, and with the 20 fF load it adds a pole near 50 GHz only. With
-ideal resistors of 50, 100 and 150 Ohm the least K was 0.92, 1.18 and 1.36. The drawn 150 Ohm gives
+ideal resistors of 50, 100 and 150 Ohm in a scratch copy the least K was 0.92, 1.18 and 1.36
+(``signoff sim`` of 2026-12-21). The drawn 150 Ohm gives
 1.377, 1.398 and 1.368 at 6.6, 5.8 and 7.6 GHz, and costs 0.07 GHz of bandwidth and 3.4 nA of
 noise at the worst corner (``signoff run signoff/tia.toml`` of 2026-12-21 on commits 568171a and
 d30e134).

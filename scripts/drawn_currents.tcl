@@ -165,17 +165,6 @@ proc currents::main {log schematic} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "drawn_currents.tcl"} {
-    if {[llength $argv] == 2} {
-        lassign $argv log schematic
-    } elseif {![llength $argv] && [info exists env(SIGNOFF_DIR)]} {
-        set log [file join $env(SIGNOFF_DIR) run.log]
-        set schematic [file join blocks tia tia.spice]
-    } else {
-        puts stderr "usage: tclsh scripts/drawn_currents.tcl \[LOG SCHEMATIC\], or with SIGNOFF_DIR set"
-        exit 2
-    }
-    if {[catch {currents::main $log $schematic} message]} {
-        puts stderr "drawn_currents: $message"
-        exit 1
-    }
+    post_main drawn_currents {[LOG SCHEMATIC], or with SIGNOFF_DIR set} 0 2 \
+        {apply {folder {list [file join $folder run.log] [file join blocks tia tia.spice]}}} currents::main
 }

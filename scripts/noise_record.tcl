@@ -7,24 +7,7 @@ namespace eval record {}
 
 # Read a record that wrdata wrote of one linearized vector and return {dt values}
 proc record::read {path} {
-    set text [file_text $path "the record"]
-
-    # Collect the points with the line of each
-    set times {}
-    set values {}
-    set lines {}
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} continue
-        if {[llength $fields] != 2 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]} {
-            error "$path line $row is not a time and a value: '[string trim $line]'"
-        }
-        lappend times [lindex $fields 0]
-        lappend values [lindex $fields 1]
-        lappend lines $row
-    }
+    lassign [wrdata_columns $path "the record" "a time and a value"] times values lines
     set count [llength $times]
     if {!$count} {
         error "$path holds no points"

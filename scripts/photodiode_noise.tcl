@@ -14,14 +14,6 @@ proc photodiode_noise::compare {check measured expected} {
     list [expr {abs($deviation) <= $limit}] $deviation $limit
 }
 
-# A figure that the deck printed as "name = value"
-proc photodiode_noise::figure {log text name} {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![number $value]} {
-        error "ngspice printed no number $name in $log"
-    }
-    return $value
-}
-
 # A density in A2/Hz and its root in pA/rtHz
 proc photodiode_noise::density {value} {
     format "%.4g A2/Hz (%.3f pA/rtHz)" $value [expr {1e12 * sqrt($value)}]
@@ -62,14 +54,14 @@ proc photodiode_noise::run {folder} {
         puts stderr [join [lrange [split [string trimright $text] \n] end-9 end] \n]
         error "ngspice failed on the deck, see $log"
     }
-    set current [figure $log $text iph]
+    set current [printed $log iph]
     set shot [expr {2 * 1.602176634e-19 * $current}]
     set misses {}
 
     # Compare .noise with 2 q I
     puts [format "photodiode-noise: .noise at 1 MHz, %.3f uA of photocurrent, ngspice ran in %.1f s" \
         [expr {1e6 * $current}] $seconds]
-    set noise [figure $log $text noise_density]
+    set noise [printed $log noise_density]
     lassign [compare noise $noise $shot] pass deviation limit
     puts [format "photodiode-noise: .noise %s, 2qI %s, %+.1f %% (limit %d %%)" \
         [density $noise] [density $shot] $deviation $limit]

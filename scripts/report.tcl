@@ -19,6 +19,65 @@ proc file_text {path what} {
     return $text
 }
 
+# The number that a bench's output prints once as "name = number"
+proc printed {path name} {
+    set text [file_text $path "the bench's output"]
+    set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
+    if {![llength $values]} {
+        error "$path prints no '$name = number'"
+    }
+    if {[llength $values] > 2} {
+        error "$path prints $name more than once"
+    }
+    set value [lindex $values 1]
+    if {![number $value]} {
+        error "$path prints $name as '$value', not a number"
+    }
+    return $value
+}
+
+# The two columns of numbers that ngspice's wrdata writes of one real vector, as {first second
+# lines}, with the line number of each point. columns names them for an error.
+proc wrdata_columns {path what columns} {
+    set first {}
+    set second {}
+    set lines {}
+    set row 0
+    foreach line [split [file_text $path $what] \n] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != 2 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]} {
+            error "$path line $row is not $columns: '[string trim $line]'"
+        }
+        lappend first [lindex $fields 0]
+        lappend second [lindex $fields 1]
+        lappend lines $row
+    }
+    list $first $second $lines
+}
+
+# Run main, the procedure of a script that signoff runs as a bench's post, on the command line's
+# count arguments, or on its first fixed ones and those that folder_arguments gives for the run's
+# folder in SIGNOFF_DIR. A wrong call exits 2 and a failure 1.
+proc post_main {name usage fixed count folder_arguments main} {
+    global argv env
+    if {[llength $argv] == $count} {
+        set arguments $argv
+    } elseif {[llength $argv] == $fixed && [info exists env(SIGNOFF_DIR)]} {
+        set arguments [concat $argv [{*}$folder_arguments $env(SIGNOFF_DIR)]]
+    } else {
+        puts stderr "usage: tclsh scripts/$name.tcl $usage"
+        exit 2
+    }
+    if {[catch {{*}$main {*}$arguments} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
+
 # The report as a dict, or an error that says why it cannot be read
 proc read_report {path} {
     if {![file exists $path]} {

@@ -5,41 +5,14 @@ source [file join [file dirname [info script]] noise_record.tcl]
 
 namespace eval response {}
 
-# Read a file of lines "name = number" and return the value of name
-proc response::printed {path name} {
-    set text [file_text $path "the bench's output"]
-    set values [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
-    if {![llength $values]} {
-        error "$path prints no '$name = number'"
-    }
-    if {[llength $values] > 2} {
-        error "$path prints $name more than once"
-    }
-    set value [lindex $values 1]
-    if {![number $value]} {
-        error "$path prints $name as '$value', not a number"
-    }
-    return $value
-}
-
 # Read the transimpedance in dBOhm over frequency, as wrdata writes it
 proc response::read_ac {path} {
-    set lines [split [string trim [file_text $path "the AC response"]] \n]
-    set frequencies {}
-    set zt {}
-    set row 0
-    foreach line $lines {
-        incr row
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![number [lindex $fields 0]] || ![number [lindex $fields 1]]} {
-            error "line $row of $path is not a frequency and a transimpedance: '$line'"
+    lassign [wrdata_columns $path "the AC response" "a frequency and a transimpedance"] frequencies zt lines
+    foreach previous [lrange $frequencies 0 end-1] frequency [lrange $frequencies 1 end] \
+            line [lrange $lines 1 end] {
+        if {$frequency <= $previous} {
+            error "the frequencies of $path do not rise at line $line"
         }
-        lassign $fields frequency value
-        if {[llength $frequencies] && $frequency <= [lindex $frequencies end]} {
-            error "the frequencies of $path do not rise at line $row"
-        }
-        lappend frequencies $frequency
-        lappend zt $value
     }
     if {[llength $frequencies] < 2} {
         error "$path holds fewer than two frequencies"
@@ -121,8 +94,8 @@ proc response::ac_main {folder} {
 # Print the step bench's figures, and the step against the AC response of the same run
 proc response::step_main {folder} {
     set log [file join $folder run.log]
-    set current [expr {[response::printed $log step_ua] * 1e-6}]
-    set start [expr {[response::printed $log step_at_ps] * 1e-12}]
+    set current [expr {[printed $log step_ua] * 1e-6}]
+    set start [expr {[printed $log step_at_ps] * 1e-12}]
     lassign [record::read [file join $folder step.dat]] dt values
     lassign [response::step $dt $values $start] height rise
     lassign [response::read_ac [file join $folder zt.dat]] frequencies zt
@@ -144,22 +117,14 @@ proc response::step_main {folder} {
     vce::main $log [file join $folder tran.raw]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "response.tcl"} {
-    if {[llength $argv] == 1 && [info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } elseif {[llength $argv] == 2} {
-        set folder [lindex $argv 1]
-    } else {
-        puts stderr "usage: tclsh scripts/response.tcl ac|step \[FOLDER\], FOLDER from SIGNOFF_DIR by default"
-        exit 2
-    }
-    set bench [lindex $argv 0]
+# Print the figures of the ac or the step bench from its folder
+proc response::main {bench folder} {
     if {$bench ni {ac step}} {
-        puts stderr "response: no bench '$bench'; ac or step"
-        exit 2
+        error "no bench '$bench'; ac or step"
     }
-    if {[catch {response::${bench}_main $folder} message]} {
-        puts stderr "response: $message"
-        exit 1
-    }
+    response::${bench}_main $folder
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "response.tcl"} {
+    post_main response {ac|step [FOLDER], FOLDER from SIGNOFF_DIR by default} 1 2 list response::main
 }

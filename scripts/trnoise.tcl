@@ -11,23 +11,17 @@ namespace eval trnoise {
 # Read a positive value at each of the record's bins, k df for k = 1 .. bins, as wrdata writes
 # the transimpedance magnitude or the noise density of .noise
 proc trnoise::bins {path df bins} {
-    set lines [split [string trim [file_text $path "the bins"]] \n]
-    if {[llength $lines] != $bins} {
-        error "$path holds [llength $lines] frequencies, not the record's $bins bins"
+    lassign [wrdata_columns $path "the bins" "a frequency and a value"] frequencies values lines
+    if {[llength $values] != $bins} {
+        error "$path holds [llength $values] frequencies, not the record's $bins bins"
     }
-    set values {}
-    set k 1
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        lassign $fields frequency value
-        if {[llength $fields] != 2 || ![number $frequency] || ![number $value] || $value <= 0} {
-            error "line $k of $path is not a frequency and a positive value: '$line'"
+    foreach frequency $frequencies value $values line $lines k [lsearch -all $values *] {
+        if {$value <= 0} {
+            error "$path line $line holds $value, not a positive value"
         }
-        if {abs($frequency / ($k * $df) - 1) > 1e-6} {
-            error "line $k of $path is at $frequency Hz, not at the record's bin [expr {$k * $df}] Hz"
+        if {abs($frequency / (($k + 1) * $df) - 1) > 1e-6} {
+            error "$path line $line is at $frequency Hz, not at the record's bin [expr {($k + 1) * $df}] Hz"
         }
-        lappend values $value
-        incr k
     }
     return $values
 }
@@ -95,8 +89,8 @@ proc trnoise::main {folder} {
     variable fmin
     variable fmax
     set log [file join $folder run.log]
-    set noise_in [response::printed $log noise_in_a]
-    set noise_out [response::printed $log noise_out_v]
+    set noise_in [printed $log noise_in_a]
+    set noise_out [printed $log noise_out_v]
 
     # Take 2 us of the record
     lassign [record::read [file join $folder record.dat]] dt values
@@ -131,16 +125,5 @@ proc trnoise::main {folder} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "trnoise.tcl"} {
-    if {[llength $argv] == 1} {
-        set folder [lindex $argv 0]
-    } elseif {![llength $argv] && [info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        puts stderr "usage: tclsh scripts/trnoise.tcl \[FOLDER\], FOLDER from SIGNOFF_DIR by default"
-        exit 2
-    }
-    if {[catch {trnoise::main $folder} message]} {
-        puts stderr "trnoise: $message"
-        exit 1
-    }
+    post_main trnoise {[FOLDER], FOLDER from SIGNOFF_DIR by default} 0 1 list trnoise::main
 }

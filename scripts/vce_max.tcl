@@ -143,17 +143,6 @@ proc vce::main {log raw} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "vce_max.tcl"} {
-    if {[llength $argv] == 2} {
-        lassign $argv log raw
-    } elseif {![llength $argv] && [info exists env(SIGNOFF_DIR)]} {
-        set log [file join $env(SIGNOFF_DIR) run.log]
-        set raw [file join $env(SIGNOFF_DIR) op.raw]
-    } else {
-        puts stderr "usage: tclsh scripts/vce_max.tcl \[LOG RAW\], or with SIGNOFF_DIR set"
-        exit 2
-    }
-    if {[catch {vce::main $log $raw} message]} {
-        puts stderr "vce_max: $message"
-        exit 1
-    }
+    post_main vce_max {[LOG RAW], or with SIGNOFF_DIR set} 0 2 \
+        {apply {folder {list [file join $folder run.log] [file join $folder op.raw]}}} vce::main
 }

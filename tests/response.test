@@ -70,9 +70,9 @@ foreach {case first second expected} {lower_first 1.0 3.0 3 higher_first 3.0 1.0
 
 # Missing and garbled AC responses
 foreach {case lines pattern} {
-    garbled     {"1e6 70" "1.1e6 seventy"}      {*line 2 of*is not a frequency*}
-    nan         {"1e6 70" "1.1e6 NaN"}          {*line 2 of*is not a frequency*}
-    three       {"1e6 70 1" "1.1e6 70 1"}       {*line 1 of*is not a frequency*}
+    garbled     {"1e6 70" "1.1e6 seventy"}      {*zt.dat line 2 is not a frequency and a transimpedance*}
+    nan         {"1e6 70" "1.1e6 NaN"}          {*zt.dat line 2 is not a frequency and a transimpedance*}
+    three       {"1e6 70 1" "1.1e6 70 1"}       {*zt.dat line 1 is not a frequency and a transimpedance*}
     falling     {"1e6 70" "1e6 69"}             {*do not rise at line 2*}
     single      {"1e6 70"}                      {*fewer than two frequencies*}
     empty       {}                              {*fewer than two frequencies*}

@@ -126,7 +126,7 @@ test trnoise-bad-zt-bins "a transimpedance off the record's bins fails" -body {
     puts $out " 5.0e5 3000\n 1.1e6 3000"
     close $out
     trnoise::bins $path 0.5e6 2
-} -returnCodes error -match glob -result {*line 2 of*at 1.1e6 Hz, not at the record's bin*}
+} -returnCodes error -match glob -result {*trnoise_bins.dat line 2 is at 1.1e6 Hz, not at the record's bin 1000000.0 Hz}
 
 test trnoise-bad-zero-bin "a density of zero at a bin fails" -body {
     set path [file join $finrx::build_dir trnoise_bins.dat]
@@ -134,4 +134,4 @@ test trnoise-bad-zero-bin "a density of zero at a bin fails" -body {
     puts $out " 5.0e5 1e-12\n 1.0e6 0"
     close $out
     trnoise::bins $path 0.5e6 2
-} -returnCodes error -match glob -result {*line 2 of*is not a frequency and a positive value*}
+} -returnCodes error -match glob -result {*trnoise_bins.dat line 2 holds 0, not a positive value}
