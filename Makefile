@@ -28,7 +28,7 @@ TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -c
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests pictures check ring-check characterise photodiode-noise signoff tia-plots areas tia-figures tia-cells crossings sizes pending clean
+.PHONY: all test own-tests pictures picture-check check ring-check characterise photodiode-noise signoff tia-plots tia-plot-check areas tia-figures tia-cells crossings sizes pending clean
 
 all: build/parents.done
 
@@ -49,7 +49,8 @@ build/parents.done: build/cells.done $(PARENTS)
 	@grep -q '^build: done' build/parents.log || { echo "make: the build of the parents did not finish"; exit 1; }
 	@touch $@
 
-test: own-tests pictures check ring-check characterise crossings photodiode-noise signoff tia-plots
+# A test run draws its pictures into build/pictures and leaves doc/pictures as it is
+test: own-tests picture-check check ring-check characterise crossings photodiode-noise signoff tia-plot-check
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -58,6 +59,14 @@ own-tests: all
 # Pictures of the user guide, doc/pictures/CELL.png, drawn by KLayout from the built GDS
 pictures: all
 	$(KLAYOUT_PYTHON) scripts/picture.py doc/pictures $(PICTURES:%=build/gds/%.gds)
+
+# The same pictures drawn into build/pictures and compared with the committed ones pixel by
+# pixel. KLayout's modules write equal pixels into PNG files of different bytes, so the bytes
+# are never compared.
+picture-check: all
+	@rm -f $(PICTURES:%=build/pictures/%.png)
+	$(KLAYOUT_PYTHON) scripts/picture.py build/pictures $(PICTURES:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) scripts/compare_pictures.py build/pictures doc/pictures $(PICTURES:%=%.png)
 
 # Drawn order, wire currents, array dummies and EXTBlock of every built cell, or of those named in CELLS
 check: all
@@ -88,20 +97,36 @@ signoff: all
 	done; \
 	exit $$status
 
-# Transimpedance and noise density of the TIA at the three corners, doc/pictures/tia_response.png,
-# and the step response and the noise density from .noise and from a trnoise record,
-# doc/pictures/tia_step.png and tia_noise_methods.png, drawn by gnuplot from the bench output of
-# the last signoff run of signoff/tia.toml
+# Transimpedance and noise density of the TIA at the three corners, tia_response.png, and the
+# step response and the noise density from .noise and from a trnoise record, tia_step.png and
+# tia_noise_methods.png, drawn by gnuplot from the bench output of the last signoff run of
+# signoff/tia.toml
 TIA_SPEC = build/signoff/tia/spec
 TIA_PLOT_DATA = $(foreach corner,typical worst best,$(TIA_SPEC)/ac/$(corner)/zt.dat $(TIA_SPEC)/noise/$(corner)/noise.dat \
 	$(TIA_SPEC)/step/$(corner)/step.dat $(TIA_SPEC)/trnoise/$(corner)/spectra.dat)
-tia-plots:
+TIA_PLOTS = tia_response.png tia_step.png tia_noise_methods.png
+
+# Draw the TIA's plots into the folder given
+define draw_tia_plots
 	@for data in $(TIA_PLOT_DATA); do \
 		test -s $$data || { echo "make: no bench output $$data; run signoff run signoff/tia.toml first"; exit 1; }; \
 	done
-	gnuplot -e "dir='$(TIA_SPEC)'; out='doc/pictures/tia_response.png'" scripts/tia_plot.gp
-	gnuplot -e "dir='$(TIA_SPEC)'; step='doc/pictures/tia_step.png'; noise='doc/pictures/tia_noise_methods.png'" \
+	@mkdir -p $(1)
+	gnuplot -e "dir='$(TIA_SPEC)'; out='$(1)/tia_response.png'" scripts/tia_plot.gp
+	gnuplot -e "dir='$(TIA_SPEC)'; step='$(1)/tia_step.png'; noise='$(1)/tia_noise_methods.png'" \
 		scripts/tia_check_plot.gp
+endef
+
+# Into doc/pictures, the user guide's copies
+tia-plots:
+	$(call draw_tia_plots,doc/pictures)
+
+# Into build/pictures, compared pixel by pixel with the committed copies. tia_noise_methods.png
+# is drawn but not compared, because ngspice seeds its trnoise record differently on every run.
+tia-plot-check:
+	@rm -f $(TIA_PLOTS:%=build/pictures/%)
+	$(call draw_tia_plots,build/pictures)
+	$(KLAYOUT_PYTHON) scripts/compare_pictures.py build/pictures doc/pictures tia_response.png tia_step.png
 
 # Table of the areas of the last signoff run of signoff/primitives.toml, for the user guide.
 # It reads that run and starts none, so run signoff first.

@@ -1,4 +1,4 @@
-# Tests of the pictures of built cells, scripts/picture.py
+# Tests of scripts/picture.py and scripts/compare_pictures.py
 
 set picture_folder [file join $finrx::build_dir pictures]
 file delete -force $picture_folder
@@ -75,3 +75,173 @@ test picture-program-module "the ring is drawn with the klayout program's own Py
     lassign [run_in [pwd] [list $program_python [file join scripts picture.py] $picture_folder $gds]] code printed
     list $code [lindex [split [string trim $printed] \n] end] [png_size $png]
 } -result [list 0 "picture: [file join $::picture_folder t_picture_ring.png], t_picture_ring 4.66 x 2.66 um at 800 x 476 px" {800 476}]
+
+# Pixel comparison of drawn and committed pictures, scripts/compare_pictures.py. The two ring
+# pictures in tests/cases were drawn from t_picture_ring by tests/cases/ring_pictures.tcl, once
+# with Debian's module 0.30.8 and once with PyPI's 0.30.12. Their pixels are equal and their
+# bytes differ.
+set compare_folder [file join $finrx::build_dir compare]
+set ring_debian [file join tests cases ring_klayout_0.30.8.png]
+set ring_pypi [file join tests cases ring_klayout_0.30.12.png]
+
+# Empty drawn and committed folders
+proc compare_folders {} {
+    file delete -force $::compare_folder
+    file mkdir [file join $::compare_folder drawn] [file join $::compare_folder committed]
+}
+
+# Copy a file into the drawn or committed folder under a name
+proc place_picture {side name source} {
+    file copy -force $source [file join $::compare_folder $side $name]
+}
+
+# Write a file that is not a PNG into the drawn or committed folder
+proc place_text {side name} {
+    set out [open [file join $::compare_folder $side $name] w]
+    puts $out "not a picture"
+    close $out
+}
+
+# Write a picture through KLayout's PixelBuffer into the drawn folder, from a Python script
+# that reads sys.argv[1] and writes sys.argv[2]
+proc place_written {name source script} {
+    exec [finrx::python] -c "import sys\nimport klayout.lay as lay\n$script" \
+        $source [file join $::compare_folder drawn $name] 2>@1
+}
+
+# Run the comparison with a Python on the given names and return its exit code and its lines
+proc run_compare_with {python args} {
+    lassign [run_in [pwd] [list $python [file join scripts compare_pictures.py] \
+        [file join $::compare_folder drawn] [file join $::compare_folder committed] {*}$args]] code printed
+    list $code [split [string trim [finrx::exited $printed]] \n]
+}
+
+proc run_compare {args} {
+    run_compare_with [finrx::python] {*}$args
+}
+
+proc file_bytes {path} {
+    set in [open $path rb]
+    set bytes [read $in]
+    close $in
+    return $bytes
+}
+
+set compare_verdict "If the change is meant, redraw them with make pictures or make tia-plots and commit them."
+
+test compare-other-module "a picture written by the other module's bytes has equal pixels and passes" -body {
+    compare_folders
+    place_picture drawn ring.png $ring_debian
+    place_picture committed ring.png $ring_pypi
+    list [expr {[file_bytes $ring_debian] ne [file_bytes $ring_pypi]}] {*}[run_compare ring.png]
+} -result {1 0 {{compare: ring.png, 800 x 476 px, pixels equal} {compare: 1 picture, all pixels equal}}}
+
+test compare-drawn-now "the ring drawn now has the pixels of both case pictures" -body {
+    compare_folders
+    lassign [run_picture [file join $finrx::build_dir gds t_picture_ring.gds]] code
+    place_picture drawn debian.png [file join $picture_folder t_picture_ring.png]
+    place_picture drawn pypi.png [file join $picture_folder t_picture_ring.png]
+    place_picture committed debian.png $ring_debian
+    place_picture committed pypi.png $ring_pypi
+    list $code {*}[run_compare debian.png pypi.png]
+} -result {0 0 {{compare: debian.png, 800 x 476 px, pixels equal} {compare: pypi.png, 800 x 476 px, pixels equal} {compare: 2 pictures, all pixels equal}}}
+
+test compare-pixel "a picture with one pixel changed fails and names the picture and the pixel" -body {
+    compare_folders
+    place_picture committed ring.png $ring_pypi
+    place_written ring.png $ring_pypi {
+picture = lay.PixelBuffer.read_png(sys.argv[1])
+picture.set_pixel(10, 20, picture.pixel(10, 20) ^ 0xffffff)
+picture.write_png(sys.argv[2])
+}
+    run_compare ring.png
+} -result [list 1 [list "compare: ring.png differs from the committed one in 1 of 380800 pixels, the first at x 10, y 20" \
+    "compare: failed on 1 of 1, ring.png. $compare_verdict"]]
+
+test compare-not-committed "a drawn picture without a committed one fails" -body {
+    compare_folders
+    place_picture drawn ring.png $ring_pypi
+    run_compare ring.png
+} -result [list 1 [list "compare: ring.png is not committed, there is no [file join $compare_folder committed ring.png]" \
+    "compare: failed on 1 of 1, ring.png. $compare_verdict"]]
+
+test compare-not-drawn "a committed picture that was not drawn fails" -body {
+    compare_folders
+    place_picture committed ring.png $ring_pypi
+    run_compare ring.png
+} -result [list 1 [list "compare: ring.png was not drawn, there is no [file join $compare_folder drawn ring.png]" \
+    "compare: failed on 1 of 1, ring.png. $compare_verdict"]]
+
+test compare-size "a picture of another size fails" -body {
+    compare_folders
+    place_picture committed ring.png $ring_pypi
+    place_written ring.png $ring_pypi {
+picture = lay.PixelBuffer.read_png(sys.argv[1])
+shorter = lay.PixelBuffer(picture.width(), picture.height() - 1)
+for y in range(shorter.height()):
+    for x in range(shorter.width()):
+        shorter.set_pixel(x, y, picture.pixel(x, y))
+shorter.write_png(sys.argv[2])
+}
+    run_compare ring.png
+} -result [list 1 [list "compare: ring.png is 800 x 475 px, the committed one 800 x 476 px" \
+    "compare: failed on 1 of 1, ring.png. $compare_verdict"]]
+
+test compare-not-png "a file that is not a PNG fails" -body {
+    compare_folders
+    place_text drawn ring.png
+    place_picture committed ring.png $ring_pypi
+    run_compare ring.png
+} -result [list 1 [list "compare: ring.png cannot be read from [file join $compare_folder drawn ring.png]: not a PNG" \
+    "compare: failed on 1 of 1, ring.png. $compare_verdict"]]
+
+# KLayout's module 0.30.12 crashes on a truncated PNG, and 0.30.8 reads it as an empty picture
+test compare-truncated "a truncated picture fails before KLayout reads it" -body {
+    compare_folders
+    place_picture committed ring.png $ring_pypi
+    set out [open [file join $compare_folder drawn ring.png] wb]
+    puts -nonewline $out [string range [file_bytes $ring_pypi] 0 4999]
+    close $out
+    run_compare ring.png
+} -result [list 1 [list "compare: ring.png cannot be read from [file join $compare_folder drawn ring.png]: truncated in its IDAT chunk" \
+    "compare: failed on 1 of 1, ring.png. $compare_verdict"]]
+
+test compare-every "every picture is reported before the verdict, which names each failed one" -body {
+    compare_folders
+    foreach name {first.png second.png third.png} {
+        place_picture drawn $name $ring_debian
+        place_picture committed $name $ring_pypi
+    }
+    place_text committed second.png
+    file delete [file join $compare_folder drawn third.png]
+    run_compare first.png second.png third.png
+} -result [list 1 [list {compare: first.png, 800 x 476 px, pixels equal} \
+    "compare: second.png cannot be read from [file join $compare_folder committed second.png]: not a PNG" \
+    "compare: third.png was not drawn, there is no [file join $compare_folder drawn third.png]" \
+    "compare: failed on 2 of 3, second.png third.png. $compare_verdict"]]
+
+test compare-no-names "a comparison without pictures fails" -body {
+    compare_folders
+    run_compare
+} -result {1 {{compare: usage: compare_pictures.py DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...}}}
+
+test compare-no-module "a Python whose klayout module cannot be imported fails" -body {
+    compare_folders
+    place_picture drawn ring.png $ring_debian
+    place_picture committed ring.png $ring_pypi
+    set shadow [file join $compare_folder shadow klayout]
+    file mkdir $shadow
+    set out [open [file join $shadow __init__.py] w]
+    puts $out {raise ImportError("a shadow of klayout")}
+    close $out
+    lassign [run_in [pwd] [list env PYTHONPATH=[file dirname $shadow] [finrx::python] [file join scripts compare_pictures.py] \
+        [file join $compare_folder drawn] [file join $compare_folder committed] ring.png]] code printed
+    list $code [string match "compare: no KLayout module in *: a shadow of klayout" [string trim [finrx::exited $printed]]]
+} -result {1 1}
+
+test compare-program-module "the klayout program's own module finds the two cases' pixels equal" -constraints klayoutProgramModule -body {
+    compare_folders
+    place_picture drawn ring.png $ring_pypi
+    place_picture committed ring.png $ring_debian
+    run_compare_with $program_python ring.png
+} -result {0 {{compare: ring.png, 800 x 476 px, pixels equal} {compare: 1 picture, all pixels equal}}}
