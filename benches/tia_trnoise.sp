@@ -5,8 +5,9 @@ TIA noise in a transient
 * the operating point: the thermal noise 4kT/R of each feedback, load and output resistor, and
 * the shot noise 2qI of each side's collector and base currents. The HBTs' base, emitter and
 * collector resistances have no source, so scripts/trnoise.tcl takes their part out of the
-* .noise integral before the two are compared. The mirrors' noise is left in, because it is
-* common to both sides or small.
+* .noise integral before the two are compared. The mirrors have no source either. The bias
+* reference's noise reaches both sides alike and cancels, but the assist mirror's two outputs are
+* separate devices, and their small part stays in the .noise integral.
 .include $ROOT/models/photodiode.sp
 .include $ROOT/models/noise_source.sp
 .param resp = 0.5

@@ -20,8 +20,9 @@ proc response::read_ac {path} {
     return [list $frequencies $zt]
 }
 
-# Transimpedance at 1 MHz, the first point, its peaking, and the first frequency past the peak
-# where it falls 3 dB below its 1 MHz value, interpolated in log frequency
+# Transimpedance at 1 MHz, the first point, its peaking over the whole sweep, and the first
+# frequency where it falls 3 dB below its 1 MHz value, interpolated in log frequency. The band
+# ends at that first crossing even where a later resonance rises above the line again.
 proc response::figures {frequencies zt} {
     if {abs([lindex $frequencies 0] / 1e6 - 1) > 1e-6} {
         error "the AC response starts at [lindex $frequencies 0] Hz, not at 1 MHz"
@@ -36,9 +37,9 @@ proc response::figures {frequencies zt} {
         }
     }
 
-    # Find the first point past it 3 dB down
+    # Find the first point 3 dB down
     set target [expr {$zt1 - 3}]
-    for {set k $peak} {$k < [llength $zt]} {incr k} {
+    for {set k 1} {$k < [llength $zt]} {incr k} {
         if {[lindex $zt $k] < $target} {
             break
         }
@@ -52,6 +53,23 @@ proc response::figures {frequencies zt} {
     set bandwidth [expr {$low * ([lindex $frequencies $k] / $low) ** $ratio}]
     dict create zt_dbohm $zt1 peaking_db [expr {[lindex $zt $peak] - $zt1}] \
         bw_ghz [expr {$bandwidth * 1e-9}]
+}
+
+# Transimpedance at a frequency inside the sweep, interpolated in log frequency
+proc response::at {frequencies zt frequency} {
+    if {$frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
+        error "the AC response from [lindex $frequencies 0] to [lindex $frequencies end] Hz does not reach $frequency Hz"
+    }
+    set k 0
+    while {[lindex $frequencies $k] < $frequency} {
+        incr k
+    }
+    if {[lindex $frequencies $k] == $frequency} {
+        return [lindex $zt $k]
+    }
+    set low [lindex $frequencies $k-1]
+    set ratio [expr {log($frequency / $low) / log([lindex $frequencies $k] / $low)}]
+    expr {[lindex $zt $k-1] + $ratio * ([lindex $zt $k] - [lindex $zt $k-1])}
 }
 
 # Height and 10-90 % rise time of a rising step that starts at time start. The level before
@@ -88,6 +106,7 @@ proc response::ac_main {folder} {
     dict for {name value} [response::figures $frequencies $zt] {
         puts "$name = $value"
     }
+    puts "zt_100mhz_dbohm = [response::at $frequencies $zt 1e8]"
     vce::main [file join $folder run.log] [file join $folder op.raw]
 }
 

@@ -94,17 +94,20 @@ proc tia_bench {name deck corner} {
     list $folder $printed
 }
 
-# Read the limit of a row of signoff/tia.toml
-proc row_limit {name bound} {
-    set in [open [file join signoff tia.toml]]
+# Read the limit of a row of a configuration, signoff/tia.toml unless another is given
+proc row_limit {name bound {path signoff/tia.toml}} {
+    set in [open $path]
     set text [read $in]
     close $in
     foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
         set rest [string range $text [lindex $block 1] end]
-        set rest [string range $rest 0 [expr {[string first "\n\[" $rest 1] - 1}]]
+        set next [string first "\n\[" $rest 1]
+        if {$next >= 0} {
+            set rest [string range $rest 0 $next-1]
+        }
         if {[regexp "\nname = \"$name\"" $rest] && [regexp "\n$bound = (\\S+)" $rest -> limit]} {
             return $limit
         }
     }
-    error "signoff/tia.toml has no row $name with a $bound"
+    error "$path has no row $name with a $bound"
 }

@@ -52,6 +52,30 @@ test response-peaking "the peaking above the 1 MHz value and the bandwidth past 
     list [format %.2f [dict get $figures peaking_db]] [format %.1f [dict get $figures bw_ghz]]
 } -result {2.00 29.9}
 
+# A response that falls 3 dB below its 1 MHz value at 17.3 GHz, rises back to 2.8 dB above it
+# near 40 GHz and falls again past 46 GHz. The band ends at the first crossing. Read from the
+# peak on, it would end at 46.5 GHz.
+test response-hole "a response with a hole in its band ends at the first crossing" -body {
+    set figures [response::figures {*}[response::read_ac [file join tests cases response_hole.dat]]]
+    list [format %.2f [dict get $figures bw_ghz]] [format %.2f [dict get $figures peaking_db]]
+} -result {17.30 2.80}
+
+# The transimpedance at 100 MHz, on a point of the sweep and between two points. A pole at 3 GHz
+# is 10 log10(1 + (0.1 / 3)^2) = 0.00482 dB down at 100 MHz, and 100 MHz lies halfway between
+# 1 MHz and 10 GHz in log frequency.
+test response-at-point "the transimpedance at 100 MHz on a point of the sweep" -body {
+    set path [response_file [file join $finrx::build_dir response] zt.dat [one_pole 70 3e9]]
+    format %.5f [response::at {*}[response::read_ac $path] 1e8]
+} -result 69.99518
+test response-at-between "the transimpedance at 100 MHz between two points" -body {
+    response::at {1e6 1e10} {70.0 30.0} 1e8
+} -result 50.0
+foreach {case frequencies} {below {2e8 1e10} above {1e6 5e7}} {
+    test response-at-$case "a frequency $case the sweep fails" -body {
+        response::at $frequencies {70.0 60.0} 1e8
+    } -returnCodes error -match glob -result {*does not reach 1e8 Hz}
+}
+
 # Two peaks of unequal height, in both orders, give the higher
 foreach {case first second expected} {lower_first 1.0 3.0 3 higher_first 3.0 1.0 3} {
     test response-peaks-$case "the higher of two peaks, $first dB then $second dB" -body {

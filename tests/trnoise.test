@@ -86,7 +86,7 @@ test trnoise-spectra "the input densities of both methods in bands of a tenth of
 } -result {22 1 1 1}
 
 # The row's limit just inside and just past on both sides
-foreach {case error} {above_inside 14.9 above_past 15.1 below_inside -14.9 below_past -15.1} {
+foreach {case error} {above_inside 4.9 above_past 5.1 below_inside -4.9 below_past -5.1} {
     test trnoise-crosscheck-$case "the transient $error % from .noise" -body {
         set tran [expr {1e-3 / sqrt(2) / 3000}]
         set noise [expr {$tran / (1 + $error / 100.0) / sqrt(0.75)}]
@@ -96,6 +96,11 @@ foreach {case error} {above_inside 14.9 above_past 15.1 below_inside -14.9 below
             [expr {$value > [row_limit crosscheck_noise max]}]
     } -result [list 0 1 [string match *past $case]]
 }
+
+# The binding row that the fault no_collector_shot_noise runs holds the stretch row's bound
+test trnoise-fault-bound "the fault's row and the stretch row crosscheck_noise have one bound" -body {
+    list [row_limit crosscheck_noise max] [row_limit crosscheck_noise max benches/noise_crosscheck.toml]
+} -result {5 5}
 
 # Missing and garbled outputs
 foreach {case lines pattern} {
