@@ -8,8 +8,11 @@ was simulated. Rows 10 to 15 come from a layout review of hbt_pair at commit 394
 primitive and probed it in scratch copies. Rows 16 to 22 come from a review of the guard ring,
 its check, rppd_array and cmim_array at commit ec7a98c, which read them and placed their built
 cells in parents in Magic and KLayout. Rows 23 to 26 come from a review of the TIA's schematic, its
-benches and its user guide at commit cf4daba, which ran its own benches beside them. The last column names the run or test that has covered each row so
-far, or says that none has and which part will run it.
+benches and its user guide at commit cf4daba, which ran its own benches beside them. Rows 27 to 30
+come from a review of the TIA's step, trnoise, offset, supply-rejection and S-parameter benches at
+commit 2e8882f, which rebuilt K, the step and the noise row by other means and ran
+``scripts/response.tcl`` on the AC response of another design. The last column names the run or
+test that has covered each row so far, or says that none has and which part will run it.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +378,68 @@ far, or says that none has and which part will run it.
        the calls of ``blocks/tia/cells.tcl``, and ``make sizes`` runs it.
      - ``tia_cells-committed`` holds the committed table equal to the generator's output, and
        ``tia_cells-rows`` reads 3.79 um, in ``make own-tests`` of 2026-12-21.
+   * - 27
+     - The noise cross-check passed with noise sources missing. A copy of the trnoise bench
+       without the collector shot noise of either side read -11.5 % at the worst corner, and one
+       with only the two feedback resistors -11.7 % at typical, against a bound of 15 %. At the
+       worst corner every source but the feedback resistors carries under 14 % of the input
+       noise power.
+     - medium
+     - The row ``crosscheck_noise`` and its goal hold 5 %. The fault ``no_collector_shot_noise``
+       deletes both collector shot-noise generators from the bench, and runs the bench at the
+       worst corner through ``benches/noise_crosscheck.toml``, where the same bound binds. The
+       guide gives each generator's share of the power at the worst corner and says which
+       missing source the bound can see.
+     - The faults check of ``signoff run signoff/tia.toml`` in two ``.ci/run`` of commit a53947b
+       on 2026-12-21 (empty HOME, and PATH cut with PYTHON_EXE unset) caught the fault: the
+       transient read -10.2 % and -11.4 % at the worst corner under it, and +0.2 % and +0.1 %
+       without it. The unchanged bench read -1.4 %, +0.2 %, +0.4 % and -0.5 %, -0.7 %, +0.8 % at
+       typical, worst and best. ``trnoise-crosscheck-*`` hold 4.9 % and 5.1 % on both sides,
+       and ``trnoise-fault-bound`` holds both files to one bound, in ``make own-tests`` of those
+       runs.
+   * - 28
+     - ``response::figures`` read the bandwidth at the first point past the peak that lay 3 dB
+       below the 1 MHz value. A response that falls 3 dB below it at 17.3 GHz, rises to 2.8 dB
+       above it near 40 GHz and falls again past 46 GHz read 46.5 GHz.
+     - medium
+     - The bandwidth is the first frequency above 1 MHz at which the response falls 3 dB below
+       its 1 MHz value. The peaking is still the largest rise over the whole sweep. The ac bench
+       prints the transimpedance at 100 MHz, and the guide gives it beside the 1 MHz value with
+       the kit model's self-heating corner.
+     - ``response-hole`` reads the case as a table, ``tests/cases/response_hole.dat``, and gives
+       17.30 GHz (the old rule gave 46.5 GHz on it), ``response-peaking`` and
+       ``response-one-pole`` keep their figures, and ``response-at-*`` read the 100 MHz value by
+       hand, in ``make own-tests`` of the ``.ci/run`` of a53947b. In its signoff run the TIA's
+       bandwidth was 4.259, 3.270 and 5.720 GHz at typical, worst and best, the same as the old
+       rule gives on the same responses.
+   * - 29
+     - After ``.ci/run`` with PATH cut to the system's directories and PYTHON_EXE unset, ``git
+       status`` listed eight changed pictures: seven KLayout pictures of equal pixels whose PNG
+       bytes differ under the module 0.30.8, and ``tia_noise_methods.png``, whose trnoise record
+       differs on every run.
+     - low
+     - ``make test`` draws every picture into ``build/pictures`` and compares each with the
+       committed one by its pixels through ``scripts/compare_pictures.py``, failing with the
+       picture's name. Only ``make pictures`` and ``make tia-plots`` write ``doc/pictures``, and
+       ``tia_noise_methods.png`` is drawn but not compared. ``.ci/run`` fails and prints the list
+       when ``git status --porcelain`` lists anything after the test command. The script checks
+       a PNG's chunks before KLayout reads it, because the module 0.30.12 crashes on a truncated
+       PNG and 0.30.8 reads a missing or broken file as an empty picture without an error.
+     - ``compare-*`` in ``make own-tests``: two rings drawn by the modules 0.30.8 and 0.30.12,
+       whose bytes differ, pass, and one changed pixel, another size, a missing committed or
+       drawn picture, a file that is not a PNG and a truncated PNG fail with the picture's name.
+       Both ``.ci/run`` of a53947b (empty HOME, and PATH cut with PYTHON_EXE unset, which used
+       python3 with klayout 0.30.8) compared 7 cell pictures and 2 TIA plots with equal pixels,
+       passed, and left ``git status --porcelain`` empty.
+   * - 30
+     - The TIA guide said that the pmos mirror's noise is common to both sides and cancels. Its
+       two output devices, ``xma.xm1`` and ``xma.xm2``, are separate, and carry 1.5 % of the
+       input noise power at the worst corner. Only the reference branch cancels.
+     - low
+     - The guide and the comment of ``benches/tia_trnoise.sp`` say that the reference's noise
+       cancels and the assist mirror's outputs' does not, and the guide gives their share at
+       each corner.
+     - The device totals of the trnoise bench's .noise listing in the ``.ci/run`` of a53947b:
+       ``xma.xm1`` and ``xma.xm2`` carry 1.52 %, 1.01 % and 0.56 % of the input noise power at
+       worst, typical and best, and the reference branch (``xma.xmr``, ``xmb`` and ``xrr``)
+       0.0011 % at most. The guide gives the worst corner's shares of every generator.

@@ -11,8 +11,9 @@ disturbance on the supply reaches both outputs alike and cancels in v(OUTP) - v(
 
 A pmos mirror adds a fixed current to each collector, so the load resistor carries less than the
 collector current and can be larger for the same headroom. Its reference comes from an nmos
-mirror whose own reference is an rppd resistor from VDD. The pmos mirror's noise and the
-reference's drift are common to both sides and cancel at the outputs.
+mirror whose own reference is an rppd resistor from VDD. The reference's noise and drift reach
+both sides alike and cancel at the outputs. The pmos mirror's two outputs are separate devices,
+so their noise does not cancel, but it is small (see Noise in a transient).
 
 The TIA has no layout yet. This guide covers its schematic, ``blocks/tia/tia.spice``, which is
 also the LVS schematic of the layout to come.
@@ -245,13 +246,56 @@ shot noise.
        crossings`` only
 
 The transimpedance is v(OUTP) - v(OUTN) over the photocurrent at 1 MHz, with an AC of 1 V on CTRL.
-The bandwidth is the first frequency past the peak where it falls 3 dB below its 1 MHz value,
-interpolated in log frequency between the points of a sweep at 50 points a decade, and the peaking
-is its largest value above the 1 MHz value. The ac bench writes the transimpedance in dBOhm to
-``zt.dat``, and ``scripts/response.tcl`` reads the three figures from it, so that the step bench
-reads its own AC response with the same code. The tests ``response-*`` hold them against a
-one-pole response by hand, take the higher of two unequal peaks in both orders, and fail on a
-response that does not start at 1 MHz, never falls 3 dB, or cannot be read.
+The bandwidth is the first frequency above 1 MHz at which the response falls 3 dB below its 1 MHz
+value, interpolated in log frequency between the points of a sweep at 50 points a decade. The
+band ends there even if a later resonance rises above the line again, so a late peak cannot hide
+a hole in the band. The peaking is the largest rise above the 1 MHz value over the whole sweep.
+The ac bench writes the transimpedance in dBOhm to ``zt.dat``, and ``scripts/response.tcl`` reads
+the three figures from it, so that the step bench reads its own AC response with the same code.
+It also prints the transimpedance at 100 MHz as ``zt_100mhz_dbohm``. The tests ``response-*``
+hold the figures against a one-pole response by hand, take the higher of two unequal peaks in
+both orders, and fail on a response that does not start at 1 MHz, never falls 3 dB, or cannot be
+read. The test ``response-hole`` reads ``tests/cases/response_hole.dat``, a response that falls
+3 dB below its 1 MHz value at 17.3 GHz, rises to 2.8 dB above it near 40 GHz and falls again past
+46 GHz. Its band ends at 17.30 GHz. The rule used before, which searched from the peak on, gave
+46.5 GHz for it.
+
+The kit's npn13G2 model includes self-heating. For one unit its thermal resistance is 11.4 kK/W
+and its thermal capacitance 0.43 pJ/K (``sg13g2_hbt_mod.lib``, Nx = 1), which puts the thermal
+corner near 33 MHz. Below that corner the junction temperature follows the signal, so a stage at
+a high current density can rise by a fraction of a dB between 1 MHz and 300 MHz. Each unit of the
+TIA dissipates about 0.12 mW, and the rise is small. In the ``signoff run signoff/tia.toml`` of
+the ``.ci/run`` of commit a53947b (2026-12-21), the transimpedance was as below. With the
+100 MHz value as the reference instead of the 1 MHz one, the bandwidth read from the same
+``zt.dat`` falls by 0.002 to 0.003 GHz, so the 1 MHz reference does not move it by more than
+0.1 %.
+
+.. list-table:: Transimpedance at 1 MHz and 100 MHz on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - 1 MHz (dBOhm)
+     - 100 MHz (dBOhm)
+     - Bandwidth (GHz)
+     - Bandwidth from the 100 MHz value (GHz)
+   * - typical
+     - 69.420
+     - 69.424
+     - 4.259
+     - 4.257
+   * - worst
+     - 70.095
+     - 70.098
+     - 3.270
+     - 3.268
+   * - best
+     - 68.667
+     - 68.673
+     - 5.720
+     - 5.717
+
+The bandwidths by the first crossing are the ones that the earlier script gives on the same
+``zt.dat`` files, because the schematic's response falls without a hole.
 
 The noise row's figure, ``in_rms_na``, is the input-referred noise current with the photodiode
 dark. It is the square root of the integral from 10 kHz to 2 GHz of the density of v(OUTP) -
@@ -340,11 +384,14 @@ transimpedance of an AC sweep at the same frequencies, and integrates from 0.5 M
 HBTs' base, emitter and collector resistances lie inside the kit's npn13G2 model, where a deck
 cannot place a source, so the transient has none for them. Their share of the input-referred
 power of .noise is read from the listing and taken out of the .noise integral, and the row
-``crosscheck_noise`` holds the transient within 15 % of the rest at every corner. The mirrors
-have no source either. The bias noise is common to both sides and cancels in the differential
-output. Note that ngspice 45 mislabels the parts of the OSDI devices (rppd and the PSP mirrors) in
-that listing, so the script reads only the VBIC generators, whose parts add up to their device's
-total.
+``crosscheck_noise`` holds the transient within 5 % of the rest at every corner. The mirrors have
+no source either. The bias reference's noise reaches both sides alike and cancels in the
+differential output, but the assist mirror's two outputs (``xma.xm1`` and ``xma.xm2``) are
+separate devices, and their part stays in the .noise figure. Note that ngspice 45 mislabels the
+parts of the OSDI devices (rppd and the PSP mirrors) in that listing, so the script reads only the
+VBIC generators, whose parts add up to their device's total. Each device's own total is labelled
+correctly, and the squares of the totals add up to the square of ``inoise_total`` within 0.002 %
+at each corner.
 
 .. list-table:: Input-referred noise from 0.5 MHz to 2 GHz, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134
    :header-rows: 1
@@ -380,12 +427,78 @@ total.
 
 Each corner's transient took 54 to 58 s on one thread in that run. ngspice 45 seeds trnoise from
 its process id whatever seed the deck sets, so the records and this row's figure change from run to
-run. An earlier run of the same schematic gave differences from 0.4 % to 1.0 %, and the ``.ci/run``
-of commit 72717cf from -2.0 % to -0.1 %. The test ``trnoise-sine`` runs the script on a made-up
-record of a sine at 500 MHz, whose power A^2 / 2 it must find, and ``trnoise-crosscheck-*`` hold
-the row's limit just inside and just past it on both sides. A record that is not 2 us on a power of
-two, a bin file off the record's frequencies, and a missing or garbled figure or listing fail
-(``trnoise-bad-*``).
+run. An earlier run of the same schematic gave differences from 0.4 % to 1.0 %, the ``.ci/run``
+of commit 72717cf from -2.0 % to -0.1 %. Two ``.ci/run`` of commit a53947b gave -1.4 %, +0.2 %
+and +0.4 %, and -0.5 %, -0.7 % and +0.8 %, at typical, worst and best. The test
+``trnoise-sine`` runs the script on a made-up record of a sine at 500 MHz, whose power A^2 / 2 it
+must find, and ``trnoise-crosscheck-*`` hold the row's limit just inside and just past it on both
+sides. A record that is not 2 us on a power of two, a bin file off the record's frequencies, and a
+missing or garbled figure or listing fail (``trnoise-bad-*``).
+
+The table below gives each group of generators' share of the input noise power at the worst
+corner, the square of its devices' totals in the listing over the square of ``inoise_total``, and
+how far the transient would move from the compared .noise figure if the group had no source.
+The figures are from ``generators.txt`` of the trnoise bench at the worst corner in the
+``.ci/run`` of commit a53947b, and an earlier run of the same schematic gave equal shares. The
+.noise part of the bench has no random source, so every run of the same schematic gives the same
+shares.
+
+.. list-table:: Input noise power by generator at the worst corner
+   :header-rows: 1
+
+   * - Generators
+     - Share of the power
+     - Source in the transient
+     - Transient without that source
+   * - Feedback resistors, XRFA and XRFD
+     - 59.57 %
+     - yes
+     - -45.5 %
+   * - HBT base, emitter and collector resistances
+     - 15.25 %
+     - no, taken out of .noise
+     -
+   * - Collector shot noise, both sides
+     - 13.92 %
+     - yes
+     - -8.6 %
+   * - Base shot noise, both sides
+     - 5.12 %
+     - yes
+     - -3.1 %
+   * - Output resistors, XROA and XROD
+     - 3.34 %
+     - yes
+     - -2.0 %
+   * - Assist mirror outputs, ``xma.xm1`` and ``xma.xm2``
+     - 1.52 %
+     - no, left in .noise
+     - -0.9 %
+   * - Load resistors, XRCA and XRCD
+     - 1.27 %
+     - yes
+     - -0.8 %
+   * - Every other device
+     - 0.01 %
+     - no
+     -
+
+The bound of 5 % sees a missing feedback resistor or a missing collector shot noise. It cannot see
+a missing base shot noise, output resistor or load resistor, because each moves the transient by
+3 % or less, and the unchanged bench has scattered from -2.0 % to +1.4 % over the recorded runs.
+The output resistors' 3.3 % of the power, for example, is 1.7 % of the whole .noise figure in rms
+and 2.0 % of the compared one. The assist mirror's outputs carry 1.0 % of the power at typical
+and 0.56 % at best in the same run, and the transient reads about 0.9 % low at the worst corner on
+their account. The bound was 15 % until a review of the benches at commit 2e8882f ran a copy of
+the bench without the collectors' shot noise, which read 11.5 % low at the worst corner and still
+passed. The fault ``no_collector_shot_noise`` of ``signoff/tia.toml``
+(``tests/faults/no_collector_shot_noise.patch``) deletes those two generators, and ``signoff run
+signoff/tia.toml`` catches it. signoff's faults check takes no goal as a fault's target, and
+``signoff sim`` exits 0 on a missed stretch row, so the fault runs the trnoise bench at the worst
+corner with ``signoff sim`` on ``benches/noise_crosscheck.toml``, which holds the same bound as a
+binding row. The test ``trnoise-fault-bound`` holds both files to one bound. In the faults check
+of the two ``.ci/run`` of commit a53947b, the transient read -10.2 % and -11.4 % at the worst
+corner under the fault, and +0.2 % and +0.1 % without it.
 
 The photodiode's shot noise is checked the same way on its own by ``make photodiode-noise``
 (``scripts/photodiode_noise.tcl``). At 20 uA into a noiseless 1 Ohm load, the .noise density at
@@ -505,22 +618,25 @@ transimpedance, 1 GHz of bandwidth at the worst corner and 50 nA of noise.
 .. figure:: pictures/tia_response.png
 
    Transimpedance and noise density of the schematic at the three corners, drawn by ``make
-   tia-plots`` from the bench output of the last ``signoff run signoff/tia.toml``. The solid noise
+   tia-plots`` from the bench output of a ``signoff run signoff/tia.toml``. ``make test`` draws it
+   again from its own run and fails unless its pixels equal this picture's. The solid noise
    density is input-referred at each frequency, and its integral gives the noise row. The dashed
    one is the output noise over the 1 MHz transimpedance.
 
 .. figure:: pictures/tia_step.png
 
    Response of the schematic to a step of 2 uA at the three corners, drawn by ``make tia-plots``
-   from the step bench's output of the last ``signoff run signoff/tia.toml``.
+   from the step bench's output of a ``signoff run signoff/tia.toml``. ``make test`` holds it
+   equal in pixels to the picture that it draws from its own run.
 
 .. figure:: pictures/tia_noise_methods.png
 
    Input-referred noise density of the trnoise bench at the three corners, from .noise (solid) and
-   from the transient record (dashed), drawn by ``make tia-plots`` from the last ``signoff run
-   signoff/tia.toml``. The record has no source for the HBTs' base, emitter and collector
-   resistances, whose noise rises with frequency through the input capacitance, so it lies below
-   .noise at the top of the band.
+   from the transient record (dashed), drawn by ``make tia-plots`` from the ``.ci/run`` of commit
+   a53947b. The record changes from run to run, so ``make test`` draws this picture under
+   ``build/pictures`` and does not compare it with this one. The record has no source for the
+   HBTs' base, emitter and collector resistances, whose noise rises with frequency through the
+   input capacitance, so it lies below .noise at the top of the band.
 
 Bias reference headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
