@@ -485,8 +485,10 @@ shares.
 
 The bound of 5 % sees a missing feedback resistor or a missing collector shot noise. It cannot see
 a missing base shot noise, output resistor or load resistor, because each moves the transient by
-3 % or less, and the unchanged bench has scattered from -2.0 % to +1.4 % over the recorded runs.
-The output resistors' 3.3 % of the power, for example, is 1.7 % of the whole .noise figure in rms
+3 % or less, and the unchanged bench has scattered from -2.0 % to +2.0 % over the recorded runs.
+Three ``.ci/run`` of commit 820d040 (empty HOME, PATH cut with PYTHON_EXE unset, and two cores)
+gave -1.9 % to +2.0 % at the three corners, and -9.8 % to -10.1 % under the fault at the worst
+corner. The output resistors' 3.3 % of the power, for example, is 1.7 % of the whole .noise figure in rms
 and 2.0 % of the compared one. The assist mirror's outputs carry 1.0 % of the power at typical
 and 0.56 % at best in the same run, and the transient reads about 0.9 % low at the worst corner on
 their account. The bound was 15 % until a review of the benches at commit 2e8882f ran a copy of
