@@ -268,7 +268,8 @@ TIA dissipates about 0.12 mW, and the rise is small. In the ``signoff run signof
 the ``.ci/run`` of commit a53947b (2026-12-21), the transimpedance was as below. With the
 100 MHz value as the reference instead of the 1 MHz one, the bandwidth read from the same
 ``zt.dat`` falls by 0.002 to 0.003 GHz, so the 1 MHz reference does not move it by more than
-0.1 %.
+0.1 %. That reading was a one-off tclsh run of the same first-crossing rule on those files, and no
+bench prints it.
 
 .. list-table:: Transimpedance at 1 MHz and 100 MHz on the schematic
    :header-rows: 1
@@ -294,8 +295,9 @@ the ``.ci/run`` of commit a53947b (2026-12-21), the transimpedance was as below.
      - 5.720
      - 5.717
 
-The bandwidths by the first crossing are the ones that the earlier script gives on the same
-``zt.dat`` files, because the schematic's response falls without a hole.
+The bandwidths by the first crossing are the ones that the earlier script, run once from commit
+2e8882f on the same ``zt.dat`` files, gives, because the schematic's response falls without a
+hole.
 
 The noise row's figure, ``in_rms_na``, is the input-referred noise current with the photodiode
 dark. It is the square root of the integral from 10 kHz to 2 GHz of the density of v(OUTP) -
@@ -389,9 +391,9 @@ no source either. The bias reference's noise reaches both sides alike and cancel
 differential output, but the assist mirror's two outputs (``xma.xm1`` and ``xma.xm2``) are
 separate devices, and their part stays in the .noise figure. Note that ngspice 45 mislabels the
 parts of the OSDI devices (rppd and the PSP mirrors) in that listing, so the script reads only the
-VBIC generators, whose parts add up to their device's total. Each device's own total is labelled
-correctly, and the squares of the totals add up to the square of ``inoise_total`` within 0.002 %
-at each corner.
+VBIC generators, whose parts add up to their device's total. The devices' own totals do add up:
+their squares sum to the square of ``inoise_total`` within 0.002 % at each corner in the
+``.ci/run`` of commit a53947b.
 
 .. list-table:: Input-referred noise from 0.5 MHz to 2 GHz, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134
    :header-rows: 1
