@@ -13,11 +13,11 @@ KLAYOUT_PYTHON = $(or $(FINRX_PYTHON),$(PYTHON_EXE),python3)
 
 LIBRARY = $(wildcard lib/finrx/*.tcl)
 SWEEPS = $(wildcard sweeps/*.tcl) blocks/tia/cells.tcl
-PARENTS = $(wildcard sweeps/parents/*.tcl)
+PARENTS = $(wildcard sweeps/parents/*.tcl) blocks/tia/tia.tcl
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells drawn in the user guide, one of each primitive and a parent. Add a name to draw one more.
-PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirror_p33 pair_load_u2 pair_load_u2_mirrored
+PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirror_p33 pair_load_u2 pair_load_u2_mirrored tia
 
 # Targets of the TIA's sizing script, at typical: transimpedance in dBOhm, collector current a
 # side, assist current a side and bias reference current in mA, supply in V, photodiode and load

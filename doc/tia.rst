@@ -171,6 +171,49 @@ near 50 GHz.
 The two-node model gives 12 % more bandwidth than the simulation. Its lumped capacitances were
 taken at the operating point, and where the difference comes from was not studied.
 
+Floorplan
+---------
+
+The layout is placed from the built GDS of the cells above and draws no device of its own. It has
+three bands between a VDD rail along the top and a VSS rail along the bottom, and side D is the
+mirror image of side A about the pair's centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Cells, left to right
+   * - Top
+     - XRCA, the assist mirror XMA centred on the pair, XRCD
+   * - Middle
+     - The pair XQ with its own ring
+   * - Bottom
+     - XRFA above XROA, the reference resistor XRR, the bias mirror XMB, the dummy input's
+       capacitor XCD, XRFD above XROD
+
+Each side's loop stands in one column at its end of the pair. A Metal4 riser carries the collector
+(CA, CD) from the end of the pair's collector track up to the load resistor's pin and the assist
+mirror's output track, and down to the feedback and output resistors. The feedback resistor's other
+pin meets the end of the pair's base track through a short Metal4 stub. IN leaves on Metal3 at the
+left edge, level with the pair's base track. DIN runs the same length on the same layers from the
+right end of the pair to the capacitor, whose top plate is reached on TopMetal1, so the capacitor
+sits where the photodiode's pad sits on the other side. The outputs leave the output resistors
+downward, on Metal3 across the VSS rail, at least 8 um from either input.
+
+The bias mirror's output (PREF) rises on Metal4 across the middle of the pair to the gate strap of
+the assist mirror, and the reference resistor takes its supply on Metal4 from the assist mirror's
+source track the same way. Both cross the tracks of sides A and D alike. The pair's emitter return
+leaves both ends of its Metal2 spine and drops on Metal2 to the VSS rail, and every resistor's ring
+and the bias mirror's ring are tied to it on the way. The capacitor's Metal5 bottom plate is tied
+to VSS. The assist mirror's ring is its NWell and is tied to VDD along its upper side.
+
+Every wire is sized for the current that it carries at the highest-current crossing of ``make
+crossings`` (ff, bcs, 1.575 V, 85 C), where the schematic draws 1.70 mA. There a unit of the pair
+carries 0.196 mA, each load resistor 0.586 mA, each assist output 0.197 mA and the reference
+0.066 mA. The rails are Metal3 1.5 um wide, rated 3 mA by section 2.15 of the process
+specification, and each is labelled at both ends, so it can be reached from the left and the
+right. The block is about 63 by 37 um.
+
 Benches
 -------
 

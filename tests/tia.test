@@ -88,3 +88,35 @@ test tia-sizes "each built cell of the TIA was drawn with the sizes file's optio
     }
     set problems
 } -result {}
+
+# Instance lines of the subcircuit NAME in a netlist, each as a list of words, sorted
+proc subcircuit_lines {path name} {
+    set inside 0
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside || $words eq "" || [string index $line 0] eq "*"} continue
+        if {[lindex $words 0] eq ".ends"} break
+        lappend lines $words
+    }
+    if {!$inside} {
+        error "$path holds no subcircuit $name"
+    }
+    list $ports [lsort $lines]
+}
+
+# The netlist that the layout's script writes must match the schematic that LVS reads
+test tia-layout-netlist "the layout script's instances and ports are those of tia.spice" -body {
+    set layout [subcircuit_lines [file join build netlist tia.spice] tia]
+    set schematic [subcircuit_lines blocks/tia/tia.spice tia]
+    list [expr {$layout eq $schematic}] [llength [lindex $layout 1]] [lindex $layout 0]
+} -result {1 11 {IN OUTP OUTN VDD VSS}}
+
+test tia-layout-netlist-missing "a netlist without the subcircuit fails" -body {
+    subcircuit_lines blocks/tia/sizes.tcl tia
+} -returnCodes error -result {blocks/tia/sizes.tcl holds no subcircuit tia}
