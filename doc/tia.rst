@@ -356,8 +356,8 @@ agreed within 0.1 % (201.33 nA from the bench, 201.18 nA by hand, in ``make own-
 2026-12-21 on the tree of commit d30e134), and the older figure, 197.91 nA, lies 1.7 % below.
 
 The op bench's ``headroom_v`` is the drain-source voltage of the bias nmos that feeds the pmos
-mirror's reference, less its saturation voltage (PSP's vdss). It is read from the device inside
-``hv_mirror_tia_bias``, so it runs on the schematic only.
+mirror's reference, less its saturation voltage (PSP's vdss). It is read from the nets NREF and
+PREF, which the layout's top cell will label, so it runs on the extracted TIA as well.
 
 Step response
 ~~~~~~~~~~~~~
@@ -694,6 +694,13 @@ runs the op bench at -40 C, 27 C and 85 C at every corner, so that ss with the r
 -40 C and 1.425 V is among them. A row of the project's own cannot stand open in the pending list,
 so the row is a stretch row and a goal of the same file holds its least value to 0.1 V or more.
 The bias nmos is 16 um wide, so that its saturation voltage stays low at that point.
+
+The op bench takes VDS as v(xdut.pref) and the saturation voltage from a replica of the bias
+nmos outside the TIA, whose gate and drain are driven from v(xdut.nref) and v(xdut.pref) through
+unity-gain VCVSs. If you lay out the TIA without the labels NREF and PREF in its top cell, the
+operating point does not converge and the run fails. At typical the bench gives 0.4223 V, the same
+as the bias nmos's own probes on the schematic, against 0.4575 V for VDS - (VGS - VTH) and
+0.4123 V for VDS - 2 ID / gm (test ``tia_headroom-typical``).
 
 Crossings
 ~~~~~~~~~
