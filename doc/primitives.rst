@@ -884,6 +884,11 @@ substrate tap, and for pmos n+ tap in an NWell that covers the whole cell.
      - 0.05
      - Reference current in mA, for which the strips, buses and gate line are sized
      - above 0, at most 5
+   * - ``-bus_space``
+     - 0.22
+     - Space in um between neighbouring Metal2 buses. A wider space lowers the coupling between
+       the outputs, and the ring moves down with the lowest bus.
+     - 0.22 to 5, a multiple of 0.01
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1

@@ -28,6 +28,9 @@ namespace eval size {
     variable gm_assist 6.06
     variable gamma 0.667
 
+    # Bus space of the assist mirror in um, wide because both collectors run along its buses
+    variable assist_bus_space 1.0
+
     # rppd capacitance to the substrate in fF/um2 and fF/um, and head length in um (kit model)
     variable rppd_area 0.09
     variable rppd_perimeter 0.025
@@ -260,6 +263,7 @@ proc size::design {targets} {
     variable units
     variable bias_unit
     variable assist_unit
+    variable assist_bus_space
     variable vgs_bias
     variable vdsat_bias
     variable vsg_assist
@@ -336,7 +340,8 @@ proc size::design {targets} {
     set sizes [dict create \
         pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1] \
         rf $rf rc $rc ro $ro rref $rref \
-        assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]]] \
+        assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]] \
+            -bus_space $assist_bus_space] \
         bias [list {*}$bias_unit -ratios 1 -current [format %.3f [expr {$reference * $margin}]]] \
         cd $capacitor]
 

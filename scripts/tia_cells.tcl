@@ -189,6 +189,9 @@ proc cell_words {procedure cell options} {
             }
             set size "sg13_hv_$type, [count $fingers finger fingers] of $width by $length um,\
                 1:[join $ratios :]"
+            if {[dict exists $options -bus_space]} {
+                append size ", buses [positive $cell $options -bus_space] um apart"
+            }
 
             # Take -current as the whole reference current, as hv_mirror does, whatever the
             # units of the reference. Each output carries its ratio times it.

@@ -21,6 +21,11 @@ foreach {case arguments pattern} {
     no_reference    {-reference 0}                      {*reference must be from 1 to 4, got 0*}
     dummies         {-dummies 2}                        {*dummies must be one of 0, 1, got '2'*}
     zero_current    {-current 0}                        {*current must be above 0 and at most 5, got 0*}
+    close_buses     {-bus_space 0.21}                   {*bus_space must be at least 0.22 um, Metal2's 0.21 um spacing (M2.b) with 10 nm to spare, got 0.21*}
+    far_buses       {-bus_space 5.01}                   {*bus_space must be above 0 and at most 5.0, got 5.01*}
+    word_buses      {-bus_space wide}                   {*bus_space must be a number, got 'wide'*}
+    unit_buses      {-bus_space 1um}                    {*bus_space must be a number, got '1um'*}
+    off_grid_buses  {-bus_space 1.005}                  {*bus_space must be a multiple of 0.01 um, got 1.005*}
     unknown_option  {-rail VDD}                         {*unknown option '-rail'*}
     odd_options     {-w}                                {*options come in pairs*}
 } {
@@ -180,6 +185,110 @@ foreach {case claimed problems} {
     } -result [list $problems 1]
 }
 
+# Space between the buses
+
+source [file join tests cases open_mirror_ring.tcl]
+
+# Ports on Metal2 that a flood from the raster's edge reaches, passing every cell but the Metal1
+# of the ring's net B, corner to corner as well. A closed ring keeps every bus from it.
+proc mirror_ring_reaches {cell} {
+    set model [finrx::drawn::model $cell]
+    set nx [dict get $model nx]
+    set ny [dict get $model ny]
+    set ring [lsort -unique [lmap port [dict get $model ports] {
+        if {[dict get $port name] ne "B"} continue
+        dict get $port net
+    }]]
+    if {[llength $ring] != 1} {
+        error "the ring of $cell lies on [llength $ring] Metal1 nets, not one"
+    }
+
+    # Seed the flood at the raster's edge
+    set seen [lrepeat [expr {$nx * $ny}] 0]
+    set queue {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend queue $i [expr {($ny - 1) * $nx + $i}]
+    }
+    for {set j 0} {$j < $ny} {incr j} {
+        lappend queue [expr {$j * $nx}] [expr {$j * $nx + $nx - 1}]
+    }
+    set queue [lmap index $queue {
+        if {[lindex $seen $index] || [on_mirror_ring $model $index $ring]} continue
+        lset seen $index 1
+        set index
+    }]
+
+    # Flood and collect the Metal2 nets reached
+    set reached {}
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set index [lindex $queue $head]
+        if {[dict exists $model covered MET2,$index]} {
+            dict set reached [dict get $model nets MET2,$index] 1
+        }
+        set i [expr {$index % $nx}]
+        set j [expr {$index / $nx}]
+        foreach {di dj} {-1 -1 0 -1 1 -1 -1 0 1 0 -1 1 0 1 1 1} {
+            set ni [expr {$i + $di}]
+            set nj [expr {$j + $dj}]
+            if {$ni < 0 || $nj < 0 || $ni >= $nx || $nj >= $ny} continue
+            set next [expr {$nj * $nx + $ni}]
+            if {[lindex $seen $next] || [on_mirror_ring $model $next $ring]} continue
+            lset seen $next 1
+            lappend queue $next
+        }
+    }
+    set names {}
+    foreach net [dict keys $reached] {
+        lappend names {*}[finrx::drawn::port_names $model $net]
+    }
+    lsort -unique $names
+}
+
+proc on_mirror_ring {model index ring} {
+    expr {[dict exists $model covered MET1,$index] && [dict get $model nets MET1,$index] eq $ring}
+}
+
+# The default space is the least, 0.22 um, and the greatest is 5 um. The spaces are read from
+# the square pins at the buses' left ends.
+foreach {case arguments space} {
+    default     {}                      0.22
+    wide        {-bus_space 1.0}        1.00
+    greatest    {-bus_space 5.0}        5.00
+} {
+    test hv_mirror-bus-space-$case "buses $space um apart inside a closed ring, $arguments" -body {
+        set cell t_mirror_space_$case
+        finrx::hv_mirror $cell -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios {1 1} {*}$arguments
+        lassign [mirror_bus $cell VSS] rail_low rail_high
+        lassign [mirror_bus $cell OUT1] out1_low out1_high
+        lassign [mirror_bus $cell OUT2] out2_low out2_high
+        list [format %.2f [expr {$rail_low - $out1_high}]] [format %.2f [expr {$out1_low - $out2_high}]] \
+            [mirror_ring_reaches $cell]
+    } -result [list $space $space {}]
+}
+
+test hv_mirror-bus-space-pmos "a pmos mirror's buses 1 um apart inside its closed ring" -body {
+    finrx::hv_mirror t_mirror_space_p -type pmos -w 2.0 -l 0.5 -fingers 2 -ratios {3 3} -bus_space 1.0
+    lassign [mirror_bus t_mirror_space_p VDD] rail_low rail_high
+    lassign [mirror_bus t_mirror_space_p OUT1] out1_low out1_high
+    lassign [mirror_bus t_mirror_space_p OUT2] out2_low out2_high
+    list [format %.2f [expr {$rail_low - $out1_high}]] [format %.2f [expr {$out1_low - $out2_high}]] \
+        [mirror_ring_reaches t_mirror_space_p]
+} -result {1.00 1.00 {}}
+
+test hv_mirror-bus-space-open "a gap in the ring's lower side lets the flood reach every bus" -body {
+    finrx::hv_mirror t_mirror_space_open -type nmos -w 1.0 -l 0.45 -fingers 1 -ratios {1 1} -bus_space 1.0
+    open_mirror_ring t_mirror_space_open 0.3
+    mirror_ring_reaches t_mirror_space_open
+} -result {OUT1 OUT2 VSS}
+
+test hv_mirror-bus-space-call "the space is in the call, and the check reads the cell back" -body {
+    set netlist [file join $finrx::build_dir netlist t_mirror_space_wide.spice]
+    set call [dict get [finrx::built_netlist $netlist] call]
+    set result [finrx::mirror::check t_mirror_space_wide $call]
+    list [lrange $call end-1 end] [dict get $result drawn] [dict get $result problems] \
+        [dict get $result wires verdict]
+} -result {{-bus_space 1.0} D1R2D {} pass}
+
 # Units read through each of Magic's eight orientations: the rectangles of a turned master
 # land where Magic puts the same shapes in a use. The master's outline is 0 0 2 3, so its
 # Metal2 square lies at 0.5 1.0 1.0 1.5 from the centre.
@@ -216,4 +325,4 @@ test hv_mirror-check-no_units "a cell without mirror units fails the check" -bod
 
 test hv_mirror-check-garbled "a call that is not a mirror's stops the check" -body {
     list [catch {finrx::mirror::check t_mirror_none "finrx::hv_mirror t_mirror_none -bends 2"} message] $message
-} -result {1 {finrx: unknown option '-bends', expected one of -type, -w, -l, -fingers, -ratios, -reference, -dummies, -current}}
+} -result {1 {finrx: unknown option '-bends', expected one of -type, -w, -l, -fingers, -ratios, -reference, -dummies, -current, -bus_space}}

@@ -66,6 +66,12 @@ test size_tia-segments "the resistor arrays' segments for the Makefile's targets
     lappend result [dict get [size_cell $output assist] -ratios]
 } -result {0 1.0 3 1.0 2 2.0 1 0.5 7 1 1 1 1 {3 3}}
 
+# Only the assist mirror, whose two outputs are the collectors, spreads its buses
+test size_tia-bus-space "the assist mirror's buses 1 um apart and the bias mirror's at the default" -body {
+    lassign [size_tia -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5] code output
+    list $code [dict get [size_cell $output assist] -bus_space] [dict exists [size_cell $output bias] -bus_space]
+} -result {0 1.0 0}
+
 # Each refusal just past its bound, beside a call just inside it. RF halved gives 66 dBOhm
 # where RF = 2 * (1995.3 * 31.39 / 1550.3 + 1) / 0.019604 = 4224 Ohm, which gives 72.13 dBOhm.
 # The pair rates a unit for 0.4 mA, which the margin of 1.5 reaches at -ic 4 * 0.4 / 1.5 =

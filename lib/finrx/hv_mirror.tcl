@@ -20,8 +20,12 @@ namespace eval finrx::mirror {
 
     # Metal2 buses under the row, and the Metal1 gate line over it
     variable bus_min 0.3
-    variable bus_space 0.22
     variable gate_min 0.3
+
+    # Space between the buses. At 5 um the kit's extraction couples two Metal2 buses by under
+    # 4 % of what it gives at 0.22 um, and more space only lengthens the drain drops and the cell.
+    variable bus_space_min 0.22
+    variable bus_space_max 5.0
 
     # Ring tap to the devices' Activ, and Metal1 to the ring for runs over 1 um (M1.e)
     variable ring_clearance 0.5
@@ -30,7 +34,7 @@ namespace eval finrx::mirror {
     # NWell beyond the n+ tap of the pmos ring, which lies in ThickGateOx (NW.e1)
     variable well_margin 0.62
 
-    variable defaults {type nmos w 2.0 l 0.45 fingers 2 ratios 1 reference 1 dummies 1 current 0.05}
+    variable defaults {type nmos w 2.0 l 0.45 fingers 2 ratios 1 reference 1 dummies 1 current 0.05 bus_space 0.22}
 }
 
 proc finrx::hv_mirror {name args} {
@@ -52,12 +56,14 @@ proc finrx::hv_mirror {name args} {
     set reference [finrx::integer reference [dict get $params reference] 1 4]
     set dummies [finrx::oneof dummies [dict get $params dummies] {0 1}]
     set current [finrx::real current [dict get $params current] 0 5]
+    set bus_space [finrx::length bus_space [dict get $params bus_space] $finrx::mirror::bus_space_min \
+        $finrx::mirror::bus_space_max $finrx::mirror::grid "Metal2's 0.21 um spacing (M2.b) with 10 nm to spare"]
 
     set row [finrx::mirror::row $ratios $reference $dummies]
     set call [list finrx::hv_mirror $name -type $type -w $width -l $length -fingers $fingers \
-        -ratios $ratios -reference $reference -dummies $dummies -current $current]
+        -ratios $ratios -reference $reference -dummies $dummies -current $current -bus_space $bus_space]
     finrx::draw $name $call [list finrx::mirror::layout $name $type $width $length $fingers \
-        $ratios $reference $row $current]
+        $ratios $reference $row $current $bus_space]
 }
 
 # Order of the units along the row: R for the reference, 1 to 4 for the outputs and D for
@@ -176,11 +182,10 @@ proc finrx::mirror::currents {ratios current} {
 }
 
 # Draw the mirror into the edited cell, with its ring, and return its ports and instances
-proc finrx::mirror::layout {name type width length fingers ratios reference row current} {
+proc finrx::mirror::layout {name type width length fingers ratios reference row current bus_space} {
     variable types
     variable unit_space
     variable bus_min
-    variable bus_space
     variable gate_min
     variable ring_clearance
     variable metal1_space
