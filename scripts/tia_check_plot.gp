@@ -1,6 +1,7 @@
 # Step response and noise density of the TIA by two methods, at the three corners
 
-# Call with dir, the spec folder of a signoff run of signoff/tia.toml, and step and noise, the PNGs
+# Call with dir, the spec folder of a signoff run of signoff/tia.toml, trnoise, the trnoise folder of
+# a signoff sim of benches/noise_crosscheck.toml, and step and noise, the PNGs
 set terminal pngcairo size 900,420 font ",11"
 set grid
 corners = "typical worst best"
@@ -22,5 +23,5 @@ set format x "10^{%T}"
 set xrange [5e5:2e9]
 set autoscale y
 set key top left
-plot for [k = 1:3] dir."/trnoise/".word(corners, k)."/spectra.dat" using 1:3 with lines linewidth 2 linecolor k title word(corners, k), \
-     for [k = 1:3] dir."/trnoise/".word(corners, k)."/spectra.dat" using 1:2 with lines linewidth 1 dashtype 2 linecolor k notitle
+plot for [k = 1:3] trnoise."/".word(corners, k)."/spectra.dat" using 1:3 with lines linewidth 2 linecolor k title word(corners, k), \
+     for [k = 1:3] trnoise."/".word(corners, k)."/spectra.dat" using 1:2 with lines linewidth 1 dashtype 2 linecolor k notitle

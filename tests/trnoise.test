@@ -93,14 +93,14 @@ foreach {case error} {above_inside 4.9 above_past 5.1 below_inside -4.9 below_pa
         set figures [trnoise_run [trnoise_folder $case $noise]]
         set value [dict get $figures tran_error_pct]
         list [dict get $figures code] [expr {abs($value - abs($error)) < 1e-6}] \
-            [expr {$value > [row_limit crosscheck_noise max]}]
+            [expr {$value > [row_limit crosscheck_noise max benches/noise_crosscheck.toml]}]
     } -result [list 0 1 [string match *past $case]]
 }
 
-# The binding row that the fault no_collector_shot_noise runs holds the stretch row's bound
-test trnoise-fault-bound "the fault's row and the stretch row crosscheck_noise have one bound" -body {
-    list [row_limit crosscheck_noise max] [row_limit crosscheck_noise max benches/noise_crosscheck.toml]
-} -result {5 5}
+# The row that make noise-crosscheck and the fault no_collector_shot_noise run
+test trnoise-row-bound "the noise cross-check's row allows 5 %" -body {
+    row_limit crosscheck_noise max benches/noise_crosscheck.toml
+} -result 5
 
 # Missing and garbled outputs
 foreach {case lines pattern} {

@@ -326,7 +326,9 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
     set cd_y [expr {$band_top - $dy2}]
     finrx::place_built cmim_array_tia_cd $cd_x $cd_y XCD
 
-    # Reference current from the resistor's lower pin into the bias mirror's gate strap
+    # Reference current from the resistor's lower pin into the bias mirror's gate strap. NREF and
+    # PREF carry the reference current, so each is labelled where it meets the bias mirror, for
+    # the op bench's headroom.
     set reference [dict get $current reference]
     lassign [middle [pin_box $rref R2 $rref_x $rref_y]] nx ny
     lassign [lindex [dict get $bias pins IREF] 0] ix1 iy1 ix2 iy2
@@ -336,7 +338,7 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
         [expr {max($ny, $gate_y) + 0.2}] $reference
     finrx::cuts via1 $nx $ny $reference
     finrx::cuts via1 $gate_x $gate_y $reference
-    dict set labels NREF [list metal2 [list [expr {$nx - 0.2}] [expr {$ny - 0.2}] [expr {$nx + 0.2}] [expr {$ny + 0.2}]]]
+    dict set labels NREF [list metal2 [list [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]]]
 
     # Bias mirror's output up across the pair to the assist mirror's gate strap
     lassign [lindex [dict get $bias pins OUT1] 0] ox1 oy1 ox2 oy2
@@ -348,7 +350,7 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
     stack $pref_x $out_y 2 4 $reference 0.4 {2}
     stack $pref_x $strap_y 1 4 $reference
     finrx::wire metal4 [expr {$pref_x - 0.2}] [expr {$out_y - 0.2}] [expr {$pref_x + 0.2}] [expr {$strap_y + 0.2}] $reference
-    dict set labels PREF [list metal4 [list [expr {$pref_x - 0.2}] [expr {$out_y + 1.0}] [expr {$pref_x + 0.2}] [expr {$out_y + 1.4}]]]
+    dict set labels PREF [list metal2 [list [expr {$pref_x - 0.2}] [expr {$out_y - 0.1}] [expr {$pref_x + 0.2}] [expr {$out_y + 0.1}]]]
 
     # Reference resistor's supply down from the assist mirror's source feed
     lassign [middle [pin_box $rref R1 $rref_x $rref_y]] vx vy
