@@ -11,8 +11,11 @@ cells in parents in Magic and KLayout. Rows 23 to 26 come from a review of the T
 benches and its user guide at commit cf4daba, which ran its own benches beside them. Rows 27 to 30
 come from a review of the TIA's step, trnoise, offset, supply-rejection and S-parameter benches at
 commit 2e8882f, which rebuilt K, the step and the noise row by other means and ran
-``scripts/response.tcl`` on the AC response of another design. The last column names the run or
-test that has covered each row so far, or says that none has and which part will run it.
+``scripts/response.tcl`` on the AC response of another design. Rows 31 to 37 come from a review
+of the TIA's floorplan in ``doc/tia.rst`` and of the first draft of ``blocks/tia/tia.tcl`` on
+2026-12-21, by one reviewer with no part in the layout, who extracted the built cells with Magic
+and ran copies of the benches with the parasitics added. The last column names the run or test
+that has covered each row so far, or says that none has and which part will run it.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +53,9 @@ test that has covered each row so far, or says that none has and which part will
        raster of sixteen units a side within 1e6 cells, and ``ring_check-raster-limit`` stops the
        check one cell above its bound. ``make ring-check`` of 2026-12-20 gives that cell a raster
        of 147 x 19. A 5 nm gap opens the ring and a 5 nm neck keeps
-       it closed (``ring_check-gap``, ``ring_check-neck``). The TIA's raster is not measured yet,
-       because the TIA is not laid out (tia:drc).
+       it closed (``ring_check-gap``, ``ring_check-neck``). ``make ring-check`` of 2026-12-21 on
+       the tree of commit 4207e93 reads the laid-out TIA on a raster of 193 x 83 (16019 cells)
+       and finds its ring closed around all ten npn13G2 cells.
    * - 3
      - The S-parameter ports are DC-coupled 50 Ohm sources. IN sits at 1 mV, the input transistor
        is off, K reads a false 1.73 and vce_sparam is judged on an amplifier that is off.
@@ -84,7 +88,10 @@ test that has covered each row so far, or says that none has and which part will
        once the LEF is written. Until then they stay open rows of the project's own.
      - ``signoff run signoff/primitives.toml`` of 2026-12-20 ends SIGNOFF PASS, with no LEF path
        and every fault caught. Each fault was added with the check that it targets, the last one
-       untied_ring with the guarded rings of row 18.
+       untied_ring with the guarded rings of row 18. ``shorted_input`` and ``half_feedback`` came
+       with the TIA's layout, in the change where its lvs and its transimpedance row on the
+       extracted netlist first passed. ``signoff run signoff/tia.toml`` of 2026-12-21 on commit
+       4207e93 ends SIGNOFF PASS with all four of its faults caught.
    * - 6
      - A trnoise record long enough to reach 10 kHz takes about 33 minutes, so the noise
        cross-check alone breaks the 60-minute CI budget.
@@ -115,8 +122,9 @@ test that has covered each row so far, or says that none has and which part will
        signoff/primitives.toml`` of 2026-12-20: cmim_array_150f, three by three 3.3 um units,
        takes 151.29 um2, within the share, and extracts 153.61 fF (``make characterise`` of the
        same day). The same units inside the ring of dummies, cmim_array_150f_ring, take
-       513.48 um2, because the dummies' TopMetal1 must keep 1.64 um from the active sheet. The
-       TIA's area row (tia:spec:area) will show the total.
+       513.48 um2, because the dummies' TopMetal1 must keep 1.64 um from the active sheet. In
+       ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 4207e93 the laid-out TIA takes
+       2198.2 um2, with the capacitor's 151.3 um2 inside it.
    * - 9
      - The crossings are closed with the shortest bench alone, which is op. Its figures have only
        upper limits, so a crossing such as ff, 85 C and 1.425 V passes with too little bandwidth
@@ -443,3 +451,66 @@ test that has covered each row so far, or says that none has and which part will
        ``xma.xm1`` and ``xma.xm2`` carry 1.52 %, 1.01 % and 0.56 % of the input noise power at
        worst, typical and best, and the reference branch (``xma.xmr``, ``xmb`` and ``xrr``)
        0.0011 % at most. The guide gives the worst corner's shares of every generator.
+   * - 31
+     - The assist mirror's output buses run 36 um side by side, 0.22 um from each other and from
+       its VDD bus. With the pair's tracks they put 38.9 fF on CA and 31.8 fF on CD, against the
+       10 fF that the plan's probe allowed, 10.3 fF of it from CA to CD. Simulated with them, the
+       peaking was 0.94, 1.27 and 1.63 dB at worst, typical and best, and the worst bandwidth
+       2.79 GHz.
+     - high
+     - ``finrx::hv_mirror`` takes ``-bus_space``, and the sizing script draws the assist mirror
+       with its buses 1 um apart, which costs 61 um2.
+     - The first ``signoff run signoff/tia.toml`` on the layout, on the tree before commit 784b34e,
+       gave 2.75 GHz at the worst corner and 1.11 and 1.41 dB of peaking at typical and best. The
+       run of 2026-12-21 on commit 4207e93, with the buses 1 um apart, gives 2.87 GHz and 0.71,
+       0.49 and 0.96 dB. The aim of 3.0 GHz is missed by 0.13 GHz. The tests
+       ``hv_mirror-bus-space-*`` draw the space inside a closed ring, and
+       ``hv_mirror-param-*_buses`` refuse it past its bounds.
+   * - 32
+     - The floorplan's text put both rails on Metal3 and led the outputs across the VSS rail on
+       Metal3, which shorts them to VSS.
+     - high
+     - The VSS rail is Metal2, the outputs cross it on Metal3, and the text says so.
+     - ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 4207e93: lvs passes.
+   * - 33
+     - Inside its cell the pair's ring reaches the emitter spine through one Via1 at the centre,
+       9 Ohm. The load resistors' rings lie above the pair, away from the emitter drops, and the
+       bias mirror's source track had no path to the rail in the text.
+     - medium
+     - The pair's ring is tied to the emitter return along both outer sides with a column of ten
+       Via1 cuts each. The load resistors' rings are tied to the top side of the pair's ring, and
+       the bias mirror's source track, its ring and the reference resistor's ring drop to the VSS
+       rail on Metal3.
+     - In the run of commit 4207e93 lvs passes with every ring on VSS and drc passes, the kit's
+       latch-up rule LU.b among its rules. ``make ring-check`` finds the pair's ring closed.
+   * - 34
+     - DIN carries 3.3 fF more wiring capacitance than IN (12.7 against 9.4 fF), from the
+       capacitor cell's own sheet and plate. In the review's runs 2, 5 and 10 fF more at DIN took
+       the supply rejection at typical from 76.8 dB to 70.2, 65.1 and 60.3 dB.
+     - low
+     - None drawn. The difference is recorded, and the capacitor keeps its size.
+     - The psrr bench on the extracted netlist in the run of commit 4207e93: 67.2, 53.3 and
+       65.1 dB at typical, worst and best, against the stretch row's 20 dB.
+   * - 35
+     - The feedback path from the collector to IN outside RF carries about 0.3 fF, and OUTP
+       couples to IN by less than 0.02 fF. 2 fF from OUTP to IN would lower the worst least K
+       from 1.38 to 1.27 and 10 fF to 0.91.
+     - low
+     - Each collector riser stays 1.76 um from its feedback stub and crosses IN once.
+     - The sparam bench on the extracted netlist in the run of commit 4207e93: least K 1.51,
+       1.54 and 1.48 at typical, worst and best.
+   * - 36
+     - Each rail is 3.70 Ohm end to end. Fed from both ends, they drop 0.66 mV (VDD) and 0.22 mV
+       (VSS) at 1.70 mA, and 3.14 and 3.17 mV from one end. The pair's common centroid leaves
+       0.13 mV of offset from the emitter drop.
+     - low
+     - Each rail is labelled at both ends.
+     - The review's hand calculation. The offset over 30 samples on the extracted netlist in the
+       run of commit 4207e93 is 6.7 mV, against 6.2 mV on the schematic.
+   * - 37
+     - The draft fed the assist mirror's source bus from one end, where it would carry 0.53 mA,
+       88 % of its rating, and drop 2.4 mV along its length.
+     - low
+     - The source bus is fed from both ends, by the supply feed of each side.
+     - ``blocks/tia/tia.tcl`` of commit 4207e93 draws each side's feed with ``finrx::wire`` for
+       0.86 mA.

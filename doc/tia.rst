@@ -15,8 +15,9 @@ mirror whose own reference is an rppd resistor from VDD. The reference's noise a
 both sides alike and cancel at the outputs. The pmos mirror's two outputs are separate devices,
 so their noise does not cancel, but it is small (see Noise in a transient).
 
-The TIA has no layout yet. This guide covers its schematic, ``blocks/tia/tia.spice``, which is
-also the LVS schematic of the layout to come.
+The schematic ``blocks/tia/tia.spice`` is also the LVS schematic of the layout, which
+``blocks/tia/tia.tcl`` places from the built cells. Every row of the specification is held on the
+layout's extracted netlist, with the R and C of its wiring.
 
 Ports
 -----
@@ -194,25 +195,127 @@ mirror image of side A about the pair's centre line.
 Each side's loop stands in one column at its end of the pair. A Metal4 riser carries the collector
 (CA, CD) from the end of the pair's collector track up to the load resistor's pin and the assist
 mirror's output track, and down to the feedback and output resistors. The feedback resistor's other
-pin meets the end of the pair's base track through a short Metal4 stub. IN leaves on Metal3 at the
-left edge, level with the pair's base track. DIN runs the same length on the same layers from the
-right end of the pair to the capacitor, whose top plate is reached on TopMetal1, so the capacitor
-sits where the photodiode's pad sits on the other side. The outputs leave the output resistors
-downward, on Metal3 across the VSS rail, at least 8 um from either input.
+pin meets the pair's base track through a short Metal4 stub. IN leaves on Metal3 at the left edge,
+level with the pair's base track. DIN runs on Metal4 from side D's stub to the capacitor and
+reaches its top plate through TopMetal1, so the capacitor's lead stands where the photodiode's
+pad lead stands on side A. The outputs leave the output resistors downward on Metal3 and cross the
+VSS rail, which is Metal2, to the bottom edge, at least 8 um from either input.
 
 The bias mirror's output (PREF) rises on Metal4 across the middle of the pair to the gate strap of
 the assist mirror, and the reference resistor takes its supply on Metal4 from the assist mirror's
-source track the same way. Both cross the tracks of sides A and D alike. The pair's emitter return
-leaves both ends of its Metal2 spine and drops on Metal2 to the VSS rail, and every resistor's ring
-and the bias mirror's ring are tied to it on the way. The capacitor's Metal5 bottom plate is tied
-to VSS. The assist mirror's ring is its NWell and is tied to VDD along its upper side.
+source feed the same way. Both cross the tracks of sides A and D alike. The pair's emitter return
+leaves both ends of its Metal2 spine and drops on Metal2 to the VSS rail. The pair's ring is tied
+to it along both outer sides, because inside the cell the ring reaches the spine through one cut.
+The feedback and output resistors' rings are tied to the same drop, and the load resistors' rings
+to the top side of the pair's ring. The bias mirror's source track and ring and the reference
+resistor's ring drop to the VSS rail on Metal3 between the two cells, and the capacitor's Metal5
+bottom plate is tied to the rail through a stack of vias at three points. The assist mirror's ring
+is its NWell and is tied to the VDD rail along its upper side, and its source track is fed from
+both ends.
 
 Every wire is sized for the current that it carries at the highest-current crossing of ``make
 crossings`` (ff, bcs, 1.575 V, 85 C), where the schematic draws 1.70 mA. There a unit of the pair
 carries 0.196 mA, each load resistor 0.586 mA, each assist output 0.197 mA and the reference
-0.066 mA. The rails are Metal3 1.5 um wide, rated 3 mA by section 2.15 of the process
-specification, and each is labelled at both ends, so it can be reached from the left and the
-right. The block is about 63 by 37 um.
+0.066 mA. The VDD rail is Metal3 and the VSS rail Metal2, each 1.5 um wide and rated 3 mA by
+section 2.15 of the process specification. Each rail is labelled at both ends, so that it can be
+reached from the left and the right. ``blocks/tia/tia.tcl`` draws every wire with ``finrx::wire``,
+which stops the build where a wire is narrower than its current needs, and every via row with
+``finrx::cuts``, which draws as many cuts as the current needs.
+
+Layout
+------
+
+.. figure:: pictures/tia.png
+
+   The TIA as built by ``make``, 61.80 by 35.57 um, drawn by ``make pictures``. Side A with IN is
+   on the left, the VDD rail along the top and the VSS rail along the bottom.
+
+``make`` draws the layout in the second Magic session, with the parents, so that every cell is
+read from its built GDS. The script writes ``build/netlist/tia.spice`` from the instances that it
+places, and the test ``tia-layout-netlist`` holds its instances and ports equal to those of
+``blocks/tia/tia.spice``. ``signoff/tia.toml`` extracts the layout with ``parasitics = "rc"``, and
+every bench of the specification runs on the extracted netlist at the three corners. Magic
+extracts no resistance in the wires to an npn13G2, so the pair's own tracks carry their
+capacitance only.
+
+``make check`` reads the TIA as a parent. It finds 33 rppd resistors, and each lies under pSD and
+EXTBlock. The pair is placed unturned, and its drawn order is checked on the built cell itself.
+``make ring-check`` reads the whole block and finds the ring on VSS closed around all ten npn13G2
+cells, on a raster of 193 by 83 (16019 cells).
+
+.. list-table:: Area of each part against the plan's budget, from the GDS of commit 4207e93
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - Area (um2)
+     - Budget (um2)
+   * - Pair with its ring
+     - hbt_pair_tia
+     - 464.1
+     - 1150
+   * - Resistors
+     - two each of rppd_array_tia_rf, _rc and _ro, and rppd_array_tia_rref
+     - 272.6
+     - 600
+   * - Capacitor
+     - cmim_array_tia_cd
+     - 151.3
+     - 410
+   * - Mirrors
+     - hv_mirror_tia_assist (416.2) and hv_mirror_tia_bias (130.8)
+     - 547.0
+     - 500
+   * - Wiring and spacing
+     -
+     - 763.1
+     - 1000
+   * - Block
+     -
+     - 2198.2
+     - 3660
+
+Each area is the cell's bounding box. The mirrors exceed their share by 47 um2 because the assist
+mirror's buses are drawn 1 um apart (see below), and the block stays within the 2500 um2 that the
+project aims at.
+
+Collector capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+The first layout placed the assist mirror with its buses 0.22 um apart, the primitive's default.
+Its output buses then run 36 um side by side with each other and with the VDD bus, and the
+extraction gave each collector about 26 fF of wiring, 10 fF of it from CA to CD in a review's
+extraction of the mirror alone. In the first ``signoff run signoff/tia.toml`` on the layout, on
+the working tree of 2026-12-21 before commit 784b34e, the bandwidth was 3.54, 2.75 and 4.70 GHz
+and the peaking 1.11, 0.82 and 1.41 dB at typical, worst and best. The
+assist mirror is now drawn with ``-bus_space 1.0``, and the same run on commit 4207e93 gives the
+figures of the tables below. The rest of the collectors' capacitance lies in the pair's own
+tracks and in the assist mirror's interleaved drain strips.
+
+Faults of the layout
+~~~~~~~~~~~~~~~~~~~~
+
+Two faults of ``signoff/tia.toml`` are planted in the layout. ``shorted_input`` adds one Via2 cut
+where IN crosses the emitter return at the left edge, and lvs fails ("the ports IN and VSS are
+shorted"). ``half_feedback`` draws both feedback arrays with segments 1.76 um long instead of
+3.79 um, in the layout and, through the built cell's netlist, in the reference netlist alike.
+LVS still matches, and the transimpedance row fails on the extracted netlist.
+
+.. list-table:: Transimpedance under half_feedback, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 4207e93
+   :header-rows: 1
+
+   * - Corner
+     - Transimpedance (dBOhm)
+     - Bandwidth (GHz)
+   * - typical
+     - 63.64
+     - 5.49
+   * - worst
+     - 64.18
+     - 4.31
+   * - best
+     - 63.05
+     - 7.22
 
 Benches
 -------
@@ -273,7 +376,8 @@ shot noise.
      - zt_step_dbohm, rise_ps, bw_rise_ghz and their differences from the AC response, vce_max_v
    * - trnoise
      - benches/tia_trnoise.sp
-     - tran_in_na, noise_in_na, noise_same_in_na and their difference, vce_max_v
+     - tran_in_na, noise_in_na, noise_same_in_na and their difference, vce_max_v; run on the
+       schematic by ``make noise-crosscheck`` only
    * - offset
      - benches/tia_offset.sp
      - vos_mv, vce_max_v
@@ -429,7 +533,11 @@ transimpedance of an AC sweep at the same frequencies, and integrates from 0.5 M
 HBTs' base, emitter and collector resistances lie inside the kit's npn13G2 model, where a deck
 cannot place a source, so the transient has none for them. Their share of the input-referred
 power of .noise is read from the listing and taken out of the .noise integral, and the row
-``crosscheck_noise`` holds the transient within 5 % of the rest at every corner. The mirrors have
+``crosscheck_noise`` holds the transient within 5 % of the rest at every corner. The bench places
+its sources on the devices of the schematic by name, which the extracted netlist renames, so the
+row is held in ``benches/noise_crosscheck.toml`` and ``make noise-crosscheck`` runs it on the
+schematic at the three corners. It read 0.09 % to 1.12 % in the run of 2026-12-21 on the tree of
+commit 4207e93, and on the extracted netlist it is still open. The mirrors have
 no source either. The bias reference's noise reaches both sides alike and cancels in the
 differential output, but the assist mirror's two outputs (``xma.xm1`` and ``xma.xm2``) are
 separate devices, and their part stays in the .noise figure. Note that ngspice 45 mislabels the
@@ -562,8 +670,9 @@ Offset and supply rejection
 
 The offset bench prints v(OUTP) - v(OUTN) in mV with the photodiode dark. The locked row runs it
 over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 6.0 mV in
-``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134. Without mismatch the offset is
-below 1e-7 mV.
+``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.7 mV
+on the extracted netlist in the run of commit 4207e93. Without mismatch the offset is below
+1e-7 mV.
 
 The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
 -20 log10 of the differential output at 100 MHz as ``psrr_db``, and of v(OUTP) alone as
@@ -652,19 +761,49 @@ printed digit. At 85 C the message appears with or without the dummies, with equ
 Figures
 -------
 
-The TIA's configuration is ``signoff/tia.toml``, with ``layout = ""``. Until the layout exists,
-signoff holds the schematic to every row as the item ROW/schematic, and each row itself stays open
-in ``signoff/pending``. The run ends SIGNOFF OPEN. Every row of the specification has its bench,
-and the schematic meets each one at the three corners, the stretch rows included.
+The TIA's configuration is ``signoff/tia.toml``, with the layout ``build/gds/tia.gds`` and
+``parasitics = "rc"``. Every bench runs on the extracted netlist at the three corners, and the
+offset bench over 30 samples. ``make tia-schematic`` runs the same benches on the schematic with
+``signoff sim``, and ``make tia-figures`` writes both side by side into the tables below. Every
+binding row passes after extraction. At the worst corner the extraction costs 0.40 GHz of
+bandwidth, and the noise rises by 6 nA.
 
-The schematic is sized for margins that the layout's parasitics will take: about 2 dB of
-transimpedance, 1 GHz of bandwidth at the worst corner and 50 nA of noise.
+.. list-table:: The project's aims after extraction, at the worst of the three corners
+   :header-rows: 1
+
+   * - Figure
+     - Aim
+     - Schematic
+     - Extracted
+   * - Area (um2)
+     - at most 2500
+     -
+     - 2198.2
+   * - Transimpedance (dBOhm)
+     - at least 68
+     - 68.67
+     - 68.87
+   * - Bandwidth (GHz)
+     - at least 3.0
+     - 3.27
+     - 2.87
+   * - Noise (nA)
+     - at most 210
+     - 201.3
+     - 207.3
+   * - Supply current (mA)
+     - at most the schematic's
+     - 1.520
+     - 1.492
+
+The bandwidth misses the aim by 0.13 GHz, and the other aims are met. The aims gate nothing. The
+figures are those of ``doc/tia_figures.rst``.
 
 .. include:: tia_figures.rst
 
 .. figure:: pictures/tia_response.png
 
-   Transimpedance and noise density of the schematic at the three corners, drawn by ``make
+   Transimpedance and noise density of the extracted TIA at the three corners, drawn by ``make
    tia-plots`` from the bench output of a ``signoff run signoff/tia.toml``. ``make test`` draws it
    again from its own run and fails unless its pixels equal this picture's. The solid noise
    density is input-referred at each frequency, and its integral gives the noise row. The dashed
@@ -672,15 +811,15 @@ transimpedance, 1 GHz of bandwidth at the worst corner and 50 nA of noise.
 
 .. figure:: pictures/tia_step.png
 
-   Response of the schematic to a step of 2 uA at the three corners, drawn by ``make tia-plots``
+   Response of the extracted TIA to a step of 2 uA at the three corners, drawn by ``make tia-plots``
    from the step bench's output of a ``signoff run signoff/tia.toml``. ``make test`` holds it
    equal in pixels to the picture that it draws from its own run.
 
 .. figure:: pictures/tia_noise_methods.png
 
-   Input-referred noise density of the trnoise bench at the three corners, from .noise (solid) and
-   from the transient record (dashed), drawn by ``make tia-plots`` from the ``.ci/run`` of commit
-   a53947b. The record changes from run to run, so ``make test`` draws this picture under
+   Input-referred noise density of the trnoise bench on the schematic at the three corners, from
+   .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from a ``make
+   noise-crosscheck`` of 2026-12-21 on the tree of commit 4207e93. The record changes from run to run, so ``make test`` draws this picture under
    ``build/pictures`` and does not compare it with this one. The record has no source for the
    HBTs' base, emitter and collector resistances, whose noise rises with frequency through the
    input capacitance, so it lies below .noise at the top of the band.
@@ -701,6 +840,14 @@ unity-gain VCVSs. If you lay out the TIA without the labels NREF and PREF in its
 operating point does not converge and the run fails. At typical the bench gives 0.4223 V, the same
 as the bias nmos's own probes on the schematic, against 0.4575 V for VDS - (VGS - VTH) and
 0.4123 V for VDS - 2 ID / gm (test ``tia_headroom-typical``).
+
+The layout labels NREF on the bias mirror's gate strap and PREF on its output track, where the
+reference current enters them, because that current drops about 3 mV along the PREF riser. On the
+extracted netlist at typical (``signoff sim signoff/tia.toml op --corner typical`` of 2026-12-21
+on the tree of commit 4207e93) the bench reads 0.4162 V, 6.1 mV below the schematic. VDS falls
+from 0.5880 V to 0.5822 V and VGS rises from 0.7685 V to 0.7693 V, so VDS - (VGS - VTH), with
+the schematic's VTH of 0.6380 V, falls by 6.6 mV, from 0.4575 V to 0.4509 V. The extracted
+reference current is 48.85 uA against 48.49 uA.
 
 Crossings
 ~~~~~~~~~

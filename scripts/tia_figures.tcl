@@ -32,7 +32,8 @@ proc read_values {path} {
     return $values
 }
 
-# Figures of the schematic by row and corner, from the values files of signoff sim --schematic
+# Figures of the schematic by row, each a list of where and value, from the values files of signoff
+# sim --schematic. A row over mismatch gives two values at one point.
 proc schematic_figures {paths} {
     set result {}
     foreach path $paths {
@@ -41,7 +42,7 @@ proc schematic_figures {paths} {
             if {$netlist ne "schematic"} {
                 error "$path holds $row at $where on the netlist '$netlist', not on the schematic"
             }
-            dict set result $row $where $value
+            dict lappend result $row $where $value
         }
     }
     return $result
@@ -83,10 +84,18 @@ proc figure_tables {values run {schematic {}}} {
         lappend lines "   * - $row" "     - [dict get $entry unit]"
         foreach corner $corners {
             if {$beside} {
-                if {![dict exists $schematic $row $corner]} {
+                set found ""
+                if {[dict exists $schematic $row]} {
+                    foreach {where value} [dict get $schematic $row] {
+                        if {$where eq $corner} {
+                            set found $value
+                        }
+                    }
+                }
+                if {$found eq ""} {
                     error "the schematic's figures give no $row at $corner"
                 }
-                lappend lines "     - [format %.4g [dict get $schematic $row $corner]]"
+                lappend lines "     - [format %.4g $found]"
             }
             lappend lines "     - [format %.4g [dict get [concat {*}$at] $corner]]"
         }
