@@ -112,8 +112,9 @@ that has covered each row so far, or says that none has and which part will run 
        bias_headroom of signoff/tia.toml runs the op bench at -40, 27 and 85 C at every corner, and
        a goal holds its least value to 0.1 V. ``signoff run signoff/tia.toml`` of 2026-12-20 on
        commit 6c7d956 gave 0.330 V at ss, resistors at wcs, -40 C and 1.425 V, where the reference
-       is 33.7 uA and the assist 101 uA a side. The extracted TIA is not laid out yet
-       (release-0.2:crossings).
+       is 33.7 uA and the assist 101 uA a side. On the extracted netlist the run of 2026-12-21 on
+       commit 4207e93 gives 0.326 V at that corner and -40 C. The crossings are not yet run on the
+       extracted netlist (release-0.2:crossings).
    * - 8
      - A 150 fF cmim with a dummy ring needs about 410 um2, above its share of 250 um2.
      - medium

@@ -461,7 +461,7 @@ agreed within 0.1 % (201.33 nA from the bench, 201.18 nA by hand, in ``make own-
 
 The op bench's ``headroom_v`` is the drain-source voltage of the bias nmos that feeds the pmos
 mirror's reference, less its saturation voltage (PSP's vdss). It is read from the nets NREF and
-PREF, which the layout's top cell will label, so it runs on the extracted TIA as well.
+PREF, which the layout's top cell labels, so it runs on the extracted TIA as well.
 
 Step response
 ~~~~~~~~~~~~~

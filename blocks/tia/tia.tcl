@@ -32,10 +32,6 @@ proc tia::box {x1 y1 x2 y2} {
     list [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
 
-proc tia::rect {layer x1 y1 x2 y2} {
-    finrx::rect $layer {*}[box $x1 $y1 $x2 $y2]
-}
-
 proc tia::wire {layer x1 y1 x2 y2 current} {
     finrx::wire $layer {*}[box $x1 $y1 $x2 $y2] $current
 }
@@ -88,9 +84,9 @@ proc tia::side {views sign names tracks bands} {
     variable riser_width
     variable edge
     set tia::sign $sign
-    lassign $names collector base output load feedback series
+    lassign $names output load feedback series
     lassign $tracks collector_track base_track assist_track
-    lassign $bands assist_y load_y feedback_y series_y
+    lassign $bands load_y feedback_y series_y
 
     set rc [dict get $views rc]
     set rf [dict get $views rf]
@@ -148,11 +144,8 @@ proc tia::side {views sign names tracks bands} {
         [expr {$out_x + 0.25}] [expr {$bottom_edge + 0.5}]]]
 
     # Emitter return from the pair's spine down to the VSS rail on Metal2
-    set spine [lindex [lsort -real -index 0 [dict get $tia::pair_view pins VSS]] 0]
-    if {$sign < 0} {
-        set spine [lindex [lsort -real -index 0 [dict get $tia::pair_view pins VSS]] end]
-        set spine [box {*}$spine]
-    }
+    set spine [lindex [lsort -real -index 0 [dict get $tia::pair_view pins VSS]] [expr {$sign > 0 ? 0 : "end"}]]
+    set spine [box {*}$spine]
     lassign $spine sx1 sy1 sx2 sy2
     set drop_x2 [expr {$edge + 1.2}]
     set emitter [expr {2 * [dict get $current collector]}]
@@ -189,8 +182,6 @@ proc tia::side {views sign names tracks bands} {
 
     # Supply from the rail down the edge, along under the load resistor to its pin and to the
     # assist mirror's source track
-    set supply [dict get $tia::assist_view pins VDD]
-    set supply_track [lindex $supply 0]
     set rail_y $tia::top_y
     set side_current [expr {[dict get $current load] + [dict get $current assist] + [dict get $current reference]}]
     set feed_x1 [expr {$edge + 0.3}]
@@ -207,11 +198,6 @@ proc tia::side {views sign names tracks bands} {
 
 # The block: place every cell, draw both sides, then the bias, the dummy input and the rails
 proc tia::draw {} {
-    variable current
-    variable rail_height
-    variable edge
-    variable riser_x
-
     set names {pair hbt_pair_tia rf rppd_array_tia_rf rc rppd_array_tia_rc ro rppd_array_tia_ro
         rref rppd_array_tia_rref assist hv_mirror_tia_assist bias hv_mirror_tia_bias cd cmim_array_tia_cd}
     set views {}
@@ -230,7 +216,6 @@ proc tia::draw {} {
 
     # Assist mirror centred over the pair, its source track at a fixed height
     set assist [dict get $views assist]
-    variable assist_view $assist
     lassign [dict get $assist outline] ax1 ay1 ax2 ay2
     set gap 0.6
     set assist_x [expr {$centre - ($ax1 + $ax2) / 2.0}]
@@ -261,11 +246,11 @@ proc tia::draw {} {
     set feedback_y [expr {$band_top - [lindex [dict get $rf outline] 3]}]
     set series_y [expr {$feedback_y + [lindex [dict get $rf outline] 1] - 0.5 - [lindex [dict get $ro outline] 3]}]
     set load_y [expr {$assist_y - 1.2}]
-    set bands [list $assist_y $load_y $feedback_y $series_y]
+    set bands [list $load_y $feedback_y $series_y]
     set q [dict get $pair pins]
-    side $views 1 {CA IN OUTP XRCA XRFA XROA} \
+    side $views 1 {OUTP XRCA XRFA XROA} \
         [list [lindex [dict get $q CA] 0] [lindex [dict get $q BA] 0] [dict get $assist_pins OUT1]] $bands
-    side $views -1 {CD DIN OUTN XRCD XRFD XROD} \
+    side $views -1 {OUTN XRCD XRFD XROD} \
         [list [box {*}[lindex [dict get $q CB] 0]] [box {*}[lindex [dict get $q BB] 0]] \
             [box {*}[dict get $assist_pins OUT2]]] $bands
     set tia::sign 1
