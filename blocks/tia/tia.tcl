@@ -143,21 +143,24 @@ proc tia::side {views sign names tracks bands} {
     dict set tia::ports $output [list metal3 [box [expr {$out_x - 0.25}] $bottom_edge \
         [expr {$out_x + 0.25}] [expr {$bottom_edge + 0.5}]]]
 
-    # Emitter return from the pair's spine down to the VSS rail on Metal2
+    # Emitter return from the pair's spine down to the VSS rail on Metal2, 1.2 um wide whatever
+    # the size of the spine's pin
     set spine [lindex [lsort -real -index 0 [dict get $tia::pair_view pins VSS]] [expr {$sign > 0 ? 0 : "end"}]]
     set spine [box {*}$spine]
     lassign $spine sx1 sy1 sx2 sy2
+    set spine_y [expr {($sy1 + $sy2) / 2.0}]
+    set return_top [expr {$spine_y + 0.6}]
     set drop_x2 [expr {$edge + 1.2}]
     set emitter [expr {2 * [dict get $current collector]}]
-    wire metal2 $edge $sy1 $sx2 $sy2 $emitter
-    wire metal2 $edge $bottom_edge $drop_x2 $sy2 $emitter
+    wire metal2 $edge [expr {$spine_y - 0.6}] $sx2 $return_top $emitter
+    wire metal2 $edge $bottom_edge $drop_x2 $return_top $emitter
 
     # Pair's ring tied to the return along its outer side, because inside the cell it reaches
     # the emitter spine through one cut at the centre
     lassign $tia::pair_ring ring_x1 ring_y1 ring_x2 ring_y2
     set ring_x [expr {$ring_x1 + 0.15}]
-    wire metal2 $edge $ring_y1 [expr {$ring_x + 0.15}] $sy2 $emitter
-    for {set y [expr {$ring_y1 + 0.3}]} {$y < $sy2 - 0.1} {set y [expr {$y + 0.42}]} {
+    wire metal2 $edge $ring_y1 [expr {$ring_x + 0.15}] $return_top $emitter
+    for {set y [expr {$ring_y1 + 0.3}]} {$y < $return_top - 0.15} {set y [expr {$y + 0.42}]} {
         finrx::cut via1 [x $ring_x] $y
     }
 
