@@ -243,7 +243,7 @@ EXTBlock. The pair is placed unturned, and its drawn order is checked on the bui
 ``make ring-check`` reads the whole block and finds the ring on VSS closed around all ten npn13G2
 cells, on a raster of 193 by 83 (16019 cells).
 
-.. list-table:: Area of each part against the plan's budget, from the GDS of commit 4207e93
+.. list-table:: Area of each part against the plan's budget, from the GDS of commit 5dd7656
    :header-rows: 1
 
    * - Part
@@ -288,7 +288,7 @@ extraction gave each collector about 26 fF of wiring, 10 fF of it from CA to CD 
 extraction of the mirror alone. In the first ``signoff run signoff/tia.toml`` on the layout, on
 the working tree of 2026-12-21 before commit 784b34e, the bandwidth was 3.54, 2.75 and 4.70 GHz
 and the peaking 1.11, 0.82 and 1.41 dB at typical, worst and best. The
-assist mirror is now drawn with ``-bus_space 1.0``, and the same run on commit 4207e93 gives the
+assist mirror is now drawn with ``-bus_space 1.0``, and the same run on commit 5dd7656 gives the
 figures of the tables below. The rest of the collectors' capacitance lies in the pair's own
 tracks and in the assist mirror's interleaved drain strips.
 
@@ -301,7 +301,7 @@ shorted"). ``half_feedback`` draws both feedback arrays with segments 1.76 um lo
 3.79 um, in the layout and, through the built cell's netlist, in the reference netlist alike.
 LVS still matches, and the transimpedance row fails on the extracted netlist.
 
-.. list-table:: Transimpedance under half_feedback, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 4207e93
+.. list-table:: Transimpedance under half_feedback, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 5dd7656
    :header-rows: 1
 
    * - Corner
@@ -536,8 +536,8 @@ power of .noise is read from the listing and taken out of the .noise integral, a
 ``crosscheck_noise`` holds the transient within 5 % of the rest at every corner. The bench places
 its sources on the devices of the schematic by name, which the extracted netlist renames, so the
 row is held in ``benches/noise_crosscheck.toml`` and ``make noise-crosscheck`` runs it on the
-schematic at the three corners. It read 0.09 % to 1.12 % in the run of 2026-12-21 on the tree of
-commit 4207e93, and on the extracted netlist it is still open. The mirrors have
+schematic at the three corners. It read 0.45 % to 1.17 % in the run of 2026-12-21 on commit
+5dd7656, and on the extracted netlist it is still open. The mirrors have
 no source either. The bias reference's noise reaches both sides alike and cancels in the
 differential output, but the assist mirror's two outputs (``xma.xm1`` and ``xma.xm2``) are
 separate devices, and their part stays in the .noise figure. Note that ngspice 45 mislabels the
@@ -671,7 +671,7 @@ Offset and supply rejection
 The offset bench prints v(OUTP) - v(OUTN) in mV with the photodiode dark. The locked row runs it
 over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 6.0 mV in
 ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.7 mV
-on the extracted netlist in the run of commit 4207e93. Without mismatch the offset is below
+on the extracted netlist in the run of commit 5dd7656. Without mismatch the offset is below
 1e-7 mV.
 
 The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
@@ -819,10 +819,10 @@ figures are those of ``doc/tia_figures.rst``.
 
    Input-referred noise density of the trnoise bench on the schematic at the three corners, from
    .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from a ``make
-   noise-crosscheck`` of 2026-12-21 on the tree of commit 4207e93. The record changes from run to run, so ``make test`` draws this picture under
-   ``build/pictures`` and does not compare it with this one. The record has no source for the
-   HBTs' base, emitter and collector resistances, whose noise rises with frequency through the
-   input capacitance, so it lies below .noise at the top of the band.
+   noise-crosscheck`` of 2026-12-21 on commit 5dd7656. The record changes from run to run, so
+   ``make test`` draws this picture under ``build/pictures`` and does not compare it with this one. The record has no source for the HBTs' base, emitter and collector resistances, whose
+   noise rises with frequency through the input capacitance, so it lies below .noise at the top of
+   the band.
 
 Bias reference headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -844,7 +844,7 @@ as the bias nmos's own probes on the schematic, against 0.4575 V for VDS - (VGS 
 The layout labels NREF on the bias mirror's gate strap and PREF on its output track, where the
 reference current enters them, because that current drops about 3 mV along the PREF riser. On the
 extracted netlist at typical (``signoff sim signoff/tia.toml op --corner typical`` of 2026-12-21
-on the tree of commit 4207e93) the bench reads 0.4162 V, 6.1 mV below the schematic. VDS falls
+on commit 5dd7656) the bench reads 0.4162 V, 6.1 mV below the schematic. VDS falls
 from 0.5880 V to 0.5822 V and VGS rises from 0.7685 V to 0.7693 V, so VDS - (VGS - VTH), with
 the schematic's VTH of 0.6380 V, falls by 6.6 mV, from 0.4575 V to 0.4509 V. The extracted
 reference current is 48.85 uA against 48.49 uA.
