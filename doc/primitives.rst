@@ -889,6 +889,12 @@ substrate tap, and for pmos n+ tap in an NWell that covers the whole cell.
      - Space in um between neighbouring Metal2 buses. A wider space lowers the coupling between
        the outputs, and the ring moves down with the lowest bus.
      - 0.22 to 5, a multiple of 0.01
+   * - ``-outer``
+     - drain
+     - Terminal of the first and last strip of each unit. With source and an even number of
+       fingers, no drain faces a neighbouring unit, so the outputs do not couple across the
+       gaps between units.
+     - drain, source
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1

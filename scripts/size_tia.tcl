@@ -31,6 +31,10 @@ namespace eval size {
     # Bus space of the assist mirror in um, wide because both collectors run along its buses
     variable assist_bus_space 1.0
 
+    # Sources on the outer strips of each assist unit, so that no drain of one collector faces
+    # a drain of the other or of the reference across the gap between units
+    variable assist_outer source
+
     # rppd capacitance to the substrate in fF/um2 and fF/um, and head length in um (kit model)
     variable rppd_area 0.09
     variable rppd_perimeter 0.025
@@ -264,6 +268,7 @@ proc size::design {targets} {
     variable bias_unit
     variable assist_unit
     variable assist_bus_space
+    variable assist_outer
     variable vgs_bias
     variable vdsat_bias
     variable vsg_assist
@@ -341,7 +346,7 @@ proc size::design {targets} {
         pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1] \
         rf $rf rc $rc ro $ro rref $rref \
         assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]] \
-            -bus_space $assist_bus_space] \
+            -bus_space $assist_bus_space -outer $assist_outer] \
         bias [list {*}$bias_unit -ratios 1 -current [format %.3f [expr {$reference * $margin}]]] \
         cd $capacitor]
 

@@ -192,6 +192,9 @@ proc cell_words {procedure cell options} {
             if {[dict exists $options -bus_space]} {
                 append size ", buses [positive $cell $options -bus_space] um apart"
             }
+            if {[dict exists $options -outer] && [dict get $options -outer] eq "source"} {
+                append size ", sources on the outer strips"
+            }
 
             # Take -current as the whole reference current, as hv_mirror does, whatever the
             # units of the reference. Each output carries its ratio times it.

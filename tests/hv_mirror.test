@@ -26,6 +26,7 @@ foreach {case arguments pattern} {
     word_buses      {-bus_space wide}                   {*bus_space must be a number, got 'wide'*}
     unit_buses      {-bus_space 1um}                    {*bus_space must be a number, got '1um'*}
     off_grid_buses  {-bus_space 1.005}                  {*bus_space must be a multiple of 0.01 um, got 1.005*}
+    middle_outer    {-outer middle}                     {*outer must be one of drain, source, got 'middle'*}
     unknown_option  {-rail VDD}                         {*unknown option '-rail'*}
     odd_options     {-w}                                {*options come in pairs*}
 } {
@@ -285,9 +286,21 @@ test hv_mirror-bus-space-call "the space is in the call, and the check reads the
     set netlist [file join $finrx::build_dir netlist t_mirror_space_wide.spice]
     set call [dict get [finrx::built_netlist $netlist] call]
     set result [finrx::mirror::check t_mirror_space_wide $call]
-    list [lrange $call end-1 end] [dict get $result drawn] [dict get $result problems] \
+    list [lrange $call end-3 end] [dict get $result drawn] [dict get $result problems] \
         [dict get $result wires verdict]
-} -result {{-bus_space 1.0} D1R2D {} pass}
+} -result {{-bus_space 1.0 -outer drain} D1R2D {} pass}
+
+# With sources outside, the first and last strips of every unit lie on the rail, and the check
+# reads the same order back
+test hv_mirror-outer-source "a pmos mirror with sources on the outer strips" -body {
+    finrx::hv_mirror t_mirror_outer -type pmos -w 2.0 -l 0.5 -fingers 2 -ratios {3 3} -outer source
+    set netlist [file join $finrx::build_dir netlist t_mirror_outer.spice]
+    set call [dict get [finrx::built_netlist $netlist] call]
+    set result [finrx::mirror::check t_mirror_outer $call]
+    set unit [finrx::mirror::unit [lindex [dict get [finrx::drawn::placed t_mirror_outer sg13_hv_*] masters] 0] 2 source]
+    list [lrange $call end-1 end] [dict get $unit terminals] [dict get $result drawn] \
+        [dict get $result problems] [dict get $result wires verdict]
+} -result {{-outer source} {S D S} D121R221D {} pass}
 
 # Units read through each of Magic's eight orientations: the rectangles of a turned master
 # land where Magic puts the same shapes in a use. The master's outline is 0 0 2 3, so its
@@ -325,4 +338,4 @@ test hv_mirror-check-no_units "a cell without mirror units fails the check" -bod
 
 test hv_mirror-check-garbled "a call that is not a mirror's stops the check" -body {
     list [catch {finrx::mirror::check t_mirror_none "finrx::hv_mirror t_mirror_none -bends 2"} message] $message
-} -result {1 {finrx: unknown option '-bends', expected one of -type, -w, -l, -fingers, -ratios, -reference, -dummies, -current, -bus_space}}
+} -result {1 {finrx: unknown option '-bends', expected one of -type, -w, -l, -fingers, -ratios, -reference, -dummies, -current, -bus_space, -outer}}

@@ -6,7 +6,7 @@ set tia_sizes {
     rc      {-w 1.0 -l 2.73 -segments 2 -current 0.676}
     ro      {-w 2.0 -l 0.89 -segments 1 -current 0.003}
     rref    {-w 0.5 -l 3.78 -segments 7 -current 0.075}
-    assist  {-type pmos -w 4.0 -l 0.5 -fingers 4 -reference 1 -dummies 1 -ratios {3 3} -current 0.075 -bus_space 1.0}
+    assist  {-type pmos -w 4.0 -l 0.5 -fingers 4 -reference 1 -dummies 1 -ratios {3 3} -current 0.075 -bus_space 1.0 -outer source}
     bias    {-type nmos -w 4.0 -l 0.5 -fingers 4 -reference 1 -dummies 1 -ratios 1 -current 0.075}
     cd      {-side 3.3 -rows 3 -columns 3 -dummies 0}
 }

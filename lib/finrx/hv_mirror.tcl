@@ -34,7 +34,7 @@ namespace eval finrx::mirror {
     # NWell beyond the n+ tap of the pmos ring, which lies in ThickGateOx (NW.e1)
     variable well_margin 0.62
 
-    variable defaults {type nmos w 2.0 l 0.45 fingers 2 ratios 1 reference 1 dummies 1 current 0.05 bus_space 0.22}
+    variable defaults {type nmos w 2.0 l 0.45 fingers 2 ratios 1 reference 1 dummies 1 current 0.05 bus_space 0.22 outer drain}
 }
 
 proc finrx::hv_mirror {name args} {
@@ -58,12 +58,13 @@ proc finrx::hv_mirror {name args} {
     set current [finrx::real current [dict get $params current] 0 5]
     set bus_space [finrx::length bus_space [dict get $params bus_space] $finrx::mirror::bus_space_min \
         $finrx::mirror::bus_space_max $finrx::mirror::grid "Metal2's 0.21 um spacing (M2.b) with 10 nm to spare"]
+    set outer [finrx::oneof outer [dict get $params outer] {drain source}]
 
     set row [finrx::mirror::row $ratios $reference $dummies]
     set call [list finrx::hv_mirror $name -type $type -w $width -l $length -fingers $fingers \
-        -ratios $ratios -reference $reference -dummies $dummies -current $current -bus_space $bus_space]
+        -ratios $ratios -reference $reference -dummies $dummies -current $current -bus_space $bus_space -outer $outer]
     finrx::draw $name $call [list finrx::mirror::layout $name $type $width $length $fingers \
-        $ratios $reference $row $current $bus_space]
+        $ratios $reference $row $current $bus_space $outer]
 }
 
 # Order of the units along the row: R for the reference, 1 to 4 for the outputs and D for
@@ -114,8 +115,9 @@ proc finrx::mirror::row {ratios reference dummies} {
 }
 
 # Shapes of the generator's unit around its origin: Activ, the outline, the source and drain
-# strips from the left, each with its terminal, and the gate strip over the row
-proc finrx::mirror::unit {master fingers} {
+# strips from the left, each with its terminal, and the gate strip over the row. The strips
+# alternate from the terminal named by outer.
+proc finrx::mirror::unit {master fingers {outer drain}} {
     set outline [finrx::outline $master]
     set diff [finrx::mirror::bounds [finrx::drawn::boxes $master DIFF]]
     lassign $diff dx1 dy1 dx2 dy2
@@ -137,7 +139,8 @@ proc finrx::mirror::unit {master fingers} {
             [llength $gates] gate strips in $master, not [expr {$fingers + 1}] and 1"
     }
     set strips [lsort -real -index 0 $strips]
-    set terminals [lmap strip $strips {expr {[incr k] % 2 ? "D" : "S"}}]
+    set ends [dict get {drain {D S} source {S D}} $outer]
+    set terminals [lmap strip $strips {lindex $ends [expr {[incr k] % 2 == 0}]}]
 
     # Contacts under each strip
     set contacts [finrx::drawn::boxes $master CONT]
@@ -182,7 +185,7 @@ proc finrx::mirror::currents {ratios current} {
 }
 
 # Draw the mirror into the edited cell, with its ring, and return its ports and instances
-proc finrx::mirror::layout {name type width length fingers ratios reference row current bus_space} {
+proc finrx::mirror::layout {name type width length fingers ratios reference row current bus_space outer} {
     variable types
     variable unit_space
     variable bus_min
@@ -195,7 +198,7 @@ proc finrx::mirror::layout {name type width length fingers ratios reference row 
     set rail [dict get $types $type rail]
     set master [finrx::gencell $device w $width l $length nf $fingers guard 0 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0 botc 0]
-    set unit [unit $master $fingers]
+    set unit [unit $master $fingers $outer]
     load $name -silent
     lassign [dict get $unit diff] dx1 dy1 dx2 dy2
     lassign [dict get $unit outline] ox1 oy1 ox2 oy2
@@ -336,7 +339,7 @@ proc finrx::mirror::check {cell call} {
             problems [list "the units come from [llength $masters] cells, not one"]]
     }
     set master [lindex $masters 0]
-    set unit [unit $master [dict get $params fingers]]
+    set unit [unit $master [dict get $params fingers] [dict get $params outer]]
     lassign [dict get $unit outline] ox1 oy1 ox2 oy2
     lassign [dict get $unit diff] dx1 dy1 dx2 dy2
     set pitch [expr {$dx2 - $dx1 + $unit_space}]
