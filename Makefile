@@ -22,7 +22,7 @@ PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirr
 # Targets of the TIA's sizing script, at typical: transimpedance in dBOhm, collector current a
 # side, assist current a side and bias reference current in mA, supply in V, photodiode and load
 # capacitance in fF, and output resistor in Ohm
-TIA_TARGETS = -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
+TIA_TARGETS = -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
 
 # Lines of Magic's output worth showing; the whole output stays in the log
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
