@@ -58,6 +58,11 @@ generator is not used, because the kit's DRC deck refuses its GDS.
      - 0
      - 1 draws a guard ring around the row (see guard_ring below)
      - 0, 1
+   * - ``-track_gap``
+     - 0.8
+     - Space in um between the two collector tracks and between the two base tracks. A wider
+       space lowers the coupling between the sides, and the outer tracks move out with it.
+     - 0.8 to 2, a multiple of 0.01
 
 .. list-table:: Ports, in the order of the subcircuit
    :header-rows: 1

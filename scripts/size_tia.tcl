@@ -31,6 +31,11 @@ namespace eval size {
     # Bus space of the assist mirror in um, wide because both collectors run along its buses
     variable assist_bus_space 1.0
 
+    # Space between the pair's collector tracks, and between its base tracks, in um. The tracks
+    # of sides A and D run the whole row side by side, so the space sets the coupling between
+    # the collectors and between IN and DIN.
+    variable pair_track_gap 1.6
+
     # Sources on the outer strips of each assist unit, so that no drain of one collector faces
     # a drain of the other or of the reference across the gap between units
     variable assist_outer source
@@ -269,6 +274,7 @@ proc size::design {targets} {
     variable assist_unit
     variable assist_bus_space
     variable assist_outer
+    variable pair_track_gap
     variable vgs_bias
     variable vdsat_bias
     variable vsg_assist
@@ -343,7 +349,8 @@ proc size::design {targets} {
     set ro [segments $rout $output_width [expr {$ic / $beta_min * $margin}]]
     set rref [segments $reference_resistor $reference_width [expr {$reference * $margin}]]
     set sizes [dict create \
-        pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1] \
+        pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1 \
+            -track_gap $pair_track_gap] \
         rf $rf rc $rc ro $ro rref $rref \
         assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]] \
             -bus_space $assist_bus_space -outer $assist_outer] \

@@ -161,6 +161,9 @@ proc cell_words {procedure cell options} {
             if {[choice $cell $options -ring {0 1} 0]} {
                 append size ", in a guard ring"
             }
+            if {[dict exists $options -track_gap]} {
+                append size ", tracks [positive $cell $options -track_gap] um apart"
+            }
             set drawn "[positive $cell $options -unit_current] mA a unit"
         }
         rppd_array {

@@ -162,7 +162,7 @@ test guard_ring-pair-netlist "a ring adds no device to the pair's netlist" -body
 
 test guard_ring-pair-call "the ring is named in the pair's call" -body {
     regexp -inline -line {^\* drawn with .*$} [netlist_of t_ring_with_u2]
-} -result {{* drawn with finrx::hbt_pair t_ring_with_u2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15 -ring 1}}
+} -result {{* drawn with finrx::hbt_pair t_ring_with_u2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15 -ring 1 -track_gap 0.8}}
 
 test guard_ring-pair-refused "a ring option other than 0 or 1 is refused" -body {
     list [catch {finrx::hbt_pair bad_ring_option -units 1 -ring yes} message] $message \

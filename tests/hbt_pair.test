@@ -32,6 +32,8 @@ foreach {case arguments pattern} {
     over_via        {-unit_current 0.401 -units 1} {*unit_current must be above 0 and at most 0.4, got 0.401*}
     over_return     {-units 11}         {*emitter return would carry 3.311 mA at one end, above the 3.110 mA*}
     over_return_16  {-units 16 -unit_current 0.097} {*emitter return would carry 3.114 mA at one end*}
+    close_tracks    {-track_gap 0.79}   {*track_gap must be at least 0.8 um, the space that the crossings were drawn for, got 0.79*}
+    far_tracks      {-track_gap 2.01}   {*track_gap must be above 0 and at most 2.0, got 2.01*}
 } {
     test hbt_pair-param-$case "hbt_pair refuses $arguments" -body {
         list [catch {finrx::hbt_pair bad_$case {*}$arguments} message] \
@@ -154,9 +156,24 @@ test hbt_pair-failed-draw "a draw that fails part way leaves no cell" -body {
 } -result {1 1}
 
 
+# The space between the tracks of each pair, read from the ports at their left ends
+test hbt_pair-track-gap "the collector tracks and the base tracks 1.6 um apart" -body {
+    finrx::hbt_pair t_pair_gap -units 2 -track_gap 1.6
+    set pins {}
+    foreach label [finrx::drawn::labels t_pair_gap] {
+        lassign $label pin layer rect
+        dict set pins $pin $rect
+    }
+    lassign [dict get $pins CA] - ca_low - ca_high
+    lassign [dict get $pins CB] - cb_low - cb_high
+    lassign [dict get $pins BA] - ba_low - ba_high
+    lassign [dict get $pins BB] - bb_low - bb_high
+    list [format %.2f [expr {$cb_low - $ca_high}]] [format %.2f [expr {$bb_low - $ba_high}]]
+} -result {1.60 1.60}
+
 test hbt_pair-netlist-call "the netlist names the call that drew the cell" -body {
     regexp -inline -line {^\* drawn with .*$} [netlist_of t_pair2]
-} -result {{* drawn with finrx::hbt_pair t_pair2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15 -ring 0}}
+} -result {{* drawn with finrx::hbt_pair t_pair2 -units 2 -dummies 1 -pattern abba -emitter E -unit_current 0.15 -ring 0 -track_gap 0.8}}
 
 # Sizes for the currents
 

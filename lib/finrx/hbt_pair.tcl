@@ -17,7 +17,8 @@ namespace eval finrx::hbt {
     # Metal3 tracks, collectors above the emitters and bases below. Distances are taken
     # outward from the emitter strap, to the inner edge of the inner track.
     variable track_offset 1.5
-    variable track_gap 0.8
+    variable track_gap_min 0.8
+    variable track_gap_max 2.0
     variable track_width 0.4
     variable stub_width 0.3
 
@@ -28,7 +29,7 @@ namespace eval finrx::hbt {
     # Largest collector current of one unit: one Via1 and one Via2 on each stub
     variable unit_current_max 0.4
 
-    variable defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15 ring 0}
+    variable defaults {units 2 dummies 1 pattern abba emitter E unit_current 0.15 ring 0 track_gap 0.8}
 }
 
 # Unit order along the row, A or B, for the given units a side
@@ -50,11 +51,14 @@ proc finrx::hbt_pair {name args} {
     set emitter [finrx::oneof emitter [dict get $params emitter] {E VSS}]
     set current [finrx::real unit_current [dict get $params unit_current] 0 $finrx::hbt::unit_current_max]
     set ring [finrx::oneof ring [dict get $params ring] {0 1}]
+    set gap [finrx::length track_gap [dict get $params track_gap] $finrx::hbt::track_gap_min \
+        $finrx::hbt::track_gap_max 0.01 "the space that the crossings were drawn for"]
 
     set row [string repeat D $dummies][finrx::hbt::order $pattern $units][string repeat D $dummies]
     set sizes [finrx::hbt::sizes $row $current]
+    dict set sizes track_gap $gap
     set call [list finrx::hbt_pair $name -units $units -dummies $dummies -pattern $pattern \
-        -emitter $emitter -unit_current $current -ring $ring]
+        -emitter $emitter -unit_current $current -ring $ring -track_gap $gap]
     finrx::draw $name $call [list finrx::hbt::layout $row $emitter $sizes $ring]
 }
 
@@ -144,18 +148,17 @@ proc finrx::hbt::span {side u1 u2} {
 }
 
 # Inner and outer band of a pair of tracks, as distances from the strap
-proc finrx::hbt::bands {width} {
+proc finrx::hbt::bands {width gap} {
     variable track_offset
-    variable track_gap
-    set outer [expr {$track_offset + $width + $track_gap}]
+    set outer [expr {$track_offset + $width + $gap}]
     list inner [list $track_offset [expr {$track_offset + $width}]] \
         outer [list $outer [expr {$outer + $width}]]
 }
 
 # Pair of tracks that swap between inner and outer at each crossing. At a crossing the net on
 # the outer track stays on Metal3, and the net on the inner track jogs under it on Metal2.
-proc finrx::hbt::tracks {side width cuts start crossings end} {
-    set bands [bands $width]
+proc finrx::hbt::tracks {side width gap cuts start crossings end} {
+    set bands [bands $width $gap]
     lassign [dict get $bands inner] i1 i2
     lassign [dict get $bands outer] o1 o2
     set half [expr {$width / 2.0}]
@@ -233,8 +236,9 @@ proc finrx::hbt::layout {row emitter sizes ring} {
     # Tracks, crossed twice so that each side runs on the inner track for half the row
     set collector_width [dict get $sizes collector_width]
     set base_width [dict get $sizes base_width]
-    tracks 1 $collector_width [dict get $sizes crossing_cuts] $start $crossings $end
-    tracks -1 $base_width 1 $start $crossings $end
+    set gap [dict get $sizes track_gap]
+    tracks 1 $collector_width $gap [dict get $sizes crossing_cuts] $start $crossings $end
+    tracks -1 $base_width $gap 1 $start $crossings $end
 
     # Side on the inner track before, between and after the crossings
     set inner {C {A B A} B {B A B}}
@@ -248,7 +252,7 @@ proc finrx::hbt::layout {row emitter sizes ring} {
 
         foreach {terminal direction bar width} [list C 1 1.02 $collector_width B -1 1.01 $base_width] {
             set place [expr {[lindex [dict get $inner $terminal] $region] eq $side ? "inner" : "outer"}]
-            lassign [dict get [bands $width] $place] u1 u2
+            lassign [dict get [bands $width $gap] $place] u1 u2
             finrx::cut via1 $x [expr {$direction * ($bar + 0.12)}]
             urect metal2 $direction [expr {$x - $stub}] $bar [expr {$x + $stub}] $u2
             finrx::cut via2 $x [expr {$direction * ($u1 + $u2) / 2.0}]
@@ -287,7 +291,7 @@ proc finrx::hbt::layout {row emitter sizes ring} {
     # Ports, the tracks at the left end
     set ports {CA CB BA BB}
     set index 0
-    set bands [list C [bands $collector_width] B [bands $base_width]]
+    set bands [list C [bands $collector_width $gap] B [bands $base_width $gap]]
     foreach {net place direction} {CA inner 1 CB outer 1 BA outer -1 BB inner -1} {
         lassign [span $direction {*}[dict get $bands [string index $net 0] $place]] y1 y2
         finrx::pin $net metal3 $start $y1 [expr {$start + 0.4}] $y2 [incr index]
