@@ -130,10 +130,14 @@ tia-plots:
 
 # Into build/pictures, compared pixel by pixel with the committed copies. tia_noise_methods.png
 # is drawn but not compared, because ngspice seeds its trnoise record differently on every run.
+# The other two come from the extracted netlist, whose node numbers Magic chooses anew on every
+# run, which moves the curves by parts in a million and their antialiased pixels by up to 11
+# levels in two runs of one commit. A curve that moves by a pixel changes them by a hundred or
+# more, so each channel may differ by 48 levels.
 tia-plot-check:
 	@rm -f $(TIA_PLOTS:%=build/pictures/%)
 	$(call draw_tia_plots,build/pictures)
-	$(KLAYOUT_PYTHON) scripts/compare_pictures.py build/pictures doc/pictures tia_response.png tia_step.png
+	$(KLAYOUT_PYTHON) scripts/compare_pictures.py --tolerance 48 build/pictures doc/pictures tia_response.png tia_step.png
 
 # Table of the areas of the last signoff run of signoff/primitives.toml, for the user guide.
 # It reads that run and starts none, so run signoff first.

@@ -67,22 +67,31 @@ def read(path):
     return picture, None
 
 
-# Count the pixels that differ and find the first, row by row. Only a failed comparison pays
-# for this loop.
-def differences(drawn, committed):
+# Count the pixels whose channels differ by more than the tolerance, find the first, row by row,
+# and the largest difference of any channel. Only a failed comparison of equal pixels pays for
+# this loop.
+def differences(drawn, committed, tolerance):
     count = 0
     first = None
+    largest = 0
     for y in range(drawn.height()):
         for x in range(drawn.width()):
-            if drawn.pixel(x, y) != committed.pixel(x, y):
+            a = drawn.pixel(x, y)
+            b = committed.pixel(x, y)
+            if a == b:
+                continue
+            step = max(abs(((a >> shift) & 255) - ((b >> shift) & 255)) for shift in (0, 8, 16, 24))
+            largest = max(largest, step)
+            if step > tolerance:
                 count += 1
                 if first is None:
                     first = (x, y)
-    return count, first
+    return count, first, largest
 
 
-# Compare one picture and return its problem, or None when the pixels are equal
-def compare(name, drawn_folder, committed_folder):
+# Compare one picture and return its problem, or None when the pixels are equal or within the
+# tolerance in every channel
+def compare(name, drawn_folder, committed_folder, tolerance=0):
     drawn_path = os.path.join(drawn_folder, name)
     committed_path = os.path.join(committed_folder, name)
     if not os.path.isfile(drawn_path):
@@ -105,22 +114,35 @@ def compare(name, drawn_folder, committed_folder):
         print(f"compare: {name}, {size}, pixels equal", flush=True)
         return None
 
-    count, first = differences(drawn, committed)
-    if count == 0:
+    count, first, largest = differences(drawn, committed, tolerance)
+    if largest == 0:
         return f"{name} differs from the committed one in transparency, not in any pixel"
-    return (f"{name} differs from the committed one in {count} of {drawn.width() * drawn.height()} "
+    if count == 0:
+        print(f"compare: {name}, {size}, pixels within {tolerance} levels, the largest difference "
+              f"{largest}", flush=True)
+        return None
+    within = f" by more than {tolerance} levels" if tolerance else ""
+    return (f"{name} differs from the committed one{within} in {count} of {drawn.width() * drawn.height()} "
             f"pixels, the first at x {first[0]}, y {first[1]}")
 
 
 def main(arguments):
+    usage = "compare: usage: compare_pictures.py [--tolerance LEVELS] DRAWN_FOLDER COMMITTED_FOLDER NAME.png ..."
+    tolerance = 0
+    if arguments and arguments[0] == "--tolerance":
+        if len(arguments) < 2 or not arguments[1].isdigit() or int(arguments[1]) > 255:
+            sys.exit(f"compare: the tolerance must be a whole number of levels from 0 to 255, got "
+                     f"{arguments[1] if len(arguments) > 1 else 'nothing'}")
+        tolerance = int(arguments[1])
+        arguments = arguments[2:]
     if len(arguments) < 3:
-        sys.exit("compare: usage: compare_pictures.py DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...")
+        sys.exit(usage)
     drawn_folder, committed_folder, names = arguments[0], arguments[1], arguments[2:]
 
     # Report every picture before the verdict
     failed = []
     for name in names:
-        problem = compare(name, drawn_folder, committed_folder)
+        problem = compare(name, drawn_folder, committed_folder, tolerance)
         if problem is not None:
             print(f"compare: {problem}", flush=True)
             failed.append(name)
@@ -129,7 +151,8 @@ def main(arguments):
         print(f"compare: failed on {len(failed)} of {len(names)}, {' '.join(failed)}. If the change is meant, "
               f"redraw them with make pictures or make tia-plots and commit them.")
         sys.exit(1)
-    print(f"compare: {len(names)} picture{'' if len(names) == 1 else 's'}, all pixels equal")
+    print(f"compare: {len(names)} picture{'' if len(names) == 1 else 's'}, all pixels "
+          f"{'within ' + str(tolerance) + ' levels' if tolerance else 'equal'}")
 
 
 if __name__ == "__main__":

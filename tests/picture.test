@@ -223,7 +223,7 @@ test compare-every "every picture is reported before the verdict, which names ea
 test compare-no-names "a comparison without pictures fails" -body {
     compare_folders
     run_compare
-} -result {1 {{compare: usage: compare_pictures.py DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...}}}
+} -result {1 {{compare: usage: compare_pictures.py [--tolerance LEVELS] DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...}}}
 
 test compare-no-module "a Python whose klayout module cannot be imported fails" -body {
     compare_folders
@@ -245,3 +245,53 @@ test compare-program-module "the klayout program's own module finds the two case
     place_picture committed ring.png $ring_debian
     run_compare_with $program_python ring.png
 } -result {0 {{compare: ring.png, 800 x 476 px, pixels equal} {compare: 1 picture, all pixels equal}}}
+
+# The TIA's plots are drawn from an extracted netlist whose node numbers change from run to run,
+# which moves antialiased pixels of the curves by a few levels. Two step plots of one commit from
+# two .ci/run, in tests/cases, differ in 920 pixels by up to 11 levels.
+set step_a [file join tests cases tia_step_extraction_a.png]
+
+# Run the comparison with options before its folders
+proc run_compare_options {options args} {
+    lassign [run_in [pwd] [list [finrx::python] [file join scripts compare_pictures.py] {*}$options \
+        [file join $::compare_folder drawn] [file join $::compare_folder committed] {*}$args]] code printed
+    list $code [split [string trim [finrx::exited $printed]] \n]
+}
+set step_b [file join tests cases tia_step_extraction_b.png]
+
+test compare-tolerance-extraction "the two runs' step plots differ exactly but lie within 48 levels" -body {
+    compare_folders
+    place_picture drawn step.png $step_a
+    place_picture committed step.png $step_b
+    list [run_compare step.png] [run_compare_options {--tolerance 48} step.png]
+} -result [list [list 1 [list "compare: step.png differs from the committed one in 920 of 378000 pixels, the first at x 426, y 80" \
+    "compare: failed on 1 of 1, step.png. $compare_verdict"]] \
+    [list 0 [list "compare: step.png, 900 x 420 px, pixels within 48 levels, the largest difference 11" \
+    "compare: 1 picture, all pixels within 48 levels"]]]
+
+# One channel of one pixel moved by the tolerance, and by one level more
+foreach {case step code} {inside 48 0 past 49 1} {
+    test compare-tolerance-$case "a pixel $step levels off with a tolerance of 48" -body {
+        compare_folders
+        place_picture committed ring.png $ring_pypi
+        place_written ring.png $ring_pypi "
+picture = lay.PixelBuffer.read_png(sys.argv\[1\])
+value = picture.pixel(10, 20)
+blue = value & 255
+picture.set_pixel(10, 20, value - $step if blue >= $step else value + $step)
+picture.write_png(sys.argv\[2\])
+"
+        lassign [run_compare_options {--tolerance 48} ring.png] exit lines
+        list $exit [lindex $lines 0]
+    } -result [list $code [expr {$code ? "compare: ring.png differs from the committed one by more than 48 levels in 1 of 380800 pixels, the first at x 10, y 20" : "compare: ring.png, 800 x 476 px, pixels within 48 levels, the largest difference 48"}]]
+}
+
+foreach {case arguments} {word {--tolerance wide} above {--tolerance 256} missing {--tolerance}} {
+    test compare-tolerance-bad-$case "a tolerance that is not 0 to 255 levels fails" -body {
+        compare_folders
+        place_picture drawn ring.png $ring_pypi
+        place_picture committed ring.png $ring_pypi
+        lassign [run_compare_options $arguments ring.png] exit lines
+        list $exit [string match "compare: the tolerance must be a whole number of levels from 0 to 255*" [lindex $lines end]]
+    } -result {1 1}
+}
