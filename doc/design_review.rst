@@ -54,7 +54,7 @@ that has covered each row so far, or says that none has and which part will run 
        check one cell above its bound. ``make ring-check`` of 2026-12-20 gives that cell a raster
        of 147 x 19. A 5 nm gap opens the ring and a 5 nm neck keeps
        it closed (``ring_check-gap``, ``ring_check-neck``). The ring check of ``make ring-check``
-       on commit 5dd7656 (2026-12-21) reads the laid-out TIA on a raster of 193 x 83 (16019 cells)
+       on commit eab4bfa (2026-12-21) reads the laid-out TIA on a raster of 193 x 83 (16019 cells)
        and finds its ring closed around all ten npn13G2 cells.
    * - 3
      - The S-parameter ports are DC-coupled 50 Ohm sources. IN sits at 1 mV, the input transistor
@@ -91,7 +91,7 @@ that has covered each row so far, or says that none has and which part will run 
        untied_ring with the guarded rings of row 18. ``shorted_input`` and ``half_feedback`` came
        with the TIA's layout, in the change where its lvs and its transimpedance row on the
        extracted netlist first passed. ``signoff run signoff/tia.toml`` of 2026-12-21 on commit
-       5dd7656 ends SIGNOFF PASS with all four of its faults caught.
+       eab4bfa ends SIGNOFF PASS with all four of its faults caught.
    * - 6
      - A trnoise record long enough to reach 10 kHz takes about 33 minutes, so the noise
        cross-check alone breaks the 60-minute CI budget.
@@ -113,7 +113,7 @@ that has covered each row so far, or says that none has and which part will run 
        a goal holds its least value to 0.1 V. ``signoff run signoff/tia.toml`` of 2026-12-20 on
        commit 6c7d956 gave 0.330 V at ss, resistors at wcs, -40 C and 1.425 V, where the reference
        is 33.7 uA and the assist 101 uA a side. On the extracted netlist the run of 2026-12-21 on
-       commit 5dd7656 gives 0.326 V at that corner and -40 C. The crossings are not yet run on the
+       commit eab4bfa gives 0.326 V at that corner and -40 C. The crossings are not yet run on the
        extracted netlist (release-0.2:crossings).
    * - 8
      - A 150 fF cmim with a dummy ring needs about 410 um2, above its share of 250 um2.
@@ -124,8 +124,8 @@ that has covered each row so far, or says that none has and which part will run 
        takes 151.29 um2, within the share, and extracts 153.61 fF (``make characterise`` of the
        same day). The same units inside the ring of dummies, cmim_array_150f_ring, take
        513.48 um2, because the dummies' TopMetal1 must keep 1.64 um from the active sheet. In
-       ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 5dd7656 the laid-out TIA takes
-       2198.2 um2, with the capacitor's 151.3 um2 inside it.
+       ``signoff run signoff/tia.toml`` of 2026-12-21 on commit eab4bfa the laid-out TIA takes
+       2206.3 um2, with the capacitor's 151.3 um2 inside it.
    * - 9
      - The crossings are closed with the shortest bench alone, which is op. Its figures have only
        upper limits, so a crossing such as ff, 85 C and 1.425 V passes with too little bandwidth
@@ -459,20 +459,25 @@ that has covered each row so far, or says that none has and which part will run 
        peaking was 0.94, 1.27 and 1.63 dB at worst, typical and best, and the worst bandwidth
        2.79 GHz.
      - high
-     - ``finrx::hv_mirror`` takes ``-bus_space``, and the sizing script draws the assist mirror
-       with its buses 1 um apart, which costs 61 um2.
+     - ``finrx::hv_mirror`` takes ``-bus_space`` and ``-outer``, and the sizing script draws the
+       assist mirror with its buses 1 um apart, which costs 61 um2, and with the sources on the
+       outer strips of each unit, so that no drain of CA faces a drain of CD. The pair's tracks are
+       drawn 1.6 um apart (``-track_gap``), and the target transimpedance is 69.3 dBOhm instead
+       of 69.5 dBOhm.
      - The first ``signoff run signoff/tia.toml`` on the layout, on the tree before commit 784b34e,
        gave 2.75 GHz at the worst corner and 1.11 and 1.41 dB of peaking at typical and best. The
-       run of 2026-12-21 on commit 5dd7656, with the buses 1 um apart, gives 2.87 GHz and 0.71,
-       0.49 and 0.96 dB. The aim of 3.0 GHz is missed by 0.13 GHz. The tests
-       ``hv_mirror-bus-space-*`` draw the space inside a closed ring, and
-       ``hv_mirror-param-*_buses`` refuse it past its bounds.
+       run of 2026-12-21 on commit 5dd7656, with the buses 1 um apart, gave 2.87 GHz and 0.71,
+       0.49 and 0.96 dB, and the run of commit eab4bfa, with every change, gives 3.03 GHz and
+       0.44, 0.26 and 0.65 dB, within the aim of 3.0 GHz. The TIA guide gives each step. The tests
+       ``hv_mirror-bus-space-*`` draw the space inside a closed ring, ``hv_mirror-outer-source``
+       and ``hbt_pair-track-gap`` draw the other two options, and ``hv_mirror-param-*`` and
+       ``hbt_pair-param-*_tracks`` refuse each past its bounds.
    * - 32
      - The floorplan's text put both rails on Metal3 and led the outputs across the VSS rail on
        Metal3, which shorts them to VSS.
      - high
      - The VSS rail is Metal2, the outputs cross it on Metal3, and the text says so.
-     - ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 5dd7656: lvs passes.
+     - ``signoff run signoff/tia.toml`` of 2026-12-21 on commit eab4bfa: lvs passes.
    * - 33
      - Inside its cell the pair's ring reaches the emitter spine through one Via1 at the centre,
        9 Ohm. The load resistors' rings lie above the pair, away from the emitter drops, and the
@@ -482,7 +487,7 @@ that has covered each row so far, or says that none has and which part will run 
        Via1 cuts each. The load resistors' rings are tied to the top side of the pair's ring, and
        the bias mirror's source track, its ring and the reference resistor's ring drop to the VSS
        rail on Metal3.
-     - In the run of commit 5dd7656 lvs passes with every ring on VSS and drc passes, the kit's
+     - In the run of commit eab4bfa lvs passes with every ring on VSS and drc passes, the kit's
        latch-up rule LU.b among its rules. ``make ring-check`` finds the pair's ring closed.
    * - 34
      - DIN carries 3.3 fF more wiring capacitance than IN (12.7 against 9.4 fF), from the
@@ -490,15 +495,15 @@ that has covered each row so far, or says that none has and which part will run 
        the supply rejection at typical from 76.8 dB to 70.2, 65.1 and 60.3 dB.
      - low
      - None drawn. The difference is recorded, and the capacitor keeps its size.
-     - The psrr bench on the extracted netlist in the run of commit 5dd7656: 67.2, 53.3 and
-       65.1 dB at typical, worst and best, against the stretch row's 20 dB.
+     - The psrr bench on the extracted netlist in the run of commit eab4bfa: 67.0, 53.4 and
+       65.4 dB at typical, worst and best, against the stretch row's 20 dB.
    * - 35
      - The feedback path from the collector to IN outside RF carries about 0.3 fF, and OUTP
        couples to IN by less than 0.02 fF. 2 fF from OUTP to IN would lower the worst least K
        from 1.38 to 1.27 and 10 fF to 0.91.
      - low
      - Each collector riser stays 1.76 um from its feedback stub and crosses IN once.
-     - The sparam bench on the extracted netlist in the run of commit 5dd7656: least K 1.51,
+     - The sparam bench on the extracted netlist in the run of commit eab4bfa: least K 1.51,
        1.54 and 1.48 at typical, worst and best.
    * - 36
      - Each rail is 3.70 Ohm end to end. Fed from both ends, they drop 0.66 mV (VDD) and 0.22 mV
@@ -507,11 +512,11 @@ that has covered each row so far, or says that none has and which part will run 
      - low
      - Each rail is labelled at both ends.
      - The review's hand calculation. The offset over 30 samples on the extracted netlist in the
-       run of commit 5dd7656 is 6.7 mV, against 6.2 mV on the schematic.
+       run of commit eab4bfa is 6.5 mV, against 6.2 mV on the schematic.
    * - 37
      - The draft fed the assist mirror's source bus from one end, where it would carry 0.53 mA,
        88 % of its rating, and drop 2.4 mV along its length.
      - low
      - The source bus is fed from both ends, by the supply feed of each side.
-     - ``blocks/tia/tia.tcl`` of commit 5dd7656 draws each side's feed with ``finrx::wire`` for
+     - ``blocks/tia/tia.tcl`` of commit eab4bfa draws each side's feed with ``finrx::wire`` for
        0.86 mA.

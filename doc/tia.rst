@@ -72,7 +72,7 @@ At typical the cells have the values below.
    * - Instance
      - Value at typical
    * - XRFA, XRFD
-     - 3131 Ohm
+     - 3062 Ohm
    * - XRCA, XRCD
      - 1543 Ohm
    * - XROA, XROD
@@ -87,10 +87,9 @@ At typical the cells have the values below.
      - 153.6 fF
 
 The resistances and the capacitance are the extracted values of ``make characterise`` of
-2026-12-21 on the tree of commit d30e134. The bias current is the op bench's at typical in
-``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, and each assist output is three
-times it, the
-ratio that ``make characterise`` measured on the extracted mirror. The same cells are part of
+2026-12-21 on commit eab4bfa. The bias current is the op bench's on the schematic at typical in
+``make tia-schematic`` of the same commit, and each assist output is three times it, the ratio
+that ``make characterise`` measured on the extracted mirror. The same cells are part of
 ``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its own, and the
 pair to the ring check and the wire check of ``make check``.
 
@@ -107,7 +106,7 @@ current, the supply, the photodiode's capacitance, the load and the output resis
 
 .. code-block:: text
 
-   -zt 69.5 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
+   -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
 
 The script works from hand values of one npn13G2 unit at 0.15 mA (VBE 0.798 V, beta 797, cbe
 3.86 fF, cbc with cbep 1.27 fF, cbcp 1.19 fF, from ngspice's operating point of the kit's VBIC
@@ -134,7 +133,7 @@ crossing (see Crossings below).
 
 The script refuses a target whose RF would still meet 66 dBOhm at half its value, because the
 planted fault that halves the feedback resistor must then fail the transimpedance row. With the
-targets above, RF halved gives 63.35 dBOhm, and the bound lies at about 72.1 dBOhm (RF of about
+targets above, RF halved gives 63.14 dBOhm, and the bound lies at about 72.1 dBOhm (RF of about
 4.2 kOhm). It also refuses a target below 66 dBOhm, a unit current that the pair is not rated for
 with the margin, an assist current that is not below the collector current or not a whole multiple
 of the reference current, a collector with no headroom, and a resistor that would need segments
@@ -143,9 +142,8 @@ one set of sizes against a hand calculation written in the test, and try each re
 its bound.
 
 The predictions for these targets stand beside the simulated schematic at typical below. The
-simulated figures are those of ``signoff run signoff/tia.toml`` of 2026-12-21 on commit
-d30e134. The two-node model leaves out the output resistor, whose pole with the 20 fF load lies
-near 50 GHz.
+simulated figures are those of ``make tia-schematic`` of 2026-12-21 on commit eab4bfa. The
+two-node model leaves out the output resistor, whose pole with the 20 fF load lies near 50 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -154,14 +152,14 @@ near 50 GHz.
      - Predicted
      - Simulated
    * - Transimpedance (dBOhm)
-     - 69.51
-     - 69.42
+     - 69.31
+     - 69.22
    * - Bandwidth (GHz)
-     - 4.75
-     - 4.26
+     - 4.82
+     - 4.33
    * - Noise (nA rms)
-     - 169
-     - 177.8
+     - 171
+     - 179.4
    * - Supply current (mA)
      - 1.301
      - 1.289
@@ -169,8 +167,13 @@ near 50 GHz.
      - 0.415
      - 0.422
 
-The two-node model gives 12 % more bandwidth than the simulation. Its lumped capacitances were
+The two-node model gives 11 % more bandwidth than the simulation. Its lumped capacitances were
 taken at the operating point, and where the difference comes from was not studied.
+
+The target was 69.5 dBOhm until commit 1d8524d, with feedback segments 3.79 um long (3131 Ohm).
+It was lowered to win back bandwidth after extraction (see Collector capacitance below). The
+figures that this guide gives from runs on earlier commits are of that sizing, whose
+transimpedance stood 0.2 dB higher and whose bandwidth about 2 % lower.
 
 Floorplan
 ---------
@@ -227,23 +230,25 @@ Layout
 
 .. figure:: pictures/tia.png
 
-   The TIA as built by ``make``, 61.80 by 35.57 um, drawn by ``make pictures``. Side A with IN is
+   The TIA as built by ``make``, 61.80 by 35.70 um, drawn by ``make pictures``. Side A with IN is
    on the left, the VDD rail along the top and the VSS rail along the bottom.
 
 ``make`` draws the layout in the second Magic session, with the parents, so that every cell is
 read from its built GDS. The script writes ``build/netlist/tia.spice`` from the instances that it
 places, and the test ``tia-layout-netlist`` holds its instances and ports equal to those of
-``blocks/tia/tia.spice``. ``signoff/tia.toml`` extracts the layout with ``parasitics = "rc"``, and
-every bench of the specification runs on the extracted netlist at the three corners. Magic
-extracts no resistance in the wires to an npn13G2, so the pair's own tracks carry their
-capacitance only.
+``blocks/tia/tia.spice``. The tests ``tia_layout-*`` draw the block with a collector current at
+the rating of the pair's 0.46 um track and just past it, and a supply current just past the
+rails' 3 mA, and the last two stop the drawing. ``signoff/tia.toml`` extracts the layout with
+``parasitics = "rc"``, and every bench of the specification runs on the extracted netlist at the
+three corners. Magic extracts no resistance in the wires to an npn13G2, so the pair's own tracks
+carry their capacitance only.
 
 ``make check`` reads the TIA as a parent. It finds 33 rppd resistors, and each lies under pSD and
 EXTBlock. The pair is placed unturned, and its drawn order is checked on the built cell itself.
 ``make ring-check`` reads the whole block and finds the ring on VSS closed around all ten npn13G2
 cells, on a raster of 193 by 83 (16019 cells).
 
-.. list-table:: Area of each part against the plan's budget, from the GDS of commit 5dd7656
+.. list-table:: Area of each part against the plan's budget, from the GDS of commit eab4bfa
    :header-rows: 1
 
    * - Part
@@ -252,11 +257,11 @@ cells, on a raster of 193 by 83 (16019 cells).
      - Budget (um2)
    * - Pair with its ring
      - hbt_pair_tia
-     - 464.1
+     - 477.8
      - 1150
    * - Resistors
      - two each of rppd_array_tia_rf, _rc and _ro, and rppd_array_tia_rref
-     - 272.6
+     - 271.2
      - 600
    * - Capacitor
      - cmim_array_tia_cd
@@ -268,11 +273,11 @@ cells, on a raster of 193 by 83 (16019 cells).
      - 500
    * - Wiring and spacing
      -
-     - 763.1
+     - 758.8
      - 1000
    * - Block
      -
-     - 2198.2
+     - 2206.3
      - 3660
 
 Each area is the cell's bounding box. The mirrors exceed their share by 47 um2 because the assist
@@ -282,40 +287,83 @@ project aims at.
 Collector capacitance
 ~~~~~~~~~~~~~~~~~~~~~
 
-The first layout placed the assist mirror with its buses 0.22 um apart, the primitive's default.
-Its output buses then run 36 um side by side with each other and with the VDD bus, and the
-extraction gave each collector about 26 fF of wiring, 10 fF of it from CA to CD in a review's
-extraction of the mirror alone. In the first ``signoff run signoff/tia.toml`` on the layout, on
-the working tree of 2026-12-21 before commit 784b34e, the bandwidth was 3.54, 2.75 and 4.70 GHz
-and the peaking 1.11, 0.82 and 1.41 dB at typical, worst and best. The
-assist mirror is now drawn with ``-bus_space 1.0``, and the same run on commit 5dd7656 gives the
-figures of the tables below. The rest of the collectors' capacitance lies in the pair's own
-tracks and in the assist mirror's interleaved drain strips.
+The first layout placed the assist mirror as the primitive draws it by default, its buses 0.22 um
+apart. Its output buses then ran 36 um side by side with each other and with the VDD bus, and in
+the first ``signoff run signoff/tia.toml`` on the layout, on the working tree of 2026-12-21
+before commit 784b34e, the bandwidth was 3.54, 2.75 and 4.70 GHz and the peaking 1.11, 0.82 and
+1.41 dB at typical, worst and best. Four changes followed, each built on the one before and each
+run with ``signoff run signoff/tia.toml`` on 2026-12-21. The middle two were run on their
+changes applied to commit 85dad26, which lacks only the emitter return's fixed width of commit
+5dd7656.
+
+.. list-table:: The changes, at the worst corner after extraction
+   :header-rows: 1
+
+   * - Change
+     - Bandwidth (GHz)
+     - Noise (nA)
+     - Least transimpedance (dBOhm)
+     - Area (um2)
+   * - Assist mirror's buses 1 um apart (``-bus_space 1.0``), commit 5dd7656
+     - 2.87
+     - 207.3
+     - 68.87
+     - 2198.2
+   * - Assist mirror's sources on the outer strips of each unit (``-outer source``)
+     - 2.96
+     - 207.7
+     - 68.87
+     - 2198.2
+   * - Target of 69.3 dBOhm instead of 69.5 dBOhm
+     - 3.01
+     - 209.3
+     - 68.68
+     - 2198.2
+   * - Pair's tracks 1.6 um apart (``-track_gap 1.6``), commit eab4bfa
+     - 3.03
+     - 208.7
+     - 68.68
+     - 2206.3
+
+With the buses 1 um apart each collector still carried about 27 fF of extracted wiring. In
+one-off C-only extractions of the block with one cell deleted at a time (2026-12-21, not
+committed), 14.6 fF of CA's came from the
+assist mirror (8.1 fF of it to VDD and its ring, 4.6 fF to CD), 7.9 fF from the pair (3.3 fF to
+CD along the side-by-side collector tracks), 1.7 fF from the resistor arrays and 3.4 fF from the
+block's own wiring. With drains on the outer strips, each unit of the mirror put a drain of one
+output against a drain of the other across the 0.21 um gap between units. Turned round, the
+units face each other with sources, and CA falls to 22.3 fF with 5.1 fF to CD. The wider track
+gap brings CA to CD down to 4.1 fF and IN to DIN from 3.2 fF to 2.6 fF. The buses 2 um apart
+were extracted too and moved CA by 0.25 fF only, because the longer drain drops add capacitance
+to the ring. With the collectors' whole wiring capacitance taken out of the extracted netlist of commit
+5dd7656, a one-off run gave 3.09 GHz at the worst corner, so the lower target was needed as
+well. It
+costs 0.19 dB of transimpedance at every corner.
 
 Faults of the layout
 ~~~~~~~~~~~~~~~~~~~~
 
 Two faults of ``signoff/tia.toml`` are planted in the layout. ``shorted_input`` adds one Via2 cut
 where IN crosses the emitter return at the left edge, and lvs fails ("the ports IN and VSS are
-shorted"). ``half_feedback`` draws both feedback arrays with segments 1.76 um long instead of
-3.79 um, in the layout and, through the built cell's netlist, in the reference netlist alike.
+shorted"). ``half_feedback`` draws both feedback arrays with segments 1.71 um long instead of
+3.70 um, in the layout and, through the built cell's netlist, in the reference netlist alike.
 LVS still matches, and the transimpedance row fails on the extracted netlist.
 
-.. list-table:: Transimpedance under half_feedback, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit 5dd7656
+.. list-table:: Transimpedance under half_feedback, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit eab4bfa
    :header-rows: 1
 
    * - Corner
      - Transimpedance (dBOhm)
      - Bandwidth (GHz)
    * - typical
-     - 63.64
-     - 5.49
+     - 63.43
+     - 5.89
    * - worst
-     - 64.18
-     - 4.31
+     - 63.96
+     - 4.62
    * - best
-     - 63.05
-     - 7.22
+     - 62.85
+     - 7.75
 
 Benches
 -------
@@ -536,8 +584,8 @@ power of .noise is read from the listing and taken out of the .noise integral, a
 ``crosscheck_noise`` holds the transient within 5 % of the rest at every corner. The bench places
 its sources on the devices of the schematic by name, which the extracted netlist renames, so the
 row is held in ``benches/noise_crosscheck.toml`` and ``make noise-crosscheck`` runs it on the
-schematic at the three corners. It read 0.45 % to 1.17 % in the run of 2026-12-21 on commit
-5dd7656, and on the extracted netlist it is still open. The mirrors have
+schematic at the three corners. It read 0.11 % to 1.56 % in the run of 2026-12-21 on commit
+eab4bfa, and on the extracted netlist it is still open. The mirrors have
 no source either. The bias reference's noise reaches both sides alike and cancels in the
 differential output, but the assist mirror's two outputs (``xma.xm1`` and ``xma.xm2``) are
 separate devices, and their part stays in the .noise figure. Note that ngspice 45 mislabels the
@@ -670,9 +718,9 @@ Offset and supply rejection
 
 The offset bench prints v(OUTP) - v(OUTN) in mV with the photodiode dark. The locked row runs it
 over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 6.0 mV in
-``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.7 mV
-on the extracted netlist in the run of commit 5dd7656. Without mismatch the offset is below
-1e-7 mV.
+``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.5 mV
+on the extracted netlist in the run of commit eab4bfa, sized for 69.3 dBOhm. Without mismatch
+the offset is below 1e-7 mV.
 
 The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
 -20 log10 of the differential output at 100 MHz as ``psrr_db``, and of v(OUTP) alone as
@@ -765,8 +813,8 @@ The TIA's configuration is ``signoff/tia.toml``, with the layout ``build/gds/tia
 ``parasitics = "rc"``. Every bench runs on the extracted netlist at the three corners, and the
 offset bench over 30 samples. ``make tia-schematic`` runs the same benches on the schematic with
 ``signoff sim``, and ``make tia-figures`` writes both side by side into the tables below. Every
-binding row passes after extraction. At the worst corner the extraction costs 0.40 GHz of
-bandwidth, and the noise rises by 6 nA.
+binding row passes after extraction. At the worst corner the extraction costs 0.29 GHz of
+bandwidth, and the noise rises by 5.7 nA.
 
 .. list-table:: The project's aims after extraction, at the worst of the three corners
    :header-rows: 1
@@ -778,26 +826,26 @@ bandwidth, and the noise rises by 6 nA.
    * - Area (um2)
      - at most 2500
      -
-     - 2198.2
+     - 2206.3
    * - Transimpedance (dBOhm)
      - at least 68
-     - 68.67
-     - 68.87
+     - 68.47
+     - 68.68
    * - Bandwidth (GHz)
      - at least 3.0
-     - 3.27
-     - 2.87
+     - 3.33
+     - 3.03
    * - Noise (nA)
      - at most 210
-     - 201.3
-     - 207.3
+     - 203.0
+     - 208.7
    * - Supply current (mA)
      - at most the schematic's
      - 1.520
      - 1.492
 
-The bandwidth misses the aim by 0.13 GHz, and the other aims are met. The aims gate nothing. The
-figures are those of ``doc/tia_figures.rst``.
+Every aim is met, the bandwidth by 0.03 GHz and the noise by 1.3 nA. The aims gate nothing. The
+figures are those of ``doc/tia_figures.rst``, from the runs of commit eab4bfa.
 
 .. include:: tia_figures.rst
 
@@ -819,7 +867,7 @@ figures are those of ``doc/tia_figures.rst``.
 
    Input-referred noise density of the trnoise bench on the schematic at the three corners, from
    .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from a ``make
-   noise-crosscheck`` of 2026-12-21 on commit 5dd7656. The record changes from run to run, so
+   noise-crosscheck`` of 2026-12-21 on commit eab4bfa. The record changes from run to run, so
    ``make test`` draws this picture under ``build/pictures`` and does not compare it with this one. The record has no source for the HBTs' base, emitter and collector resistances, whose
    noise rises with frequency through the input capacitance, so it lies below .noise at the top of
    the band.
@@ -844,9 +892,9 @@ as the bias nmos's own probes on the schematic, against 0.4575 V for VDS - (VGS 
 The layout labels NREF on the bias mirror's gate strap and PREF on its output track, where the
 reference current enters them, because that current drops about 3 mV along the PREF riser. On the
 extracted netlist at typical (``signoff sim signoff/tia.toml op --corner typical`` of 2026-12-21
-on commit 5dd7656) the bench reads 0.4162 V, 6.1 mV below the schematic. VDS falls
-from 0.5880 V to 0.5822 V and VGS rises from 0.7685 V to 0.7693 V, so VDS - (VGS - VTH), with
-the schematic's VTH of 0.6380 V, falls by 6.6 mV, from 0.4575 V to 0.4509 V. The extracted
+on commit eab4bfa) the bench reads 0.4163 V, 6.0 mV below the schematic. VDS falls
+from 0.5880 V to 0.5823 V and VGS rises from 0.7685 V to 0.7693 V, so VDS - (VGS - VTH), with
+the schematic's VTH of 0.6380 V, falls by 6.5 mV, from 0.4575 V to 0.4510 V. The extracted
 reference current is 48.85 uA against 48.49 uA.
 
 Crossings
