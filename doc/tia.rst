@@ -219,7 +219,8 @@ both ends.
 Every wire is sized for the current that it carries at the highest-current crossing of ``make
 crossings`` (ff, bcs, 1.575 V, 85 C), where the schematic draws 1.70 mA. There a unit of the pair
 carries 0.196 mA, each load resistor 0.586 mA, each assist output 0.197 mA and the reference
-0.066 mA. The VDD rail is Metal3 and the VSS rail Metal2, each 1.5 um wide and rated 3 mA by
+0.066 mA (``signoff sim`` of the op and currents benches of ``benches/crossings.toml`` at that
+crossing, 2026-12-21, on the schematic of commit bf39a54). The VDD rail is Metal3 and the VSS rail Metal2, each 1.5 um wide and rated 3 mA by
 section 2.15 of the process specification. Each rail is labelled at both ends, so that it can be
 reached from the left and the right. ``blocks/tia/tia.tcl`` draws every wire with ``finrx::wire``,
 which stops the build where a wire is narrower than its current needs, and every via row with
@@ -325,16 +326,16 @@ changes applied to commit 85dad26, which lacks only the emitter return's fixed w
      - 68.68
      - 2206.3
 
-With the buses 1 um apart each collector still carried about 27 fF of extracted wiring. In
-one-off C-only extractions of the block with one cell deleted at a time (2026-12-21, not
-committed), 14.6 fF of CA's came from the
+With the buses 1 um apart each collector still carried about 27 fF of extracted wiring, summed
+from the extracted netlist of the run of commit 4207e93. In one-off C-only extractions of the
+block with one cell deleted at a time (2026-12-21, not committed), 14.6 fF of CA's came from the
 assist mirror (8.1 fF of it to VDD and its ring, 4.6 fF to CD), 7.9 fF from the pair (3.3 fF to
 CD along the side-by-side collector tracks), 1.7 fF from the resistor arrays and 3.4 fF from the
 block's own wiring. With drains on the outer strips, each unit of the mirror put a drain of one
 output against a drain of the other across the 0.21 um gap between units. Turned round, the
-units face each other with sources, and CA falls to 22.3 fF with 5.1 fF to CD. The wider track
-gap brings CA to CD down to 4.1 fF and IN to DIN from 3.2 fF to 2.6 fF. The buses 2 um apart
-were extracted too and moved CA by 0.25 fF only, because the longer drain drops add capacitance
+units face each other with sources, and in the same one-off extractions CA falls to 22.3 fF with
+5.1 fF to CD. The wider track gap brings CA to CD down to 4.1 fF and IN to DIN from 3.2 fF to
+2.6 fF. The buses 2 um apart, extracted in the mirror alone, moved CA by 0.25 fF only, because the longer drain drops add capacitance
 to the ring. With the collectors' whole wiring capacitance taken out of the extracted netlist of commit
 5dd7656, a one-off run gave 3.09 GHz at the worst corner, so the lower target was needed as
 well. It

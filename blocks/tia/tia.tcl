@@ -93,6 +93,7 @@ proc tia::side {views sign names tracks bands} {
     set ro [dict get $views ro]
     set load_x [expr {$riser_x - [lindex [middle [lindex [dict get $rc pins R2] 0]] 0]}]
     set feedback_x [expr {$riser_x - [lindex [middle [lindex [dict get $rf pins R1] 0]] 0]}]
+    set ::tia::feedback_x $feedback_x
     set series_x [expr {$riser_x - [lindex [middle [lindex [dict get $ro pins R1] 0]] 0]}]
     place rppd_array_tia_rc $load_x $load_y $load
     place rppd_array_tia_rf $feedback_x $feedback_y $feedback
@@ -127,6 +128,7 @@ proc tia::side {views sign names tracks bands} {
 
     # Feedback resistor's base pin up to the base track on Metal4
     lassign [middle [pin_box $rf R2 $feedback_x $feedback_y]] stub_x stub_y
+    dict set ::tia::stubs $sign [x $stub_x]
     lassign $base_track bx1 by1 bx2 by2
     set base_mid [expr {($by1 + $by2) / 2.0}]
     stack $stub_x $stub_y 1 4 [dict get $current base]
@@ -210,8 +212,11 @@ proc tia::draw {} {
     set pair [dict get $views pair]
     variable pair_view $pair
 
-    # Outer edge of the pair's ring, whose sides are 0.3 um of Metal1
-    variable pair_ring {-3.66 -3.64 55.86 4.09}
+    # Outer edge of the pair's ring, the bounds of its Metal1, whose sides are 0.3 um wide
+    set window [cellname list window]
+    variable pair_ring [finrx::mirror::bounds [finrx::drawn::boxes hbt_pair_tia MET1]]
+    load $window -silent
+    variable stubs {}
     lassign [dict get $pair outline] qx1 qy1 qx2 qy2
     variable centre [expr {($qx1 + $qx2) / 2.0}]
     variable ports {}
@@ -298,8 +303,7 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
     set rref [dict get $views rref]
     set bias [dict get $views bias]
     set rf [dict get $views rf]
-    set column_inner [expr {$tia::riser_x - [lindex [middle [lindex [dict get $rf pins R1] 0]] 0] \
-        + [lindex [dict get $rf outline] 2]}]
+    set column_inner [expr {$tia::feedback_x + [lindex [dict get $rf outline] 2]}]
     lassign [dict get $rref outline] rx1 ry1 rx2 ry2
     set rref_x [expr {$column_inner + 0.5 - $rx1}]
     set rref_y [expr {$band_top - $ry2}]
@@ -375,8 +379,7 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
     }
 
     # Dummy input from side D's feedback stub to the capacitor's top plate on TopMetal1
-    set feedback_x [expr {$tia::riser_x - [lindex [middle [lindex [dict get $rf pins R1] 0]] 0]}]
-    set stub_x [expr {2 * $centre - [lindex [middle [pin_box $rf R2 $feedback_x 0]] 0]}]
+    set stub_x [dict get $tia::stubs -1]
     set din_y [expr {$band_top + 0.7}]
     set via_x [expr {$cd_x + $dx2 - 2.0}]
     finrx::wire metal4 [expr {$via_x - 0.41}] [expr {$din_y - 0.2}] [expr {$stub_x + 0.2}] [expr {$din_y + 0.2}] [dict get $current base]
