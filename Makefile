@@ -131,13 +131,17 @@ tia-plots:
 # Into build/pictures, compared pixel by pixel with the committed copies. tia_noise_methods.png
 # is drawn but not compared, because ngspice seeds its trnoise record differently on every run.
 # The other two come from the extracted netlist, whose node numbers Magic chooses anew on every
-# run, which moves the curves by parts in a million and their antialiased pixels by up to 11
-# levels in two runs of one commit. A curve that moves by a pixel changes them by a hundred or
-# more, so each channel may differ by 48 levels.
+# run, which moves the curves by parts in a million. Their antialiased pixels then change by a
+# few levels, and where a curve crosses another or the grid, now and then by a whole colour (the
+# project's CI run of commit 3617f66 found 6 such pixels). So a pixel may differ by 48 levels in each
+# channel, or lie within the range of the committed pixels up to one pixel away, and 100 may do
+# neither. The response plot's curves moved by a quarter of a pixel leave 4 such pixels and
+# moved by two pixels 1367 (tests/picture.test).
 tia-plot-check:
 	@rm -f $(TIA_PLOTS:%=build/pictures/%)
 	$(call draw_tia_plots,build/pictures)
-	$(KLAYOUT_PYTHON) scripts/compare_pictures.py --tolerance 48 build/pictures doc/pictures tia_response.png tia_step.png
+	$(KLAYOUT_PYTHON) scripts/compare_pictures.py --tolerance 48 --shift 1 --allow 100 build/pictures \
+		doc/pictures tia_response.png tia_step.png
 
 # Table of the areas of the last signoff run of signoff/primitives.toml, for the user guide.
 # It reads that run and starts none, so run signoff first.

@@ -67,10 +67,31 @@ def read(path):
     return picture, None
 
 
-# Count the pixels whose channels differ by more than the tolerance, find the first, row by row,
-# and the largest difference of any channel. Only a failed comparison of equal pixels pays for
-# this loop.
-def differences(drawn, committed, tolerance):
+# Channels of a pixel, blue first
+def channels(value):
+    return [(value >> shift) & 255 for shift in (0, 8, 16, 24)]
+
+
+# Whether each channel of a pixel lies within the tolerance of the range of that channel over the
+# other picture's pixels up to shift pixels away. An antialiased curve that moves by less than a
+# pixel changes its edge pixels to values between its colour and the background's, which the
+# range of the neighbours holds.
+def near(value, other, x, y, shift, tolerance):
+    low = [255] * 4
+    high = [0] * 4
+    for ny in range(max(0, y - shift), min(other.height(), y + shift + 1)):
+        for nx in range(max(0, x - shift), min(other.width(), x + shift + 1)):
+            for k, level in enumerate(channels(other.pixel(nx, ny))):
+                low[k] = min(low[k], level)
+                high[k] = max(high[k], level)
+    return all(low[k] - tolerance <= level <= high[k] + tolerance for k, level in enumerate(channels(value)))
+
+
+# Count the pixels whose channels differ by more than the tolerance from the other picture's
+# pixel at the same place and, with a shift, from the range of its neighbours, both ways. Find
+# the first, row by row, and the largest difference of any channel at the same place. Only a
+# failed comparison of equal pixels pays for this loop.
+def differences(drawn, committed, tolerance, shift):
     count = 0
     first = None
     largest = 0
@@ -80,18 +101,22 @@ def differences(drawn, committed, tolerance):
             b = committed.pixel(x, y)
             if a == b:
                 continue
-            step = max(abs(((a >> shift) & 255) - ((b >> shift) & 255)) for shift in (0, 8, 16, 24))
+            step = max(abs(p - q) for p, q in zip(channels(a), channels(b)))
             largest = max(largest, step)
-            if step > tolerance:
-                count += 1
-                if first is None:
-                    first = (x, y)
+            if step <= tolerance:
+                continue
+            if shift and near(a, committed, x, y, shift, tolerance) and near(b, drawn, x, y, shift, tolerance):
+                continue
+            count += 1
+            if first is None:
+                first = (x, y)
     return count, first, largest
 
 
-# Compare one picture and return its problem, or None when the pixels are equal or within the
-# tolerance in every channel
-def compare(name, drawn_folder, committed_folder, tolerance=0):
+# Compare one picture and return its problem, or None when the pixels are equal, within the
+# tolerance in every channel, or with a shift, within the range of their neighbours, all but at
+# most the allowed count
+def compare(name, drawn_folder, committed_folder, tolerance=0, shift=0, allowed=0):
     drawn_path = os.path.join(drawn_folder, name)
     committed_path = os.path.join(committed_folder, name)
     if not os.path.isfile(drawn_path):
@@ -114,27 +139,47 @@ def compare(name, drawn_folder, committed_folder, tolerance=0):
         print(f"compare: {name}, {size}, pixels equal", flush=True)
         return None
 
-    count, first, largest = differences(drawn, committed, tolerance)
+    count, first, largest = differences(drawn, committed, tolerance, shift)
     if largest == 0:
         return f"{name} differs from the committed one in transparency, not in any pixel"
-    if count == 0:
-        print(f"compare: {name}, {size}, pixels within {tolerance} levels, the largest difference "
-              f"{largest}", flush=True)
+    neighbours = f" or of their neighbours up to {shift} pixel{'' if shift == 1 else 's'} away" if shift else ""
+    beyond = f", {count} beyond them of the {allowed} allowed" if allowed else ""
+    if count <= allowed:
+        place = " in place" if shift else ""
+        print(f"compare: {name}, {size}, pixels within {tolerance} levels{neighbours}{beyond}, the "
+              f"largest difference{place} {largest}", flush=True)
         return None
     within = f" by more than {tolerance} levels" if tolerance else ""
+    if shift:
+        within += f", also from the neighbours up to {shift} pixel{'' if shift == 1 else 's'} away,"
+    allowance = f", more than the {allowed} allowed" if allowed else ""
     return (f"{name} differs from the committed one{within} in {count} of {drawn.width() * drawn.height()} "
-            f"pixels, the first at x {first[0]}, y {first[1]}")
+            f"pixels{allowance}, the first at x {first[0]}, y {first[1]}")
+
+
+# Read the options before the folders, each a whole number within its bounds
+def options(arguments):
+    bounds = {"--tolerance": (255, "levels"), "--shift": (3, "pixels"), "--allow": (10000, "pixels")}
+    values = {"--tolerance": 0, "--shift": 0, "--allow": 0}
+    while arguments and arguments[0].startswith("--"):
+        option = arguments[0]
+        if option not in bounds:
+            sys.exit(f"compare: unknown option {option}; the options are --tolerance LEVELS, --shift PIXELS "
+                     f"and --allow PIXELS")
+        most, unit = bounds[option]
+        value = arguments[1] if len(arguments) > 1 else None
+        if value is None or not value.isdigit() or int(value) > most:
+            sys.exit(f"compare: the {option[2:]} must be a whole number of {unit} from 0 to {most}, got "
+                     f"{value if value is not None else 'nothing'}")
+        values[option] = int(value)
+        arguments = arguments[2:]
+    return values["--tolerance"], values["--shift"], values["--allow"], arguments
 
 
 def main(arguments):
-    usage = "compare: usage: compare_pictures.py [--tolerance LEVELS] DRAWN_FOLDER COMMITTED_FOLDER NAME.png ..."
-    tolerance = 0
-    if arguments and arguments[0] == "--tolerance":
-        if len(arguments) < 2 or not arguments[1].isdigit() or int(arguments[1]) > 255:
-            sys.exit(f"compare: the tolerance must be a whole number of levels from 0 to 255, got "
-                     f"{arguments[1] if len(arguments) > 1 else 'nothing'}")
-        tolerance = int(arguments[1])
-        arguments = arguments[2:]
+    usage = ("compare: usage: compare_pictures.py [--tolerance LEVELS] [--shift PIXELS] [--allow PIXELS] "
+             "DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...")
+    tolerance, shift, allowed, arguments = options(arguments)
     if len(arguments) < 3:
         sys.exit(usage)
     drawn_folder, committed_folder, names = arguments[0], arguments[1], arguments[2:]
@@ -142,7 +187,7 @@ def main(arguments):
     # Report every picture before the verdict
     failed = []
     for name in names:
-        problem = compare(name, drawn_folder, committed_folder, tolerance)
+        problem = compare(name, drawn_folder, committed_folder, tolerance, shift, allowed)
         if problem is not None:
             print(f"compare: {problem}", flush=True)
             failed.append(name)
@@ -151,8 +196,12 @@ def main(arguments):
         print(f"compare: failed on {len(failed)} of {len(names)}, {' '.join(failed)}. If the change is meant, "
               f"redraw them with make pictures or make tia-plots and commit them.")
         sys.exit(1)
-    print(f"compare: {len(names)} picture{'' if len(names) == 1 else 's'}, all pixels "
-          f"{'within ' + str(tolerance) + ' levels' if tolerance else 'equal'}")
+    within = f"within {tolerance} levels" if tolerance else "equal"
+    if shift:
+        within = f"within {tolerance} levels of their own or their neighbours' up to {shift} pixel{'' if shift == 1 else 's'} away"
+    if allowed:
+        within += f", but for at most {allowed}"
+    print(f"compare: {len(names)} picture{'' if len(names) == 1 else 's'}, all pixels {within}")
 
 
 if __name__ == "__main__":

@@ -223,7 +223,7 @@ test compare-every "every picture is reported before the verdict, which names ea
 test compare-no-names "a comparison without pictures fails" -body {
     compare_folders
     run_compare
-} -result {1 {{compare: usage: compare_pictures.py [--tolerance LEVELS] DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...}}}
+} -result {1 {{compare: usage: compare_pictures.py [--tolerance LEVELS] [--shift PIXELS] [--allow PIXELS] DRAWN_FOLDER COMMITTED_FOLDER NAME.png ...}}}
 
 test compare-no-module "a Python whose klayout module cannot be imported fails" -body {
     compare_folders
@@ -293,5 +293,91 @@ foreach {case arguments} {word {--tolerance wide} above {--tolerance 256} missin
         place_picture committed ring.png $ring_pypi
         lassign [run_compare_options $arguments ring.png] exit lines
         list $exit [string match "compare: the tolerance must be a whole number of levels from 0 to 255*" [lindex $lines end]]
+    } -result {1 1}
+}
+
+# Curves moved by part of a pixel and by whole pixels. The three response plots in tests/cases
+# were drawn by tests/cases/response_pictures.tcl from one run's data, moved by about a quarter
+# of a pixel each way and by two pixels in frequency.
+set response_run [file join tests cases tia_response_run.png]
+set response_subpixel [file join tests cases tia_response_subpixel.png]
+set response_two [file join tests cases tia_response_two_pixels.png]
+set moved_verdict "compare: failed on 1 of 1, response.png. $compare_verdict"
+
+test compare-shift-subpixel "a curve moved by part of a pixel lies within the neighbours but for 4 pixels" -body {
+    compare_folders
+    place_picture drawn response.png $response_subpixel
+    place_picture committed response.png $response_run
+    list [lindex [run_compare_options {--tolerance 48} response.png] 0] \
+        [run_compare_options {--tolerance 48 --shift 1} response.png] \
+        [run_compare_options {--tolerance 48 --shift 1 --allow 4} response.png] \
+        [lindex [run_compare_options {--tolerance 48 --shift 1 --allow 3} response.png] 0]
+} -result [list 1 \
+    [list 1 [list "compare: response.png differs from the committed one by more than 48 levels, also from the neighbours up to 1 pixel away, in 4 of 684000 pixels, the first at x 69, y 90" $moved_verdict]] \
+    [list 0 [list "compare: response.png, 900 x 760 px, pixels within 48 levels or of their neighbours up to 1 pixel away, 4 beyond them of the 4 allowed, the largest difference in place 136" \
+    "compare: 1 picture, all pixels within 48 levels of their own or their neighbours' up to 1 pixel away, but for at most 4"]] 1]
+
+test compare-shift-two-pixels "a curve moved by two pixels fails with the allowance of make tia-plot-check" -body {
+    compare_folders
+    place_picture drawn response.png $response_two
+    place_picture committed response.png $response_run
+    run_compare_options {--tolerance 48 --shift 1 --allow 100} response.png
+} -result [list 1 [list "compare: response.png differs from the committed one by more than 48 levels, also from the neighbours up to 1 pixel away, in 1367 of 684000 pixels, more than the 100 allowed, the first at x 608, y 94" $moved_verdict]]
+
+# The step plot moved right by whole pixels, the first columns kept
+proc place_moved {name source pixels} {
+    place_written $name $source "
+picture = lay.PixelBuffer.read_png(sys.argv\[1\])
+moved = lay.PixelBuffer.read_png(sys.argv\[1\])
+for y in range(picture.height()):
+    for x in range($pixels, picture.width()):
+        moved.set_pixel(x, y, picture.pixel(x - $pixels, y))
+moved.write_png(sys.argv\[2\])
+"
+}
+
+foreach {pixels code} {1 0 2 1} {
+    test compare-shift-whole-$pixels "the step plot moved by $pixels pixels against a shift of 1" -body {
+        compare_folders
+        place_moved step.png $step_a $pixels
+        place_picture committed step.png $step_a
+        lassign [run_compare_options {--shift 1} step.png] exit lines
+        list $exit [regexp {^compare: step.png(, 900 x 420 px, pixels within 0 levels or of their neighbours up to 1 pixel away, the largest difference in place 255| differs from the committed one, also from the neighbours up to 1 pixel away, in [0-9]+ of 378000 pixels, the first at x [0-9]+, y [0-9]+)$} [lindex $lines 0]]
+    } -result [list $code 1]
+}
+
+# A dark pixel on the white margin of one picture and not of the other, in both orders
+foreach side {drawn committed} {
+    test compare-shift-dot-$side "a dark pixel only in the $side picture fails with a shift" -body {
+        compare_folders
+        place_written step.png $step_a {
+picture = lay.PixelBuffer.read_png(sys.argv[1])
+picture.set_pixel(3, 4, 0xff000000)
+picture.write_png(sys.argv[2])
+}
+        if {$side eq "committed"} {
+            file rename [file join $::compare_folder drawn step.png] [file join $::compare_folder committed step.png]
+            place_picture drawn step.png $step_a
+        } else {
+            place_picture committed step.png $step_a
+        }
+        run_compare_options {--tolerance 48 --shift 1} step.png
+    } -result [list 1 [list "compare: step.png differs from the committed one by more than 48 levels, also from the neighbours up to 1 pixel away, in 1 of 378000 pixels, the first at x 3, y 4" \
+        "compare: failed on 1 of 1, step.png. $compare_verdict"]]
+}
+
+foreach {case arguments message} {
+    shift_above {--shift 4} {the shift must be a whole number of pixels from 0 to 3, got 4}
+    shift_word {--shift one} {the shift must be a whole number of pixels from 0 to 3, got one}
+    allow_above {--allow 10001} {the allow must be a whole number of pixels from 0 to 10000, got 10001}
+    allow_missing {--allow} {the allow must be a whole number of pixels from 0 to 10000, got *compare/drawn}
+    unknown {--fuzz 1} {unknown option --fuzz; the options are --tolerance LEVELS, --shift PIXELS and --allow PIXELS}
+} {
+    test compare-option-bad-$case "a bad option fails before any picture is read" -body {
+        compare_folders
+        place_picture drawn ring.png $ring_pypi
+        place_picture committed ring.png $ring_pypi
+        lassign [run_compare_options $arguments ring.png] exit lines
+        list $exit [string match "compare: $message" [lindex $lines end]]
     } -result {1 1}
 }
