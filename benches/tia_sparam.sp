@@ -1,8 +1,8 @@
 TIA S-parameters
 
 * Port 1 at IN with the photodiode connected and port 2 at OUTP, both 50 Ohm. The port sources
-* are DC sources in every analysis, so each reaches its node through an ideal 1 uF blocking
-* capacitor (16 mOhm at 10 MHz). Without them IN sits near 0 V and the amplifier is off.
+* are DC sources in every analysis, so each reaches its node through an ideal 1 mF blocking
+* capacitor (16 mOhm at 10 kHz). Without them IN sits near 0 V and the amplifier is off.
 .include $ROOT/models/photodiode.sp
 
 VSUP vdd 0 {vdd}
@@ -15,8 +15,8 @@ CON outn 0 20f
 * Ports
 VP1 port1 0 dc 0 ac 1 portnum 1 z0 50
 VP2 port2 0 dc 0 ac 1 portnum 2 z0 50
-CB1 port1 in 1u
-CB2 port2 outp 1u
+CB1 port1 in 1m
+CB2 port2 outp 1m
 
 * Reference copy of the op bench's circuit, which shares only VDD and ground
 XREF ref_in ref_outp ref_outn vdd 0 tia
@@ -39,8 +39,9 @@ set filetype=ascii
 write op.raw
 listing expand
 
-* Rollett K from 10 MHz to 50 GHz
-sp dec 50 10meg 50g
+* Rollett K from 10 kHz to 50 GHz. After extraction K is least at the low end, where it levels
+* off, so the sweep starts well below the band.
+sp dec 50 10k 50g
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2 * mag(s_1_2 * s_2_1))
 let f = real(frequency)
