@@ -61,7 +61,7 @@ that has covered each row so far, or says that none has and which part will run 
        is off, K reads a false 1.73 and vce_sparam is judged on an amplifier that is off.
      - medium
      - Ideal series blocking capacitors in the bench, which prints v(IN) and v(OUTP).
-     - ``benches/tia_sparam.sp`` reaches each port through 1 uF and holds a copy of the op bench's
+     - ``benches/tia_sparam.sp`` reaches each port through 1 mF (1 uF until commit 9121333) and holds a copy of the op bench's
        circuit. The row ``sparam_bias`` of ``signoff/tia.toml`` holds the larger shift of v(IN) and
        v(OUTP) from the copy's to 1 mV at every corner, 3.3e-11 mV at most in ``signoff run
        signoff/tia.toml`` of 2026-12-21 on commit d30e134. Without the capacitors the shift read

@@ -736,13 +736,13 @@ Stability
 
 The S-parameter bench places port 1 at IN, with the photodiode still connected, and port 2 at
 OUTP, both 50 Ohm. The port sources are DC sources in every analysis, so each reaches its node
-through an ideal 1 uF capacitor. The bench holds a copy of the op bench's circuit that shares
+through an ideal 1 mF capacitor. The bench holds a copy of the op bench's circuit that shares
 only VDD and ground, and prints the larger shift of v(IN) and v(OUTP) from the copy's as
 ``bias_shift_mv``, which the row ``sparam_bias`` holds to 1 mV. Without the capacitors, IN sat at
 0.8 mV, the shift read 801 mV and K a false 1.67 (a scratch run of ``signoff sim`` of 2026-12-21
 on the schematic of commit 568171a). The tests ``tia_benches-bias-*`` hold v(IN) and
 v(OUTP) against the op bench's own run within 1 mV at the three corners. The bench prints the
-least Rollett K from 10 MHz to 50 GHz, K = (1 - abs(S11)^2 - abs(S22)^2 + abs(D)^2) / (2
+least Rollett K from 10 kHz to 50 GHz, K = (1 - abs(S11)^2 - abs(S22)^2 + abs(D)^2) / (2
 abs(S12 S21)), taken with ``vecmin``, because ngspice 45 crashes on ``meas sp`` with ``when
 k=kmin``. A rebuild of the S-parameters from plain AC runs, in scratch runs of 2026-12-21 at
 typical, gave the same K within 1e-4.
@@ -785,6 +785,36 @@ ideal resistors of 50, 100 and 150 Ohm in a scratch copy the least K was 0.92, 1
 1.377, 1.398 and 1.368 at 6.6, 5.8 and 7.6 GHz, and costs 0.07 GHz of bandwidth and 3.4 nA of
 noise at the worst corner (``signoff run signoff/tia.toml`` of 2026-12-21 on commits 568171a and
 d30e134).
+
+After extraction the dip near 6 GHz is gone. K rises with frequency from a floor that it reaches
+below 1 MHz, so the least K lay at the bench's lowest frequency, then 10 MHz. The bench now sweeps
+from 10 kHz, with blocking capacitors of 1 mF, which is lower than the 10 MHz of the plan and can
+only lower the figure. The extracted wiring adds series resistance at the bases and collectors,
+and the loss that it brings near fT is the likely cause, which was not studied further. No remedy
+is needed, because K stays above 1.47 at every corner.
+
+.. list-table:: Least Rollett K from 10 kHz to 50 GHz, with the frequency where it lies
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted
+     - Extracted, at 10 MHz
+   * - typical
+     - 1.387 at 6.3 GHz
+     - 1.507 at 10 kHz
+     - 1.510
+   * - worst
+     - 1.408 at 5.6 GHz
+     - 1.542 at 10 kHz
+     - 1.545
+   * - best
+     - 1.377 at 7.1 GHz
+     - 1.480 at 10 kHz
+     - 1.484
+
+The figures are from ``signoff sim`` of the sparam bench of 2026-12-21 on the tree of commit
+9121333, with ``--schematic`` for the schematic's.
 
 Collector-emitter voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~
