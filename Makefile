@@ -157,13 +157,19 @@ sizes:
 tia-cells:
 	tclsh scripts/tia_cells.tcl blocks/tia/sizes.tcl blocks/tia/cells.tcl blocks/tia/tia.spice doc/tia_cells.rst
 
-# The op, ac, noise and currents benches of the TIA's schematic at the crossings of
-# benches/crossings.toml and at the three corners. A row missed at any of them fails it.
+# The op, ac, noise and currents benches of the extracted TIA at the crossings of
+# benches/crossings.toml and at the three corners. A row missed at any of them fails it, and so
+# does a run that signoff reports on the schematic instead of the extracted netlist.
 CROSSINGS_BENCHES = op ac noise currents
 crossings: all
 	@for bench in $(CROSSINGS_BENCHES); do \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --schematic | grep -E "^($$bench |row )" \
-			|| { echo "make: signoff sim of the $$bench bench failed or missed a row at the crossings"; exit 1; }; \
+		$(SIGNOFF) sim benches/crossings.toml $$bench >build/crossings_$$bench.log 2>&1; \
+		status=$$?; \
+		grep -E "^($$bench |row )" build/crossings_$$bench.log; \
+		test $$status -eq 0 || { tail -n 3 build/crossings_$$bench.log; \
+			echo "make: signoff sim of the $$bench bench failed or missed a row at the crossings"; exit 1; }; \
+		grep -q "^Not a sign-off. Extracted netlists;" build/crossings_$$bench.log \
+			|| { echo "make: signoff sim of the $$bench bench did not run on the extracted netlist"; exit 1; }; \
 	done
 
 # Figures of every bench of signoff/tia.toml on the schematic at the three corners, with signoff

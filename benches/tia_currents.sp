@@ -2,7 +2,9 @@ TIA currents
 
 * The current in every device of the TIA's cells at the operating point, photodiode dark, which
 * scripts/drawn_currents.tcl holds against the currents that the cells were drawn for. The
-* devices are read by their names in the schematic, so the bench runs on the schematic only.
+* control block reads the devices by their names in the schematic. On the extracted netlist,
+* scripts/extracted_currents.tcl keeps the circuit above .control and writes a probe for every
+* device that it finds among the cells' devices by model and geometry.
 .include $ROOT/models/photodiode.sp
 
 VSUP vdd 0 {vdd}

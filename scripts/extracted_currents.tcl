@@ -1,0 +1,425 @@
+# Currents of the extracted TIA against its cells' drawn currents
+
+source [file join [file dirname [info script]] drawn_currents.tcl]
+
+namespace eval extracted {
+    # Kit devices that the TIA's cells draw: the parameters that make up a device's geometry,
+    # the parameter that counts its fingers, and the probe of its current at the operating point,
+    # which a capacitor has none of. ids counts every finger and every unit of m. The kit's
+    # npn13G2 model reads nx alone, and signoff's extraction gives it no le or we.
+    variable models {
+        npn13g2      {geometry {nx} fingers {} probe {@q.%s.qnpn13g2[ic]}}
+        rppd         {geometry {w l} fingers {} probe {@n.%s.nr1[ibody]}}
+        sg13_hv_nmos {geometry {w l} fingers ng probe {@n.%s.nsg13_hv_nmos[ids]}}
+        sg13_hv_pmos {geometry {w l} fingers ng probe {@n.%s.nsg13_hv_pmos[ids]}}
+        cap_cmim     {geometry {w l} fingers {} probe {}}
+    }
+    variable defaults {nx 1 ng 1 m 1}
+}
+
+# A SPICE number with an optional scale factor
+proc extracted::value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?$} \
+            $text -> number - - scale]} {
+        error "cannot read '$text' as a number"
+    }
+    if {$scale eq ""} {
+        return [expr {double($number)}]
+    }
+    expr {$number * [dict get $scales [string tolower $scale]]}
+}
+
+# Statements of a netlist with continuation lines joined and comments dropped
+proc extracted::statements {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {\s;.*$} $line ""]]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Subcircuits of a netlist, each name with the statements inside it
+proc extracted::subcircuits {text what} {
+    set result {}
+    set inside ""
+    foreach line [statements $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$inside ne ""} {
+                error "$what opens .subckt [lindex $words 1] inside $inside"
+            }
+            set inside [string tolower [lindex $words 1]]
+            dict set result $inside {}
+        } elseif {$first eq ".ends"} {
+            if {$inside eq ""} {
+                error "$what closes a subcircuit that it never opened"
+            }
+            set inside ""
+        } elseif {$inside ne ""} {
+            dict lappend result $inside $words
+        }
+    }
+    if {$inside ne ""} {
+        error "$what does not close .subckt $inside with .ends"
+    }
+    return $result
+}
+
+# An instance line as {name model parameters}, with the parameters' names in lower case
+proc extracted::instance {words} {
+    set parameters {}
+    set model ""
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> name value]} {
+            dict set parameters [string tolower $name] $value
+        } elseif {[dict size $parameters]} {
+            error "'[join $words]' gives a node after its parameters"
+        } else {
+            set model [string tolower $word]
+        }
+    }
+    if {$model eq "" || [llength $words] < 3} {
+        error "cannot read '[join $words]' as an instance"
+    }
+    list [string tolower [lindex $words 0]] $model $parameters
+}
+
+# A numeric parameter of a device, or its default
+proc extracted::parameter {parameters name what} {
+    variable defaults
+    if {[dict exists $parameters $name]} {
+        return [value [dict get $parameters $name]]
+    }
+    if {[dict exists $defaults $name]} {
+        return [dict get $defaults $name]
+    }
+    error "$what gives no $name"
+}
+
+# Kind of a kit device, its model and the geometry of one finger, such as
+# "sg13_hv_pmos w=4 l=0.5" with lengths in um, and the count of its fingers and units
+proc extracted::kind {model parameters what} {
+    variable models
+    set settings [dict get $models $model]
+    set fingers 1
+    if {[dict get $settings fingers] ne ""} {
+        set fingers [parameter $parameters [dict get $settings fingers] $what]
+    }
+    set units [parameter $parameters m $what]
+    foreach count [list $fingers $units] {
+        if {$count < 1 || $count != round($count)} {
+            error "$what has [format %g $count] fingers or units, not a whole number"
+        }
+    }
+    set fingers [expr {round($fingers)}]
+    set units [expr {round($units)}]
+    if {$units > 1 && [dict get $settings probe] ne "" && [dict get $settings fingers] eq ""} {
+        error "$what is drawn $units times with m, and its current of one unit cannot be read"
+    }
+
+    set key $model
+    foreach name [dict get $settings geometry] {
+        set number [parameter $parameters $name $what]
+        if {$name eq "nx"} {
+            append key " nx=[format %g $number]"
+            continue
+        }
+        if {$name eq "w"} {
+            set number [expr {$number / $fingers}]
+        }
+        append key " $name=[format %g [expr {round($number * 1e9) / 1e3}]]"
+    }
+    list $key [expr {$fingers * $units}]
+}
+
+# Kit devices below a subcircuit, each as {path model parameters}. The extraction's wiring
+# resistors and capacitors are left out. An element of any other kind, or an instance of neither
+# a subcircuit nor a kit device, cannot be mapped.
+proc extracted::leaves {subcircuits name {path ""}} {
+    variable models
+    set result {}
+    foreach words [dict get $subcircuits $name] {
+        set element [string tolower [string index [lindex $words 0] 0]]
+        if {$element in {r c}} {
+            continue
+        }
+        if {$element ne "x"} {
+            error "[lindex $words 0] in $name is no subcircuit instance, and no cell draws it"
+        }
+        lassign [instance $words] instance model parameters
+        set here [expr {$path eq "" ? $instance : "$path.$instance"}]
+        if {[dict exists $subcircuits $model]} {
+            if {[parameter $parameters m "$here of $model"] != 1} {
+                error "$here is drawn several times with m, and the current of one of them cannot\
+                    be read"
+            }
+            lappend result {*}[leaves $subcircuits $model $here]
+        } elseif {[dict exists $models $model]} {
+            lappend result [list $here $model $parameters]
+        } else {
+            error "$here is a $model, which is neither a subcircuit of the netlist nor a device\
+                that the cells draw"
+        }
+    }
+    return $result
+}
+
+# Kinds of device that the schematic's cells draw, each with its count of fingers in the TIA and
+# the cells that draw it with the current in mA that one finger was drawn for. A cell's dummies
+# take the least current of its devices, and a cell without a drawn current, such as a capacitor
+# array, gives none.
+proc extracted::drawn_kinds {schematic} {
+    variable models
+    set kinds {}
+    foreach entry [currents::instances $schematic] {
+        lassign $entry instance cell
+        lassign [currents::drawn $cell] call devices
+        set limits [currents::limits $instance $call $devices]
+        set text [dict get [finrx::built_netlist [finrx::built_netlists [list $cell]]] text]
+        set inner [subcircuits $text "the built netlist of $cell"]
+        if {![dict exists $inner [string tolower $cell]]} {
+            error "the built netlist of $cell holds no .subckt $cell"
+        }
+
+        # Current of one finger of each device
+        set found {}
+        foreach words [dict get $inner [string tolower $cell]] {
+            lassign [instance $words] device model parameters
+            if {![dict exists $models $model]} {
+                error "$device of $cell is a $model, whose current this check cannot read"
+            }
+            lassign [kind $model $parameters "$device of $cell"] key count
+            set current ""
+            if {[dict exists $limits $instance.$device]} {
+                set current [expr {[dict get $limits $instance.$device] / $count}]
+            }
+            lappend found [list $key $count $current]
+        }
+        set least ""
+        foreach device $found {
+            set current [lindex $device 2]
+            if {$current ne "" && ($least eq "" || $current < $least)} {
+                set least $current
+            }
+        }
+
+        foreach device $found {
+            lassign $device key count current
+            if {$current eq ""} {
+                set current $least
+            }
+            if {![dict exists $kinds $key]} {
+                dict set kinds $key {count 0 cells {}}
+            }
+            dict set kinds $key count [expr {[dict get $kinds $key count] + $count}]
+            set cells [dict get $kinds $key cells]
+            if {![dict exists $cells $cell] || ($current ne ""
+                    && ([dict get $cells $cell] eq "" || $current < [dict get $cells $cell]))} {
+                dict set cells $cell $current
+            }
+            dict set kinds $key cells $cells
+        }
+    }
+    return $kinds
+}
+
+# Each kit device of the netlist's subcircuit tia with its kind, its fingers, the cell whose
+# drawn current holds it and that current of one finger in mA, as {path model fingers cell
+# current}. Of the cells that draw a kind, the one with the least current is taken. A capacitor
+# has no cell's current and is not measured. Fails on a device that maps to no cell, and on a
+# count of fingers of a kind that differs from the schematic's.
+proc extracted::map {netlist schematic} {
+    set text [file_text $netlist "the netlist"]
+    set subcircuits [subcircuits $text $netlist]
+    if {![dict exists $subcircuits tia]} {
+        error "$netlist holds no .subckt tia"
+    }
+    set leaves [leaves $subcircuits tia]
+    set kinds [drawn_kinds $schematic]
+
+    set mapped {}
+    set unmapped {}
+    set counts {}
+    foreach leaf $leaves {
+        lassign $leaf path model parameters
+        lassign [kind $model $parameters $path] key fingers
+        if {![dict exists $kinds $key]} {
+            lappend unmapped "$path ($key)"
+            continue
+        }
+        dict incr counts $key $fingers
+        set cell ""
+        set current ""
+        dict for {candidate limit} [dict get $kinds $key cells] {
+            if {$limit ne "" && ($current eq "" || $limit < $current)} {
+                set cell $candidate
+                set current $limit
+            }
+        }
+        lappend mapped [list $path $model $fingers $cell $current]
+    }
+    if {[llength $unmapped]} {
+        error "[llength $unmapped] devices of $netlist match no device of the cells of $schematic\
+            by model and geometry: [join [lrange $unmapped 0 9] {, }]"
+    }
+    dict for {key entry} $kinds {
+        set found [expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}]
+        if {$found != [dict get $entry count]} {
+            error "$netlist holds $found fingers of $key, the cells of $schematic draw\
+                [dict get $entry count]"
+        }
+    }
+    return $mapped
+}
+
+# Lines of the currents bench's circuit, before its control block, with the project's root
+proc extracted::circuit {deck} {
+    set text [string map [list {$ROOT} [pwd]] [file_text $deck "the bench"]]
+    set end [string first "\n.control" $text]
+    if {$end < 0} {
+        error "$deck has no .control block"
+    }
+    set lines [split [string range $text 0 $end-1] \n]
+    list [lindex $lines 0] [lrange $lines 1 end]
+}
+
+# Write the deck that prints the current of every measured device and the supply's, which only
+# a finished operating point gives
+proc extracted::deck {path bench header netlist mapped} {
+    variable models
+    lassign [circuit $bench] title lines
+    set out [open $path w]
+    puts $out "$title, every kit device by its path"
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    puts $out [join $lines \n]
+    puts $out ".control\nop"
+    puts $out "let supply = -i(vsup)\necho \"supply current = \$&supply\""
+    foreach device $mapped {
+        lassign $device path model
+        set probe [dict get $models $model probe]
+        if {$probe eq ""} {
+            continue
+        }
+        puts $out "let current = [format $probe xdut.$path]"
+        puts $out "echo \"current $path = \$&current\""
+    }
+    puts $out ".endc\n.end"
+    close $out
+}
+
+# Largest share of its drawn current in each cell, {cell share device current limit}, with
+# the currents of one finger in mA
+proc extracted::shares {mapped printed} {
+    set worst {}
+    set measured {}
+    foreach device $mapped {
+        lassign $device path model fingers cell limit
+        if {$limit eq ""} {
+            continue
+        }
+        lappend measured $path
+        if {![dict exists $printed $path]} {
+            error "the bench printed no current for $path"
+        }
+        set current [expr {abs(1e3 * [dict get $printed $path]) / $fingers}]
+        set share [expr {$current / $limit}]
+        if {![dict exists $worst $cell] || $share > [lindex [dict get $worst $cell] 0]} {
+            dict set worst $cell [list $share $path $current $limit]
+        }
+    }
+    foreach path [dict keys $printed] {
+        if {$path ni $measured} {
+            error "the bench printed a current for $path, which no cell draws with a current"
+        }
+    }
+    if {![dict size $worst]} {
+        error "no device of the netlist has a drawn current"
+    }
+    set result {}
+    dict for {cell entry} $worst {
+        lappend result [list $cell {*}$entry]
+    }
+    return $result
+}
+
+# The bench's supply current in A, which must be a positive number
+proc extracted::supply {log} {
+    set text [file_text $log "the bench's output"]
+    if {![regexp -line {^supply current = (\S+)$} $text -> value] || ![number $value]
+            || $value <= 0} {
+        error "$log gives no positive supply current, so the operating point did not finish"
+    }
+    return $value
+}
+
+# Judge the currents that a log of the bench prints, and print each cell's largest share and the
+# largest of all
+proc extracted::judge {netlist log schematic} {
+    report [map $netlist $schematic] $log $netlist $schematic
+}
+
+proc extracted::report {mapped log netlist schematic} {
+    supply $log
+    set shares [shares $mapped [currents::printed $log]]
+    puts "extracted_currents: [llength $mapped] devices of $netlist map to the cells of $schematic"
+    set largest {}
+    foreach entry $shares {
+        lassign $entry cell share path current limit
+        puts [format "extracted_currents: %s carries %.4g mA per finger in %s, %.1f %% of the\
+            %.4g mA it was drawn for" $cell $current $path [expr {100 * $share}] $limit]
+        puts "share_${cell} = $share"
+        if {![llength $largest] || $share > [lindex $largest 1]} {
+            set largest [list $cell $share]
+        }
+    }
+    puts "extracted_currents: the largest share is [lindex $largest 0]'s"
+    puts "drawn_share_max = [lindex $largest 1]"
+}
+
+# Map the netlist, run the bench on it in ngspice and judge its currents
+proc extracted::run {folder header netlist schematic bench} {
+    set mapped [map $netlist $schematic]
+    set deck [file join $folder currents.sp]
+    set log [file join $folder currents.log]
+    deck $deck $bench $header $netlist $mapped
+    puts "extracted_currents: ngspice -b $deck"
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file tail $deck] >[file tail $log] 2>@1} message]
+    cd $here
+    if {$failed} {
+        set tail [lrange [split [string trim [file_text $log "ngspice's output"]] \n] end-4 end]
+        error "ngspice failed on $deck: $message [join $tail { / }]"
+    }
+    report $mapped $log $netlist $schematic
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "extracted_currents.tcl"} {
+    set schematic [file join blocks tia tia.spice]
+    set bench [file join benches tia_currents.sp]
+    if {[llength $argv] == 2} {
+        set arguments [list extracted::judge {*}$argv $schematic]
+    } elseif {[llength $argv] == 3} {
+        set arguments [list extracted::judge {*}$argv]
+    } elseif {![llength $argv] && [info exists env(SIGNOFF_DIR)]
+            && [info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
+        set arguments [list extracted::run $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) \
+            $env(SIGNOFF_NETLIST) $schematic $bench]
+    } else {
+        puts stderr "usage: tclsh scripts/extracted_currents.tcl NETLIST LOG \[SCHEMATIC\], or with\
+            SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set"
+        exit 2
+    }
+    if {[catch {{*}$arguments} message]} {
+        puts stderr "extracted_currents: $message"
+        exit 1
+    }
+}
