@@ -291,7 +291,8 @@ proc extracted::circuit {deck} {
 }
 
 # Write the deck that prints the current of every measured device and the supply's, which only
-# a finished operating point gives
+# a finished operating point gives. Each current has a vector of its own, because ngspice echoes
+# the older value of a vector whose let failed.
 proc extracted::deck {path bench header netlist mapped} {
     variable models
     lassign [circuit $bench] title lines
@@ -302,14 +303,16 @@ proc extracted::deck {path bench header netlist mapped} {
     puts $out [join $lines \n]
     puts $out ".control\nop"
     puts $out "let supply = -i(vsup)\necho \"supply current = \$&supply\""
+    set index 0
     foreach device $mapped {
         lassign $device path model
         set probe [dict get $models $model probe]
         if {$probe eq ""} {
             continue
         }
-        puts $out "let current = [format $probe xdut.$path]"
-        puts $out "echo \"current $path = \$&current\""
+        set vector current[incr index]
+        puts $out "let $vector = [format $probe xdut.$path]"
+        puts $out "echo \"current $path = \$&$vector\""
     }
     puts $out ".endc\n.end"
     close $out

@@ -312,6 +312,22 @@ test extracted_currents-layout "the extracted TIA at typical against its schemat
     lappend result [expr {[extracted_figure $printed drawn_share_max] < 1}]
 } -result {1 1 1 1 1 1 1 1}
 
+# ngspice echoes the older value of a vector whose let failed, so no two probes may share one
+test extracted_currents-deck "every probe of the written deck has a vector of its own" -body {
+    lassign [extracted_run layout] run
+    set in [open [file join $run currents.sp]]
+    set text [read $in]
+    close $in
+    set vectors {}
+    set echoed 0
+    foreach {line vector path used} [regexp -all -inline -line \
+            {^let (\S+) = @\S+\necho "current (\S+) = \$&(\S+)"$} $text] {
+        lappend vectors $vector
+        incr echoed [expr {$used eq $vector}]
+    }
+    list [llength $vectors] [llength [lsort -unique $vectors]] $echoed
+} -result {95 95 95}
+
 # The extracted netlist's own devices: an input unit just past and just inside 0.225 mA, and one
 # transistor whose width no cell draws
 proc extracted_unit {netlist} {
