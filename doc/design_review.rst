@@ -113,8 +113,9 @@ that has covered each row so far, or says that none has and which part will run 
        a goal holds its least value to 0.1 V. ``signoff run signoff/tia.toml`` of 2026-12-20 on
        commit 6c7d956 gave 0.330 V at ss, resistors at wcs, -40 C and 1.425 V, where the reference
        is 33.7 uA and the assist 101 uA a side. On the extracted netlist the run of 2026-12-21 on
-       commit eab4bfa gives 0.326 V at that corner and -40 C. The crossings are not yet run on the
-       extracted netlist (release-0.2:crossings).
+       commit eab4bfa gives 0.326 V at that corner and -40 C. That point is a crossing of
+       ``make crossings``, which runs on the extracted netlist and holds the headroom to 0.1 V
+       there too. Its run of 2026-12-21 on commit 2655356 gave 0.326 V.
    * - 8
      - A 150 fF cmim with a dummy ring needs about 410 um2, above its share of 250 um2.
      - medium
@@ -134,11 +135,12 @@ that has covered each row so far, or says that none has and which part will run 
      - high
      - At every crossing, run the op, ac and noise benches on the extracted TIA against the
        locked limits, and add ss at -40 C and 1.425 V with the resistors at wcs to the crossings.
-     - On the schematic only. ``make crossings`` runs the op, ac and noise benches at the five
-       crossings of benches/crossings.toml, ss at -40 C and 1.425 V with the resistors at wcs among
-       them, and at the three corners. Its run of 2026-12-20 on commit 6c7d956 met every row at
-       every crossing: at least 68.50 dBOhm, 3.90 GHz, at most 194.2 nA and 1.404 mA
-       (doc/tia.rst). The study on the extracted TIA stays open in the row release-0.2:crossings.
+     - ``make crossings`` runs the op, ac, noise and currents benches on the extracted TIA at the
+       six crossings of benches/crossings.toml, ss at -40 C and 1.425 V with the resistors at wcs
+       among them, and at the three corners, and fails if signoff ran on the schematic. Its run
+       of 2026-12-21 on commit 2655356 met every row at every point: at least 68.52 dBOhm,
+       3.03 GHz (3.52 GHz at the crossings alone), 0.326 V of headroom, at most 208.7 nA,
+       1.665 mA and 0.870 V (doc/tia.rst).
    * - 10
      - The emitters of hbt_pair_u4_vss reached VSS only through the two dummies' Metal1 columns
        (0.7 um) and the 0.4 um Metal1 tap strap, with the one VSS pin at the left end. The left
@@ -365,9 +367,13 @@ that has covered each row so far, or says that none has and which part will run 
        resistor at 159 % of its 0.001 mA at the worst corner, where beta is least, so
        ``scripts/size_tia.tcl`` now draws it for the base current at a beta of 317.
      - ``make crossings`` on f12e0f7 (2026-12-21): largest share 0.877 at ff, bcs, 1.575 V and
-       85 C (bias mirror); the feedback resistor at 0.531 at the worst corner. ``drawn_currents-*``
-       in ``make own-tests`` of 2026-12-21 hold a unit just past and just below its drawn
-       current, the larger of two currents in both orders, and missing and garbled inputs.
+       85 C (bias mirror); the feedback resistor at 0.531 at the worst corner. On the extracted
+       TIA, ``scripts/extracted_currents.tcl`` finds every device among the cells' devices by
+       model and geometry and holds each finger's current: ``make crossings`` on 2655356
+       (2026-12-21) gave 0.867 at the same point (a finger of the assist mirror).
+       ``drawn_currents-*`` and ``extracted_currents-*`` in ``make own-tests`` of 2026-12-21
+       hold a unit just past and just below its drawn current, the larger of two currents in
+       both orders, and missing and garbled inputs.
    * - 25
      - The noise row divided the integrated output noise by the 1 MHz transimpedance. Where the
        response falls before 2 GHz this reads low: 194.7 nA at the worst corner against 197.8 nA

@@ -438,8 +438,8 @@ shot noise.
      - rollett_k_min, rollett_k_min_ghz, bias_shift_mv, vce_max_v
    * - currents
      - benches/tia_currents.sp
-     - drawn_share_max and one share a cell, through scripts/drawn_currents.tcl; run by ``make
-       crossings`` only
+     - drawn_share_max and one share a cell, through scripts/extracted_currents.tcl, which writes
+       the probes; run by ``make crossings`` only
 
 The transimpedance is v(OUTP) - v(OUTN) over the photocurrent at 1 MHz, with an AC of 1 V on CTRL.
 The bandwidth is the first frequency above 1 MHz at which the response falls 3 dB below its 1 MHz
@@ -931,96 +931,193 @@ reference current is 48.85 uA against 48.49 uA.
 Crossings
 ~~~~~~~~~
 
-``make crossings`` runs the op, ac, noise and currents benches on the schematic at the corners
-of ``benches/crossings.toml`` as well as the three locked ones: ss with -40 C and 1.575 V, ff with
-85 C at 1.425 V and at 1.575 V, resistors at bcs against transistors at ss and at wcs against ff
-(1.5 V, 27 C), and ss at -40 C and 1.425 V with the resistors at wcs. ``make test`` runs it, and
-it fails where any row is missed at any of them. The run of 2026-12-21 on commit d30e134 gave the
-figures below. The transimpedance reaches 0.17 dB past the three corners' spread at each end,
-and the supply current at ss, -40 C and 1.425 V lies below the corners' least. Every figure meets
-its row.
+``make crossings`` runs the op, ac, noise and currents benches on the extracted TIA, with the R and
+C of its wiring, at the corners of ``benches/crossings.toml`` as well as the three locked ones: ss
+with -40 C and 1.575 V, ff with 85 C at 1.425 V and at 1.575 V, resistors at bcs against
+transistors at ss and at wcs against ff (1.5 V, 27 C), and ss at -40 C and 1.425 V with the
+resistors at wcs. The configuration gives the layout and ``parasitics = "rc"`` as
+``signoff/tia.toml`` does, so each ``signoff sim`` extracts the TIA afresh. It holds every locked
+row that these benches print, the row ``bias_headroom`` (at least 0.1 V, as in
+``signoff/tia.toml``) and the row ``drawn_current`` (see Drawn currents). ``make test`` runs it.
+It fails where a row is missed at any point, and also where ``signoff sim`` reports that it ran
+on the schematic, because signoff takes the schematic without an error when the configuration
+names no layout. It took 35 to 40 s on two cores.
+
+The run of ``make crossings`` of 2026-12-21 on commit 2655356 gave the figures below. The
+schematic's figures, in parentheses, come from ``signoff sim benches/crossings.toml op ac noise
+currents --schematic`` on the same commit. Every figure meets its row. Extraction lowers the
+bandwidth by 8.8 to 10.0 % at every point, raises the peaking by 0.26 to 0.53 dB, the noise by 1.7
+to 2.9 % and the transimpedance by 0.18 to 0.22 dB, and lowers the supply current by 1.5 to 1.9 %.
+The least bandwidth of the crossings, 3.52 GHz at ss, -40 C and 1.425 V with the resistors at wcs,
+lies above the worst corner's 3.03 GHz, and the most noise of the crossings, 203.2 nA at ff, 85 C
+and 1.425 V, lies below the worst corner's 208.7 nA. The transimpedance is least with the resistors
+at bcs and the transistors at ss. The collector-emitter voltage is that of the operating point, the
+same in the three benches.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Point
      - Zt (dBOhm)
      - BW (GHz)
+     - Peaking (dB)
      - Noise (nA)
      - IDD (mA)
+     - VCE (V)
      - Headroom (V)
-     - Largest drawn share
+     - Drawn share
+   * - Limit
+     - at least 66
+     - at least 2
+     - at most 1 (stretch)
+     - at most 300
+     - at most 3
+     - at most 1.5
+     - at least 0.1
+     - at most 1
+   * - typical (tt, 1.5 V, 27 C)
+     - 69.42 (69.22)
+     - 3.92 (4.33)
+     - 0.44 (0.04)
+     - 183.6 (179.4)
+     - 1.267 (1.289)
+     - 0.804 (0.804)
+     - 0.416 (0.422)
+     - 0.667 (0.677)
+   * - worst (ss, wcs, 1.425 V, 85 C)
+     - 70.08 (69.89)
+     - 3.03 (3.33)
+     - 0.26 (0.00)
+     - 208.7 (203.0)
+     - 1.075 (1.092)
+     - 0.755 (0.756)
+     - 0.343 (0.347)
+     - 0.575 (0.585)
+   * - best (ff, bcs, 1.575 V, -40 C)
+     - 68.68 (68.47)
+     - 5.23 (5.81)
+     - 0.65 (0.12)
+     - 158.4 (155.8)
+     - 1.492 (1.520)
+     - 0.861 (0.862)
+     - 0.501 (0.509)
+     - 0.843 (0.856)
    * - ss, -40 C, 1.575 V
-     - 70.23
-     - 4.15
-     - 155.2
-     - 1.185
-     - 0.440
-     - 0.622
+     - 70.21 (70.03)
+     - 3.85 (4.22)
+     - 0.41 (0.03)
+     - 161.1 (156.5)
+     - 1.167 (1.185)
+     - 0.870 (0.870)
+     - 0.434 (0.440)
+     - 0.614 (0.622)
    * - ff, 85 C, 1.425 V
-     - 68.56
-     - 4.46
-     - 197.7
-     - 1.404
-     - 0.405
-     - 0.743
+     - 68.58 (68.36)
+     - 4.08 (4.53)
+     - 0.45 (0.05)
+     - 203.2 (199.7)
+     - 1.378 (1.404)
+     - 0.741 (0.742)
+     - 0.398 (0.405)
+     - 0.731 (0.743)
    * - ff, 85 C, 1.575 V
-     - 68.64
-     - 4.86
-     - 195.5
-     - 1.698
-     - 0.510
-     - 0.877
+     - 68.66 (68.45)
+     - 4.45 (4.94)
+     - 0.52 (0.07)
+     - 200.8 (197.5)
+     - 1.665 (1.698)
+     - 0.749 (0.749)
+     - 0.502 (0.510)
+     - 0.867 (0.877)
    * - resistors bcs, transistors ss
-     - 68.50
-     - 4.30
-     - 192.1
-     - 1.352
-     - 0.358
-     - 0.720
+     - 68.52 (68.30)
+     - 3.97 (4.37)
+     - 0.34 (0.02)
+     - 198.3 (193.9)
+     - 1.327 (1.352)
+     - 0.816 (0.817)
+     - 0.353 (0.358)
+     - 0.707 (0.721)
    * - resistors wcs, transistors ff
-     - 70.25
-     - 4.25
-     - 165.9
-     - 1.236
-     - 0.486
-     - 0.674
+     - 70.23 (70.05)
+     - 3.90 (4.32)
+     - 0.56 (0.09)
+     - 171.3 (167.5)
+     - 1.216 (1.236)
+     - 0.794 (0.795)
+     - 0.480 (0.486)
+     - 0.665 (0.674)
    * - ss, resistors wcs, -40 C, 1.425 V
-     - 70.15
-     - 3.80
-     - 157.0
-     - 0.939
-     - 0.330
-     - 0.507
+     - 70.13 (69.95)
+     - 3.52 (3.87)
+     - 0.38 (0.03)
+     - 163.0 (158.4)
+     - 0.924 (0.939)
+     - 0.864 (0.864)
+     - 0.326 (0.330)
+     - 0.500 (0.507)
 
 Drawn currents
 ~~~~~~~~~~~~~~
 
 Each cell's straps and vias were sized for its ``-current`` option, and nothing in signoff judges
-the current that the circuit then puts through them. The currents bench prints the collector
-current of every input unit, the body current of every resistor segment and the drain current of
-every mirror device at the operating point, with the photodiode dark. ``scripts/drawn_currents.tcl``
-reads each cell's call from the ``drawn with`` line of its built netlist and divides each current
-by what the device was drawn for: the unit current of the pair, the array's current for a series
-resistor, and the reference current or its ratio times it for a mirror. It prints the largest
-share of each cell and ``drawn_share_max``, which the row ``drawn_current`` of
-``benches/crossings.toml`` holds to 1 at every point. The script fails on a device of a cell that
-the bench printed no current for, a current for a device that no cell draws, or a line it cannot
-read. The tests ``drawn_currents-*`` hold its shares at typical against a hand division, and the
-currents against Kirchhoff's law at the collector CA within 0.1 %.
+the current that the circuit then puts through them. The currents bench of
+``benches/crossings.toml`` is a command, ``scripts/extracted_currents.tcl``, which signoff runs
+once at each point with the extracted netlist in ``$SIGNOFF_NETLIST``. It runs the circuit of
+``benches/tia_currents.sp`` at the operating point, with the photodiode dark, and holds the
+current of every kit device of the TIA against what its cell was drawn for.
 
-In the same run of ``make crossings`` on d30e134, the highest currents lie at ff with the
-resistors, capacitors and HBT at bcs, 1.575 V and 85 C, where the supply current is 1.698 mA.
-There the bias mirror and the assist's reference carry
-87.7 % of their drawn 0.075 mA, the reference resistor 87.7 %, each input unit 86.9 % of 0.225 mA
-and each load 86.7 % of 0.676 mA. The feedback resistor carries the base current, which peaks at
-the worst corner, where beta is least (317). It was drawn for 0.001 mA at first, and a run of
-``make crossings`` of 2026-12-21 with the sizes of commit 552c4e1 found it carrying 1.59 uA
-there, 159 %. It is now drawn for 0.003 mA, and its largest share is 53 % at the worst corner.
-The output resistors carry no DC current into the benches' capacitive loads (shares below 1e-11).
-A DC photocurrent also flows through the feedback resistor, and the currents bench runs
-dark, so the feedback resistor's share holds for the dark TIA only. Its straps are 0.3 um wide,
-the least, for any current up to 0.3 mA (``finrx::rppd::strap``).
+The extracted netlist is flat and its devices are renumbered (X0 to X103), and each gate finger of
+a mirror unit comes out as a transistor of its own, so no device can be read by its name in the
+schematic. The script therefore takes these steps:
 
-The crossings study that closes the corners must run on the extracted TIA, and stays open
-(release-0.2:crossings).
+#. Read each cell's call from the ``drawn with`` line of its built netlist, as
+   ``scripts/drawn_currents.tcl`` does, and work out the current that one finger of each device
+   was drawn for. That is the pair's unit current for an npn13G2 and the array's current for a
+   series segment. For a mirror device it is the reference current, or its ratio times it, over
+   the device's units (m) and fingers (ng). A cell's dummies take the least current of its
+   devices, and the capacitor array has none.
+#. Give each device a kind, its model and the geometry of one finger: nx for the npn13G2, whose
+   kit model reads nothing else, w and l for a resistor segment or a capacitor, and w over ng and
+   l for a transistor. Every extracted device is looked up among the kinds of the cells. Where two
+   cells draw one kind, the cell drawn for the lesser current holds it. In the TIA every kind
+   belongs to one cell.
+#. Fail on a device that matches no kind, on any element other than a subcircuit instance or the
+   extraction's wiring R and C, and on a kind whose count of fingers differs from the count that
+   the schematic's cells draw. The TIA has 104 in all.
+#. Write a copy of the bench with a probe of the current of every device but the capacitors (ic
+   of an npn13G2, ibody of a segment, ids of a transistor), run it in ngspice, and fail unless
+   ngspice ends without an error and prints a positive supply current and a number for every
+   device.
+#. Divide each current by the device's fingers and by the current that its kind was drawn for,
+   and print the largest share of each cell and ``drawn_share_max``, which the row
+   ``drawn_current`` holds to 1 at every point.
+
+Run on the schematic (``signoff sim benches/crossings.toml currents --schematic``), the same
+script reads the hierarchy down to the kit devices and gives the shares that
+``scripts/drawn_currents.tcl`` gives by the schematic's names, within 1e-5 at typical (test
+``extracted_currents-schematic``). The other tests ``extracted_currents-*`` hold a segment, a
+mirror finger and an input unit of the extracted TIA just past and just inside their drawn
+currents. They take the stricter of two arrays of one geometry and the larger of two currents, in
+both orders, give the dummies the least current of their cell, and refuse a device that maps to no
+cell, a wrong count of fingers, and missing or garbled inputs.
+
+In the run of ``make crossings`` on commit 2655356, the highest currents lie at ff with the
+resistors, capacitors and HBT at bcs, 1.575 V and 85 C, where the extracted TIA draws 1.665 mA.
+There the most loaded finger of the assist mirror carries 86.7 % of its 0.01875 mA, that of the
+bias mirror 86.4 %, the reference resistor 86.3 % of 0.075 mA, the load 85.0 % of 0.676 mA and
+each input unit of the dummy side 85.3 % of 0.225 mA. The feedback resistor carries the base
+current, which peaks at the worst corner, where beta is least (317). It was drawn for 0.001 mA at
+first, and a run of ``make crossings`` of 2026-12-21 with the sizes of commit 552c4e1 found it
+carrying 1.59 uA there on the schematic, 159 %. It is now drawn for 0.003 mA, and its largest
+share on the extracted TIA is 52.3 % at the worst corner. The output resistors carry no DC
+current into the benches' capacitive loads. Their largest share, 2.1e-6, is that of a dummy
+segment whose ends lie on two pieces of the extracted VSS wiring. A DC photocurrent also flows
+through the feedback resistor, and the currents bench runs dark, so the feedback resistor's share
+holds for the dark TIA only. Its straps are 0.3 um wide, the least, for any current up to 0.3 mA
+(``finrx::rppd::strap``).
+
+The check reads devices, not wires. The currents in the wiring are held against the kit's ratings
+by ``make check``, at the currents that the cells were drawn for. Note also that signoff's
+extraction gives the npn13G2 terminals no wiring resistance, so the four units of a side carry
+equal currents in the extracted netlist, and an uneven share of the emitter wiring would not show.
