@@ -28,7 +28,7 @@ TIA_TARGETS = -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -c
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
 SHOW_TESTS = grep -E '^(----|\+\+\+\+|====|tests:)'
 
-.PHONY: all test own-tests pictures picture-check check ring-check characterise photodiode-noise noise-crosscheck signoff tia-plots tia-plot-check areas tia-schematic tia-figures tia-cells crossings sizes pending clean
+.PHONY: all test own-tests pictures picture-check check ring-check characterise photodiode-noise signoff tia-plots tia-plot-check areas tia-schematic tia-figures tia-cells crossings sizes pending clean
 
 all: build/parents.done
 
@@ -50,7 +50,7 @@ build/parents.done: build/cells.done $(PARENTS)
 	@touch $@
 
 # A test run draws its pictures into build/pictures and leaves doc/pictures as it is
-test: own-tests picture-check check ring-check characterise crossings photodiode-noise noise-crosscheck signoff tia-plot-check
+test: own-tests picture-check check ring-check characterise crossings photodiode-noise signoff tia-plot-check
 
 own-tests: all
 	$(MAGIC_BATCH) tests/all.tcl </dev/null 2>&1 | tee build/tests.log | $(SHOW_TESTS)
@@ -88,12 +88,6 @@ characterise: all
 photodiode-noise:
 	tclsh scripts/photodiode_noise.tcl build/photodiode_noise
 
-# The integrated noise of .noise against a trnoise record at the three corners, on the schematic,
-# whose devices the trnoise bench reads by name. A missed row fails it.
-noise-crosscheck: all
-	$(SIGNOFF) sim benches/noise_crosscheck.toml trnoise --schematic | grep -E "^(trnoise |row )" \
-		|| { echo "make: signoff sim of the trnoise bench failed or missed the noise cross-check"; exit 1; }
-
 # Run every configuration, then fail if any of them failed
 signoff: all
 	@status=0; \
@@ -106,9 +100,9 @@ signoff: all
 # Transimpedance and noise density of the TIA at the three corners, tia_response.png, and the
 # step response and the noise density from .noise and from a trnoise record, tia_step.png and
 # tia_noise_methods.png, drawn by gnuplot from the bench output of the last signoff run of
-# signoff/tia.toml and the last make noise-crosscheck
+# signoff/tia.toml
 TIA_SPEC = build/signoff/tia/spec
-TIA_TRNOISE = build/signoff/noise_crosscheck.sim.trnoise/spec/trnoise
+TIA_TRNOISE = $(TIA_SPEC)/trnoise
 TIA_PLOT_DATA = $(foreach corner,typical worst best,$(TIA_SPEC)/ac/$(corner)/zt.dat $(TIA_SPEC)/noise/$(corner)/noise.dat \
 	$(TIA_SPEC)/step/$(corner)/step.dat $(TIA_TRNOISE)/$(corner)/spectra.dat)
 TIA_PLOTS = tia_response.png tia_step.png tia_noise_methods.png
@@ -174,7 +168,7 @@ crossings: all
 
 # Figures of every bench of signoff/tia.toml on the schematic at the three corners, with signoff
 # sim, for the tables of make tia-figures
-TIA_BENCHES = op ac noise step offset psrr sparam
+TIA_BENCHES = op ac noise step offset psrr sparam trnoise
 tia-schematic: all
 	@for bench in $(TIA_BENCHES); do \
 		echo "make: $(SIGNOFF) sim signoff/tia.toml $$bench --schematic"; \

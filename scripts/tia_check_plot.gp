@@ -1,7 +1,7 @@
 # Step response and noise density of the TIA by two methods, at the three corners
 
 # Call with dir, the spec folder of a signoff run of signoff/tia.toml, trnoise, the trnoise folder of
-# a signoff sim of benches/noise_crosscheck.toml, and step and noise, the PNGs
+# that run, and step and noise, the PNGs
 set terminal pngcairo size 900,420 font ",11"
 set grid
 corners = "typical worst best"

@@ -26,26 +26,66 @@ proc trnoise::bins {path df bins} {
     return $values
 }
 
-# Share of the input noise power of .noise in the HBTs' base, emitter and collector resistances,
-# which have no source in the transient
-proc trnoise::omitted {path} {
+# Shares of the input noise power of .noise that have no source in the transient, as {hbt wires}:
+# the HBTs' base, emitter and collector resistances, and the plain R elements named in wires
+proc trnoise::omitted {path wires} {
     set text [file_text $path "the generators of .noise"]
     if {![regexp -line {^inoise_total = (\S+)$} $text -> total] || ![number $total] || $total <= 0} {
         error "$path gives no inoise_total"
     }
-    set power 0.0
+    set totals [dict create]
+    foreach {- name value} [regexp -all -inline -line {^inoise_total_(\S+) = (\S+)$} $text] {
+        dict set totals $name $value
+    }
+
+    # Sum the internal resistances of the HBTs
+    set hbt 0.0
     set count 0
-    foreach {- value} [regexp -all -inline -line {^inoise_total_q\.\S+_(?:rb|rbi|rbp|re|rc|rci|rs) = (\S+)$} $text] {
+    dict for {name value} $totals {
+        if {![regexp {^q\.\S+_(?:rb|rbi|rbp|re|rc|rci|rs)$} $name]} {
+            continue
+        }
         if {![number $value]} {
             error "$path gives a generator as '$value'"
         }
-        set power [expr {$power + $value ** 2}]
+        set hbt [expr {$hbt + $value ** 2}]
         incr count
     }
     if {!$count} {
         error "$path lists no resistance of an HBT"
     }
-    expr {$power / $total ** 2}
+
+    # Sum the wire resistors, each of which must be listed
+    set wire 0.0
+    foreach name $wires {
+        if {![dict exists $totals $name]} {
+            error "$path lists no noise of the wire resistor $name"
+        }
+        set value [dict get $totals $name]
+        if {![number $value]} {
+            error "$path gives the wire resistor $name as '$value'"
+        }
+        set wire [expr {$wire + $value ** 2}]
+    }
+    list [expr {$hbt / $total ** 2}] [expr {$wire / $total ** 2}]
+}
+
+# The plain R elements of the netlist, one ngspice name a line, as the bench wrote them
+proc trnoise::wires {path} {
+    set wires {}
+    set number 0
+    foreach line [split [file_text $path "the wire resistors"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^r\.\S+$} $line]} {
+            error "$path line $number is not the name of a resistor: '$line'"
+        }
+        lappend wires $line
+    }
+    return $wires
 }
 
 # Integrals of the record over the band, at the output and referred to the input, and the input
@@ -106,18 +146,23 @@ proc trnoise::main {folder} {
     trnoise::write_spectra [file join $folder spectra.dat] $df $tran_density $noise_density
 
     # Compare with .noise without the generators that have no source, and with all of it
-    set generators [file join $folder generators.txt]
-    set omitted [trnoise::omitted $generators]
+    set wires [trnoise::wires [file join $folder wires.txt]]
+    lassign [trnoise::omitted [file join $folder generators.txt] $wires] hbt wire
+    set omitted [expr {$hbt + $wire}]
     set same [expr {$noise_in * sqrt(1 - $omitted)}]
     set diff [expr {100 * ($tran_in / $same - 1)}]
-    puts "trnoise: $count points at [format %.3f [expr {$dt * 1e12}]] ps,\
-        [format %.1f [expr {100 * $omitted}]] % of the input noise power of .noise without a source"
+    puts [format "trnoise: %d points at %.3f ps, %.1f %% of the input noise power of .noise without a\
+        source, %.1f %% in the HBTs' resistances and %.1f %% in %d wire resistors" \
+        $count [expr {$dt * 1e12}] [expr {100 * $omitted}] [expr {100 * $hbt}] [expr {100 * $wire}] \
+        [llength $wires]]
     puts "tran_in_na = [expr {$tran_in * 1e9}]"
     puts "noise_in_na = [expr {$noise_in * 1e9}]"
     puts "noise_same_in_na = [expr {$same * 1e9}]"
     puts "tran_out_uv = [expr {$tran_out * 1e6}]"
     puts "noise_out_uv = [expr {$noise_out * 1e6}]"
     puts "omitted_pct = [expr {100 * $omitted}]"
+    puts "omitted_hbt_pct = [expr {100 * $hbt}]"
+    puts "omitted_wire_pct = [expr {100 * $wire}]"
     puts "tran_diff_pct = $diff"
     puts "tran_error_pct = [expr {abs($diff)}]"
     puts "tran_all_diff_pct = [expr {100 * ($tran_in / $noise_in - 1)}]"

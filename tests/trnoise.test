@@ -27,6 +27,8 @@ proc trnoise_folder {name noise_in {lines {}}} {
     puts $out "inoise_total_q.xdut.xq.xqa1.qnpn13g2_ic = 5.000000e-04\ninoise_total_q.xdut.xq.xqa1.qnpn13g2_re = 4.000000e-04"
     puts $out "onoise_total_q.xdut.xq.xqa1.qnpn13g2_rb = 9.000000e-04"
     close $out
+    set out [open [file join $folder wires.txt] w]
+    close $out
     set out [open [file join $folder run.log] w]
     puts $out "noise_in_a = $noise_in\nnoise_out_v = 1.000000e-03"
     set in [open [file join tests cases vce_two.out]]
@@ -93,14 +95,61 @@ foreach {case error} {above_inside 4.9 above_past 5.1 below_inside -4.9 below_pa
         set figures [trnoise_run [trnoise_folder $case $noise]]
         set value [dict get $figures tran_error_pct]
         list [dict get $figures code] [expr {abs($value - abs($error)) < 1e-6}] \
-            [expr {$value > [row_limit crosscheck_noise max benches/noise_crosscheck.toml]}]
+            [expr {$value > [row_limit crosscheck_noise max]}]
     } -result [list 0 1 [string match *past $case]]
 }
 
-# The row that make noise-crosscheck and the fault no_collector_shot_noise run
-test trnoise-row-bound "the noise cross-check's row allows 5 %" -body {
-    row_limit crosscheck_noise max benches/noise_crosscheck.toml
-} -result 5
+# The stretch row of signoff/tia.toml and the binding row that the fault no_collector_shot_noise
+# runs, which must hold one bound on one bench
+test trnoise-row-bound "both noise cross-check rows allow 5 % of the same bench" -body {
+    set commands {}
+    foreach path {signoff/tia.toml benches/noise_crosscheck.toml} {
+        regexp {\nname = "trnoise"\ncell = "tia"\ncommand = "([^"]+)"} [file_text $path "a configuration"] -> command
+        lappend commands $command
+    }
+    list [row_limit crosscheck_noise max] [row_limit crosscheck_noise max benches/noise_crosscheck.toml] \
+        [lsort -unique $commands]
+} -result {5 5 {{tclsh scripts/trnoise_bench.tcl}}}
+
+# Wire resistors of an extracted netlist, r.xdut.rw0 and r.xdut.rw1, carry 0.2^2 + 0.1^2 of the
+# input power beside the HBTs' 0.3^2 + 0.4^2. Their thermal and flicker parts are not counted again.
+test trnoise-omitted-wires "the shares of the HBTs' resistances and of the wire resistors" -body {
+    set folder [trnoise_folder wires 2.722e-7]
+    set out [open [file join $folder generators.txt] a]
+    puts $out "inoise_total_r.xdut.rw0 = 2.000000e-04\ninoise_total_r.xdut.rw0_thermal = 2.000000e-04"
+    puts $out "inoise_total_r.xdut.rw1 = 1.000000e-04\ninoise_total_r.xdut.xq.xqa1.rsub = 5.000000e-04"
+    close $out
+    write_lines [file join $folder wires.txt] {r.xdut.rw0 r.xdut.rw1}
+    set figures [trnoise_run $folder]
+    list [dict get $figures code] [format %.2f [dict get $figures omitted_hbt_pct]] \
+        [format %.2f [dict get $figures omitted_wire_pct]] [format %.2f [dict get $figures omitted_pct]] \
+        [format %.2f [dict get $figures noise_same_in_na]]
+} -result {0 25.00 5.00 30.00 227.74}
+
+test trnoise-omitted-no-wires "without wire resistors only the HBTs' share is taken out" -body {
+    set figures [trnoise_run [trnoise_folder no_wires 2.722e-7]]
+    list [dict get $figures code] [format %.2f [dict get $figures omitted_hbt_pct]] \
+        [format %.2f [dict get $figures omitted_wire_pct]] [format %.2f [dict get $figures omitted_pct]]
+} -result {0 25.00 0.00 25.00}
+
+test trnoise-omitted-no-wire-list "a run without its list of wire resistors fails" -body {
+    set folder [trnoise_folder no_wire_list 2.722e-7]
+    file delete [file join $folder wires.txt]
+    set figures [trnoise_run $folder]
+    list [dict get $figures code] [dict get $figures output]
+} -match glob -result {1 {trnoise: cannot read the wire resistors */wires.txt: *}}
+
+test trnoise-omitted-unlisted-wire "a wire resistor that .noise does not list fails" -body {
+    set path [file join $finrx::build_dir trnoise_unlisted.txt]
+    write_lines $path [list "inoise_total = 1e-3" "inoise_total_q.x_rb = 1e-4" "inoise_total_r.xdut.rw0 = 1e-5"]
+    trnoise::omitted $path {r.xdut.rw0 r.xdut.rw1}
+} -returnCodes error -match glob -result {*lists no noise of the wire resistor r.xdut.rw1}
+
+test trnoise-omitted-garbled-wire "a wire resistor's noise that is no number fails" -body {
+    set path [file join $finrx::build_dir trnoise_garbled_wire.txt]
+    write_lines $path [list "inoise_total = 1e-3" "inoise_total_q.x_rb = 1e-4" "inoise_total_r.xdut.rw0 = nan"]
+    trnoise::omitted $path {r.xdut.rw0}
+} -returnCodes error -match glob -result {*gives the wire resistor r.xdut.rw0 as 'nan'}
 
 # Missing and garbled outputs
 foreach {case lines pattern} {
@@ -117,6 +166,7 @@ foreach {case lines pattern} {
     garbled_noise   {run.log "noise_in_a = lots\nnoise_out_v = 1e-3\n"} {*prints noise_in_a as 'lots'*}
     no_noise        {run.log "noise_out_v = 1e-3\n"}                {*prints no 'noise_in_a = number'*}
     no_listing      {run.log "noise_in_a = 1e-7\nnoise_out_v = 1e-3\n"} {*holds no expanded listing*}
+    garbled_wires   {wires.txt "r.xdut.rw0\nxdut.x1\n"}               {*wires.txt line 2 is not the name of a resistor: 'xdut.x1'*}
 } {
     test trnoise-bad-$case "a bench run with $case fails" -body {
         set figures [trnoise_run [trnoise_folder $case 2.357e-7 $lines]]

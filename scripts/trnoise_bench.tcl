@@ -1,0 +1,378 @@
+# TIA trnoise bench on any netlist
+
+source [file join [file dirname [info script]] trnoise.tcl]
+
+namespace eval trnoise_bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Kit devices by cell, each with its terminals and its kind: a resistor gets 4kT/R across its
+    # first two terminals, an HBT 2qIc and 2qIb, and the others no source
+    variable kit {
+        rppd         {terminals {1 2 bn}      kind resistor}
+        npn13g2      {terminals {c b e bn}    kind hbt}
+        sg13_hv_nmos {terminals {d g s b}     kind mos}
+        sg13_hv_pmos {terminals {d g s b}     kind mos}
+        sg13_lv_nmos {terminals {d g s b}     kind mos}
+        sg13_lv_pmos {terminals {d g s b}     kind mos}
+        cap_cmim     {terminals {plus minus}  kind capacitor}
+    }
+}
+
+# Read a netlist's lines, continuations joined and comments dropped, each as {number text}
+proc trnoise_bench::lines {path} {
+    if {[catch {
+        set in [open $path]
+        set text [read $in]
+        close $in
+    } message]} {
+        error "cannot read the netlist $path: $message"
+    }
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path line $number continues no line"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } elseif {$line ne "" && [string index $line 0] ne "*"} {
+            lappend lines [list $number $line]
+        }
+    }
+    return $lines
+}
+
+# Read the subcircuits of a netlist as a dict of name -> {ports {...} elements {{number words} ...}},
+# names in lower case
+proc trnoise_bench::subcircuits {path} {
+    set subcircuits [dict create]
+    set current {}
+    foreach entry [trnoise_bench::lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                error "$path line $number opens a subcircuit inside .subckt $current"
+            }
+            set current [lindex $words 1]
+            if {$current eq "" || [dict exists $subcircuits $current]} {
+                error "$path line $number: cannot read '$line'"
+            }
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            set elements {}
+            dict set subcircuits $current ports $ports
+        } elseif {$first eq ".ends"} {
+            if {$current eq ""} {
+                error "$path line $number closes no subcircuit"
+            }
+            dict set subcircuits $current elements $elements
+            set current {}
+        } elseif {[string index $first 0] eq "."} {
+            if {$current ne ""} {
+                error "$path line $number: '$line' inside .subckt $current"
+            }
+        } elseif {$current eq ""} {
+            error "$path line $number: '$line' stands outside every subcircuit"
+        } else {
+            lappend elements [list $number $words]
+        }
+    }
+    if {$current ne ""} {
+        error "$path does not close .subckt $current with .ends"
+    }
+    return $subcircuits
+}
+
+# The net of a node: the extraction names the pieces of a net NET__suffix
+proc trnoise_bench::net {node} {
+    set cut [string first __ $node]
+    if {$cut > 0} {
+        return [string range $node 0 $cut-1]
+    }
+    return $node
+}
+
+# Read the leaf devices and plain R elements under the subcircuit tia, placed as XDUT with the
+# top-level nodes given for its ports. Each device is a dict of path, cell, kind, nodes and nets,
+# nodes and nets as seen from the top level. Plain R elements are returned by their ngspice names.
+proc trnoise_bench::devices {path top} {
+    set subcircuits [trnoise_bench::subcircuits $path]
+    if {![dict exists $subcircuits tia]} {
+        error "the netlist $path holds no .subckt tia"
+    }
+    set ports [dict get $subcircuits tia ports]
+    if {[llength $ports] != [llength $top]} {
+        error "the netlist's tia has the ports $ports, but the deck places it on $top"
+    }
+    set map [dict create]
+    foreach port $ports node $top {
+        dict set map $port [list $node $node]
+    }
+    set devices {}
+    set wires {}
+    trnoise_bench::expand $path $subcircuits tia xdut $map devices wires {}
+    if {"hbt" ni [lmap device $devices {dict get $device kind}]} {
+        error "the netlist $path holds no HBT under tia"
+    }
+    list $devices $wires
+}
+
+# Expand one instance of a subcircuit, whose ports map onto {node net} of its parent
+proc trnoise_bench::expand {path subcircuits cell prefix map devices_name wires_name parents} {
+    variable kit
+    upvar 1 $devices_name devices $wires_name wires
+    if {$cell in $parents} {
+        error "the subcircuit $cell of $path instantiates itself"
+    }
+
+    # Name a node as the top level sees it, with its net
+    set place [list apply {{prefix map node} {
+        if {$node in {0 gnd}} {
+            return {0 0}
+        }
+        if {[dict exists $map $node]} {
+            return [dict get $map $node]
+        }
+        set net [trnoise_bench::net $node]
+        if {[dict exists $map $net]} {
+            set net [lindex [dict get $map $net] 1]
+        } else {
+            set net $prefix.$net
+        }
+        list $prefix.$node $net
+    }} $prefix $map]
+
+    foreach element [dict get $subcircuits $cell elements] {
+        lassign $element number words
+        set name [lindex $words 0]
+        set fields [lrange $words 1 end]
+        switch -glob -- $name {
+            x* {
+                set count [llength $fields]
+                while {$count > 0 && [string first = [lindex $fields $count-1]] >= 0} {
+                    incr count -1
+                }
+                set child [lindex $fields $count-1]
+                set nodes [lrange $fields 0 $count-2]
+                if {$count < 2 || [string first = $child] >= 0} {
+                    error "$path line $number: cannot read the instance '[join $words]'"
+                }
+                if {[dict exists $subcircuits $child]} {
+                    set ports [dict get $subcircuits $child ports]
+                    if {[llength $ports] != [llength $nodes]} {
+                        error "$path line $number: $name places $child, which has [llength $ports] ports, on [llength $nodes] nodes"
+                    }
+                    set inner [dict create]
+                    foreach port $ports node $nodes {
+                        dict set inner $port [{*}$place $node]
+                    }
+                    trnoise_bench::expand $path $subcircuits $child $prefix.$name $inner devices wires \
+                        [linsert $parents end $cell]
+                } elseif {[dict exists $kit $child]} {
+                    set terminals [dict get $kit $child terminals]
+                    if {[llength $terminals] != [llength $nodes]} {
+                        error "$path line $number: $name places the kit's $child, which has [llength $terminals] terminals, on [llength $nodes] nodes"
+                    }
+                    set placed [lmap node $nodes {{*}$place $node}]
+                    lappend devices [dict create path $prefix.$name cell $child \
+                        kind [dict get $kit $child kind] \
+                        nodes [lmap pair $placed {lindex $pair 0}] nets [lmap pair $placed {lindex $pair 1}]]
+                } else {
+                    error "$path line $number: $name places $child, which is neither a subcircuit of the netlist nor a kit device that the bench knows"
+                }
+            }
+            r* {
+                if {[llength $fields] < 3} {
+                    error "$path line $number: cannot read the resistor '[join $words]'"
+                }
+                lappend wires r.$prefix.$name
+            }
+            c* {
+                if {[llength $fields] < 3} {
+                    error "$path line $number: cannot read the capacitor '[join $words]'"
+                }
+            }
+            default {
+                error "$path line $number: cannot read '[join $words]', which is no instance, resistor or capacitor"
+            }
+        }
+    }
+}
+
+# The generators of the devices, each as {name path from to density}, with density the ngspice
+# expression of its density, and the counts of the devices by what was done with them
+proc trnoise_bench::generators {devices} {
+    set generators {}
+    set counts [dict create resistor 0 hbt 0 dummy_resistor 0 dummy_hbt 0 mos 0 capacitor 0]
+    foreach device $devices {
+        dict with device {}
+        set dummy [expr {[llength [lsort -unique $nets]] == 1}]
+        if {$kind in {mos capacitor}} {
+            dict incr counts $kind
+            continue
+        }
+        if {$dummy} {
+            dict incr counts dummy_$kind
+            continue
+        }
+        dict incr counts $kind
+        set next [expr {[llength $generators] + 1}]
+        if {$kind eq "resistor"} {
+            lassign $nodes one two
+            lappend generators [list g$next $path $one $two "fourkt / @n.$path.nr1\[r_dc\]"]
+        } else {
+            lassign $nodes collector base emitter
+            lappend generators [list g$next $path $collector $emitter "twoq * @q.$path.qnpn13g2\[ic\]"]
+            lappend generators [list g[incr next] $path $base $emitter "twoq * @q.$path.qnpn13g2\[ib\]"]
+        }
+    }
+    if {![dict get $counts hbt]} {
+        error "the netlist holds no active HBT, only [dict get $counts dummy_hbt] dummies"
+    }
+    list $generators $counts
+}
+
+# Write the two decks from the template, each with the circuit and one of its control blocks: the
+# .noise run with the Sparse solver and the record with KLU
+proc trnoise_bench::decks {template header netlist generators} {
+    variable root
+    set parameters {}
+    set instances {}
+    set densities {}
+    foreach generator $generators {
+        lassign $generator name path from to density
+        lappend parameters ".param $name = 0"
+        lappend instances "X[string toupper $name] $from $to noise_source density={$name} nt={nt}"
+        lappend densities "let density = $density" {set density = "$&density"} \
+            "echo \"trnoise: generator $name of $path, \$density A2/Hz\"" "alterparam $name = \$density"
+    }
+    set text [string map [list {$HEADER} $header {$NETLIST} $netlist {$ROOT} $root \
+        {$PARAMETERS} [join $parameters \n] {$GENERATORS} [join $instances \n] \
+        {$DENSITIES} [join $densities \n]] $template]
+
+    # Split the circuit from the two control blocks
+    set circuit {}
+    set blocks {}
+    set inside 0
+    foreach line [split $text \n] {
+        set word [string tolower [string trim $line]]
+        if {$word eq ".control"} {
+            lappend blocks {}
+            set inside 1
+        }
+        if {$inside} {
+            lset blocks end [linsert [lindex $blocks end] end $line]
+        } elseif {![llength $blocks]} {
+            lappend circuit $line
+        }
+        if {$word eq ".endc"} {
+            set inside 0
+        }
+    }
+    if {[llength $blocks] != 2 || $inside} {
+        error "the template holds [llength $blocks] control blocks, not the .noise run's and the record's"
+    }
+    set decks {}
+    foreach block $blocks solver {sparse klu} {
+        set deck [string map [list {$SOLVER} ".options $solver"] [join [concat $circuit $block .end] \n]]
+        if {[regexp {\$[A-Z]+} $deck word]} {
+            error "the template leaves $word unfilled"
+        }
+        lappend decks $deck
+    }
+    return $decks
+}
+
+# The top-level nodes of XDUT in the template
+proc trnoise_bench::top {template} {
+    if {![regexp -line -nocase {^xdut\s+(.*)\s+tia\s*$} $template -> nodes]} {
+        error "the template places no XDUT of tia"
+    }
+    string tolower [regexp -all -inline {\S+} $nodes]
+}
+
+# Read the densities that the deck printed, one a generator, each a positive number
+proc trnoise_bench::densities {log generators} {
+    set text [file_text $log "the bench's output"]
+    foreach generator $generators {
+        set name [lindex $generator 0]
+        set found [regexp -all -inline -line "^trnoise: generator $name of \\S+, (\\S+) A2/Hz\$" $text]
+        if {[llength $found] != 2} {
+            error "$log does not print the density of generator $name once"
+        }
+        set value [lindex $found 1]
+        if {![number $value] || $value <= 0} {
+            error "$log gives generator $name the density '$value', not a positive number"
+        }
+    }
+}
+
+# The lines of an ngspice log that void its run
+proc trnoise_bench::errors {text} {
+    regexp -all -inline -line {^\s*(?:(?:Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:).*$|.*(?:simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file).*$} $text
+}
+
+# Write the deck for the netlist in the folder, run it and print the figures
+proc trnoise_bench::main {netlist header folder} {
+    variable root
+    set template [file_text [file join $root benches tia_trnoise.sp] "the template"]
+    lassign [trnoise_bench::devices $netlist [trnoise_bench::top $template]] devices wires
+    lassign [trnoise_bench::generators $devices] generators counts
+    puts [format "trnoise: %d rppd segments and %d HBTs with generators, %d and %d dummies skipped,\
+        %d MOS devices and %d capacitors without a source, %d wire resistors" \
+        [dict get $counts resistor] [dict get $counts hbt] [dict get $counts dummy_resistor] \
+        [dict get $counts dummy_hbt] [dict get $counts mos] [dict get $counts capacitor] [llength $wires]]
+
+    # Write the decks and the wire resistors, and drop the last run's output
+    file mkdir $folder
+    foreach file {run.log record.log op.raw generators.txt noise_bins.dat zt_bins.dat record.dat spectra.dat} {
+        file delete [file join $folder $file]
+    }
+    lassign [trnoise_bench::decks $template $header $netlist $generators] noise record
+    write_lines [file join $folder run.sp] [list $noise]
+    write_lines [file join $folder record.sp] [list $record]
+    write_lines [file join $folder wires.txt] $wires
+
+    # Run .noise, then the record
+    trnoise_bench::ngspice $folder run.sp run.log
+    trnoise_bench::ngspice $folder record.sp record.log
+    trnoise_bench::densities [file join $folder record.log] $generators
+    trnoise::main $folder
+}
+
+# Run ngspice on a deck in the folder, where the deck writes its files, and fail on any error
+proc trnoise_bench::ngspice {folder deck log} {
+    set here [pwd]
+    cd $folder
+    set start [clock milliseconds]
+    set code [catch {exec stdbuf -oL ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set path [file join $folder $log]
+    set errors [trnoise_bench::errors [file_text $path "the output of ngspice"]]
+    if {$code || [llength $errors]} {
+        error "ngspice failed on [file join $folder $deck]: [string trim [lindex [concat $errors [list $message]] 0]]; see $path"
+    }
+    puts [format "trnoise: ngspice took %.0f s on %s" $seconds $deck]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "trnoise_bench.tcl"} {
+    set names {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR}
+    if {[llength $argv] || [llength [lmap name $names {if {[info exists env($name)]} continue; set name}]]} {
+        puts stderr "usage: tclsh scripts/trnoise_bench.tcl, with [join $names {, }] set, as signoff runs it"
+        exit 2
+    }
+    if {[catch {trnoise_bench::main $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER) $env(SIGNOFF_DIR)} message]} {
+        puts stderr "trnoise: $message"
+        exit 1
+    }
+}
