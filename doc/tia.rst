@@ -424,9 +424,9 @@ shot noise.
      - benches/tia_step.sp
      - zt_step_dbohm, rise_ps, bw_rise_ghz and their differences from the AC response, vce_max_v
    * - trnoise
-     - benches/tia_trnoise.sp
-     - tran_in_na, noise_in_na, noise_same_in_na and their difference, vce_max_v; run on the
-       schematic by ``make noise-crosscheck`` only
+     - benches/tia_trnoise.sp, the template of ``scripts/trnoise_bench.tcl``
+     - tran_in_na, noise_in_na, noise_same_in_na and their difference, omitted_hbt_pct,
+       omitted_wire_pct, vce_max_v
    * - offset
      - benches/tia_offset.sp
      - vos_mv, vce_max_v
@@ -567,83 +567,187 @@ both sides. A step that falls or has no settled part before or after it fails.
 Noise in a transient
 ~~~~~~~~~~~~~~~~~~~~
 
-The trnoise bench holds the noise row's method against a time-domain one. With the photodiode
-dark, a ``noise_source`` stands for each larger noise generator of the TIA: 4kT/R across each
-feedback, load and output resistor, with R the sum of the kit model's ``r_dc`` over the resistor's
-segments, and 2qI from each side's collectors and from its bases to VSS, with the currents summed
-over the side's four units. The control script sets their densities from the operating point.
-A .noise from 0.5 MHz to 2 GHz at 4000 points gives the integrals and ngspice's listing of each
-generator's part in them. A transient of 2.01 us at NT = 50 ps, written from 10 ns on at steps of
-2 us / 65536, gives the record of v(OUTP) - v(OUTN).
+The trnoise bench holds the noise row's method against a time-domain one, on the schematic and on
+the extracted netlist alike. With the photodiode dark, a ``noise_source`` stands for each device
+that carries current: 4kT/R across each rppd segment, with R the kit model's ``r_dc`` of that
+segment, and 2qIc from collector to emitter and 2qIb from base to emitter of each active HBT. Each
+density is read at the operating point by the device's path, such as
+``@n.xdut.xrfa.xr1.nr1[r_dc]`` on the schematic and ``@q.xdut.x96.qnpn13g2[ic]`` after
+extraction.
+
+The extraction renumbers the devices and splits each net into pieces, so no fixed deck can name
+them. The bench is therefore a command, ``tclsh scripts/trnoise_bench.tcl``, which reads the
+netlist that signoff passes in ``$SIGNOFF_NETLIST`` and writes its decks from the template
+``benches/tia_trnoise.sp``. It expands the subcircuit ``tia`` down to the kit's devices, through
+the hierarchy of the schematic or in the flat extracted netlist, and names each terminal's node as
+the top level sees it. A device whose terminals all lie on one net is a dummy and gets no
+generator. With the ``rc`` extraction the pieces of a net are named NET__suffix, and every piece
+counts as NET. The bench fails on a netlist that it cannot read, that lacks the subcircuit ``tia``
+or an active HBT, or that places a cell which is neither one of its subcircuits nor a kit device
+that the script knows. It prints what it placed, as below.
+
+.. list-table:: Devices of the trnoise bench
+   :header-rows: 1
+
+   * - Devices
+     - Schematic
+     - Extracted
+   * - rppd segments, one generator each
+     - 19
+     - 19
+   * - Active HBTs, two generators each
+     - 8
+     - 8
+   * - Dummy rppd segments and HBTs, skipped
+     - 14 and 2
+     - 14 and 2
+   * - MOS devices, no source
+     - 7
+     - 52
+   * - MIM capacitors, no source
+     - 1
+     - 9
+   * - Wire resistors, no source
+     - 0
+     - 1013
+
+The bench runs ngspice twice on the same circuit. The first run takes the operating point and a
+.noise from 0.5 MHz to 2 GHz at 4000 points, which gives the integrals and ngspice's listing of
+each generator's part in them, and an AC sweep at the same frequencies. The second sets the
+generators' densities and runs a transient of 2.01 us at NT = 50 ps, written from 10 ns on at
+steps of 2 us / 65536, which gives the record of v(OUTP) - v(OUTN). The first run uses ngspice's
+Sparse solver, because ngspice 45 does no .noise with KLU. The second uses KLU, which solved the
+extracted transient at the worst corner in 210 s where Sparse took 460 s (``signoff sim`` runs of
+2026-12-21 on the layout of commit 3617f66). On the step bench's deck of the extracted TIA at the
+worst corner, from the signoff run of commit eab4bfa, the two solvers agreed within 1.6 nV on a
+step of 6.86 mV and within 1e-9 dB in the AC response.
 
 ``scripts/trnoise.tcl`` takes the record's one-sided periodogram (``scripts/noise_record.tcl``,
 mean removed, rectangular window), whose bins lie 0.5 MHz apart, divides each bin by the squared
-transimpedance of an AC sweep at the same frequencies, and integrates from 0.5 MHz to 2 GHz. The
-HBTs' base, emitter and collector resistances lie inside the kit's npn13G2 model, where a deck
-cannot place a source, so the transient has none for them. Their share of the input-referred
-power of .noise is read from the listing and taken out of the .noise integral, and the row
-``crosscheck_noise`` holds the transient within 5 % of the rest at every corner. The bench places
-its sources on the devices of the schematic by name, which the extracted netlist renames, so the
-row is held in ``benches/noise_crosscheck.toml`` and ``make noise-crosscheck`` runs it on the
-schematic at the three corners. It read 0.11 % to 1.56 % in the run of 2026-12-21 on commit
-eab4bfa, and on the extracted netlist it is still open. The mirrors have
-no source either. The bias reference's noise reaches both sides alike and cancels in the
-differential output, but the assist mirror's two outputs (``xma.xm1`` and ``xma.xm2``) are
-separate devices, and their part stays in the .noise figure. Note that ngspice 45 mislabels the
-parts of the OSDI devices (rppd and the PSP mirrors) in that listing, so the script reads only the
-VBIC generators, whose parts add up to their device's total. The devices' own totals do add up:
+transimpedance of the AC sweep at the same frequencies, and integrates from 0.5 MHz to 2 GHz. Two
+groups of .noise generators have no source in the transient. The HBTs' base, emitter and
+collector resistances lie inside the kit's npn13G2 model, where a deck cannot place a source, and
+the extraction's wire resistors are plain R elements, which the bench lists in ``wires.txt`` of
+its run folder. The script reads each group's share of the input-referred power of .noise from
+the listing, prints it as ``omitted_hbt_pct`` and ``omitted_wire_pct``, and takes both out of the
+.noise integral. A wire resistor that the listing lacks fails the bench. The mirrors' MOS devices
+have no source either, because their noise is small. The bias reference's noise reaches both
+sides alike and cancels in the differential output, but the assist mirror's two outputs
+(``xma.xm1`` and ``xma.xm2`` on the schematic) are separate devices, and their part stays in the
+.noise figure. Note that ngspice 45 mislabels the parts of the OSDI devices (rppd and the PSP
+mirrors) in that listing, so the script reads the parts of the VBIC generators, which add up to
+their device's total, and the totals of the plain resistors. The devices' own totals do add up:
 their squares sum to the square of ``inoise_total`` within 0.002 % at each corner in the
 ``.ci/run`` of commit a53947b.
 
-.. list-table:: Input-referred noise from 0.5 MHz to 2 GHz, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134
+The row ``crosscheck_noise`` of ``signoff/tia.toml`` holds the transient within 5 % of the rest
+of .noise at every corner on the extracted TIA. Like ``crosscheck_zt``, it is a stretch row held
+by a goal. ``make tia-schematic`` runs the same bench on the schematic.
+
+.. list-table:: Input-referred noise from 0.5 MHz to 2 GHz, ``signoff run signoff/tia.toml -j 3`` (extracted) and ``signoff sim -j 3 signoff/tia.toml trnoise --schematic`` (schematic) of 2026-12-21 on commit cd8a21a
    :header-rows: 1
 
    * - Corner
+     - Netlist
      - Transient (nA)
      - .noise (nA)
-     - Left without a source
+     - HBT resistances
+     - Wire resistors
      - .noise of the same sources (nA)
      - Difference
      - Difference from all of .noise
    * - typical
-     - 168.2
-     - 178.0
-     - 12.2 %
-     - 166.8
-     - +0.8 %
-     - -5.5 %
+     - schematic
+     - 169.3
+     - 179.7
+     - 12.0 %
+     - 0
+     - 168.5
+     - +0.4 %
+     - -5.8 %
+   * - typical
+     - extracted
+     - 163.1
+     - 184.0
+     - 13.0 %
+     - 5.9 %
+     - 165.6
+     - -1.5 %
+     - -11.3 %
    * - worst
-     - 186.0
-     - 201.5
-     - 15.3 %
-     - 185.5
-     - +0.2 %
-     - -7.7 %
+     - schematic
+     - 186.9
+     - 203.3
+     - 15.1 %
+     - 0
+     - 187.3
+     - -0.3 %
+     - -8.1 %
+   * - worst
+     - extracted
+     - 184.1
+     - 209.0
+     - 16.0 %
+     - 5.5 %
+     - 185.2
+     - -0.6 %
+     - -11.9 %
    * - best
-     - 147.2
-     - 154.5
-     - 9.0 %
-     - 147.3
-     - -0.1 %
-     - -4.7 %
+     - schematic
+     - 149.4
+     - 156.0
+     - 8.9 %
+     - 0
+     - 148.9
+     - +0.3 %
+     - -4.2 %
+   * - best
+     - extracted
+     - 146.6
+     - 158.7
+     - 9.8 %
+     - 6.3 %
+     - 145.4
+     - +0.9 %
+     - -7.6 %
 
-Each corner's transient took 54 to 58 s on one thread in that run. ngspice 45 seeds trnoise from
-its process id whatever seed the deck sets, so the records and this row's figure change from run to
-run. An earlier run of the same schematic gave differences from 0.4 % to 1.0 %, the ``.ci/run``
-of commit 72717cf from -2.0 % to -0.1 %. Two ``.ci/run`` of commit a53947b gave -1.4 %, +0.2 %
-and +0.4 %, and -0.5 %, -0.7 % and +0.8 %, at typical, worst and best. The test
+In those runs each corner's bench took about 70 s on the schematic. After extraction it took
+about 270 s, of which .noise took 9 to 11 s and the record 257 to 266 s, with the three corners
+running at once on three cores. The whole ``signoff run signoff/tia.toml`` took 7.5 minutes on
+three cores (``-j 3``). ngspice 45 seeds trnoise from its process id whatever seed the deck sets,
+so the records and this row's figure change from run to run. With one generator for each group
+of devices, before the bench was written for any netlist, runs on the schematic scattered from
+-2.0 % to +2.0 % (``.ci/run`` of commits 72717cf, a53947b and 820d040). The test
 ``trnoise-sine`` runs the script on a made-up record of a sine at 500 MHz, whose power A^2 / 2 it
 must find, and ``trnoise-crosscheck-*`` hold the row's limit just inside and just past it on both
-sides. A record that is not 2 us on a power of two, a bin file off the record's frequencies, and a
-missing or garbled figure or listing fail (``trnoise-bad-*``).
+sides. ``trnoise-omitted-*`` take the shares out with and without wire resistors. A record that
+is not 2 us on a power of two, a bin file off the record's frequencies, and a missing or garbled
+figure, listing or list of wire resistors fail (``trnoise-bad-*``). The tests
+``trnoise_bench-hierarchical`` and ``trnoise_bench-extracted`` read the small netlists
+``tests/cases/trnoise_hierarchical.spice`` and ``trnoise_extracted.spice``, with dummies, a
+continued line, pieces of nets and wire resistors, and ``trnoise_bench-bad-*`` fail on a missing
+netlist, a garbled line, a netlist without ``tia`` and one without an HBT.
+
+The densities can be checked by hand in ``record.log`` of the bench at typical on the schematic,
+from the ``signoff sim`` run of commit cd8a21a in the table above. The generator of ``xdut.xrfa.xr1``, one of the feedback
+resistor's three segments, has 1.62416e-23 A2/Hz. The cell's 3062 Ohm at typical (see Circuit)
+gives 1020.7 Ohm a segment, and 4kT/R at 27 C is 1.62404e-23 A2/Hz, 0.007 % lower. After
+extraction a feedback segment (``xdut.x80`` in the signoff run of that commit) has 1.63861e-23
+A2/Hz, 0.9 % more, because the kit's rppd model with ``postsim=1`` leaves 9 Ohm of the contacts to
+the extracted wiring. The collector generator of ``xdut.xq.xqa1`` has 4.75928e-23 A2/Hz, which is
+2qIc for Ic = 148.5 uA. By hand, from the node voltages in ``op.raw`` of the same run, side A's
+collectors carry the load resistor's (1.5 V - 0.8044 V) / 1543 Ohm = 450.8 uA and the assist
+output's 145.5 uA, less the 0.75 uA of base current that RF carries from CA to IN. That is
+595.5 uA, or 148.9 uA a unit, and the generator's current lies 0.24 % below it.
 
 The table below gives each group of generators' share of the input noise power at the worst
 corner, the square of its devices' totals in the listing over the square of ``inoise_total``, and
 how far the transient would move from the compared .noise figure if the group had no source.
-The figures are from ``generators.txt`` of the trnoise bench at the worst corner in the
-``.ci/run`` of commit a53947b, and an earlier run of the same schematic gave equal shares. The
-.noise part of the bench has no random source, so every run of the same schematic gives the same
-shares.
+The figures are from ``generators.txt`` of the trnoise bench on the schematic at the worst corner
+in the ``.ci/run`` of commit a53947b, and an earlier run of the same schematic gave equal shares.
+The .noise part of the bench has no random source, so every run of the same netlist gives the
+same shares. After extraction the wire resistors add 5.5 % of the power at the worst corner, as
+in the table above.
 
 .. list-table:: Input noise power by generator at the worst corner
    :header-rows: 1
@@ -696,13 +800,15 @@ and 0.56 % at best in the same run, and the transient reads about 0.9 % low at t
 their account. The bound was 15 % until a review of the benches at commit 2e8882f ran a copy of
 the bench without the collectors' shot noise, which read 11.5 % low at the worst corner and still
 passed. The fault ``no_collector_shot_noise`` of ``signoff/tia.toml``
-(``tests/faults/no_collector_shot_noise.patch``) deletes those two generators, and ``signoff run
-signoff/tia.toml`` catches it. signoff's faults check takes no goal as a fault's target, and
-``signoff sim`` exits 0 on a missed stretch row, so the fault runs the trnoise bench at the worst
-corner with ``signoff sim`` on ``benches/noise_crosscheck.toml``, which holds the same bound as a
-binding row. The test ``trnoise-fault-bound`` holds both files to one bound. In the faults check
-of the two ``.ci/run`` of commit a53947b, the transient read -10.2 % and -11.4 % at the worst
-corner under the fault, and +0.2 % and +0.1 % without it.
+(``tests/faults/no_collector_shot_noise.patch``) makes ``scripts/trnoise_bench.tcl`` place no
+collector generator on any HBT, and ``signoff run signoff/tia.toml`` catches it. signoff's faults
+check takes no goal as a fault's target, and ``signoff sim`` exits 0 on a missed stretch row. In a
+patched scratch copy of the working tree that became commit cd8a21a, ``signoff sim
+signoff/tia.toml trnoise --schematic --corner worst`` read -8.4 % and exited 0. The fault therefore runs the trnoise bench at the worst corner
+on the schematic with ``signoff sim`` on ``benches/noise_crosscheck.toml``, which holds the same
+bound on the same bench as a binding row. The test ``trnoise-row-bound`` holds both files to one
+bound and one command. In the faults check of the run of commit cd8a21a, the transient read
+-9.8 % at the worst corner under the fault, and -2.3 % without it.
 
 The photodiode's shot noise is checked the same way on its own by ``make photodiode-noise``
 (``scripts/photodiode_noise.tcl``). At 20 uA into a noiseless 1 Ohm load, the .noise density at
@@ -897,11 +1003,13 @@ figures are those of ``doc/tia_figures.rst``, from the runs of commit eab4bfa.
 .. figure:: pictures/tia_noise_methods.png
 
    Input-referred noise density of the trnoise bench on the schematic at the three corners, from
-   .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from a ``make
-   noise-crosscheck`` of 2026-12-21 on commit eab4bfa. The record changes from run to run, so
-   ``make test`` draws this picture under ``build/pictures`` and does not compare it with this one. The record has no source for the HBTs' base, emitter and collector resistances, whose
-   noise rises with frequency through the input capacitance, so it lies below .noise at the top of
-   the band.
+   .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from the
+   output of ``signoff sim benches/noise_crosscheck.toml trnoise --schematic`` of 2026-12-21 on
+   commit eab4bfa. ``make tia-plots`` now draws it from the trnoise bench of the last ``signoff run
+   signoff/tia.toml``, on the extracted TIA. The record changes from run to run, so ``make test``
+   draws this picture under ``build/pictures`` and does not compare it with this one. The record
+   has no source for the HBTs' base, emitter and collector resistances, whose noise rises with
+   frequency through the input capacitance, so it lies below .noise at the top of the band.
 
 Bias reference headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
