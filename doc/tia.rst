@@ -525,10 +525,11 @@ The row ``crosscheck_zt`` of ``signoff/tia.toml`` holds the height within 0.5 dB
 transimpedance at 1 MHz, and ``crosscheck_bw`` holds 0.35 over the rise time within 15 % of the
 bandwidth, at every corner. Like ``bias_headroom`` they are stretch rows held by goals.
 
-.. list-table:: Step against AC response, ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134
+.. list-table:: Step against AC response, ``signoff run signoff/tia.toml --release`` (extracted) and ``make tia-schematic`` (schematic) of 2026-12-21 on commit d5e5a49
    :header-rows: 1
 
    * - Corner
+     - Netlist
      - Step height (dBOhm)
      - Difference (dB)
      - Rise time (ps)
@@ -536,30 +537,62 @@ bandwidth, at every corner. Like ``bias_headroom`` they are stretch rows held by
      - Bandwidth (GHz)
      - Difference
    * - typical
-     - 69.423
+     - schematic
+     - 69.226
      - +0.003
-     - 80.3
-     - 4.358
-     - 4.259
+     - 79.0
+     - 4.431
+     - 4.330
      - +2.3 %
+   * - typical
+     - extracted
+     - 69.421
+     - +0.003
+     - 86.4
+     - 4.049
+     - 3.920
+     - +3.3 %
    * - worst
-     - 70.096
+     - schematic
+     - 69.896
      - +0.001
-     - 104.7
-     - 3.341
-     - 3.270
+     - 103.0
+     - 3.399
+     - 3.326
      - +2.2 %
+   * - worst
+     - extracted
+     - 70.079
+     - +0.002
+     - 112.1
+     - 3.121
+     - 3.033
+     - +2.9 %
    * - best
-     - 68.672
+     - schematic
+     - 68.478
      - +0.005
-     - 59.7
-     - 5.862
-     - 5.720
+     - 58.7
+     - 5.958
+     - 5.811
      - +2.5 %
+   * - best
+     - extracted
+     - 68.688
+     - +0.005
+     - 64.6
+     - 5.420
+     - 5.227
+     - +3.7 %
 
-The height agrees with the AC transimpedance within 0.005 dB, so a step of 2 uA keeps the stage
-linear. The step overshoots by 5 % at typical although the AC response peaks by only 0.03 dB, and
-0.35 over the rise time reads 2 % to 2.5 % above the bandwidth, as a response with two poles does.
+The height agrees with the AC transimpedance within 0.006 dB, so a step of 2 uA keeps the stage
+linear. On the schematic the step overshoots by 5.7 % at typical although the AC response peaks
+by only 0.04 dB, and 0.35 over the rise time reads 2.2 % to 2.5 % above the bandwidth, as a
+response with two poles does. After extraction the AC response peaks by 0.26 to 0.65 dB, the step
+overshoots by 10.2 % at typical, and 0.35 over the rise time reads 2.9 % to 3.7 % above the
+bandwidth. The overshoots were read from ``step.dat`` of the two runs, against the levels that
+``scripts/response.tcl`` takes.
+
 The tests ``response-step-first-order`` and ``response-crosscheck-*`` hold the measurement
 against a first-order step by hand, and against each row's limit just inside and just past it on
 both sides. A step that falls or has no settled part before or after it fails.
@@ -825,8 +858,9 @@ Offset and supply rejection
 
 The offset bench prints v(OUTP) - v(OUTN) in mV with the photodiode dark. The locked row runs it
 over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 6.0 mV in
-``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.5 mV
-on the extracted netlist in the run of commit eab4bfa, sized for 69.3 dBOhm. Without mismatch
+``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.48 mV
+on the extracted netlist in the run of commit d5e5a49, sized for 69.3 dBOhm, against 6.16 mV on
+its schematic. Without mismatch
 the offset is below 1e-7 mV.
 
 The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
@@ -835,7 +869,11 @@ The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode d
 23.9 and 28.7 dB single-sided at typical, worst and best, so the dummy side buys about 30 dB. The
 test ``tia_benches-psrr`` puts a sine of 10 mV at 100 MHz on VDD in a transient at the worst
 corner, and read 55.107 dB against the bench's 55.100 dB in ``make own-tests`` of 2026-12-21 on
-the tree of commit d30e134.
+the tree of commit d30e134. After extraction the differential rejection is 67.0, 53.4 and 65.4 dB
+at typical, worst and best (``signoff run signoff/tia.toml`` on commit d5e5a49). The wiring of
+the two sides differs, for example IN and DIN reach their bases on different metals, which is
+the likely cause of the 10 dB lost at typical and was not studied further. The worst corner keeps
+33 dB above the stretch row's 20 dB.
 
 Stability
 ~~~~~~~~~
@@ -915,12 +953,13 @@ is needed, because K stays above 1.47 at every corner.
      - 1.542 at 10 kHz
      - 1.545
    * - best
-     - 1.377 at 7.1 GHz
+     - 1.376 at 7.1 GHz
      - 1.480 at 10 kHz
      - 1.484
 
 The figures are from ``signoff sim`` of the sparam bench of 2026-12-21 on the tree of commit
-9121333, with ``--schematic`` for the schematic's.
+9121333, with ``--schematic`` for the schematic's, and the least K of both equals the figures of
+the runs of commit d5e5a49 in the table under Figures.
 
 Collector-emitter voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -949,8 +988,10 @@ Figures
 The TIA's configuration is ``signoff/tia.toml``, with the layout ``build/gds/tia.gds`` and
 ``parasitics = "rc"``. Every bench runs on the extracted netlist at the three corners, and the
 offset bench over 30 samples. ``make tia-schematic`` runs the same benches on the schematic with
-``signoff sim``, and ``make tia-figures`` writes both side by side into the tables below. Every
-binding row passes after extraction. At the worst corner the extraction costs 0.29 GHz of
+``signoff sim``, and ``make tia-figures`` writes both side by side into the tables below. The
+trnoise bench of the noise cross-check is among them. Every binding row passes after extraction,
+and ``signoff run signoff/tia.toml --release`` of 2026-12-21 on commit d5e5a49 ended ``SIGNOFF
+PASS tia`` with no open row of release 0.2 left in ``signoff/pending``. At the worst corner the extraction costs 0.29 GHz of
 bandwidth, and the noise rises by 5.7 nA.
 
 .. list-table:: The project's aims after extraction, at the worst of the three corners
@@ -982,7 +1023,7 @@ bandwidth, and the noise rises by 5.7 nA.
      - 1.492
 
 Every aim is met, the bandwidth by 0.03 GHz and the noise by 1.3 nA. The aims gate nothing. The
-figures are those of ``doc/tia_figures.rst``, from the runs of commit eab4bfa.
+figures are those of ``doc/tia_figures.rst``, from the runs of commit d5e5a49.
 
 .. include:: tia_figures.rst
 
@@ -1002,14 +1043,13 @@ figures are those of ``doc/tia_figures.rst``, from the runs of commit eab4bfa.
 
 .. figure:: pictures/tia_noise_methods.png
 
-   Input-referred noise density of the trnoise bench on the schematic at the three corners, from
-   .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from the
-   output of ``signoff sim benches/noise_crosscheck.toml trnoise --schematic`` of 2026-12-21 on
-   commit eab4bfa. ``make tia-plots`` now draws it from the trnoise bench of the last ``signoff run
-   signoff/tia.toml``, on the extracted TIA. The record changes from run to run, so ``make test``
-   draws this picture under ``build/pictures`` and does not compare it with this one. The record
-   has no source for the HBTs' base, emitter and collector resistances, whose noise rises with
-   frequency through the input capacitance, so it lies below .noise at the top of the band.
+   Input-referred noise density of the trnoise bench on the extracted TIA at the three corners,
+   from .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from
+   the ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d5e5a49. The record changes from
+   run to run, so ``make test`` draws this picture under ``build/pictures`` and does not compare
+   it with this one. The record has no source for the HBTs' base, emitter and collector
+   resistances or for the wire resistors, whose noise rises with frequency through the input
+   capacitance, so it lies below .noise at the top of the band.
 
 Bias reference headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
