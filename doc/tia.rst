@@ -757,9 +757,11 @@ sides. ``trnoise-omitted-*`` take the shares out with and without wire resistors
 is not 2 us on a power of two, a bin file off the record's frequencies, and a missing or garbled
 figure, listing or list of wire resistors fail (``trnoise-bad-*``). The tests
 ``trnoise_bench-hierarchical`` and ``trnoise_bench-extracted`` read the small netlists
-``tests/cases/trnoise_hierarchical.spice`` and ``trnoise_extracted.spice``, with dummies, a
-continued line, pieces of nets and wire resistors, and ``trnoise_bench-bad-*`` fail on a missing
-netlist, a garbled line, a netlist without ``tia`` and one without an HBT.
+``tests/cases/netlist_hierarchical.spice`` and ``netlist_extracted.spice``, with dummies, a
+continued line, pieces of nets and wire resistors, and ``trnoise_bench-no-hbt`` fails on a netlist
+without an HBT. Both command benches read their netlists with ``scripts/netlist.tcl``, whose
+tests in ``tests/netlist.test`` fail on a missing netlist, a garbled line, a netlist without
+``tia`` and the reader's other faults.
 
 The densities can be checked by hand in ``record.log`` of the bench at typical on the schematic,
 from the ``signoff sim`` run of commit cd8a21a in the table above. The generator of ``xdut.xrfa.xr1``, one of the feedback

@@ -1,6 +1,7 @@
 # Currents of the extracted TIA against its cells' drawn currents
 
 source [file join [file dirname [info script]] drawn_currents.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval extracted {
     # Kit devices that the TIA's cells draw: the parameters that make up a device's geometry,
@@ -17,85 +18,15 @@ namespace eval extracted {
     variable defaults {nx 1 ng 1 m 1}
 }
 
-# A SPICE number with an optional scale factor
-proc extracted::value {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?$} \
-            $text -> number - - scale]} {
-        error "cannot read '$text' as a number"
-    }
-    if {$scale eq ""} {
-        return [expr {double($number)}]
-    }
-    expr {$number * [dict get $scales [string tolower $scale]]}
-}
-
-# Statements of a netlist with continuation lines joined and comments dropped
-proc extracted::statements {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [regsub {\s;.*$} $line ""]]
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# Subcircuits of a netlist, each name with the statements inside it
-proc extracted::subcircuits {text what} {
-    set result {}
-    set inside ""
-    foreach line [statements $text] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            if {$inside ne ""} {
-                error "$what opens .subckt [lindex $words 1] inside $inside"
-            }
-            set inside [string tolower [lindex $words 1]]
-            dict set result $inside {}
-        } elseif {$first eq ".ends"} {
-            if {$inside eq ""} {
-                error "$what closes a subcircuit that it never opened"
-            }
-            set inside ""
-        } elseif {$inside ne ""} {
-            dict lappend result $inside $words
-        }
-    }
-    if {$inside ne ""} {
-        error "$what does not close .subckt $inside with .ends"
-    }
-    return $result
-}
-
-# An instance line as {name model parameters}, with the parameters' names in lower case
-proc extracted::instance {words} {
-    set parameters {}
-    set model ""
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $word -> name value]} {
-            dict set parameters [string tolower $name] $value
-        } elseif {[dict size $parameters]} {
-            error "'[join $words]' gives a node after its parameters"
-        } else {
-            set model [string tolower $word]
-        }
-    }
-    if {$model eq "" || [llength $words] < 3} {
-        error "cannot read '[join $words]' as an instance"
-    }
-    list [string tolower [lindex $words 0]] $model $parameters
-}
-
 # A numeric parameter of a device, or its default
 proc extracted::parameter {parameters name what} {
     variable defaults
     if {[dict exists $parameters $name]} {
-        return [value [dict get $parameters $name]]
+        set text [dict get $parameters $name]
+        if {[catch {netlist::value $text} number]} {
+            error "$what gives $name=$text, which is not a number"
+        }
+        return $number
     }
     if {[dict exists $defaults $name]} {
         return [dict get $defaults $name]
@@ -139,36 +70,19 @@ proc extracted::kind {model parameters what} {
     list $key [expr {$fingers * $units}]
 }
 
-# Kit devices below a subcircuit, each as {path model parameters}. The extraction's wiring
-# resistors and capacitors are left out. An element of any other kind, or an instance of neither
-# a subcircuit nor a kit device, cannot be mapped.
-proc extracted::leaves {subcircuits name {path ""}} {
+# Kit devices of the netlist's subcircuit tia, each as {path model parameters where}, with where
+# naming its line for messages. Every device must be of a kind that the cells draw.
+proc extracted::leaves {netlist} {
     variable models
-    set result {}
-    foreach words [dict get $subcircuits $name] {
-        set element [string tolower [string index [lindex $words 0] 0]]
-        if {$element in {r c}} {
-            continue
+    lassign [netlist::walk [netlist::read $netlist] $netlist tia ""] devices
+    lmap device $devices {
+        dict with device {}
+        set where "$netlist line $line: $path"
+        if {![dict exists $models $model]} {
+            error "$where is a $model, which no cell of the TIA draws"
         }
-        if {$element ne "x"} {
-            error "[lindex $words 0] in $name is no subcircuit instance, and no cell draws it"
-        }
-        lassign [instance $words] instance model parameters
-        set here [expr {$path eq "" ? $instance : "$path.$instance"}]
-        if {[dict exists $subcircuits $model]} {
-            if {[parameter $parameters m "$here of $model"] != 1} {
-                error "$here is drawn several times with m, and the current of one of them cannot\
-                    be read"
-            }
-            lappend result {*}[leaves $subcircuits $model $here]
-        } elseif {[dict exists $models $model]} {
-            lappend result [list $here $model $parameters]
-        } else {
-            error "$here is a $model, which is neither a subcircuit of the netlist nor a device\
-                that the cells draw"
-        }
+        list $path $model $parameters $where
     }
-    return $result
 }
 
 # Kinds of device that the schematic's cells draw, each with its count of fingers in the TIA and
@@ -182,20 +96,26 @@ proc extracted::drawn_kinds {schematic} {
         lassign $entry instance cell
         lassign [currents::drawn $cell] call devices
         set limits [currents::limits $instance $call $devices]
-        set text [dict get [finrx::built_netlist [finrx::built_netlists [list $cell]]] text]
-        set inner [subcircuits $text "the built netlist of $cell"]
+        set path [lindex [finrx::built_netlists [list $cell]] 0]
+        set inner [netlist::read $path]
         if {![dict exists $inner [string tolower $cell]]} {
-            error "the built netlist of $cell holds no .subckt $cell"
+            error "the built netlist $path holds no .subckt $cell"
         }
 
         # Current of one finger of each device
         set found {}
-        foreach words [dict get $inner [string tolower $cell]] {
-            lassign [instance $words] device model parameters
-            if {![dict exists $models $model]} {
-                error "$device of $cell is a $model, whose current this check cannot read"
+        foreach element [dict get $inner [string tolower $cell] elements] {
+            lassign $element number words
+            set device [lindex $words 0]
+            set where "$path line $number: $device of $cell"
+            if {![string match x* $device]} {
+                error "$where is no instance of a kit device"
             }
-            lassign [kind $model $parameters "$device of $cell"] key count
+            lassign [netlist::instance $words $path $number] - - model parameters
+            if {![dict exists $models $model]} {
+                error "$where is a $model, whose current this check cannot read"
+            }
+            lassign [kind $model $parameters $where] key count
             set current ""
             if {[dict exists $limits $instance.$device]} {
                 set current [expr {[dict get $limits $instance.$device] / $count}]
@@ -236,20 +156,15 @@ proc extracted::drawn_kinds {schematic} {
 # has no cell's current and is not measured. Fails on a device that maps to no cell, and on a
 # count of fingers of a kind that differs from the schematic's.
 proc extracted::map {netlist schematic} {
-    set text [file_text $netlist "the netlist"]
-    set subcircuits [subcircuits $text $netlist]
-    if {![dict exists $subcircuits tia]} {
-        error "$netlist holds no .subckt tia"
-    }
-    set leaves [leaves $subcircuits tia]
+    set leaves [leaves $netlist]
     set kinds [drawn_kinds $schematic]
 
     set mapped {}
     set unmapped {}
     set counts {}
     foreach leaf $leaves {
-        lassign $leaf path model parameters
-        lassign [kind $model $parameters $path] key fingers
+        lassign $leaf path model parameters where
+        lassign [kind $model $parameters $where] key fingers
         if {![dict exists $kinds $key]} {
             lappend unmapped "$path ($key)"
             continue

@@ -1,211 +1,36 @@
 # TIA trnoise bench on any netlist
 
 source [file join [file dirname [info script]] trnoise.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval trnoise_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Kit devices by cell, each with its terminals and its kind: a resistor gets 4kT/R across its
-    # first two terminals, an HBT 2qIc and 2qIb, and the others no source
-    variable kit {
-        rppd         {terminals {1 2 bn}      kind resistor}
-        npn13g2      {terminals {c b e bn}    kind hbt}
-        sg13_hv_nmos {terminals {d g s b}     kind mos}
-        sg13_hv_pmos {terminals {d g s b}     kind mos}
-        sg13_lv_nmos {terminals {d g s b}     kind mos}
-        sg13_lv_pmos {terminals {d g s b}     kind mos}
-        cap_cmim     {terminals {plus minus}  kind capacitor}
+    # Kind of each kit device: a resistor gets 4kT/R across its first two terminals, an HBT 2qIc
+    # and 2qIb, and the others no source
+    variable kinds {
+        rppd         resistor
+        npn13g2      hbt
+        sg13_hv_nmos mos
+        sg13_hv_pmos mos
+        sg13_lv_nmos mos
+        sg13_lv_pmos mos
+        cap_cmim     capacitor
     }
 }
 
-# Read a netlist's lines, continuations joined and comments dropped, each as {number text}
-proc trnoise_bench::lines {path} {
-    if {[catch {
-        set in [open $path]
-        set text [read $in]
-        close $in
-    } message]} {
-        error "cannot read the netlist $path: $message"
-    }
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path line $number continues no line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } elseif {$line ne "" && [string index $line 0] ne "*"} {
-            lappend lines [list $number $line]
-        }
-    }
-    return $lines
-}
-
-# Read the subcircuits of a netlist as a dict of name -> {ports {...} elements {{number words} ...}},
-# names in lower case
-proc trnoise_bench::subcircuits {path} {
-    set subcircuits [dict create]
-    set current {}
-    foreach entry [trnoise_bench::lines $path] {
-        lassign $entry number line
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        set first [lindex $words 0]
-        if {$first eq ".subckt"} {
-            if {$current ne ""} {
-                error "$path line $number opens a subcircuit inside .subckt $current"
-            }
-            set current [lindex $words 1]
-            if {$current eq "" || [dict exists $subcircuits $current]} {
-                error "$path line $number: cannot read '$line'"
-            }
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend ports $word
-            }
-            set elements {}
-            dict set subcircuits $current ports $ports
-        } elseif {$first eq ".ends"} {
-            if {$current eq ""} {
-                error "$path line $number closes no subcircuit"
-            }
-            dict set subcircuits $current elements $elements
-            set current {}
-        } elseif {[string index $first 0] eq "."} {
-            if {$current ne ""} {
-                error "$path line $number: '$line' inside .subckt $current"
-            }
-        } elseif {$current eq ""} {
-            error "$path line $number: '$line' stands outside every subcircuit"
-        } else {
-            lappend elements [list $number $words]
-        }
-    }
-    if {$current ne ""} {
-        error "$path does not close .subckt $current with .ends"
-    }
-    return $subcircuits
-}
-
-# The net of a node: the extraction names the pieces of a net NET__suffix
-proc trnoise_bench::net {node} {
-    set cut [string first __ $node]
-    if {$cut > 0} {
-        return [string range $node 0 $cut-1]
-    }
-    return $node
-}
-
-# Read the leaf devices and plain R elements under the subcircuit tia, placed as XDUT with the
-# top-level nodes given for its ports. Each device is a dict of path, cell, kind, nodes and nets,
-# nodes and nets as seen from the top level. Plain R elements are returned by their ngspice names.
+# Read the kit devices and plain R elements under the subcircuit tia, placed as XDUT on the
+# top-level nodes given for its ports. Each device is a dict of the walk's with its kind added.
 proc trnoise_bench::devices {path top} {
-    set subcircuits [trnoise_bench::subcircuits $path]
-    if {![dict exists $subcircuits tia]} {
-        error "the netlist $path holds no .subckt tia"
-    }
-    set ports [dict get $subcircuits tia ports]
-    if {[llength $ports] != [llength $top]} {
-        error "the netlist's tia has the ports $ports, but the deck places it on $top"
-    }
-    set map [dict create]
-    foreach port $ports node $top {
-        dict set map $port [list $node $node]
-    }
-    set devices {}
-    set wires {}
-    trnoise_bench::expand $path $subcircuits tia xdut $map devices wires {}
+    variable kinds
+    lassign [netlist::walk [netlist::read $path] $path tia xdut $top] devices wires
+    set devices [lmap device $devices {
+        dict set device kind [dict get $kinds [dict get $device model]]
+    }]
     if {"hbt" ni [lmap device $devices {dict get $device kind}]} {
         error "the netlist $path holds no HBT under tia"
     }
     list $devices $wires
-}
-
-# Expand one instance of a subcircuit, whose ports map onto {node net} of its parent
-proc trnoise_bench::expand {path subcircuits cell prefix map devices_name wires_name parents} {
-    variable kit
-    upvar 1 $devices_name devices $wires_name wires
-    if {$cell in $parents} {
-        error "the subcircuit $cell of $path instantiates itself"
-    }
-
-    # Name a node as the top level sees it, with its net
-    set place [list apply {{prefix map node} {
-        if {$node in {0 gnd}} {
-            return {0 0}
-        }
-        if {[dict exists $map $node]} {
-            return [dict get $map $node]
-        }
-        set net [trnoise_bench::net $node]
-        if {[dict exists $map $net]} {
-            set net [lindex [dict get $map $net] 1]
-        } else {
-            set net $prefix.$net
-        }
-        list $prefix.$node $net
-    }} $prefix $map]
-
-    foreach element [dict get $subcircuits $cell elements] {
-        lassign $element number words
-        set name [lindex $words 0]
-        set fields [lrange $words 1 end]
-        switch -glob -- $name {
-            x* {
-                set count [llength $fields]
-                while {$count > 0 && [string first = [lindex $fields $count-1]] >= 0} {
-                    incr count -1
-                }
-                set child [lindex $fields $count-1]
-                set nodes [lrange $fields 0 $count-2]
-                if {$count < 2 || [string first = $child] >= 0} {
-                    error "$path line $number: cannot read the instance '[join $words]'"
-                }
-                if {[dict exists $subcircuits $child]} {
-                    set ports [dict get $subcircuits $child ports]
-                    if {[llength $ports] != [llength $nodes]} {
-                        error "$path line $number: $name places $child, which has [llength $ports] ports, on [llength $nodes] nodes"
-                    }
-                    set inner [dict create]
-                    foreach port $ports node $nodes {
-                        dict set inner $port [{*}$place $node]
-                    }
-                    trnoise_bench::expand $path $subcircuits $child $prefix.$name $inner devices wires \
-                        [linsert $parents end $cell]
-                } elseif {[dict exists $kit $child]} {
-                    set terminals [dict get $kit $child terminals]
-                    if {[llength $terminals] != [llength $nodes]} {
-                        error "$path line $number: $name places the kit's $child, which has [llength $terminals] terminals, on [llength $nodes] nodes"
-                    }
-                    set placed [lmap node $nodes {{*}$place $node}]
-                    lappend devices [dict create path $prefix.$name cell $child \
-                        kind [dict get $kit $child kind] \
-                        nodes [lmap pair $placed {lindex $pair 0}] nets [lmap pair $placed {lindex $pair 1}]]
-                } else {
-                    error "$path line $number: $name places $child, which is neither a subcircuit of the netlist nor a kit device that the bench knows"
-                }
-            }
-            r* {
-                if {[llength $fields] < 3} {
-                    error "$path line $number: cannot read the resistor '[join $words]'"
-                }
-                lappend wires r.$prefix.$name
-            }
-            c* {
-                if {[llength $fields] < 3} {
-                    error "$path line $number: cannot read the capacitor '[join $words]'"
-                }
-            }
-            default {
-                error "$path line $number: cannot read '[join $words]', which is no instance, resistor or capacitor"
-            }
-        }
-    }
 }
 
 # The generators of the devices, each as {name path from to density}, with density the ngspice

@@ -170,40 +170,31 @@ foreach {order units} [list first $extracted_odd_units second [lreverse $extract
     }
 }
 
-# Netlists that cannot be mapped
-set extracted_nested "* nested\n.subckt inner A B VSS\nX0 A B VSS rppd l=3.7u w=1u\n.ends inner\n"
+# Netlists that cannot be mapped. The reader's own failures are in tests/netlist.test, and one of
+# them, a diode, stands here to show that the script stops on it.
 foreach {case replacements pattern} {
     geometry    {{X7 IN__c IN__d VSS__k VSS__l sg13_hv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u}
                  {X7 IN__c IN__d VSS__k VSS__l sg13_hv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4.2u}}
         {*1 devices of * match no device of the cells of * by model and geometry: x7 (sg13_hv_nmos w=4.2 l=0.5)*}
     length      {{X3 VDD__b n2 VSS__f rppd l=3.7u} {X3 VDD__b n2 VSS__f rppd l=3.71u}}
         {*match no device of the cells * x3 (rppd w=1 l=3.71)*}
-    model       {{X2 VSS__c VSS__d VSS__e rppd} {X2 VSS__c VSS__d VSS__e rhigh}}
-        {*x2 is a rhigh, which is neither a subcircuit of the netlist nor a device that the cells draw*}
+    model       {{X7 IN__c IN__d VSS__k VSS__l sg13_hv_nmos} {X7 IN__c IN__d VSS__k VSS__l sg13_lv_nmos}}
+        {*_unmapped_model.spice line 10: x7 is a sg13_lv_nmos, which no cell of the TIA draws*}
     element     {{C0 IN VSS 2.1f} {D0 IN VSS dantenna l=0.78u w=0.78u}}
-        {*D0 in tia is no subcircuit instance, and no cell draws it*}
+        {*_unmapped_element.spice line 27: cannot read 'D0 IN VSS dantenna l=0.78u w=0.78u', which is no instance, resistor or capacitor*}
     count       {{X15 VSS__k VSS__k VSS__k VSS__l sg13_hv_nmos ad=0.76p pd=4.38u as=0 ps=0 w=4u l=0.5u pre_layout=0} {}}
         {*holds 11 fingers of sg13_hv_nmos w=4 l=0.5, the cells of * draw 12*}
     extra       {{X19 IN__l VSS__m cap_cmim l=3.3u w=3.3u} {X19 IN__l VSS__m cap_cmim l=3.3u w=3.3u
 X20 IN__l VSS__m cap_cmim l=3.3u w=3.3u}}
         {*holds 3 fingers of cap_cmim w=3.3 l=3.3, the cells of * draw 2*}
     multiplied  {{X0 VDD__a n1 VSS__a rppd l=3.7u w=1u postsim=1} {X0 VDD__a n1 VSS__a rppd l=3.7u w=1u m=2}}
-        {*x0 is drawn 2 times with m, and its current of one unit cannot be read*}
-    nested      {{X0 VDD__a n1 VSS__a rppd l=3.7u w=1u postsim=1} {X0 VDD__a n1 VSS__a inner m=2}}
-        {*x0 is drawn several times with m, and the current of one of them cannot be read*}
+        {*_unmapped_multiplied.spice line 3: x0 is drawn 2 times with m, and its current of one unit cannot be read*}
     parameter   {{X1 n1 OUTP__a VSS__b rppd l=3.7u w=1u} {X1 n1 OUTP__a VSS__b rppd l=3.7u w=1uu}}
-        {*cannot read '1uu' as a number*}
+        {*_unmapped_parameter.spice line 4: x1 gives w=1uu, which is not a number*}
     no_width    {{X1 n1 OUTP__a VSS__b rppd l=3.7u w=1u} {X1 n1 OUTP__a VSS__b rppd l=3.7u}}
-        {*x1 gives no w*}
-    no_tia      {{.subckt tia IN} {.subckt other IN}}
-        {*holds no .subckt tia*}
-    unclosed    {{.ends tia} {}}
-        {*does not close .subckt tia with .ends*}
+        {*_unmapped_no_width.spice line 4: x1 gives no w*}
 } {
     test extracted_currents-unmapped-$case "a netlist whose devices cannot all be mapped: $case" -body {
-        if {$case eq "nested"} {
-            lappend replacements "* tia of" "$extracted_nested* tia of"
-        }
         set netlist [extracted_netlist unmapped_$case $replacements]
         lassign [extracted_judge $netlist [extracted_log unmapped_$case {}]] code output
         list $code [string match $pattern $output] [regexp -line {^drawn_share_max = } $output]
@@ -248,6 +239,34 @@ test extracted_currents-bad-built "a cell without its built netlist fails" -body
         $folder] code output
     list $code [string match {*no built netlist for hv_mirror_two*} $output]
 } -result {1 1}
+
+# A built cell whose devices cannot be read: a plain resistor and a kit device that no cell draws
+foreach {case old new pattern} {
+    resistor    {XMD VSS VSS VSS B sg13_hv_nmos w=8u l=0.5u ng=2 m=2} {RMD VSS B 1k}
+        {*hv_mirror_two.spice line 7: rmd of hv_mirror_two is no instance of a kit device*}
+    model       {XMD VSS VSS VSS B sg13_hv_nmos} {XMD VSS VSS VSS B sg13_lv_nmos}
+        {*hv_mirror_two.spice line 7: xmd of hv_mirror_two is a sg13_lv_nmos, whose current this check cannot read*}
+} {
+    test extracted_currents-bad-built-$case "a built cell with a $case fails" -body {
+        set folder [file join $finrx::build_dir extracted_currents_built_$case]
+        file delete -force $folder
+        file copy $extracted_folder $folder
+        set path [file join $folder build netlist hv_mirror_two.spice]
+        set in [open $path]
+        set text [read $in]
+        close $in
+        set changed [string map [list $old $new] $text]
+        if {$changed eq $text} {
+            error "$old is not in $path"
+        }
+        set out [open $path w]
+        puts -nonewline $out $changed
+        close $out
+        lassign [extracted_judge $extracted_cases [extracted_log built_$case {}] tests/cases/currents_tia.spice \
+            $folder] code output
+        list $code [string match $pattern $output] [regexp -line {^drawn_share_max = } $output]
+    } -result {1 1 0}
+}
 
 test extracted_currents-bad-usage "the script without arguments or signoff's variables fails" -body {
     lassign [run_in $extracted_folder [list env -u SIGNOFF_DIR tclsh $extracted_script]] code output

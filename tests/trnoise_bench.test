@@ -22,69 +22,40 @@ test trnoise_bench-top "the template places XDUT on the top-level nodes" -body {
 
 # Two levels, a continued line, a dummy rppd and a dummy HBT on VSS, a mirror and a capacitor
 test trnoise_bench-hierarchical "a hierarchical netlist's devices by their paths and top-level nodes" -body {
-    trnoise_read trnoise_hierarchical.spice
+    trnoise_read netlist_hierarchical.spice
 } -result {{{xdut.xq.xqa xdut.ca 0} {xdut.xq.xqa in 0} {xdut.xrf.xr1 xdut.ca xdut.xrf.n1}\
     {xdut.xrf.xr2 xdut.xrf.n1 in} {xdut.xrc.xr1 vdd xdut.xrc.n1} {xdut.xrc.xr2 xdut.xrc.n1 xdut.ca}}\
     4 1 2 1 1 1 {}}
 
 # Pieces NET__suffix, a dummy rppd on three pieces of VSS, wire resistors and a capacitor
 test trnoise_bench-extracted "a flat extracted netlist's devices on the pieces of their nets" -body {
-    trnoise_read trnoise_extracted.spice
+    trnoise_read netlist_extracted.spice
 } -result {{{xdut.x0 xdut.ca__label1xt0 xdut.net_1_2} {xdut.x1 xdut.net_1_2__a_5_6t0 xdut.in__label3xt0}\
     {xdut.x3 xdut.ca 0} {xdut.x3 in 0} {xdut.x5 xdut.ca__label1xt1 outp}}\
     3 1 1 1 0 0 {r.xdut.rw0 r.xdut.rw1 r.xdut.rw2 r.xdut.rfloat0}}
 
-test trnoise_bench-net "a piece belongs to the net before its double underscore" -body {
-    lmap node {vss__label2xt92 net_9_41_n6_71__a_1882_n1342t0 ca in} {trnoise_bench::net $node}
-} -result {vss net_9_41_n6_71 ca in}
-
 # Each density is read at the operating point by the device's path
 test trnoise_bench-densities "the densities name each device by its path" -body {
-    lassign [trnoise_bench::devices [file join tests cases trnoise_hierarchical.spice] [trnoise_top]] devices
+    lassign [trnoise_bench::devices [file join tests cases netlist_hierarchical.spice] [trnoise_top]] devices
     lmap generator [lindex [trnoise_bench::generators $devices] 0] {lindex $generator 4}
 } -result {{twoq * @q.xdut.xq.xqa.qnpn13g2[ic]} {twoq * @q.xdut.xq.xqa.qnpn13g2[ib]}\
     {fourkt / @n.xdut.xrf.xr1.nr1[r_dc]} {fourkt / @n.xdut.xrf.xr2.nr1[r_dc]}\
     {fourkt / @n.xdut.xrc.xr1.nr1[r_dc]} {fourkt / @n.xdut.xrc.xr2.nr1[r_dc]}}
 
-# Netlists that the bench cannot read
-foreach {case pattern} {
-    trnoise_missing.spice  {cannot read the netlist tests/cases/trnoise_missing.spice: *}
-    trnoise_garbled.spice  {tests/cases/trnoise_garbled.spice line 4: cannot read '%%% ca in', which is no instance, resistor or capacitor}
-    trnoise_no_tia.spice   {the netlist tests/cases/trnoise_no_tia.spice holds no .subckt tia}
-    trnoise_no_hbt.spice   {the netlist tests/cases/trnoise_no_hbt.spice holds no HBT under tia}
-} {
-    test trnoise_bench-bad-$case "the netlist $case fails" -body {
-        trnoise_bench::devices [file join tests cases $case] [trnoise_top]
-    } -returnCodes error -match glob -result $pattern
-}
+# A netlist that the reader reads, without an HBT to place a generator at
+test trnoise_bench-no-hbt "a netlist without an HBT fails" -body {
+    trnoise_bench::devices [file join tests cases trnoise_no_hbt.spice] [trnoise_top]
+} -returnCodes error -result {the netlist tests/cases/trnoise_no_hbt.spice holds no HBT under tia}
 
 test trnoise_bench-only-dummies "a netlist whose HBTs are all dummies fails" -body {
-    trnoise_bench::generators [list [dict create path xdut.x1 cell npn13g2 kind hbt nodes {0 0 0 0} nets {0 0 0 0}]]
+    trnoise_bench::generators [list [dict create path xdut.x1 model npn13g2 kind hbt nodes {0 0 0 0} nets {0 0 0 0}]]
 } -returnCodes error -result {the netlist holds no active HBT, only 1 dummies}
-
-test trnoise_bench-unknown-cell "a cell that is neither a subcircuit nor a known kit device fails" -body {
-    set path [file join $finrx::build_dir trnoise_unknown.spice]
-    write_lines $path [list ".subckt tia IN OUTP OUTN VDD VSS" "X1 a IN VSS VSS npn13g2" "X2 a b VSS rhigh" ".ends tia"]
-    trnoise_bench::devices $path [trnoise_top]
-} -returnCodes error -match glob -result {*line 3: x2 places rhigh, which is neither a subcircuit of the netlist nor a kit device that the bench knows}
-
-test trnoise_bench-ports "a TIA with other ports than the deck's fails" -body {
-    set path [file join $finrx::build_dir trnoise_ports.spice]
-    write_lines $path [list ".subckt tia IN OUT VDD VSS" "X1 OUT IN VSS VSS npn13g2" ".ends tia"]
-    trnoise_bench::devices $path [trnoise_top]
-} -returnCodes error -result {the netlist's tia has the ports in out vdd vss, but the deck places it on in outp outn vdd 0}
-
-test trnoise_bench-unclosed "a subcircuit without .ends fails" -body {
-    set path [file join $finrx::build_dir trnoise_unclosed.spice]
-    write_lines $path [list ".subckt tia IN OUTP OUTN VDD VSS" "X1 OUTP IN VSS VSS npn13g2"]
-    trnoise_bench::devices $path [trnoise_top]
-} -returnCodes error -match glob -result {*does not close .subckt tia with .ends}
 
 # The decks of the extracted case: every word filled in, a generator for each in both, the .noise
 # run with Sparse and the record with KLU and the densities
 proc trnoise_decks {} {
     set template [file_text [file join benches tia_trnoise.sp] "the template"]
-    lassign [trnoise_bench::devices [file join tests cases trnoise_extracted.spice] [trnoise_top]] devices
+    lassign [trnoise_bench::devices [file join tests cases netlist_extracted.spice] [trnoise_top]] devices
     set generators [lindex [trnoise_bench::generators $devices] 0]
     trnoise_bench::decks $template /corner/header.spice /run/cells.spice $generators
 }
