@@ -61,14 +61,16 @@ that has covered each row so far, or says that none has and which part will run 
        is off, K reads a false 1.73 and vce_sparam is judged on an amplifier that is off.
      - medium
      - Ideal series blocking capacitors in the bench, which prints v(IN) and v(OUTP).
-     - ``benches/tia_sparam.sp`` reaches each port through 1 mF (1 uF until commit 9121333) and holds a copy of the op bench's
-       circuit. The row ``sparam_bias`` of ``signoff/tia.toml`` holds the larger shift of v(IN) and
+     - ``benches/tia_sparam.sp`` reaches each port through 1 mF (1 uF until commit 9121333) and
+       holds a copy of the op bench's circuit. The row ``sparam_bias`` of ``signoff/tia.toml`` holds the larger shift of v(IN) and
        v(OUTP) from the copy's to 1 mV at every corner, 3.3e-11 mV at most in ``signoff run
        signoff/tia.toml`` of 2026-12-21 on commit d30e134. Without the capacitors the shift read
        801 mV and K 1.67 (a scratch run of 2026-12-21). The tests ``tia_benches-bias-*`` hold the
        bench's v(IN) and v(OUTP) against the op bench's own run within 1 mV at the three corners.
        The least K was then 0.47 to 0.58, and the output resistors of 150 Ohm lifted it to 1.37 to
-       1.40 (``doc/tia.rst``, Stability).
+       1.40 (``doc/tia.rst``, Stability). After extraction it is 1.48 to 1.54, least at 10 kHz,
+       the bottom of the sweep since commit 9121333 (``signoff run signoff/tia.toml`` of
+       2026-12-21 on commit d5e5a49).
    * - 4
      - Two units a side give abs(mean) + 3 sigma of 12 to 14.9 mV over 30 seeds, against 15 mV.
        Units written with m share one mismatch draw, which makes it worse.
@@ -77,8 +79,10 @@ that has covered each row so far, or says that none has and which part will run 
      - In part. The test hbt_pair-netlist-no-m holds every unit as its own instance without m.
        The pair bench of signoff/primitives.toml (run of 2026-12-20, signoff 1.6c) gave
        5.83 mV for the extracted four-unit pair, 11.76 mV for two units and 16.55 mV for one,
-       for the pair alone. The TIA's offset bench, on the schematic and on the extracted
-       netlist, is not run yet (tia:spec:offset).
+       for the pair alone. The TIA's offset row, over 30 samples at typical, reads 6.16 mV on the
+       schematic and 6.48 mV on the extracted netlist, abs(mean) + 3 sigma against 15 mV
+       (``make tia-schematic`` and ``signoff run signoff/tia.toml`` of 2026-12-21 on commit
+       d5e5a49).
    * - 5
      - A [[fault]] whose target item still fails cannot turn a passing item into a failing one,
        and a LEF path set before Magic writes the LEF fails. Neither is covered by a locked

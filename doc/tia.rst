@@ -993,8 +993,8 @@ offset bench over 30 samples. ``make tia-schematic`` runs the same benches on th
 ``signoff sim``, and ``make tia-figures`` writes both side by side into the tables below. The
 trnoise bench of the noise cross-check is among them. Every binding row passes after extraction,
 and ``signoff run signoff/tia.toml --release`` of 2026-12-21 on commit d5e5a49 ended ``SIGNOFF
-PASS tia`` with no open row of release 0.2 left in ``signoff/pending``. At the worst corner the extraction costs 0.29 GHz of
-bandwidth, and the noise rises by 5.7 nA.
+PASS tia`` with no open row of release 0.2 left in ``signoff/pending``. At the worst corner the
+extraction costs 0.29 GHz of bandwidth, and the noise rises by 5.7 nA.
 
 .. list-table:: The project's aims after extraction, at the worst of the three corners
    :header-rows: 1
