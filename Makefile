@@ -128,8 +128,8 @@ tia-plots:
 # run, which moves the curves by parts in a million. Their antialiased pixels then change by a
 # few levels, and where a curve crosses another or the grid, now and then by a whole colour (the
 # project's CI run of commit 3617f66 found 6 such pixels). So a pixel may differ by 48 levels in
-# each channel, or lie within the range of the committed pixels up to one pixel away, and 100 may
-# do neither. The response plot's curves moved by a quarter of a pixel leave 4 such pixels, and
+# each channel, or lie within the range of the other picture's pixels up to one pixel away, both
+# ways, and 100 may do neither. The response plot's curves moved by a quarter of a pixel leave 4 such pixels, and
 # moved by two pixels 1367 (tests/picture.test).
 tia-plot-check:
 	@rm -f $(TIA_PLOTS:%=build/pictures/%)

@@ -46,7 +46,7 @@ make tia-schematic  # every bench of the TIA on its schematic at the three corne
 make pending  # prints the open list, signoff/pending
 ```
 
-The pictures in `doc/pictures` are committed, and only `make pictures` and `make tia-plots` write them. `make test` draws every picture into `build/pictures` instead and compares each with the committed one pixel by pixel. It fails and names the picture when the pixels or the sizes differ, or when either file is missing or cannot be read. A change to a drawn cell or to the TIA's figures therefore fails the test until you redraw the picture with its target and commit it with the change. The PNG files' bytes are not compared, because KLayout's modules write equal pixels into files of different bytes. ngspice 45 seeds trnoise from its process id whatever seed the deck sets, so the trnoise records, the noise cross-check's figure and `tia_noise_methods.png` differ from run to run. `make test` draws that picture into `build/pictures` but does not compare it. The other two plots come from the extracted TIA, and Magic numbers the nodes of the extracted netlist anew on every run, which moves the simulated curves by parts in a million. Their antialiased pixels change by a few levels, and where a curve crosses another curve or the grid, now and then by a whole colour. A pixel of these two plots therefore passes when each channel lies within 48 levels of the committed pixel, or within 48 levels of the range of the committed pixels up to one pixel away, and up to 100 pixels may do neither. Curves moved by a quarter of a pixel leave 4 such pixels, and curves moved by two pixels more than a thousand. `make areas` and `make tia-figures` run no signoff themselves and are not part of `make test`, because their tables name the date and commit of the run. `blocks/tia/sizes.tcl` and `doc/tia_cells.rst` are generated and committed, and tests hold each equal to what its generator writes.
+The pictures in `doc/pictures` are committed, and only `make pictures` and `make tia-plots` write them. `make test` draws every picture into `build/pictures` instead and compares each with the committed one pixel by pixel. It fails and names the picture when the pixels or the sizes differ, or when either file is missing or cannot be read. A change to a drawn cell or to the TIA's figures therefore fails the test until you redraw the picture with its target and commit it with the change. The PNG files' bytes are not compared, because KLayout's modules write equal pixels into files of different bytes. ngspice 45 seeds trnoise from its process id whatever seed the deck sets, so the trnoise records, the noise cross-check's figure and `tia_noise_methods.png` differ from run to run. `make test` draws that picture into `build/pictures` but does not compare it. The other two plots come from the extracted TIA, and Magic numbers the nodes of the extracted netlist anew on every run, which moves the simulated curves by parts in a million. Their antialiased pixels change by a few levels, and where a curve crosses another curve or the grid, now and then by a whole colour. A pixel of these two plots therefore passes when each channel lies within 48 levels of the committed pixel, or within 48 levels of the range of the committed pixels up to one pixel away while the committed pixel lies likewise within the range of the drawn ones, and up to 100 pixels may do neither. Curves moved by a quarter of a pixel leave 4 such pixels, and curves moved by two pixels more than a thousand. `make areas` and `make tia-figures` run no signoff themselves and are not part of `make test`, because their tables name the date and commit of the run. `blocks/tia/sizes.tcl` and `doc/tia_cells.rst` are generated and committed, and tests hold each equal to what its generator writes.
 
 CI runs `.ci/run`, which checks the tools, installs the Debian packages that are missing and KLayout's Python module from PyPI if the Python in use lacks it or lacks a call that the project makes, calls `make test` and then prints the open list with `make pending`. It fails if `git status --porcelain` then lists any file, and prints that list, because a test run must leave the clone as it found it. Set `FINRX_PYTHON` to choose the Python; otherwise `PYTHON_EXE` or `python3` is used. The project needs KLayout's Python module 0.30.8 or newer, with `klayout.db` and `klayout.lay`. Debian's module for the system's Python 3, the version of the installed klayout program, serves, and so does the PyPI module, and the test `picture-program-module` draws a picture with the klayout program's own module where it is installed. In a run of `scripts/picture.py` under each module on 2026-12-21 (commit 552c4e1 with the fix), the Debian module 0.30.8 and the PyPI module 0.30.12 drew guard_ring_7x7 in equal pixels into PNG files of different bytes. The test `compare-other-module` compares two pictures of one small ring in `tests/cases`, one drawn by each module, and expects their pixels equal.
 
