@@ -172,8 +172,10 @@ taken at the operating point, and where the difference comes from was not studie
 
 The target was 69.5 dBOhm until commit 1d8524d, with feedback segments 3.79 um long (3131 Ohm).
 It was lowered to win back bandwidth after extraction (see Collector capacitance below). The
-figures that this guide gives from runs on earlier commits are of that sizing, whose
-transimpedance stood 0.2 dB higher and whose bandwidth about 2 % lower.
+figures that this guide gives from runs on earlier commits are of that sizing, whose least
+transimpedance stood 0.19 dB higher and whose bandwidth at the worst corner 2 % lower (68.87
+against 68.68 dBOhm and 2.96 against 3.01 GHz, the second and third rows of the table under
+Collector capacitance).
 
 Floorplan
 ---------
@@ -335,11 +337,11 @@ block's own wiring. With drains on the outer strips, each unit of the mirror put
 output against a drain of the other across the 0.21 um gap between units. Turned round, the
 units face each other with sources, and in the same one-off extractions CA falls to 22.3 fF with
 5.1 fF to CD. The wider track gap brings CA to CD down to 4.1 fF and IN to DIN from 3.2 fF to
-2.6 fF. The buses 2 um apart, extracted in the mirror alone, moved CA by 0.25 fF only, because the longer drain drops add capacitance
-to the ring. With the collectors' whole wiring capacitance taken out of the extracted netlist of commit
-5dd7656, a one-off run gave 3.09 GHz at the worst corner, so the lower target was needed as
-well. It
-costs 0.19 dB of transimpedance at every corner.
+2.6 fF. The buses 2 um apart, extracted in the mirror alone, moved CA by 0.25 fF only, because
+the longer drain drops add capacitance to the ring. With the collectors' whole wiring capacitance
+taken out of the extracted netlist of commit 5dd7656, a one-off run gave 3.09 GHz at the worst
+corner, so the lower target was needed as well. It costs 0.19 dB of the least transimpedance,
+68.87 against 68.68 dBOhm in the table above.
 
 Faults of the layout
 ~~~~~~~~~~~~~~~~~~~~

@@ -115,30 +115,31 @@ proc currents::limits {instance call devices} {
     return $limits
 }
 
-# Largest share of its drawn current in each cell, {cell share device current limit}, with the
-# currents in mA
-proc currents::shares {instances printed} {
+# Largest share of its drawn current in each cell, {cell share device current limit}, from
+# measured devices as {device cell limit fingers}, with the limit of one finger in mA. Every
+# device must have a printed current, and every printed current a measured device.
+proc currents::worst {measured printed} {
     set worst {}
     set known {}
-    foreach entry $instances {
-        lassign $entry instance cell
-        lassign [drawn $cell] call devices
-        dict for {device limit} [limits $instance $call $devices] {
-            lappend known $device
-            if {![dict exists $printed $device]} {
-                error "the bench printed no current for $device of $cell"
-            }
-            set current [expr {abs(1e3 * [dict get $printed $device])}]
-            set share [expr {$current / $limit}]
-            if {![dict exists $worst $cell] || $share > [lindex [dict get $worst $cell] 0]} {
-                dict set worst $cell [list $share $device $current $limit]
-            }
+    foreach entry $measured {
+        lassign $entry device cell limit fingers
+        lappend known $device
+        if {![dict exists $printed $device]} {
+            error "the bench printed no current for $device of $cell"
+        }
+        set current [expr {abs(1e3 * [dict get $printed $device]) / $fingers}]
+        set share [expr {$current / $limit}]
+        if {![dict exists $worst $cell] || $share > [lindex [dict get $worst $cell] 0]} {
+            dict set worst $cell [list $share $device $current $limit]
         }
     }
     foreach device [dict keys $printed] {
         if {$device ni $known} {
             error "the bench printed a current for $device, which no cell of the TIA draws with a current"
         }
+    }
+    if {![dict size $worst]} {
+        error "no device of the TIA has a drawn current"
     }
     set result {}
     dict for {cell entry} $worst {
@@ -147,21 +148,37 @@ proc currents::shares {instances printed} {
     return $result
 }
 
-# Print each cell's largest share and the largest of all
-proc currents::main {log schematic} {
-    set shares [shares [instances $schematic] [printed $log]]
+# Largest share of its drawn current in each cell of the schematic, with the currents in mA
+proc currents::shares {instances printed} {
+    set measured {}
+    foreach entry $instances {
+        lassign $entry instance cell
+        lassign [drawn $cell] call devices
+        dict for {device limit} [limits $instance $call $devices] {
+            lappend measured [list $device $cell $limit 1]
+        }
+    }
+    worst $measured $printed
+}
+
+# Print each cell's largest share and the largest of all, each line led by the script's name
+proc currents::print {name shares {per ""}} {
     set largest {}
     foreach entry $shares {
         lassign $entry cell share device current limit
-        puts [format "drawn_currents: %s carries %.4g mA in %s, %.1f %% of the %.4g mA it was drawn for" \
-            $cell $current $device [expr {100 * $share}] $limit]
+        puts [format "%s: %s carries %.4g mA%s in %s, %.1f %% of the %.4g mA it was drawn for" \
+            $name $cell $current $per $device [expr {100 * $share}] $limit]
         puts "share_${cell} = $share"
         if {![llength $largest] || $share > [lindex $largest 1]} {
             set largest [list $cell $share]
         }
     }
-    puts "drawn_currents: the largest share is [lindex $largest 0]'s"
+    puts "$name: the largest share is [lindex $largest 0]'s"
     puts "drawn_share_max = [lindex $largest 1]"
+}
+
+proc currents::main {log schematic} {
+    print drawn_currents [shares [instances $schematic] [printed $log]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "drawn_currents.tcl"} {

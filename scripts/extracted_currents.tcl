@@ -233,39 +233,17 @@ proc extracted::deck {path bench header netlist mapped} {
     close $out
 }
 
-# Largest share of its drawn current in each cell, {cell share device current limit}, with
-# the currents of one finger in mA
+# Largest share of its drawn current in each cell, with the currents of one finger in mA. A
+# device without a drawn current, a capacitor, is not measured.
 proc extracted::shares {mapped printed} {
-    set worst {}
     set measured {}
     foreach device $mapped {
         lassign $device path model fingers cell limit
-        if {$limit eq ""} {
-            continue
-        }
-        lappend measured $path
-        if {![dict exists $printed $path]} {
-            error "the bench printed no current for $path"
-        }
-        set current [expr {abs(1e3 * [dict get $printed $path]) / $fingers}]
-        set share [expr {$current / $limit}]
-        if {![dict exists $worst $cell] || $share > [lindex [dict get $worst $cell] 0]} {
-            dict set worst $cell [list $share $path $current $limit]
+        if {$limit ne ""} {
+            lappend measured [list $path $cell $limit $fingers]
         }
     }
-    foreach path [dict keys $printed] {
-        if {$path ni $measured} {
-            error "the bench printed a current for $path, which no cell draws with a current"
-        }
-    }
-    if {![dict size $worst]} {
-        error "no device of the netlist has a drawn current"
-    }
-    set result {}
-    dict for {cell entry} $worst {
-        lappend result [list $cell {*}$entry]
-    }
-    return $result
+    currents::worst $measured $printed
 }
 
 # The bench's supply current in A, which must be a positive number
@@ -288,36 +266,16 @@ proc extracted::report {mapped log netlist schematic} {
     supply $log
     set shares [shares $mapped [currents::printed $log]]
     puts "extracted_currents: [llength $mapped] devices of $netlist map to the cells of $schematic"
-    set largest {}
-    foreach entry $shares {
-        lassign $entry cell share path current limit
-        puts [format "extracted_currents: %s carries %.4g mA per finger in %s, %.1f %% of the\
-            %.4g mA it was drawn for" $cell $current $path [expr {100 * $share}] $limit]
-        puts "share_${cell} = $share"
-        if {![llength $largest] || $share > [lindex $largest 1]} {
-            set largest [list $cell $share]
-        }
-    }
-    puts "extracted_currents: the largest share is [lindex $largest 0]'s"
-    puts "drawn_share_max = [lindex $largest 1]"
+    currents::print extracted_currents $shares " per finger"
 }
 
 # Map the netlist, run the bench on it in ngspice and judge its currents
 proc extracted::run {folder header netlist schematic bench} {
     set mapped [map $netlist $schematic]
-    set deck [file join $folder currents.sp]
-    set log [file join $folder currents.log]
-    deck $deck $bench $header $netlist $mapped
-    puts "extracted_currents: ngspice -b $deck"
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b [file tail $deck] >[file tail $log] 2>@1} message]
-    cd $here
-    if {$failed} {
-        set tail [lrange [split [string trim [file_text $log "ngspice's output"]] \n] end-4 end]
-        error "ngspice failed on $deck: $message [join $tail { / }]"
-    }
-    report $mapped $log $netlist $schematic
+    deck [file join $folder currents.sp] $bench $header $netlist $mapped
+    puts [format "extracted_currents: ngspice took %.0f s on currents.sp" \
+        [run_ngspice $folder currents.sp currents.log]]
+    report $mapped [file join $folder currents.log] $netlist $schematic
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "extracted_currents.tcl"} {

@@ -1,5 +1,7 @@
 # SPICE netlist reader
 
+source [file join [file dirname [info script]] report.tcl]
+
 namespace eval netlist {
     # Kit devices that the reader walks down to, each with its terminals
     variable kit {
@@ -92,14 +94,7 @@ proc netlist::subcircuits {text source} {
 
 # Read the subcircuits of a netlist file
 proc netlist::read {path} {
-    if {[catch {
-        set in [open $path]
-        set text [::read $in]
-        close $in
-    } message]} {
-        error "cannot read the netlist $path: $message"
-    }
-    netlist::subcircuits $text $path
+    netlist::subcircuits [file_text $path "the netlist"] $path
 }
 
 # Read an instance's words as {name nodes model parameters}, with the parameters as a dict

@@ -38,22 +38,7 @@ proc photodiode_noise::run {folder} {
 
     # Run ngspice in the folder, where the deck writes its record
     puts "photodiode-noise: ngspice on $deck in $folder"
-    set here [pwd]
-    cd $folder
-    set start [clock milliseconds]
-    set code [catch {exec ngspice -b deck.sp >& run.log}]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
-    set text ""
-    catch {
-        set in [open $log]
-        set text [read $in]
-        close $in
-    }
-    if {$code} {
-        puts stderr [join [lrange [split [string trimright $text] \n] end-9 end] \n]
-        error "ngspice failed on the deck, see $log"
-    }
+    set seconds [run_ngspice $folder deck.sp run.log]
     set current [printed $log iph]
     set shot [expr {2 * 1.602176634e-19 * $current}]
     set misses {}

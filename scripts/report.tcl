@@ -19,6 +19,29 @@ proc file_text {path what} {
     return $text
 }
 
+# The lines of an ngspice log that void its run
+proc ngspice_errors {text} {
+    regexp -all -inline -line {^\s*(?:(?:Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:).*$|.*(?:simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file).*$} $text
+}
+
+# Run ngspice on a deck in a folder, where the deck writes its files, and fail on an exit code or
+# on any line of the log that voids the run, because ngspice 45 exits 0 after many errors.
+# Returns the seconds that it took.
+proc run_ngspice {folder deck log} {
+    set here [pwd]
+    cd $folder
+    set start [clock milliseconds]
+    set code [catch {exec stdbuf -oL ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set path [file join $folder $log]
+    set errors [ngspice_errors [file_text $path "the output of ngspice"]]
+    if {$code || [llength $errors]} {
+        error "ngspice failed on [file join $folder $deck]: [string trim [lindex [concat $errors [list $message]] 0]]; see $path"
+    }
+    return $seconds
+}
+
 # The number that a bench's output prints once as "name = number"
 proc printed {path name} {
     set text [file_text $path "the bench's output"]

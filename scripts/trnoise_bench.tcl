@@ -141,11 +141,6 @@ proc trnoise_bench::densities {log generators} {
     }
 }
 
-# The lines of an ngspice log that void its run
-proc trnoise_bench::errors {text} {
-    regexp -all -inline -line {^\s*(?:(?:Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:).*$|.*(?:simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file).*$} $text
-}
-
 # Write the deck for the netlist in the folder, run it and print the figures
 proc trnoise_bench::main {netlist header folder} {
     variable root
@@ -168,26 +163,11 @@ proc trnoise_bench::main {netlist header folder} {
     write_lines [file join $folder wires.txt] $wires
 
     # Run .noise, then the record
-    trnoise_bench::ngspice $folder run.sp run.log
-    trnoise_bench::ngspice $folder record.sp record.log
+    foreach {deck log} {run.sp run.log record.sp record.log} {
+        puts [format "trnoise: ngspice took %.0f s on %s" [run_ngspice $folder $deck $log] $deck]
+    }
     trnoise_bench::densities [file join $folder record.log] $generators
     trnoise::main $folder
-}
-
-# Run ngspice on a deck in the folder, where the deck writes its files, and fail on any error
-proc trnoise_bench::ngspice {folder deck log} {
-    set here [pwd]
-    cd $folder
-    set start [clock milliseconds]
-    set code [catch {exec stdbuf -oL ngspice -b $deck >& $log} message]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
-    set path [file join $folder $log]
-    set errors [trnoise_bench::errors [file_text $path "the output of ngspice"]]
-    if {$code || [llength $errors]} {
-        error "ngspice failed on [file join $folder $deck]: [string trim [lindex [concat $errors [list $message]] 0]]; see $path"
-    }
-    puts [format "trnoise: ngspice took %.0f s on %s" $seconds $deck]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "trnoise_bench.tcl"} {

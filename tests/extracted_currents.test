@@ -212,7 +212,7 @@ foreach {case arguments pattern} {
     twice       {$extracted_cases [extracted_log twice {} "current x0 = 1e-6\n"]}
         {*prints the current of x0 twice*}
     capacitor   {$extracted_cases [extracted_log capacitor {x18 0}]}
-        {*printed a current for x18, which no cell draws with a current*}
+        {*printed a current for x18, which no cell of the TIA draws with a current*}
     no_supply   {$extracted_cases [extracted_log no_supply {} "" ""]}
         {*gives no positive supply current, so the operating point did not finish*}
     zero_supply {$extracted_cases [extracted_log zero_supply {} "" "supply current = 0"]}

@@ -103,7 +103,7 @@ test trnoise_bench-densities-good "two positive densities pass" -body {
 
 # Lines of ngspice's output that void a run, and the known warnings that do not
 test trnoise_bench-errors "errors of an ngspice log, not its warnings" -body {
-    trnoise_bench::errors [join {
+    ngspice_errors [join {
         "Warning: singular matrix:  check node n.xdut.xrca.xr2.nr1#i1"
         "The temperature limiting function received NaN."
         "Error: no such vector x"
