@@ -21,8 +21,9 @@ PICTURES = hbt_pair_u2_ring guard_ring_7x7 rppd_array_3k cmim_array_150f hv_mirr
 
 # Targets of the TIA's sizing script, at typical: transimpedance in dBOhm, collector current a
 # side, assist current a side and bias reference current in mA, supply in V, photodiode and load
-# capacitance in fF, and output resistor in Ohm
-TIA_TARGETS = -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
+# capacitance in fF, output resistor in Ohm, and DIN's extracted wiring capacitance to VSS above
+# IN's in fF, which the inputs bench of signoff/tia.toml prints as wiring_ff
+TIA_TARGETS = -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150 -cwiring 4.42
 
 # Lines of Magic's output worth showing; the whole output stays in the log
 SHOW_BUILD = grep -E '^(build|finrx):|rror'
@@ -168,7 +169,7 @@ crossings: all
 
 # Figures of every bench of signoff/tia.toml on the schematic at the three corners, with signoff
 # sim, for the tables of make tia-figures
-TIA_BENCHES = op ac noise step offset psrr sparam trnoise
+TIA_BENCHES = op ac noise step offset psrr sparam esd inputs trnoise
 tia-schematic: all
 	@for bench in $(TIA_BENCHES); do \
 		echo "make: $(SIGNOFF) sim signoff/tia.toml $$bench --schematic"; \

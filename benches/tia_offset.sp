@@ -4,7 +4,7 @@ TIA output offset
 .include $ROOT/models/photodiode.sp
 
 VSUP vdd 0 {vdd}
-XDUT in outp outn vdd 0 tia
+XDUT in din outp outn vdd 0 tia
 XPD in 0 ctrl photodiode
 VCTRL ctrl 0 0
 COP outp 0 20f

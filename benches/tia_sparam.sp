@@ -6,7 +6,7 @@ TIA S-parameters
 .include $ROOT/models/photodiode.sp
 
 VSUP vdd 0 {vdd}
-XDUT in outp outn vdd 0 tia
+XDUT in din outp outn vdd 0 tia
 XPD in 0 ctrl photodiode
 VCTRL ctrl 0 0
 COP outp 0 20f
@@ -19,7 +19,7 @@ CB1 port1 in 1m
 CB2 port2 outp 1m
 
 * Reference copy of the op bench's circuit, which shares only VDD and ground
-XREF ref_in ref_outp ref_outn vdd 0 tia
+XREF ref_in ref_din ref_outp ref_outn vdd 0 tia
 XREFPD ref_in 0 ref_ctrl photodiode
 VREFCTRL ref_ctrl 0 0
 CREFOP ref_outp 0 20f

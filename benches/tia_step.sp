@@ -12,7 +12,7 @@ TIA step response
 .csparam step_at_ps = {step_at * 1e12}
 
 VSUP vdd 0 {vdd}
-XDUT in outp outn vdd 0 tia
+XDUT in din outp outn vdd 0 tia
 XPD in 0 ctrl photodiode resp={resp}
 VCTRL ctrl 0 dc 0 ac 1 pulse(0 {step / (resp * 1m)} {step_at} 1p 1p 10n 20n)
 COP outp 0 20f

@@ -24,7 +24,7 @@ $SOLVER
 $PARAMETERS
 
 VSUP vdd 0 {vdd}
-XDUT in outp outn vdd 0 tia
+XDUT in din outp outn vdd 0 tia
 XPD in 0 ctrl photodiode resp={resp}
 VCTRL ctrl 0 dc 0 ac 1
 COP outp 0 20f

@@ -65,10 +65,14 @@ namespace eval size {
     # 2026-12-21).
     variable beta_min 317
 
-    # 150 fF from nine 3.3 um cap_cmim units
-    variable capacitor {-side 3.3 -rows 3 -columns 3 -dummies 0}
+    # The dummy capacitor's units. Its Metal5 plate is on VSS, so no ring of dummies is drawn.
+    variable capacitor_rows 3
+    variable capacitor_columns 3
 
-    variable defaults {zt 69.0 ic 0.6 assist 0.15 reference 0.05 vdd 1.5 cin 150 cload 20 rout 150}
+    # cwiring is DIN's extracted wiring capacitance to VSS above IN's, which the dummy capacitor
+    # gives up so that DIN carries what IN carries with the photodiode. It may be zero or negative.
+    variable defaults {zt 69.0 ic 0.6 assist 0.15 reference 0.05 vdd 1.5 cin 150 cload 20 rout 150 cwiring 0}
+    variable signed {cwiring}
 }
 
 # Thermal voltage at 27 C
@@ -82,6 +86,7 @@ proc size::thermal {} {
 # Read the targets from the command line, each a positive number
 proc size::targets {arguments} {
     variable defaults
+    variable signed
     set targets $defaults
     set out ""
     if {[llength $arguments] % 2} {
@@ -96,7 +101,11 @@ proc size::targets {arguments} {
         if {[string index $option 0] ne "-" || ![dict exists $defaults $key]} {
             error "unknown option '$option'; the options are -[join [dict keys $defaults] {, -}] and -out"
         }
-        if {![finrx::hand::finite $value] || $value <= 0} {
+        if {$key in $signed} {
+            if {![finrx::hand::finite $value]} {
+                error "$option must be a number, got '$value'"
+            }
+        } elseif {![finrx::hand::finite $value] || $value <= 0} {
             error "$option must be a positive number, got '$value'"
         }
         dict set targets $key $value
@@ -174,6 +183,32 @@ proc size::rppd_capacitance {options} {
     set length [expr {[dict get $options -l] + $rppd_head}]
     set segments [dict get $options -segments]
     expr {$segments * ($rppd_area * $width * $length + $rppd_perimeter * 2 * ($width + $length))}
+}
+
+# Capacitance in fF of the dummy capacitor's units at a side in um, from the kit model's area
+# and perimeter capacitance at typical
+proc size::cmim_capacitance {side} {
+    variable capacitor_rows
+    variable capacitor_columns
+    expr {$capacitor_rows * $capacitor_columns
+          * ($finrx::hand::mim_area * $side * $side + $finrx::hand::mim_perimeter * 4 * $side)}
+}
+
+# The dummy capacitor's units whose capacitance comes nearest to a value in fF
+proc size::capacitor {value} {
+    variable capacitor_rows
+    variable capacitor_columns
+    set unit [expr {double($value) / ($capacitor_rows * $capacitor_columns)}]
+    set area $finrx::hand::mim_area
+    set perimeter [expr {4 * $finrx::hand::mim_perimeter}]
+    set side [expr {(sqrt($perimeter * $perimeter + 4 * $area * $unit) - $perimeter) / (2 * $area)}]
+    set grid $finrx::cmim::grid
+    set side [expr {round($side / $grid) * $grid}]
+    if {$side < $finrx::cmim::side_min || $side > $finrx::cmim::side_max} {
+        error [format "a dummy capacitor of %.1f fF needs units of %.2f um, outside %.1f to %.1f um" \
+            $value $side $finrx::cmim::side_min $finrx::cmim::side_max]
+    }
+    list -side [format %.2f $side] -rows $capacitor_rows -columns $capacitor_columns -dummies 0
 }
 
 # Transimpedance of one side in Ohm at a frequency in Hz, from the two-node model
@@ -286,7 +321,6 @@ proc size::design {targets} {
     variable reference_width
     variable margin
     variable beta_min
-    variable capacitor
     dict with targets {}
 
     if {$zt < $zt_bound} {
@@ -348,6 +382,7 @@ proc size::design {targets} {
     set rc [segments $load $load_width [expr {($ic + $ib - $assist) * $margin}]]
     set ro [segments $rout $output_width [expr {$ic / $beta_min * $margin}]]
     set rref [segments $reference_resistor $reference_width [expr {$reference * $margin}]]
+    set cd [capacitor [expr {$cin - $cwiring}]]
     set sizes [dict create \
         pair [list -units $units -dummies 1 -emitter VSS -unit_current [format %.3f [expr {$per_unit * $margin}]] -ring 1 \
             -track_gap $pair_track_gap] \
@@ -355,7 +390,7 @@ proc size::design {targets} {
         assist [list {*}$assist_unit -ratios [list $ratio $ratio] -current [format %.3f [expr {$reference * $margin}]] \
             -bus_space $assist_bus_space -outer $assist_outer] \
         bias [list {*}$bias_unit -ratios 1 -current [format %.3f [expr {$reference * $margin}]]] \
-        cd $capacitor]
+        cd $cd]
 
     # Predictions with the drawn resistor values. The model leaves out the output resistor, whose
     # pole with the load lies near 50 GHz.
@@ -378,7 +413,7 @@ proc size::design {targets} {
     set predictions [dict create zt_dbohm $zt_drawn bw_ghz [expr {$bandwidth * 1e-9}] \
         in_rms_na [expr {$noise * 1e9}] idd_ma $idd headroom_v $headroom_bias \
         rf_ohm $feedback_drawn rc_ohm $load_drawn ro_ohm [rppd $ro] rref_ohm $reference_drawn \
-        half_rf_dbohm $half vc_v $vc]
+        half_rf_dbohm $half vc_v $vc cd_ff [cmim_capacitance [dict get $cd -side]]]
     list $sizes $predictions
 }
 
@@ -402,9 +437,10 @@ proc size::main {arguments} {
     dict for {cell options} $sizes {
         puts [format "size_tia: %-7s %s" $cell $options]
     }
-    puts [format "size_tia: RF %.1f Ohm, RC %.1f Ohm, RO %.1f Ohm, reference resistor %.1f Ohm as drawn" \
+    puts [format "size_tia: RF %.1f Ohm, RC %.1f Ohm, RO %.1f Ohm, reference resistor %.1f Ohm,\
+        dummy capacitor %.2f fF as drawn" \
         [dict get $predictions rf_ohm] [dict get $predictions rc_ohm] [dict get $predictions ro_ohm] \
-        [dict get $predictions rref_ohm]]
+        [dict get $predictions rref_ohm] [dict get $predictions cd_ff]]
     puts [format "size_tia: predicted at typical: transimpedance %.2f dBOhm (%.2f with RF halved),\
         bandwidth %.2f GHz, noise %.0f nA, supply current %.3f mA, bias headroom %.3f V" \
         [dict get $predictions zt_dbohm] [dict get $predictions half_rf_dbohm] \

@@ -37,7 +37,7 @@ test netlist-subcircuits "each subcircuit with its line and ports, which end at 
         list $name [dict get $subcircuits $name line] [dict get $subcircuits $name ports] \
             [llength [dict get $subcircuits $name elements]]
     }
-} -result {{pair 2 {c b vss} 2} {load 7 {r1 r2 vss} 3} {tia 14 {in outp outn vdd vss} 5}}
+} -result {{pair 2 {c b vss} 2} {load 7 {r1 r2 vss} 3} {tia 14 {in din outp outn vdd vss} 5}}
 
 # Instances
 test netlist-instance "an instance's name, nodes, model and parameters" -body {
@@ -74,7 +74,7 @@ test netlist-net "a piece belongs to the net before its double underscore" -body
 
 # Two levels of cells placed as XDUT, a continued line, dummies on VSS, a mirror and a capacitor
 test netlist-walk-hierarchical "a hierarchical netlist's devices by their paths and top-level nodes" -body {
-    netlist_walk netlist_hierarchical.spice xdut {in outp outn vdd 0}
+    netlist_walk netlist_hierarchical.spice xdut {in din outp outn vdd 0}
 } -result {{{xdut.xq.xqa npn13g2 {xdut.ca in 0 0} {xdut.ca in 0 0} 3}\
     {xdut.xq.xqd npn13g2 {0 0 0 0} {0 0 0 0} 4}\
     {xdut.xrf.xr1 rppd {xdut.ca xdut.xrf.n1 0} {xdut.ca xdut.xrf.n1 0} 8}\
@@ -88,7 +88,7 @@ test netlist-walk-hierarchical "a hierarchical netlist's devices by their paths 
 
 # Pieces NET__suffix of inner nets and of ports, wire resistors and a capacitor
 test netlist-walk-extracted "a flat extracted netlist's devices on the pieces of their nets" -body {
-    netlist_walk netlist_extracted.spice xdut {in outp outn vdd 0}
+    netlist_walk netlist_extracted.spice xdut {in din outp outn vdd 0}
 } -result {{{xdut.x0 rppd {xdut.ca__label1xt0 xdut.net_1_2 xdut.vss__label2xt0} {xdut.ca xdut.net_1_2 0} 3}\
     {xdut.x1 rppd {xdut.net_1_2__a_5_6t0 xdut.in__label3xt0 xdut.vss__label2xt1} {xdut.net_1_2 in 0} 4}\
     {xdut.x2 rppd {xdut.vss__label2xt2 xdut.vss__label2xt3 xdut.vss__label2xt4} {0 0 0} 5}\
@@ -132,7 +132,7 @@ foreach {case pattern} {
 
 test netlist-bad-ports "a subcircuit placed on other nodes than its ports fails" -body {
     netlist_walk netlist_hierarchical.spice xdut {in out vdd 0}
-} -returnCodes error -result {tests/cases/netlist_hierarchical.spice line 14: tia has the ports in outp outn vdd vss, but is placed on in out vdd 0}
+} -returnCodes error -result {tests/cases/netlist_hierarchical.spice line 14: tia has the ports in din outp outn vdd vss, but is placed on in out vdd 0}
 
 # Subcircuits that the walk refuses, one fault each, and one copy of a cell, which it reads
 foreach {cell pattern} {

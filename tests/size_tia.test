@@ -106,6 +106,43 @@ foreach {case arguments pattern} {
     } -result [expr {$pattern eq "" ? {0 1} : {1 1}}]
 }
 
+# The dummy capacitor: 3 by 3 cap_cmim units of side s give 9 (1.5 s^2 + 0.16 s) fF. With no
+# wiring, 150 fF needs 16.667 fF a unit, s = (sqrt(0.16^2 + 6 * 16.667) - 0.16) / 3 = 3.2804 um,
+# drawn as 3.28 um, 149.96 fF. DIN's 4.42 fF more wiring leaves 145.58 fF, s = 3.2310 um, drawn as
+# 3.23 um, 145.50 fF. A negative difference makes the capacitor larger: 152 fF, s = 3.3026 um, drawn
+# as 3.30 um, 151.77 fF.
+foreach {case wiring side capacitance} {
+    none     0      3.28 149.96
+    wiring   4.42   3.23 145.50
+    negative -2     3.30 151.77
+} {
+    test size_tia-capacitor-$case "the dummy capacitor with -cwiring $wiring against the hand value" -body {
+        lassign [size_tia -cwiring $wiring] code output
+        set options [size_cell $output cd]
+        list $code [dict get $options -side] [dict get $options -rows] [dict get $options -columns] \
+            [dict get $options -dummies] [format %.2f [size_figure $output cd_ff]]
+    } -result [list 0 $side 3 3 0 $capacitance]
+}
+
+# The least unit of 2.0 um is 56.88 fF: -cwiring 93.0 leaves 57.0 fF, s = 2.0018, drawn as 2.00;
+# 93.5 leaves 56.5 fF, s = 1.9931, drawn as 1.99. The largest of 30 um is 12193.2 fF: -cwiring
+# -12000 gives s = 29.947, and -12100 gives 30.07.
+foreach {case wiring pattern} {
+    small       93.5        {*a dummy capacitor of 56.5 fF needs units of 1.99 um, outside 2.0 to 30.0 um*}
+    small_in    93.0        {}
+    large       -12100      {*a dummy capacitor of 12250.0 fF needs units of 30.07 um, outside 2.0 to 30.0 um*}
+    large_in    -12000      {}
+} {
+    test size_tia-capacitor-bound-$case "size_tia -cwiring $wiring" -body {
+        lassign [size_tia -cwiring $wiring] code output
+        if {$pattern eq ""} {
+            list $code [regexp -line {^size_tia: predicted at typical} $output]
+        } else {
+            list $code [string match $pattern $output]
+        }
+    } -result [expr {$pattern eq "" ? {0 1} : {1 1}}]
+}
+
 # Missing and garbled arguments
 foreach {case arguments pattern} {
     odd         {-zt}                       {*every option needs a value*}
@@ -114,6 +151,8 @@ foreach {case arguments pattern} {
     negative    {-vdd -1.5}                 {*-vdd must be a positive number*}
     zero        {-reference 0}              {*-reference must be a positive number*}
     no_output   {-rout 0}                   {*-rout must be a positive number*}
+    wiring_word {-cwiring some}             {*-cwiring must be a number, got 'some'*}
+    wiring_nan  {-cwiring nan}              {*-cwiring must be a number, got 'nan'*}
     unknown     {-gain 10}                  {*unknown option '-gain'*}
     bare        {zt 69}                     {*unknown option 'zt'*}
     folder      {-out nokit/sizes.tcl}      {*nokit/sizes.tcl*}

@@ -34,7 +34,7 @@ proc tia_schematic {path} {
 
 test tia-ports "the TIA's ports" -body {
     regexp -inline -line {^\.subckt tia .*$} [read_text blocks/tia/tia.spice]
-} -result {{.subckt tia IN OUTP OUTN VDD VSS}}
+} -result {{.subckt tia IN DIN OUTP OUTN VDD VSS}}
 
 # Problems of a schematic: every element must be a primitive cell that the file includes
 proc tia_problems {path} {
@@ -115,7 +115,7 @@ test tia-layout-netlist "the layout script's instances and ports are those of ti
     set layout [subcircuit_lines [file join build netlist tia.spice] tia]
     set schematic [subcircuit_lines blocks/tia/tia.spice tia]
     list [expr {$layout eq $schematic}] [llength [lindex $layout 1]] [lindex $layout 0]
-} -result {1 11 {IN OUTP OUTN VDD VSS}}
+} -result {1 11 {IN DIN OUTP OUTN VDD VSS}}
 
 test tia-layout-netlist-missing "a netlist without the subcircuit fails" -body {
     subcircuit_lines blocks/tia/sizes.tcl tia

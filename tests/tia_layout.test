@@ -29,11 +29,11 @@ test tia_layout-cases-ran "the case script ran every case" -body {
 
 test tia_layout-clean "the TIA's outline and the labels of its top cell" -body {
     tia_layout_case clean
-} -result {{-4.8 -19.6 57 16.1} {CA CD DIN IN NREF OUTN OUTP PREF VDD VSS}}
+} -result {{-4.8 -19.39 57 16.1} {CA CD DIN IN NREF OUTN OUTP PREF VDD VSS}}
 
 test tia_layout-collector-inside "a collector current at the rating of the pair's track is drawn" -body {
     tia_layout_case collector_inside
-} -result {-4.8 -19.6 57 16.1}
+} -result {-4.8 -19.39 57 16.1}
 
 test tia_layout-collector-past "a collector current just past that rating stops the drawing" -body {
     tia_layout_case collector_past

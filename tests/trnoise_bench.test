@@ -2,7 +2,7 @@
 
 source [file join scripts trnoise_bench.tcl]
 
-# The deck's top-level nodes of XDUT, IN OUTP OUTN VDD VSS
+# The deck's top-level nodes of XDUT, IN DIN OUTP OUTN VDD VSS
 proc trnoise_top {} {
     trnoise_bench::top [file_text [file join benches tia_trnoise.sp] "the template"]
 }
@@ -18,7 +18,7 @@ proc trnoise_read {case} {
 
 test trnoise_bench-top "the template places XDUT on the top-level nodes" -body {
     trnoise_top
-} -result {in outp outn vdd 0}
+} -result {in din outp outn vdd 0}
 
 # Two levels, a continued line, a dummy rppd and a dummy HBT on VSS, a mirror and a capacitor
 test trnoise_bench-hierarchical "a hierarchical netlist's devices by their paths and top-level nodes" -body {

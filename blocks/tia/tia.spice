@@ -8,7 +8,7 @@
 .include ../../build/netlist/hv_mirror_tia_bias.spice
 .include ../../build/netlist/cmim_array_tia_cd.spice
 
-.subckt tia IN OUTP OUTN VDD VSS
+.subckt tia IN DIN OUTP OUTN VDD VSS
 
 * Input pair, active side A on IN, dummy side B on DIN, with the collectors on CA and CD
 XQ CA CD IN DIN VSS hbt_pair_tia

@@ -293,11 +293,15 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
         stack $x $ring_y 1 3 [dict get $current base]
     }
 
-    # Input to the left edge along the base track
+    # Inputs to the edges along their base tracks, IN to the left and DIN to the right, so that
+    # a pad at either edge meets the same lead
     set pair [dict get $views pair]
     lassign [lindex [dict get $pair pins BA] 0] bx1 by1 bx2 by2
     finrx::wire metal3 $edge $by1 $bx2 $by2 [dict get $current base]
     dict set ports IN [list metal3 [list $edge $by1 [expr {$edge + 0.4}] $by2]]
+    lassign [lindex [dict get $pair pins BB] 0] bx1 by1 bx2 by2
+    finrx::wire metal3 [expr {2 * $centre - $bx2}] $by1 $right $by2 [dict get $current base]
+    dict set ports DIN [list metal3 [list [expr {$right - 0.4}] $by1 $right $by2]]
 
     # Reference resistor and bias mirror in the bottom band, between the columns
     set rref [dict get $views rref]
@@ -388,7 +392,6 @@ proc tia::finish {views assist_x assist_y band_top band_bottom} {
     finrx::rect metal5 [expr {$via_x - 0.41}] [expr {$din_y - 0.41}] [expr {$via_x + 0.41}] [expr {$din_y + 0.41}]
     finrx::rect via5 [expr {$via_x - 0.31}] [expr {$din_y - 0.31}] [expr {$via_x + 0.31}] [expr {$din_y + 0.31}]
     finrx::rect metal6 [expr {$via_x - 0.82}] [expr {$cd_y + $dy2 - 1.5}] [expr {$via_x + 0.82}] [expr {$din_y + 0.84}]
-    dict set labels DIN [list metal4 [list [expr {$stub_x - 1.2}] [expr {$din_y - 0.2}] [expr {$stub_x - 0.8}] [expr {$din_y + 0.2}]]]
 
     # Rails' labels at both ends
     foreach x [list $edge [expr {$right - 0.5}]] {
@@ -405,7 +408,7 @@ finrx::parent tia {
     # Ports, then the inner nets that the benches probe
     set index 0
     set ports {}
-    foreach pin {IN OUTP OUTN} {
+    foreach pin {IN DIN OUTP OUTN} {
         lassign [dict get $tia::ports $pin] layer rect
         finrx::pin $pin $layer {*}$rect [incr index]
         lappend ports $pin

@@ -1,5 +1,5 @@
 * A small extracted TIA for the netlist reader
-.subckt tia IN OUTP OUTN VDD VSS
+.subckt tia IN DIN OUTP OUTN VDD VSS
 X0 ca__label1xt0 net_1_2 VSS__label2xt0 rppd l=3.7u w=1u postsim=1
 X1 net_1_2__a_5_6t0 IN__label3xt0 VSS__label2xt1 rppd l=3.7u w=1u postsim=1
 X2 VSS__label2xt2 VSS__label2xt3 VSS__label2xt4 rppd l=3.7u w=1u postsim=1

@@ -11,7 +11,7 @@ XR2 N1 R2 VSS rppd w=1.0u
 XRD1 VSS VSS VSS rppd w=1.0u l=3.70u
 .ends load
 
-.subckt tia IN OUTP OUTN VDD VSS
+.subckt tia IN DIN OUTP OUTN VDD VSS
 XQ CA IN VSS pair
 XRF CA IN VSS load
 XRC VDD CA VSS load

@@ -2,7 +2,7 @@
 .param vextra = 1.6
 
 VSUP vdd 0 1.5
-XDUT in outp outn vdd 0 tia
+XDUT in din outp outn vdd 0 tia
 XPD in 0 ctrl photodiode
 VCTRL ctrl 0 0
 COP outp 0 20f
