@@ -14,8 +14,11 @@ commit 2e8882f, which rebuilt K, the step and the noise row by other means and r
 ``scripts/response.tcl`` on the AC response of another design. Rows 31 to 37 come from a review
 of the TIA's floorplan in ``doc/tia.rst`` and of the first draft of ``blocks/tia/tia.tcl`` on
 2026-12-21, by one reviewer with no part in the layout, who extracted the built cells with Magic
-and ran copies of the benches with the parasitics added. The last column names the run or test
-that has covered each row so far, or says that none has and which part will run it.
+and ran copies of the benches with the parasitics added. Rows 38 and 39 come from a review of the
+laid-out TIA on main at a9c0963, by one reviewer who extracted it with ``signoff extract`` and ran
+its own decks on the extracted netlist. They are rows 24 and 26 of the plan's review. The last
+column names the run or test that has covered each row so far, or says that none has and which
+part will run it.
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +507,8 @@ that has covered each row so far, or says that none has and which part will run 
        capacitor cell's own sheet and plate. In the review's runs 2, 5 and 10 fF more at DIN took
        the supply rejection at typical from 76.8 dB to 70.2, 65.1 and 60.3 dB.
      - low
-     - None drawn. The difference is recorded, and the capacitor keeps its size.
+     - None drawn here. The difference is recorded, and the capacitor keeps its size. Row 38 sizes
+       the capacitor to the extracted wiring and brings DIN out.
      - The psrr bench on the extracted netlist in the run of commit eab4bfa: 67.0, 53.4 and
        65.4 dB at typical, worst and best, against the stretch row's 20 dB.
    * - 35
@@ -530,3 +534,35 @@ that has covered each row so far, or says that none has and which part will run 
      - The source bus is fed from both ends, by the supply feed of each side.
      - ``blocks/tia/tia.tcl`` of commit eab4bfa draws each side's feed with ``finrx::wire`` for
        0.86 mA.
+   * - 38
+     - In the extracted netlist DIN carries 9.05 fF of wiring to VSS against 5.27 fF on IN, and
+       the dummy capacitor's nine units of 3.30 um are 151.8 fF by the kit model (153.6 fF with
+       their plates' fringe) against the photodiode's 150 fF.
+       A trim capacitor on IN nulls the differential ripple at +5.5 fF, and the supply rejection
+       is 67.0, 53.4 and 65.4 dB at typical, worst and best, against 86.9 dB at typical with units
+       of 3.24 um. With the kit's ESD pair at IN it falls to 27.7, 26.6 and 28.9 dB, and DIN is
+       an inner net, so a user who places a pad and its ESD at IN cannot load DIN alike.
+     - medium
+     - DIN is a port, labelled on Metal3 at the right edge level with side D's base track, the
+       mirror image of IN, in the schematic, the layout and every bench, which leave it open. The
+       inputs bench counts each input's capacitance to VSS in the netlist that signoff gives, and
+       ``scripts/size_tia.tcl`` sizes the dummy capacitor for 150 fF less DIN's extra wiring
+       (``-cwiring 4.42``), nine units of 3.23 um. The psrr bench prints the trim that nulls the
+       ripple, and the esd bench places the kit's ESD pair at IN alone and at both inputs. The
+       rows ``psrr_typical`` (at least 60 dB) and ``input_balance`` (within 1 fF) are held by
+       goals of ``signoff/tia.toml``. The ports table says that DIN must be loaded exactly like
+       IN.
+     - ``signoff run signoff/tia.toml`` of 2026-12-21 on commit bb7ba62: supply rejection 84.4,
+       56.6 and 61.7 dB, 27.8, 26.7 and 29.0 dB with the ESD pair at IN alone and 80.8, 56.6 and
+       61.6 dB with it at both inputs, an imbalance of -0.08 fF by count and a null at -0.13 fF
+       at typical. The tests ``inputs-*`` hold the count against a hand count and against the
+       null on the schematic, and ``size_tia-capacitor-*`` the capacitor's size against a hand
+       calculation and its bounds.
+   * - 39
+     - The TIA guide said that every aim of the project is met, and its table of aims left out
+       the peaking, which is 0.649 dB at the best corner after extraction against the aim of
+       0.5 dB (0.52 and 0.56 dB at two crossings).
+     - low
+     - The table lists the peaking with its figures and says that it misses the aim.
+     - The TIA guide's table of aims, with the figures of the runs of commit bb7ba62: 0.645 dB
+       at the best corner after extraction.

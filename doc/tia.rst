@@ -6,8 +6,9 @@ on a 1.5 V supply, after circuit f of the integrated CMOS optical receivers thes
 Study of simple receivers). Each side is one common-emitter stage of four npn13G2 units with an
 rppd load from VDD and an rppd feedback resistor from collector to base, and an rppd resistor of
 150 Ohm leads from the collector to the output. The active side faces the
-photodiode at IN. The dummy side has its input loaded with a 150 fF MIM capacitor instead, so a
-disturbance on the supply reaches both outputs alike and cancels in v(OUTP) - v(OUTN).
+photodiode at IN. The dummy side has its input, DIN, loaded with a MIM capacitor instead, sized so
+that DIN carries with its wiring what IN carries with the 150 fF photodiode. A disturbance on the
+supply then reaches both outputs alike and cancels in v(OUTP) - v(OUTN).
 
 A pmos mirror adds a fixed current to each collector, so the load resistor carries less than the
 collector current and can be larger for the same headroom. Its reference comes from an nmos
@@ -31,6 +32,11 @@ Ports
    * - IN
      - input
      - Active input, to the photodiode cathode
+   * - DIN
+     - input
+     - Dummy input, which carries the dummy capacitor inside. It must be loaded exactly like IN
+       outside: the same pad, ESD devices and wiring, or nothing where IN has nothing but the
+       photodiode.
    * - OUTP
      - output
      - Output of the active side
@@ -46,7 +52,9 @@ Ports
 
 Both outputs sit near one VBE, 0.80 V at typical, because the feedback resistor carries only base
 current at DC and the output resistor none. The benches load each output with 20 fF, which stands
-for the input of the next stage.
+for the input of the next stage, and leave DIN open. IN leaves the block at its left edge and DIN
+at its right edge, each on Metal3 level with its side's base track, so that a pad at either edge
+meets the same lead.
 
 Circuit
 -------
@@ -84,14 +92,15 @@ At typical the cells have the values below.
    * - XMA
      - 145.5 uA each output
    * - XCD
-     - 153.6 fF
+     - 147.3 fF
 
-The resistances and the capacitance are the extracted values of ``make characterise`` of
-2026-12-21 on commit eab4bfa. The bias current is the op bench's on the schematic at typical in
-``make tia-schematic`` of the same commit, and each assist output is three times it, the ratio
-that ``make characterise`` measured on the extracted mirror. The same cells are part of
-``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its own, and the
-pair to the ring check and the wire check of ``make check``.
+The resistances are the extracted values of ``make characterise`` of 2026-12-21 on commit eab4bfa,
+and the capacitance that of the same target on commit bb7ba62, with the plates' fringe that the
+cell's own extraction adds to the 145.5 fF of its nine MIM units. The bias current is the op bench's
+on the schematic at typical in ``make tia-schematic`` of the same commit, and each assist output is
+three times it, the ratio that ``make characterise`` measured on the extracted mirror. The same
+cells are part of ``signoff/primitives.toml``, so each one is held to DRC, LVS and extraction on its
+own, and the pair to the ring check and the wire check of ``make check``.
 
 Each input unit is its own instance, because units written with ``m`` share one mismatch draw, and
 the dummy units have their collector, base and emitter on VSS.
@@ -102,11 +111,12 @@ Sizing
 ``scripts/size_tia.tcl`` (tclsh) chooses the sizes from the targets in the Makefile's
 ``TIA_TARGETS``, and ``make sizes`` writes ``blocks/tia/sizes.tcl`` from them. The targets are the
 transimpedance at typical, the collector current and assist current of a side, the bias reference
-current, the supply, the photodiode's capacitance, the load and the output resistor.
+current, the supply, the photodiode's capacitance, the load, the output resistor, and the wiring
+capacitance to VSS that DIN carries above IN after extraction.
 
 .. code-block:: text
 
-   -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150
+   -zt 69.3 -ic 0.6 -assist 0.15 -reference 0.05 -vdd 1.5 -cin 150 -cload 20 -rout 150 -cwiring 4.42
 
 The script works from hand values of one npn13G2 unit at 0.15 mA (VBE 0.798 V, beta 797, cbe
 3.86 fF, cbc with cbep 1.27 fF, cbcp 1.19 fF, from ngspice's operating point of the kit's VBIC
@@ -119,6 +129,9 @@ model) and of the mirrors at 50 uA. In order, it:
 #. sets the reference resistor to carry the reference current at the bias nmos's VGS,
 #. turns each resistance into the rppd segments of its width that come nearest, on the 0.01 um
    grid, the output resistor into one segment 2 um wide,
+#. sizes the dummy capacitor's 3 by 3 cap_cmim units for the photodiode's capacitance less the
+   wiring difference, from the kit model's 1.5 fF/um2 and 0.04 fF/um at typical, on the same grid
+   (see Dummy input below),
 #. predicts the bandwidth from the two-node model of a side (input and output capacitance with
    Cmu across RF), the noise from the current noise of RF and the base and the voltage noise of
    the collector, base resistance, load and assist, and the supply current.
@@ -136,8 +149,9 @@ planted fault that halves the feedback resistor must then fail the transimpedanc
 targets above, RF halved gives 63.14 dBOhm, and the bound lies at about 72.1 dBOhm (RF of about
 4.2 kOhm). It also refuses a target below 66 dBOhm, a unit current that the pair is not rated for
 with the margin, an assist current that is not below the collector current or not a whole multiple
-of the reference current, a collector with no headroom, and a resistor that would need segments
-under 0.5 um, which sets the least output resistor at about 100 Ohm. The tests ``size_tia-*`` hold
+of the reference current, a collector with no headroom, a resistor that would need segments
+under 0.5 um, which sets the least output resistor at about 100 Ohm, and a dummy capacitor whose
+units would fall outside the 2 to 30 um that cmim_array draws. The tests ``size_tia-*`` hold
 one set of sizes against a hand calculation written in the test, and try each refusal just past
 its bound.
 
@@ -201,10 +215,10 @@ Each side's loop stands in one column at its end of the pair. A Metal4 riser car
 (CA, CD) from the end of the pair's collector track up to the load resistor's pin and the assist
 mirror's output track, and down to the feedback and output resistors. The feedback resistor's other
 pin meets the pair's base track through a short Metal4 stub. IN leaves on Metal3 at the left edge,
-level with the pair's base track. DIN runs on Metal4 from side D's stub to the capacitor and
-reaches its top plate through TopMetal1, so the capacitor's lead stands where the photodiode's
-pad lead stands on side A. The outputs leave the output resistors downward on Metal3 and cross the
-VSS rail, which is Metal2, to the bottom edge, at least 8 um from either input.
+level with side A's base track, and DIN at the right edge, level with side D's, so that each input's
+lead is the mirror image of the other's. DIN also runs on Metal4 from side D's stub to the capacitor
+and reaches its top plate through TopMetal1. The outputs leave the output resistors downward on
+Metal3 and cross the VSS rail, which is Metal2, to the bottom edge, at least 8 um from either input.
 
 The bias mirror's output (PREF) rises on Metal4 across the middle of the pair to the gate strap of
 the assist mirror, and the reference resistor takes its supply on Metal4 from the assist mirror's
@@ -220,21 +234,22 @@ both ends.
 
 Every wire is sized for the current that it carries at the highest-current crossing of ``make
 crossings`` (ff, bcs, 1.575 V, 85 C), where the schematic draws 1.70 mA. There a unit of the pair
-carries 0.196 mA, each load resistor 0.586 mA, each assist output 0.197 mA and the reference
-0.066 mA (``signoff sim`` of the op and currents benches of ``benches/crossings.toml`` at that
-crossing, 2026-12-21, on the schematic of commit bf39a54). The VDD rail is Metal3 and the VSS rail Metal2, each 1.5 um wide and rated 3 mA by
-section 2.15 of the process specification. Each rail is labelled at both ends, so that it can be
-reached from the left and the right. ``blocks/tia/tia.tcl`` draws every wire with ``finrx::wire``,
-which stops the build where a wire is narrower than its current needs, and every via row with
-``finrx::cuts``, which draws as many cuts as the current needs.
+carries 0.196 mA, each load resistor 0.586 mA, each assist output 0.197 mA and the reference 0.066
+mA (``signoff sim`` of the op and currents benches of ``benches/crossings.toml`` at that crossing,
+2026-12-21, on the schematic of commit bf39a54). The VDD rail is Metal3 and the VSS rail Metal2,
+each 1.5 um wide and rated 3 mA by section 2.15 of the process specification. Each rail is labelled
+at both ends, so that it can be reached from the left and the right. ``blocks/tia/tia.tcl`` draws
+every wire with ``finrx::wire``, which stops the build where a wire is narrower than its current
+needs, and every via row with ``finrx::cuts``, which draws as many cuts as the current needs.
 
 Layout
 ------
 
 .. figure:: pictures/tia.png
 
-   The TIA as built by ``make``, 61.80 by 35.70 um, drawn by ``make pictures``. Side A with IN is
-   on the left, the VDD rail along the top and the VSS rail along the bottom.
+   The TIA as built by ``make``, 61.80 by 35.49 um, drawn by ``make pictures``. Side A with IN is
+   on the left and side D with DIN on the right, the VDD rail along the top and the VSS rail along
+   the bottom.
 
 ``make`` draws the layout in the second Magic session, with the parents, so that every cell is
 read from its built GDS. The script writes ``build/netlist/tia.spice`` from the instances that it
@@ -251,7 +266,7 @@ EXTBlock. The pair is placed unturned, and its drawn order is checked on the bui
 ``make ring-check`` reads the whole block and finds the ring on VSS closed around all ten npn13G2
 cells, on a raster of 193 by 83 (16019 cells).
 
-.. list-table:: Area of each part against the plan's budget, from the GDS of commit eab4bfa
+.. list-table:: Area of each part against the plan's budget, from the GDS of commit bb7ba62
    :header-rows: 1
 
    * - Part
@@ -264,23 +279,23 @@ cells, on a raster of 193 by 83 (16019 cells).
      - 1150
    * - Resistors
      - two each of rppd_array_tia_rf, _rc and _ro, and rppd_array_tia_rref
-     - 271.2
+     - 271.3
      - 600
    * - Capacitor
      - cmim_array_tia_cd
-     - 151.3
+     - 146.2
      - 410
    * - Mirrors
      - hv_mirror_tia_assist (416.2) and hv_mirror_tia_bias (130.8)
-     - 547.0
+     - 547.1
      - 500
    * - Wiring and spacing
      -
-     - 758.8
+     - 751.0
      - 1000
    * - Block
      -
-     - 2206.3
+     - 2193.3
      - 3660
 
 Each area is the cell's bounding box. The mirrors exceed their share by 47 um2 because the assist
@@ -766,16 +781,16 @@ tests in ``tests/netlist.test`` fail on a missing netlist, a garbled line, a net
 ``tia`` and the reader's other faults.
 
 The densities can be checked by hand in ``record.log`` of the bench at typical on the schematic,
-from the ``signoff sim`` run of commit cd8a21a in the table above. The generator of ``xdut.xrfa.xr1``, one of the feedback
-resistor's three segments, has 1.62416e-23 A2/Hz. The cell's 3062 Ohm at typical (see Circuit)
-gives 1020.7 Ohm a segment, and 4kT/R at 27 C is 1.62404e-23 A2/Hz, 0.007 % lower. After
-extraction a feedback segment (``xdut.x80`` in the signoff run of that commit) has 1.63861e-23
-A2/Hz, 0.9 % more, because the kit's rppd model with ``postsim=1`` leaves 9 Ohm of the contacts to
-the extracted wiring. The collector generator of ``xdut.xq.xqa1`` has 4.75928e-23 A2/Hz, which is
-2qIc for Ic = 148.5 uA. By hand, from the node voltages in ``op.raw`` of the same run, side A's
-collectors carry the load resistor's (1.5 V - 0.8044 V) / 1543 Ohm = 450.8 uA and the assist
-output's 145.5 uA, less the 0.75 uA of base current that RF carries from CA to IN. That is
-595.5 uA, or 148.9 uA a unit, and the generator's current lies 0.24 % below it.
+from the ``signoff sim`` run of commit cd8a21a in the table above. The generator of
+``xdut.xrfa.xr1``, one of the feedback resistor's three segments, has 1.62416e-23 A2/Hz. The cell's
+3062 Ohm at typical (see Circuit) gives 1020.7 Ohm a segment, and 4kT/R at 27 C is 1.62404e-23
+A2/Hz, 0.007 % lower. After extraction a feedback segment (``xdut.x80`` in the signoff run of that
+commit) has 1.63861e-23 A2/Hz, 0.9 % more, because the kit's rppd model with ``postsim=1`` leaves 9
+Ohm of the contacts to the extracted wiring. The collector generator of ``xdut.xq.xqa1`` has
+4.75928e-23 A2/Hz, which is 2qIc for Ic = 148.5 uA. By hand, from the node voltages in ``op.raw`` of
+the same run, side A's collectors carry the load resistor's (1.5 V - 0.8044 V) / 1543 Ohm = 450.8 uA
+and the assist output's 145.5 uA, less the 0.75 uA of base current that RF carries from CA to IN.
+That is 595.5 uA, or 148.9 uA a unit, and the generator's current lies 0.24 % below it.
 
 The table below gives each group of generators' share of the input noise power at the worst
 corner, the square of its devices' totals in the listing over the square of ``inoise_total``, and
@@ -826,26 +841,27 @@ in the table above.
      - no
      -
 
-The bound of 5 % sees a missing feedback resistor or a missing collector shot noise. It cannot see
-a missing base shot noise, output resistor or load resistor, because each moves the transient by
-3 % or less, and the unchanged bench has scattered from -2.0 % to +2.0 % over the recorded runs.
-Three ``.ci/run`` of commit 820d040 (empty HOME, PATH cut with PYTHON_EXE unset, and two cores)
-gave -1.9 % to +2.0 % at the three corners, and -9.8 % to -10.1 % under the fault at the worst
-corner. The output resistors' 3.3 % of the power, for example, is 1.7 % of the whole .noise figure in rms
-and 2.0 % of the compared one. The assist mirror's outputs carry 1.0 % of the power at typical
-and 0.56 % at best in the same run, and the transient reads about 0.9 % low at the worst corner on
-their account. The bound was 15 % until a review of the benches at commit 2e8882f ran a copy of
-the bench without the collectors' shot noise, which read 11.5 % low at the worst corner and still
-passed. The fault ``no_collector_shot_noise`` of ``signoff/tia.toml``
+The bound of 5 % sees a missing feedback resistor or a missing collector shot noise. It cannot see a
+missing base shot noise, output resistor or load resistor, because each moves the transient by 3 %
+or less, and the unchanged bench has scattered from -2.0 % to +2.0 % over the recorded runs. Three
+``.ci/run`` of commit 820d040 (empty HOME, PATH cut with PYTHON_EXE unset, and two cores) gave -1.9
+% to +2.0 % at the three corners, and -9.8 % to -10.1 % under the fault at the worst corner. The
+output resistors' 3.3 % of the power, for example, is 1.7 % of the whole .noise figure in rms and
+2.0 % of the compared one. The assist mirror's outputs carry 1.0 % of the power at typical and 0.56
+% at best in the same run, and the transient reads about 0.9 % low at the worst corner on their
+account. The bound was 15 % until a review of the benches at commit 2e8882f ran a copy of the bench
+without the collectors' shot noise, which read 11.5 % low at the worst corner and still passed. The
+fault ``no_collector_shot_noise`` of ``signoff/tia.toml``
 (``tests/faults/no_collector_shot_noise.patch``) makes ``scripts/trnoise_bench.tcl`` place no
 collector generator on any HBT, and ``signoff run signoff/tia.toml`` catches it. signoff's faults
 check takes no goal as a fault's target, and ``signoff sim`` exits 0 on a missed stretch row. In a
-patched scratch copy of the working tree that became commit cd8a21a, ``signoff sim
-signoff/tia.toml trnoise --schematic --corner worst`` read -8.4 % and exited 0. The fault therefore runs the trnoise bench at the worst corner
-on the schematic with ``signoff sim`` on ``benches/noise_crosscheck.toml``, which holds the same
-bound on the same bench as a binding row. The test ``trnoise-row-bound`` holds both files to one
-bound and one command. In the faults check of the run of commit cd8a21a, the transient read
--9.8 % at the worst corner under the fault, and -2.3 % without it.
+patched scratch copy of the working tree that became commit cd8a21a, ``signoff sim signoff/tia.toml
+trnoise --schematic --corner worst`` read -8.4 % and exited 0. The fault therefore runs the trnoise
+bench at the worst corner on the schematic with ``signoff sim`` on
+``benches/noise_crosscheck.toml``, which holds the same bound on the same bench as a binding row.
+The test ``trnoise-row-bound`` holds both files to one bound and one command. In the faults check of
+the run of commit cd8a21a, the transient read -9.8 % at the worst corner under the fault, and -2.3 %
+without it.
 
 The photodiode's shot noise is checked the same way on its own by ``make photodiode-noise``
 (``scripts/photodiode_noise.tcl``). At 20 uA into a noiseless 1 Ohm load, the .noise density at
@@ -862,22 +878,124 @@ Offset and supply rejection
 
 The offset bench prints v(OUTP) - v(OUTN) in mV with the photodiode dark. The locked row runs it
 over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 6.0 mV in
-``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, and 6.48 mV
-on the extracted netlist in the run of commit d5e5a49, sized for 69.3 dBOhm, against 6.16 mV on
-its schematic. Without mismatch
-the offset is below 1e-7 mV.
+``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, 6.48 mV on
+the extracted netlist in the run of commit d5e5a49, and 6.72 mV in the run of commit bb7ba62.
+Magic numbers the extracted devices anew when the layout changes, so the same seeds fall on other
+devices, and the figure moves within the spread of 30 samples. Without mismatch the offset is
+below 1e-7 mV.
 
 The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
 -20 log10 of the differential output at 100 MHz as ``psrr_db``, and of v(OUTP) alone as
-``psrr_single_db``. In the same run they were 76.8, 55.1 and 62.4 dB differentially and 26.1,
-23.9 and 28.7 dB single-sided at typical, worst and best, so the dummy side buys about 30 dB. The
-test ``tia_benches-psrr`` puts a sine of 10 mV at 100 MHz on VDD in a transient at the worst
-corner, and read 55.107 dB against the bench's 55.100 dB in ``make own-tests`` of 2026-12-21 on
-the tree of commit d30e134. After extraction the differential rejection is 67.0, 53.4 and 65.4 dB
-at typical, worst and best (``signoff run signoff/tia.toml`` on commit d5e5a49). The wiring of
-the two sides differs, for example IN and DIN reach their bases on different metals, which is
-the likely cause of the 10 dB lost at typical and was not studied further. The worst corner keeps
-33 dB above the stretch row's 20 dB.
+``psrr_single_db``. On the schematic of commit d30e134, whose dummy capacitor was then 151.8 fF,
+they were 76.8, 55.1 and 62.4 dB differentially and 26.1, 23.9 and 28.7 dB single-sided at
+typical, worst and best, so the dummy side buys about 30 dB. The test ``tia_benches-psrr`` puts a
+sine of 10 mV at 100 MHz on VDD in a transient at the worst corner, and read 55.107 dB against the
+bench's 55.100 dB in ``make own-tests`` of 2026-12-21 on the tree of commit d30e134.
+
+The rejection depends on how well DIN's capacitance matches IN's, so the bench also prints
+``trim_null_ff``, the capacitance from IN to VSS that would null the differential ripple, negative
+where DIN needs it. The ripple is linear in that capacitance, so the bench runs the AC analysis a
+second time with 1 fF on IN and solves for the null from the two results. The test
+``inputs-null`` holds it against the count of the inputs bench below on the schematic at typical,
+where the count gives -4.5047 fF and the bench -4.5046 fF (``make own-tests`` of 2026-12-21 on the
+tree of commit bb7ba62).
+
+Dummy input
+~~~~~~~~~~~
+
+A supply ripple enters each side through its load resistor and its assist output, and the feedback
+carries it to the side's input, whose capacitance to VSS sets how much of it reaches the output at
+100 MHz. The two outputs therefore cancel only where DIN carries, with the dummy capacitor and its
+wiring, what IN carries with the photodiode. A capacitance from an input to VDD adds ripple of its
+own, so it must be matched as well. The inputs bench, ``scripts/input_capacitance.tcl``, counts both
+in the netlist that signoff gives: the capacitors that the extraction places from any piece of IN or
+DIN to VSS, and the dummy capacitor's cap_cmim units at typical from the kit model's 1.5 fF/um2 and
+0.04 fF/um. It prints ``in_ff``, ``din_ff``, their difference ``wiring_ff``, ``dummy_ff`` and
+``imbalance_ff``, which is DIN's total less IN's with the photodiode model's 150 fF. The tests
+``inputs-*`` hold the count against a hand count of a small netlist, and refuse a netlist without
+the port DIN, without a capacitor on DIN, with a capacitor from DIN to another net, or with a value
+it cannot read.
+
+Before DIN was a port, its wiring to VSS was 9.05 fF against IN's 5.27 fF, and nine units of
+3.30 um gave 151.77 fF, so DIN carried 5.55 fF more than IN with the photodiode. A trim on IN
+nulled the differential ripple at +5.4 fF, and the rejection after extraction was 67.0, 53.4 and
+65.4 dB at typical, worst and best (``signoff run signoff/tia.toml`` on commit a9c0963, the last
+before DIN was brought out). With its lead to the right edge, DIN's wiring is now 9.69 fF against
+IN's 5.27 fF. The sizing script takes that difference as ``-cwiring 4.42``
+and sizes the units for 150 - 4.42 = 145.58 fF, which the 0.01 um grid draws as 3.23 um, 145.50
+fF. After extraction the count leaves -0.08 fF, and the bench's null lies at -0.13 fF at
+typical.
+
+.. list-table:: Supply rejection at 100 MHz after extraction (dB)
+   :header-rows: 1
+
+   * - Inputs
+     - typical
+     - worst
+     - best
+   * - Dummy capacitor of 3.30 um, DIN internal, commit a9c0963
+     - 67.0
+     - 53.4
+     - 65.4
+   * - Dummy capacitor of 3.23 um, DIN a port, commit bb7ba62
+     - 84.4
+     - 56.6
+     - 61.7
+   * - The kit's ESD pair at IN alone, commit a9c0963
+     - 27.7
+     - 26.6
+     - 28.9
+   * - The kit's ESD pair at IN and at the inner net DIN, commit a9c0963
+     - 64.7
+     - 52.9
+     - 68.0
+   * - The kit's ESD pair at IN alone, commit bb7ba62
+     - 27.8
+     - 26.7
+     - 29.0
+   * - The kit's ESD pair at IN and at DIN, commit bb7ba62
+     - 80.8
+     - 56.6
+     - 61.6
+
+The figures of commit bb7ba62 are those of ``signoff run signoff/tia.toml --release`` of 2026-12-21
+on that commit, the ESD cases from its esd bench. Those of commit a9c0963 with the ESD pair come
+from a copy of the esd bench run with ``signoff sim`` on a scratch clone of that commit
+(2026-12-21), with the second pair on the inner net ``xboth.din``, which no user could reach. At the
+worst and best corners the rejection is held by the kit's MIM corners, which make the dummy
+capacitor 10 % larger at wcs and 10 % smaller at bcs while the photodiode model stays at 150 fF: the
+bench's null lies at +13.9 fF and -14.1 fF there. A real photodiode's capacitance moves with its own
+process, so no layout can match it at every corner, and the worst corner keeps 36 dB above the
+stretch row's 20 dB.
+
+The esd bench places two copies of the TIA on one supply, with the kit's ESD pair
+(``diodevdd_2kv`` from the input to VDD and ``diodevss_2kv`` from VSS to the input, about 25 fF
+each at the input's 0.8 V) at IN alone on one and at IN and DIN on the other. The pair at IN
+alone takes the rejection to 27 to 29 dB, because half of its capacitance ties IN to VDD. The
+same pair at DIN restores it, so a pad at IN must have its twin at DIN. The bench also reads the
+second copy's transimpedance and noise: with the pair at both inputs the bandwidth is 3.44, 2.64
+and 4.64 GHz and the noise 197.9, 229.8 and 167.1 nA at typical, worst and best, against 3.92,
+3.03 and 5.23 GHz and 184.5, 209.7 and 159.2 nA without it. A user can rerun it with ``signoff
+sim signoff/tia.toml esd``.
+
+The stretch row ``psrr_typical`` holds the rejection at typical to at least 60 dB, and
+``input_balance`` holds the count's imbalance within 1 fF, each with a goal of
+``signoff/tia.toml``, so that a layout change that unbalances the inputs fails ``signoff run``.
+The row ``trim_null`` prints the bench's null beside the count, and the ESD figures are stretch
+rows that gate nothing, but for ``vce_esd``, which holds the collector-emitter bound in the esd
+bench as in every other. One step of 0.01 um in the units' side moves the dummy capacitor by
+0.9 fF, so the count can always be brought within 0.5 fF. After a change of the layout, run the
+inputs bench on the extracted netlist (``signoff sim signoff/tia.toml inputs``), set its
+``wiring_ff`` as ``-cwiring`` in ``TIA_TARGETS``, and run ``make sizes``.
+
+Bringing DIN to the edge raised the extracted noise by 0.9 nA at every corner (209.7 against
+208.7 nA at the worst corner). Magic extracts no resistance in the wires to an npn13G2 and places
+the pair's bases at the net's label, which is now the port at the edge. The extraction therefore
+routes the dummy capacitor's current to the bases through DIN's lead, 23.8 Ohm in place of
+12.2 Ohm before, though the lead carries no current in the block. With the old resistances put
+back in a scratch copy of the extracted netlist the noise at typical was 182.7 nA, against 184.5
+nA as extracted, and the smaller capacitor alone lowers it by 1.0 nA. The extracted noise is
+therefore about 1.8 nA pessimistic at typical.
 
 Stability
 ~~~~~~~~~
@@ -969,14 +1087,15 @@ Collector-emitter voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every bench writes its operating point to ``op.raw``, or the step bench its whole transient to
-``tran.raw``, and prints ngspice's expanded listing, and ``scripts/vce_max.tcl`` runs after it. The script takes every bipolar device of the listing, dummies
-included, with its collector and emitter nodes, and prints the largest v(C) - v(E) over all of them
-and over every point of the raw file as ``vce_max_v``. It fails on a listing with no HBT, a device
-line it cannot read, a node that the raw file lacks or a raw file it cannot read. The tests
-``vce_max-tia-*`` run the TIA's schematic in ngspice with one more npn13G2 held at 1.6 V, which
-gives 1.6 V, and at 1.49 V, which gives 1.49 V, among 11 HBTs. The tests ``vce_max-largest-*`` find
-the larger of two unequal voltages in both orders, in an operating point and in a transient, also
-with the blank line that ngspice 45 writes after each point of a transient.
+``tran.raw``, and prints ngspice's expanded listing, and ``scripts/vce_max.tcl`` runs after it. The
+script takes every bipolar device of the listing, dummies included, with its collector and emitter
+nodes, and prints the largest v(C) - v(E) over all of them and over every point of the raw file as
+``vce_max_v``. It fails on a listing with no HBT, a device line it cannot read, a node that the raw
+file lacks or a raw file it cannot read. The tests ``vce_max-tia-*`` run the TIA's schematic in
+ngspice with one more npn13G2 held at 1.6 V, which gives 1.6 V, and at 1.49 V, which gives 1.49 V,
+among 11 HBTs. The tests ``vce_max-largest-*`` find the larger of two unequal voltages in both
+orders, in an operating point and in a transient, also with the blank line that ngspice 45 writes
+after each point of a transient.
 
 The kit's VBIC model prints "temperature limiting function received NaN" and ngspice falls back to
 gmin stepping for the dummy units, whose terminals are all on VSS. The op, ac and noise benches were
@@ -994,9 +1113,12 @@ The TIA's configuration is ``signoff/tia.toml``, with the layout ``build/gds/tia
 offset bench over 30 samples. ``make tia-schematic`` runs the same benches on the schematic with
 ``signoff sim``, and ``make tia-figures`` writes both side by side into the tables below. The
 trnoise bench of the noise cross-check is among them. Every binding row passes after extraction,
-and ``signoff run signoff/tia.toml --release`` of 2026-12-21 on commit d5e5a49 ended ``SIGNOFF
-PASS tia`` with no open row of release 0.2 left in ``signoff/pending``. At the worst corner the
-extraction costs 0.29 GHz of bandwidth, and the noise rises by 5.7 nA.
+and ``signoff run signoff/tia.toml --release`` of 2026-12-21 on commit bb7ba62 ended ``SIGNOFF
+PASS tia``, with no open row of release 0.2 in ``signoff/pending``. At the worst corner the
+extraction costs 0.29 GHz of bandwidth, and the noise rises by 7.6 nA. The schematic has no
+wiring, so its inputs' imbalance is the dummy capacitor's -4.50 fF and its rejection at typical
+68.9 dB. The rows ``input_balance`` and ``trim_null`` therefore miss on the schematic and hold on
+the extracted netlist, which is the one that signoff judges.
 
 .. list-table:: The project's aims after extraction, at the worst of the three corners
    :header-rows: 1
@@ -1008,7 +1130,7 @@ extraction costs 0.29 GHz of bandwidth, and the noise rises by 5.7 nA.
    * - Area (um2)
      - at most 2500
      -
-     - 2206.3
+     - 2193.3
    * - Transimpedance (dBOhm)
      - at least 68
      - 68.47
@@ -1019,15 +1141,22 @@ extraction costs 0.29 GHz of bandwidth, and the noise rises by 5.7 nA.
      - 3.03
    * - Noise (nA)
      - at most 210
-     - 203.0
-     - 208.7
+     - 202.1
+     - 209.7
    * - Supply current (mA)
      - at most the schematic's
      - 1.520
      - 1.492
+   * - Peaking (dB)
+     - at most 0.5
+     - 0.12
+     - 0.65
 
-Every aim is met, the bandwidth by 0.03 GHz and the noise by 1.3 nA. The aims gate nothing. The
-figures are those of ``doc/tia_figures.rst``, from the runs of commit d5e5a49.
+The peaking misses its aim at the best corner, 0.65 dB against 0.5 dB, and at two crossings
+(0.52 and 0.56 dB in the review of commit a9c0963). It lies within the stretch row's 1 dB, and
+the collector capacitance that raised it is described under Collector capacitance. Every other aim
+is met, the bandwidth by 0.03 GHz and the noise by 0.3 nA. The aims gate nothing. The figures are
+those of ``doc/tia_figures.rst``, from the runs of commit bb7ba62.
 
 .. include:: tia_figures.rst
 
@@ -1047,11 +1176,11 @@ figures are those of ``doc/tia_figures.rst``, from the runs of commit d5e5a49.
 
 .. figure:: pictures/tia_noise_methods.png
 
-   Input-referred noise density of the trnoise bench on the extracted TIA at the three corners,
-   from .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from
-   the ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d5e5a49. The record changes from
-   run to run, so ``make test`` draws this picture under ``build/pictures`` and does not compare
-   it with this one. The record has no source for the HBTs' base, emitter and collector
+   Input-referred noise density of the trnoise bench on the extracted TIA at the three corners, from
+   .noise (solid) and from the transient record (dashed), drawn by ``make tia-plots`` from the
+   ``signoff run signoff/tia.toml --release`` of 2026-12-21 on commit bb7ba62. The record changes
+   from run to run, so ``make test`` draws this picture under ``build/pictures`` and does not
+   compare it with this one. The record has no source for the HBTs' base, emitter and collector
    resistances or for the wire resistors, whose noise rises with frequency through the input
    capacitance, so it lies below .noise at the top of the band.
 
