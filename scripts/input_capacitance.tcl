@@ -40,7 +40,7 @@ proc inputs::photodiode {path} {
 
 # Wiring capacitance of IN and DIN to VSS, and the dummy capacitor between DIN and VSS, in fF,
 # from the plain capacitors and the cap_cmim devices under the subcircuit tia
-proc inputs::read {path} {
+proc inputs::count {path} {
     variable grounds
     set subcircuits [netlist::read $path]
     if {![dict exists $subcircuits tia]} {
@@ -96,7 +96,7 @@ proc inputs::read {path} {
 proc inputs::main {netlist} {
     variable root
     set photodiode [photodiode [file join $root models photodiode.sp]]
-    set found [read $netlist]
+    set found [count $netlist]
     dict with found {}
     puts [format "inputs: %d cap_cmim units from DIN to VSS, %.3f fF at typical; photodiode %.1f fF" \
         $units $dummy $photodiode]

@@ -83,7 +83,8 @@ proc size::thermal {} {
     expr {$boltzmann * $kelvin / $charge}
 }
 
-# Read the targets from the command line, each a positive number
+# Read the targets from the command line, each a positive number but the signed ones, which may
+# be any number
 proc size::targets {arguments} {
     variable defaults
     variable signed
@@ -194,7 +195,7 @@ proc size::cmim_capacitance {side} {
           * ($finrx::hand::mim_area * $side * $side + $finrx::hand::mim_perimeter * 4 * $side)}
 }
 
-# The dummy capacitor's units whose capacitance comes nearest to a value in fF
+# The dummy capacitor's units for a value in fF, their side rounded to the grid
 proc size::capacitor {value} {
     variable capacitor_rows
     variable capacitor_columns

@@ -24,7 +24,7 @@ proc inputs_run {args} {
 # cap_cmim unit of 3 by 3 um is 1.5 * 9 + 0.04 * 2 * 6 = 13.98 fF, and three units join DIN to
 # VSS (one with m=2), 41.94 fF; the fourth has both plates on VSS.
 test inputs-hand "the inputs' wiring and the dummy capacitor against a hand count" -body {
-    set found [inputs::read [inputs_case inputs_hand.spice]]
+    set found [inputs::count [inputs_case inputs_hand.spice]]
     lmap key {in din dummy units} {format %.4f [dict get $found $key]}
 } -result {4.0000 7.0000 41.9400 3.0000}
 
@@ -43,7 +43,7 @@ test inputs-schematic "the built schematic's dummy capacitor from its m=9 cell" 
     source blocks/tia/sizes.tcl
     set side [dict get [dict get $tia_sizes cd] -side]
     set hand [expr {9 * (1.5 * $side * $side + 0.04 * 4 * $side)}]
-    set found [inputs::read [file join build netlist tia.spice]]
+    set found [inputs::count [file join build netlist tia.spice]]
     list [dict get $found in] [dict get $found din] [dict get $found units] \
         [expr {abs([dict get $found dummy] - $hand) < 1e-9}]
 } -result {0.0 0.0 9 1}
@@ -60,7 +60,7 @@ foreach {case pattern} {
     netlist_no_tia.spice        {the netlist tests/cases/netlist_no_tia.spice holds no .subckt tia}
 } {
     test inputs-bad-$case "the netlist $case fails" -body {
-        inputs::read [inputs_case $case]
+        inputs::count [inputs_case $case]
     } -returnCodes error -match glob -result $pattern
 }
 
@@ -87,7 +87,7 @@ test inputs-null "the count's imbalance against the psrr bench's null on the sch
     if {![regexp -line {^trim_null_ff = (\S+)$} $printed -> null]} {
         error "the psrr bench printed no trim_null_ff"
     }
-    set found [inputs::read [file join build netlist tia.spice]]
+    set found [inputs::count [file join build netlist tia.spice]]
     set imbalance [expr {[dict get $found din] + [dict get $found dummy] - [dict get $found in] - 150.0}]
     puts "inputs: schematic imbalance $imbalance fF by count, null $null fF from the psrr bench"
     list [expr {$imbalance < -1}] [expr {abs($null - $imbalance) < 0.3}]
