@@ -2,7 +2,7 @@ TIA supply rejection
 
 * 1 V of ripple on VDD with the photodiode dark. Supply rejection is -20 log10 of the
 * differential output at 100 MHz, and the single-sided figure reads v(OUTP) alone. DIN is left
-* open, as it is inside a receiver that loads it with nothing but its own capacitor.
+* open, because IN carries nothing but the photodiode.
 .include $ROOT/models/photodiode.sp
 
 VSUP vdd 0 dc {vdd} ac 1

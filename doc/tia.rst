@@ -916,15 +916,17 @@ DIN to VSS, and the dummy capacitor's cap_cmim units at typical from the kit mod
 the port DIN, without a capacitor on DIN, with a capacitor from DIN to another net, or with a value
 it cannot read.
 
-Before DIN was a port, its wiring to VSS was 9.05 fF against IN's 5.27 fF, and nine units of
-3.30 um gave 151.77 fF, so DIN carried 5.55 fF more than IN with the photodiode. A trim on IN
-nulled the differential ripple at +5.4 fF, and the rejection after extraction was 67.0, 53.4 and
-65.4 dB at typical, worst and best (``signoff run signoff/tia.toml`` on commit a9c0963, the last
-before DIN was brought out). With its lead to the right edge, DIN's wiring is now 9.69 fF against
-IN's 5.27 fF. The sizing script takes that difference as ``-cwiring 4.42``
-and sizes the units for 150 - 4.42 = 145.58 fF, which the 0.01 um grid draws as 3.23 um, 145.50
-fF. After extraction the count leaves -0.08 fF, and the bench's null lies at -0.13 fF at
-typical.
+Before DIN was a port, its wiring to VSS was 9.05 fF against IN's 5.27 fF, and nine units of 3.30 um
+gave 151.77 fF, so DIN carried 5.55 fF more than IN with the photodiode. Those sums were taken by a
+one-off awk command from the extracted netlist of ``signoff run signoff/tia.toml`` on commit
+a9c0963, the last before DIN was brought out, because the inputs bench refuses a netlist without the
+port DIN. In the same run the rejection after extraction was 67.0, 53.4 and 65.4 dB at typical,
+worst and best, and a scratch copy of the psrr bench's null search on its extracted netlist at
+typical (ngspice 45, 2026-12-21) put the null at +5.4 fF. With its lead to the right edge, DIN's
+wiring is now 9.69 fF against IN's 5.27 fF (inputs bench, ``signoff run signoff/tia.toml --release``
+on commit bb7ba62). The sizing script takes that difference as ``-cwiring 4.42`` and sizes the units
+for 150 - 4.42 = 145.58 fF, which the 0.01 um grid draws as 3.23 um, 145.50 fF. In the same run the
+count leaves -0.08 fF, and the bench's null lies at -0.13 fF at typical.
 
 .. list-table:: Supply rejection at 100 MHz after extraction (dB)
    :header-rows: 1
@@ -968,14 +970,14 @@ bench's null lies at +13.9 fF and -14.1 fF there. A real photodiode's capacitanc
 process, so no layout can match it at every corner, and the worst corner keeps 36 dB above the
 stretch row's 20 dB.
 
-The esd bench places two copies of the TIA on one supply, with the kit's ESD pair
-(``diodevdd_2kv`` from the input to VDD and ``diodevss_2kv`` from VSS to the input, about 25 fF
-each at the input's 0.8 V) at IN alone on one and at IN and DIN on the other. The pair at IN
-alone takes the rejection to 27 to 29 dB, because half of its capacitance ties IN to VDD. The
-same pair at DIN restores it, so a pad at IN must have its twin at DIN. The bench also reads the
-second copy's transimpedance and noise: with the pair at both inputs the bandwidth is 3.44, 2.64
-and 4.64 GHz and the noise 197.9, 229.8 and 167.1 nA at typical, worst and best, against 3.92,
-3.03 and 5.23 GHz and 184.5, 209.7 and 159.2 nA without it. A user can rerun it with ``signoff
+The esd bench places two copies of the TIA on one supply, with the kit's ESD pair (``diodevdd_2kv``
+from the input to VDD and ``diodevss_2kv`` from VSS to the input, 24 and 26 fF at the input's 0.8 V
+by a hand calculation from the kit's diode models) at IN alone on one and at IN and DIN on the
+other. The pair at IN alone takes the rejection to 27 to 29 dB, because half of its capacitance ties
+IN to VDD. The same pair at DIN restores it, so a pad at IN must have its twin at DIN. The bench
+also reads the second copy's transimpedance and noise: with the pair at both inputs the bandwidth is
+3.44, 2.64 and 4.64 GHz and the noise 197.9, 229.8 and 167.1 nA at typical, worst and best, against
+3.92, 3.03 and 5.23 GHz and 184.5, 209.7 and 159.2 nA without it. A user can rerun it with ``signoff
 sim signoff/tia.toml esd``.
 
 The stretch row ``psrr_typical`` holds the rejection at typical to at least 60 dB, and
@@ -988,14 +990,16 @@ bench as in every other. One step of 0.01 um in the units' side moves the dummy 
 inputs bench on the extracted netlist (``signoff sim signoff/tia.toml inputs``), set its
 ``wiring_ff`` as ``-cwiring`` in ``TIA_TARGETS``, and run ``make sizes``.
 
-Bringing DIN to the edge raised the extracted noise by 0.9 nA at every corner (209.7 against
-208.7 nA at the worst corner). Magic extracts no resistance in the wires to an npn13G2 and places
-the pair's bases at the net's label, which is now the port at the edge. The extraction therefore
-routes the dummy capacitor's current to the bases through DIN's lead, 23.8 Ohm in place of
-12.2 Ohm before, though the lead carries no current in the block. With the old resistances put
-back in a scratch copy of the extracted netlist the noise at typical was 182.7 nA, against 184.5
-nA as extracted, and the smaller capacitor alone lowers it by 1.0 nA. The extracted noise is
-therefore about 1.8 nA pessimistic at typical.
+Bringing DIN to the edge raised the extracted noise by 0.9 nA at every corner (209.7 against 208.7
+nA at the worst corner, in the signoff runs of commits bb7ba62 and a9c0963). Magic extracts no
+resistance in the wires to an npn13G2 and places the pair's bases at the net's label, which is now
+the port at the edge. The extraction therefore routes the dummy capacitor's current to the bases
+through DIN's lead, 23.8 Ohm in place of 12.2 Ohm before (the wire resistors of DIN in the extracted
+netlists of the same two runs), though the lead carries no current in the block. Scratch copies of
+the noise bench's deck at typical on the extracted netlist of commit bb7ba62, run with ngspice 45 on
+2026-12-21, read 184.5 nA as extracted, 182.7 nA with DIN's old resistances put back, and 185.4 nA
+with the old capacitor of 3.30 um. The extracted noise is therefore about 1.8 nA pessimistic at
+typical, and the smaller capacitor alone lowers it by 1.0 nA.
 
 Stability
 ~~~~~~~~~

@@ -25,8 +25,7 @@ proc inputs::cmim {parameters source line} {
             error "$source line $line: a cap_cmim with m=$copies, not a whole number of at least 1"
         }
     }
-    list [expr {$copies * ($finrx::hand::mim_area * $w * $l + $finrx::hand::mim_perimeter * 2 * ($w + $l))}] \
-        $copies
+    list [expr {$copies * [finrx::hand::mim $w $l]}] $copies
 }
 
 # The photodiode model's junction capacitance in fF, its default cj

@@ -191,8 +191,7 @@ proc size::rppd_capacitance {options} {
 proc size::cmim_capacitance {side} {
     variable capacitor_rows
     variable capacitor_columns
-    expr {$capacitor_rows * $capacitor_columns
-          * ($finrx::hand::mim_area * $side * $side + $finrx::hand::mim_perimeter * 4 * $side)}
+    expr {$capacitor_rows * $capacitor_columns * [finrx::hand::mim $side $side]}
 }
 
 # The dummy capacitor's units for a value in fF, their side rounded to the grid

@@ -40,12 +40,17 @@ proc finrx::hand::rppd {call} {
     }
 }
 
+# Capacitance in fF of one MIM unit of w by l um, from its area and perimeter
+proc finrx::hand::mim {w l} {
+    variable mim_area
+    variable mim_perimeter
+    expr {$mim_area * $w * $l + $mim_perimeter * 2 * ($w + $l)}
+}
+
 # Capacitance in fF between PLUS and MINUS of the array that a call draws: the MIM units,
 # the TopMetal1 sheet that joins their top plates where it lies over Metal5 between them, and
 # with dummies the PLUS track over Metal5 and the side walls that face the dummies' TopMetal1
 proc finrx::hand::cmim {call} {
-    variable mim_area
-    variable mim_perimeter
     variable top_to_metal5
     variable top_thickness
     variable oxide
@@ -55,7 +60,7 @@ proc finrx::hand::cmim {call} {
     set rows [dict get $options -rows]
     set columns [dict get $options -columns]
     set units [expr {$rows * $columns}]
-    set mim [expr {$units * ($mim_area * $side * $side + $mim_perimeter * 4 * $side)}]
+    set mim [expr {$units * [mim $side $side]}]
 
     set dummies [dict get $options -dummies]
     set gap [finrx::cmim::gap $side $dummies]
