@@ -52,9 +52,14 @@ Ports
 
 Both outputs sit near one VBE, 0.80 V at typical, because the feedback resistor carries only base
 current at DC and the output resistor none. The benches load each output with 20 fF, which stands
-for the input of the next stage, and leave DIN open. IN leaves the block at its left edge and DIN
-at its right edge, each on Metal3 level with its side's base track, so that a pad at either edge
-meets the same lead.
+for the input of the next stage, and leave DIN open. They keep the photodiode dark, so every row
+holds for a dark photodiode. A steady photocurrent lowers the bandwidth and the supply rejection,
+because it raises CA by its product with the feedback resistor while CD stays where it is. The
+active side's units then carry less current and their gm falls, and the two sides no longer
+match. At the worst corner the bandwidth falls below the specification's 2.0 GHz at a steady
+photocurrent well within the 0.3 mA that the feedback wiring is drawn for. IN leaves the block at
+its left edge and DIN at its right edge, each on Metal3 level with its side's base track, so that
+a pad at either edge meets the same lead.
 
 Circuit
 -------
@@ -881,8 +886,8 @@ over 30 fixed-seed mismatch samples at typical, and judges abs(mean) + 3 sigma: 
 ``signoff run signoff/tia.toml`` of 2026-12-21 on commit d30e134, on the schematic, 6.48 mV on
 the extracted netlist in the run of commit d5e5a49, and 6.72 mV in the run of commit bb7ba62.
 Magic numbers the extracted devices anew when the layout changes, so the same seeds fall on other
-devices, and the figure moves within the spread of 30 samples. Without mismatch the offset is
-below 1e-7 mV.
+devices, and the figure moves within the spread of 30 samples. On the schematic, without
+mismatch the offset is below 1e-7 mV.
 
 The supply-rejection bench puts an AC ripple of 1 V on VDD with the photodiode dark, and prints
 -20 log10 of the differential output at 100 MHz as ``psrr_db``, and of v(OUTP) alone as

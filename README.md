@@ -4,7 +4,7 @@ finrx is a Tcl library of layout primitives for the IHP SG13G2 BiCMOS process, a
 
 The library now holds `finrx::hbt_pair`, an interdigitated pair of kit npn13G2 transistors with dummies, `finrx::guard_ring`, a closed ring of contacted substrate tap that the pair can draw around itself, `finrx::rppd_array`, a row of rppd segments in series or in parallel with dummies, `finrx::cmim_array`, an array of cap_cmim units with an optional ring of dummies, open where the top plate leaves, and `finrx::hv_mirror`, a current mirror of sg13_hv nmos or pmos units with integer output ratios, dummies and a ring of its bulk. A parent, such as a block, is drawn with `finrx::parent` and places the built GDS of its cells read-only with `finrx::place_built`, in a Magic session that draws no primitive, so that every cell keeps the layers that were signed off. The sweep's parents are the three guard rings, each around one npn13G2 so that LVS judges its tie to VSS, `pair_load_u2`, a ringed pair with an rppd load on each collector, and `pair_load_u2_mirrored`, the same cell drawn mirrored with every use placed sideways. Checks of drawn cells stand beside signoff, because signoff does not make them: the order of the units of the pairs and mirrors read back from their wiring, the currents in the wiring against the kit's ratings, the closure of the guard ring around every npn13G2 and the reach of its contacts, read through mirrored and turned uses and every metal up to TopMetal2, the dummies of the arrays, which LVS drops, and pSD and EXTBlock over every rppd resistor of every built GDS. The extracted values of the resistor and capacitor arrays are held against hand values from the kit's process specification, and the extracted mirrors' current ratios against the ratios of their calls. The release 0.1 library has no open row left, and `signoff run signoff/primitives.toml --release` passes. The user guide of the primitives is `doc/primitives.rst`.
 
-The TIA's schematic, `blocks/tia/tia.spice`, instantiates only primitive cells drawn by `make` at the sizes that `scripts/size_tia.tcl` chose from its targets, and its layout, `blocks/tia/tia.tcl`, places the same cells from their built GDS and wires them, in the same Magic session as the other parents. `signoff run signoff/tia.toml` holds the layout to DRC and LVS against that schematic, extracts its R and C, and holds the extracted netlist to every row of the specification at the three corners, with the op, AC, noise, step, offset, supply-rejection and S-parameter benches of `benches/` and the behavioural photodiode of `models/photodiode.sp`. The TIA has a dummy input, DIN, at its right edge, the mirror image of IN at its left, whose capacitor is sized so that DIN carries with its wiring what IN carries with the 150 fF photodiode. DIN must be loaded exactly like IN, so a pad and its ESD devices at IN need their twins at DIN. The esd bench places the kit's ESD diodes at IN alone and at both inputs, the inputs bench counts each input's capacitance to VSS in the extracted netlist, and goals of the project's own hold the supply rejection at typical to 60 dB and the inputs' balance within 1 fF. The noise row reads the input-referred noise current, the output noise density over the transimpedance at each frequency, integrated to 2 GHz. Rows of the project's own hold the transimpedance against the height of a small step, the bandwidth against the step's rise time, and the integrated noise against a transient driven by a trnoise source at each resistor segment and transistor, each at every corner. The trnoise bench writes its deck for the netlist of each run, so it runs on the extracted TIA as well as on the schematic. `signoff run signoff/tia.toml --release` ends `SIGNOFF PASS`, and release 0.2 holds no open row. `make crossings` runs the op, AC, noise and currents benches on the extracted netlist at six crossings of the process, resistor, supply and temperature corners as well as the three corners. Its user guide is `doc/tia.rst`.
+The TIA's schematic, `blocks/tia/tia.spice`, instantiates only primitive cells drawn by `make` at the sizes that `scripts/size_tia.tcl` chose from its targets, and its layout, `blocks/tia/tia.tcl`, places the same cells from their built GDS and wires them, in the same Magic session as the other parents. `signoff run signoff/tia.toml` holds the layout to DRC and LVS against that schematic, extracts its R and C, and holds the extracted netlist, with the photodiode dark, to every row of the specification at the three corners, with the op, AC, noise, step, offset, supply-rejection and S-parameter benches of `benches/` and the behavioural photodiode of `models/photodiode.sp`. The TIA has a dummy input, DIN, at its right edge, the mirror image of IN at its left, whose capacitor is sized so that DIN carries with its wiring what IN carries with the 150 fF photodiode. DIN must be loaded exactly like IN, so a pad and its ESD devices at IN need their twins at DIN. The esd bench places the kit's ESD diodes at IN alone and at both inputs, the inputs bench counts each input's capacitance to VSS in the extracted netlist, and goals of the project's own hold the supply rejection at typical to 60 dB and the inputs' balance within 1 fF. The noise row reads the input-referred noise current, the output noise density over the transimpedance at each frequency, integrated to 2 GHz. Rows of the project's own hold the transimpedance against the height of a small step, the bandwidth against the step's rise time, and the integrated noise against a transient driven by a trnoise source at each resistor segment and transistor, each at every corner. The trnoise bench writes its deck for the netlist of each run, so it runs on the extracted TIA as well as on the schematic. `signoff run signoff/tia.toml --release` ends `SIGNOFF PASS`, and release 0.2 holds no open row. `make crossings` runs the op, AC, noise and currents benches on the extracted netlist at six crossings of the process, resistor, supply and temperature corners as well as the three corners. Its user guide is `doc/tia.rst`.
 
 ## Tools
 
